@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, test and sign off mobstone-cells
+# ----------------------------------------------------------------------------
+
+BASE_PYTHON ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+STAMP   := $(VENV)/.installed
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all layouts extract test signoff release clean
+
+all: layouts extract
+
+$(STAMP): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Layouts, LEF and extracted netlists
+# ----------------------------------------------------------------------------
+
+layouts: $(STAMP)
+	$(PYTHON) -m mobstone.build --out build
+
+extract: layouts
+	signoff extract signoff/primitives.toml
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+# pytest gives 5 when it collects nothing, which must not pass
+test: all
+	@$(PYTHON) -m pytest -q; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: no tests were collected"; fi; \
+	exit $$status
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+release: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config --release || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,204 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst   findings of the plan review and their tests
+   ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Review
+=========
+
+The plan of the library and its first integrator (mobstone-cells
+architecture) was given, with the statement of work and the reference
+"A New DAC Mismatch Shaping Technique for Sigma-Delta Modulators" (Aboudina
+and Razavi), to reviewers who had no part in it. Each reviewer hunted one
+kind of failure across the whole design: ordinary operation, limits and mode
+changes, or the budgets. Every finding was shown with a failing case worked
+through the plan, and a finding reached by two reviewers apart is recorded
+once. The fix of every finding is now written into the plan.
+
+The plan of the oscillator must be reviewed the same way before its design
+starts (the plan, section 10). A later change of the architecture
+gets the same review.
+
+2. Findings
+===========
+
+The table gives each finding with its failing case, its severity, the fix now
+in the plan and the test or run that covers it. The project is at build step 1
+(MOS finger device and tap guard ring), so the last column names the step of
+the build order (the plan, section 13) that delivers each test and whether
+it is in place yet.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 4 30 7 30 7 24 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Plan section
+     - Covered by
+     - Status
+   * - 1
+     - In the held integrating phase the virtual grounds, the top plates of
+       Cs and C4 and the CMFB node see only capacitors and off switches.
+       Off-switch leakage (8 to 32 pA at 125 C) and the gmin of ngspice pull
+       a node held at 0.6 V down to 0.115 V (tt, 27 C), and CF is open at
+       DC.
+     - high
+     - Static benches close their DC loops with bench-only 1 GH inductors in
+       series with sources (vcmo - vcmi from output to virtual ground, the
+       held voltage on each CMFB sense capacitor). Gain and swing are read at
+       1 kHz, never from a DC sweep.
+     - 6
+     - Operating point of the loop-gain bench against the transient steady
+       state within 5 mV (outputs, virtual grounds, CMFB node), and a test of
+       the netlist edit.
+     - Step 4, OTA and CMFB benches. Not covered yet.
+   * - 2
+     - DAC1 top plates sit on the virtual ground, so charge flows when d
+       changes. At a wrap (s from 7 to 0, carry +1) a code change in p1
+       moves the held output by 7 units (0.37 V differential) and the
+       8-unit carry follows in p2. Wraps occur in about one sample in five
+       to six.
+     - high
+     - The code d and the carry are registered by p2-clocked flip-flops, so
+       every charge packet of a sample moves on the same p2 edge.
+     - 5.2
+     - Wrap step of the settling bench (seven units falling with a +1
+       carry), and a transient test that the held output does not move in
+       p1 when d changes.
+     - Step 5, front end with settling and DAC unit benches. Not covered
+       yet.
+   * - 3
+     - With delaying integrators an error e on one DAC1 element at k0
+       returns -e at k0 + 2 and +e at k0 + 3, so an undelayed test of
+       (1 - z^-1) Xmis fails a correct model. The two-run difference also
+       cancels the carry, and with the carry inverted it still matched to
+       4e-12.
+     - high
+     - Every run checks that the DAC1 count change plus 8 c equals y at
+       every sample and that Y - z^-2 X - (1 - z^-1)^2 E = 0 (an inverted
+       carry leaves 16 units at each carry). The impulse is checked in the
+       loop's own delay and sign, and the model documents the convention.
+     - 4
+     - Identity and impulse tests of the model, and the faults
+       ``carry_polarity_impulse`` and ``carry_polarity_ordering``.
+     - Step 3, behavioural model. Not covered yet.
+   * - 4
+     - With a 340 uA tail and 250 uA sinks, a steer beyond 80 uA (about
+       73 mV differential at the pair, a 2-unit step) cuts one cascode off.
+       One output rises at 46 V/us while the other falls at 97 V/us, the
+       common mode drops about 70 mV and the 3 ns slewing allowance is used up at ss and 125 C.
+     - medium
+     - Sinks of 340 uA each, with 170 uA cascode branches. The supply
+       current rises to about 0.75 mA, within the specification's 1.0 mA
+       limit.
+     - 5.3
+     - Settling bench at ss_hot with the largest step, and the
+       ``supply_current`` row.
+     - Step 4, OTA and CMFB benches (current), and step 5, front end with
+       settling and DAC unit benches (settling). Not covered yet.
+   * - 5
+     - Shorting CF for reset puts the virtual grounds at 0.9 V. At ss and
+       -40 C the PMOS pair needs a gate drive of 0.8 V, which leaves its
+       tail 0.1 V of the 0.25 V it needs. After release the common mode
+       recovers only by charge sharing (factor 0.64 per period), in about
+       10 periods.
+     - medium
+     - Reset connects the virtual grounds to vcmi and the outputs to vcmo.
+     - 5.1
+     - Transient from reset release at ss_cold, whose first sample must
+       settle like any other (settling bench).
+     - Step 5, front end with settling and DAC unit benches. Not covered
+       yet.
+   * - 6
+     - Feedback levels run from -4 to +3 units. In a quick model of the
+       loop the SQNR held at 78 dB up to 2.75 units, fell to 50 dB at
+       3 units, and the integrators ran away at 3.25 units. The largest
+       input is about 0.27 V peak differential, not 0.37 V.
+     - low
+     - The plan states about 0.27 V. The model prints the exact figure, and
+       the datasheet and the settling bench use it.
+     - 4, 5.1
+     - Largest stable input printed by the model.
+     - Step 3, behavioural model. Not covered yet.
+   * - 7
+     - The sigma of one half (0.075 %) was taken for a unit. One code line
+       switches a capacitor in each half and the transferred charge is
+       differential, with sigma 0.053 %, so the specification's 0.25 %
+       limit is 4.7 sigma, not 3.3.
+     - low
+     - The unit is the pair of capacitors. The bench prints the worst single
+       half beside the row.
+     - 5.3, 6
+     - DAC unit bench.
+     - Step 5, front end with settling and DAC unit benches. Not covered
+       yet.
+   * - 8
+     - The plan let the project add only ``tool:`` rows to its pending list
+       yet asked for ``unbuilt:`` rows. Because ``signoff`` fails a row under
+       which nothing fails, a fault row cannot stand before its fault
+       exists.
+     - low
+     - The locked ceiling holds the ``unbuilt:`` rows. The project's list
+       holds exactly the rows that still stand, starting from the ceiling
+       without the fault rows.
+     - 11
+     - ``signoff run`` in CI, which compares ``signoff/pending`` with the
+       locked list.
+     - Covered now, from step 1.
+   * - 9
+     - A pfet_01v8 pair at gm/Id 13 and 170 uA needs a gate drive of 0.96 V
+       (l 0.15 um) to 1.21 V (l 0.5 um) at ss and -40 C, not 0.8 V. With
+       vcmi at 0.6 V and 0.25 V for the tail the stack needs 1.81 to 2.06 V
+       from 1.8 V, so the tail leaves saturation and every row fails at
+       that corner.
+     - high
+     - vcmi is 0.3 V and the pair sits in its own nwell tied to the common
+       source. A feasibility run puts the tail at 1.49 V at ss and -40 C.
+       The 0.39 pF input capacitance of the l 0.5 um pair is carried into
+       beta (0.45).
+     - 5.1, 5.2, 5.3
+     - Loop-gain and settling benches at ss_cold, and an operating-point
+       check in the sizing code that every transistor keeps 100 mV beyond
+       its saturation voltage at every corner.
+     - Step 4, OTA and CMFB benches (sizing check, loop gain), and step 5,
+       front end with settling and DAC unit benches (settling). Not covered
+       yet.
+   * - 10
+     - The gain budget took intrinsic gains of 110 and 185 at a Vds of
+       0.9 V, but the sinks see about 0.25 V at the folding node, where the
+       same devices give 27 and 42, and the input devices load that node
+       too. Recomputed, the gain is 54 to 59 dB at ff and 125 C with an
+       l 0.15 um pair.
+     - high
+     - The sinks are nfet_01v8 with l 2 um and the cascodes have l 1 um,
+       both wide for small saturation voltages. The folding node sits at
+       0.35 V and the input pair has l 0.5 um. A feasibility run gives 73 dB at 125 C and 70 dB at a 1.0 Vpp differential output.
+       The sizing code redoes it with its real bias network.
+     - 5.3
+     - ``dc_gain``, ``swing`` and ``swing_gain`` rows at every corner, and
+       the fault ``cascode_l_min``.
+     - Step 4, OTA and CMFB benches (rows on the schematic), and step 6,
+       integrator layout (rows on the extracted netlist, fault). Not covered
+       yet.
+   * - 11
+     - With a per-capacitor sigma of 0.075 % against the mean, a 0.05 %
+       systematic shift per unit raises the chance that 30 fixed seeds hold
+       a failing sample from 18 % to 57 % (one half) or 82 % (both halves).
+     - medium
+     - The unit is measured as the differential pair (sigma 0.053 %) and
+       its systematic error is held below 0.05 % at every corner without
+       mismatch. The limit then lies 3.8 sigma away (about 2 % chance of a
+       failing sample in 20 seeds). A 2 % longer unit still reads about
+       0.86 % on the pair.
+     - 5.3
+     - ``dac_unit_corners`` row (no mismatch, every corner) and
+       ``dac_unit`` row (20 samples).
+     - Step 5, front end with settling and DAC unit benches (schematic), and
+       step 6, integrator layout (extracted netlist). Not covered yet.

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# build.py   write GDS and LEF of catalogue cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as kdb
+
+from mobstone import catalogue, lef, tech
+
+
+def build_cell(entry, gds_folder, lef_folder):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    cell = entry.build(layout)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    lef_folder.mkdir(parents=True, exist_ok=True)
+    gds_path = gds_folder / f"{entry.name}.gds"
+    layout.write(str(gds_path))
+    (lef_folder / f"{entry.name}.lef").write_text(lef.write(cell))
+    return gds_path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write GDS and LEF of catalogue cells.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("--out", default="build", help="build folder")
+    options = parser.parse_args(argv)
+
+    names = options.cells or catalogue.names()
+    unknown = [name for name in names if name not in catalogue.CELLS]
+    if unknown:
+        parser.error(f"not in the catalogue: {' '.join(unknown)}")
+    out = pathlib.Path(options.out)
+    for name in names:
+        path = build_cell(catalogue.CELLS[name], out / "gds", out / "lef")
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# mos.py   MOS finger device with its own body tie
+# ----------------------------------------------------------------------------
+
+import klayout.db as kdb
+
+from mobstone import draw
+from mobstone.primitives import params, row
+
+GATE_SIDES = ("bottom", "top")
+BODIES = ("tap", "none")
+
+
+def name(device="nfet_01v8", w=1.0, l=0.15, fingers=1, **_):
+    prefix = device.split("_")[0]
+    return f"{prefix}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}"
+
+
+def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap"):
+    """Finger device with ports D, G, S and B.
+
+    Fingers share their source and drain strips, starting and ending on a
+    source where the count is even. Gates are joined on a met2 track on the
+    `gate` side, and sources and drains on met2 tracks on the other. With
+    body "tap" a contacted tap strip (in an nwell for the pfet) lies beyond
+    the source and drain tracks; with "none" the level above ties the body.
+    """
+    info, w, l, fingers = params.mos(device, w, l, fingers)
+    params.choice("gate", gate, GATE_SIDES)
+    params.choice("body", body, BODIES)
+
+    cell = layout.create_cell(name(device, w, l, fingers))
+    strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
+    drawn = row.draw_row(cell, device, w, l, ["G"] * fingers, strips)
+
+    top = drawn.y_high
+    if body == "tap":
+        tap_y = row.tap_row_y(drawn)
+        tap_metal = row.draw_tap_strip(cell, device, drawn.x1, drawn.x2, tap_y)
+        draw.label(cell, "met1", "B", tap_metal)
+        top = tap_y + row.TAP_HEIGHT
+    row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
+
+    for net in ("D", "S", "G"):
+        track = drawn.track(net)
+        draw.label(cell, "met2", net, draw.box(drawn.x1, track.y1, drawn.x2, track.y2))
+
+    cell.set_property("ports", "D G S B" if body == "tap" else "D G S")
+    if gate == "top":
+        cell.transform(kdb.Trans(kdb.Trans.M0))
+    return draw.to_origin(cell)

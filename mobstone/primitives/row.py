@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# row.py   finger row with gate and diffusion tracks
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from mobstone import draw, tech
+
+R = tech.rule
+
+# ----------------------------------------------------------------------------
+# Row geometry, um
+# ----------------------------------------------------------------------------
+
+CONTACT = R("licon.1")
+SD_END = R("licon.5a") + CONTACT + R("licon.11")
+SD_MID = 2 * R("licon.11") + CONTACT
+STRIP_METAL = R("via.1a") + 2 * R("via.4a")
+HEAD_WIDTH = CONTACT + 2 * R("licon.8")
+HEAD_HEIGHT = CONTACT + 2 * R("licon.8a")
+HEAD_GAP = 0.25
+LI_PAD = 0.35
+TRACK = 0.30
+TRACK_SPACE = 0.20
+TRACK_MARGIN = 0.30
+JUMPER_PITCH = 0.50
+TAP_HEIGHT = CONTACT + 2 * 0.06
+TAP_GAP = 0.25
+IMPLANT = R("nsd.5a")
+
+
+@dataclass
+class Track:
+    net: str
+    y1: float
+    y2: float
+
+    @property
+    def middle(self):
+        return round((self.y1 + self.y2) / 2, 4)
+
+
+@dataclass
+class Row:
+    """What a drawn row offers to the cell around it."""
+
+    device: str
+    x1: float
+    x2: float
+    diff: tuple
+    gate_tracks: list = field(default_factory=list)
+    diff_tracks: list = field(default_factory=list)
+    y_low: float = 0.0
+    y_high: float = 0.0
+
+    def track(self, net):
+        for item in self.diff_tracks + self.gate_tracks:
+            if item.net == net:
+                return item
+        raise KeyError(net)
+
+
+def order(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def snap(value):
+    return round(round(value / tech.GRID) * tech.GRID, 4)
+
+
+def finger_pitch(l):
+    return l + SD_MID
+
+
+def head_levels(l):
+    """Adjacent gate heads sit at one level where the pitch allows, else two."""
+    return 1 if finger_pitch(l) - max(HEAD_WIDTH, l) >= R("poly.2") else 2
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
+    """Draw one row of fingers at (x0, y0), the lower left corner of its diffusion.
+
+    `gates` names the gate net of each finger and `strips` the net of each
+    source or drain strip, one more than the fingers. Gate nets get met2
+    tracks below the row, strip nets met2 tracks above it, and a net found
+    in both is joined by a met1 jumper beside the row.
+    """
+    fingers = len(gates)
+    if len(strips) != fingers + 1:
+        raise ValueError(f"strips: {len(strips)} nets given, {fingers + 1} needed")
+    info = tech.DEVICES[device]
+    pitch = finger_pitch(l)
+    width = snap(2 * SD_END + fingers * l + (fingers - 1) * SD_MID)
+
+    gate_left = [snap(x0 + SD_END + index * pitch) for index in range(fingers)]
+    strip_x = [snap(x0 + R("licon.5a") + CONTACT / 2)]
+    strip_x += [snap(left + l + SD_MID / 2) for left in gate_left[:-1]]
+    strip_x += [snap(x0 + width - R("licon.5a") - CONTACT / 2)]
+
+    # diffusion and implant
+    draw.rect(cell, "diff", x0, y0, x0 + width, y0 + w)
+    draw.rect(cell, info["implant"], x0 - IMPLANT, y0 - IMPLANT, x0 + width + IMPLANT, y0 + w + IMPLANT)
+
+    # source and drain contacts
+    half = CONTACT / 2
+    strip_low, strip_high = [], []
+    for x in strip_x:
+        licons = draw.cut_array(cell, "licon", x - half, y0 + R("licon.5c"), x + half, y0 + w - R("licon.5c"))
+        span = draw.bounds(licons)
+        li_low = min(y0, span.bottom * tech.DBU - R("li.5"))
+        li_high = max(y0 + w, span.top * tech.DBU + R("li.5"))
+        li_low, li_high = snap(li_low), snap(li_high)
+        draw.rect(cell, "li1", x - half, li_low, x + half, li_high)
+        mcons = draw.cut_array(cell, "mcon", x - half, li_low, x + half, li_high, columns=1)
+        span = draw.bounds(mcons)
+        strip_low.append(snap(min(y0, span.bottom * tech.DBU - R("met1.5"))))
+        strip_high.append(snap(max(y0 + w, span.top * tech.DBU + R("met1.5"))))
+
+    # gate heads
+    levels = head_levels(l)
+    head_half = max(HEAD_WIDTH, l) / 2
+    head_top = [snap(y0 - HEAD_GAP - (index % levels) * (HEAD_HEIGHT + R("poly.2")))
+                for index in range(fingers)]
+    gate_x = []
+    for index, left in enumerate(gate_left):
+        centre = snap(left + l / 2)
+        gate_x.append(centre)
+        top = head_top[index]
+        bottom = snap(top - HEAD_HEIGHT)
+        draw.rect(cell, "poly", left, bottom, left + l, y0 + w + R("poly.8"))
+        draw.rect(cell, "poly", centre - head_half, bottom, centre + head_half, top)
+        middle = snap((top + bottom) / 2)
+        draw.rect(cell, "licon", centre - half, middle - half, centre + half, middle + half)
+        draw.rect(cell, "li1", centre - half, middle - LI_PAD / 2, centre + half, middle + LI_PAD / 2)
+        draw.rect(cell, "mcon", centre - half, middle - half, centre + half, middle + half)
+    lowest_head = min(head_top) - HEAD_HEIGHT
+    npc_low = snap(lowest_head + R("licon.8a") - R("licon.15"))
+    npc_high = snap(max(head_top) - R("licon.8a") + R("licon.15"))
+    draw.rect(cell, "npc", gate_x[0] - half - R("licon.15"), npc_low,
+              gate_x[-1] + half + R("licon.15"), npc_high)
+
+    # track rows
+    gate_nets = order(gates)
+    strip_nets = order(strips)
+    row_left = snap(x0 - TRACK_MARGIN)
+    jumpers = [net for net in gate_nets if net in strip_nets]
+    row_right = snap(x0 + width + TRACK_MARGIN + len(jumpers) * JUMPER_PITCH)
+
+    gate_tracks = []
+    top = snap(lowest_head - TRACK_SPACE - 0.05)
+    for net in gate_nets:
+        gate_tracks.append(Track(net, snap(top - TRACK), top))
+        top = snap(top - TRACK - TRACK_SPACE)
+    diff_tracks = []
+    bottom = snap(y0 + w + TRACK_SPACE + 0.10)
+    for net in strip_nets:
+        diff_tracks.append(Track(net, bottom, snap(bottom + TRACK)))
+        bottom = snap(bottom + TRACK + TRACK_SPACE)
+    for item in gate_tracks + diff_tracks:
+        draw.rect(cell, "met2", row_left, item.y1, row_right, item.y2)
+
+    strap = STRIP_METAL / 2
+    via_reach = R("via.1a") / 2 + R("via.5a")
+
+    # gate stubs down to their tracks
+    for index, centre in enumerate(gate_x):
+        track = gate_tracks[gate_nets.index(gates[index])]
+        head_middle = snap(head_top[index] - HEAD_HEIGHT / 2)
+        draw.rect(cell, "met1", centre - strap, track.middle - via_reach,
+                  centre + strap, head_middle + half + R("met1.5"))
+        via(cell, centre, track.middle)
+
+    # strips up to their tracks
+    for index, x in enumerate(strip_x):
+        track = diff_tracks[strip_nets.index(strips[index])]
+        draw.rect(cell, "met1", x - strap, strip_low[index], x + strap, track.middle + via_reach)
+        via(cell, x, track.middle)
+
+    # jumpers for nets on both sides
+    for index, net in enumerate(jumpers):
+        x = snap(x0 + width + TRACK_MARGIN + index * JUMPER_PITCH + strap)
+        low = gate_tracks[gate_nets.index(net)]
+        high = diff_tracks[strip_nets.index(net)]
+        draw.rect(cell, "met1", x - strap, low.middle - via_reach, x + strap, high.middle + via_reach)
+        via(cell, x, low.middle)
+        via(cell, x, high.middle)
+
+    return Row(device=device, x1=row_left, x2=row_right, diff=(x0, y0, x0 + width, y0 + w),
+               gate_tracks=gate_tracks, diff_tracks=diff_tracks,
+               y_low=gate_tracks[-1].y1, y_high=diff_tracks[-1].y2)
+
+
+def via(cell, x, y):
+    half = R("via.1a") / 2
+    draw.rect(cell, "via", x - half, y - half, x + half, y + half)
+
+
+# ----------------------------------------------------------------------------
+# Body tie
+# ----------------------------------------------------------------------------
+
+def draw_tap_strip(cell, device, x1, x2, y):
+    """Body tap strip with li, mcon and met1 from x1 to x2, bottom at y; returns its met1 box."""
+    info = tech.DEVICES[device]
+    top = snap(y + TAP_HEIGHT)
+    draw.rect(cell, "tap", x1, y, x2, top)
+    draw.rect(cell, info["tap"], x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, top + IMPLANT)
+    half = CONTACT / 2
+    middle = snap((y + top) / 2)
+    edge = R("licon.7")
+    licons = draw.cut_array(cell, "licon", x1 + edge, middle - half, x2 - edge, middle + half)
+    span = draw.bounds(licons)
+    li_left = snap(span.left * tech.DBU - R("li.5"))
+    li_right = snap(span.right * tech.DBU + R("li.5"))
+    draw.rect(cell, "li1", li_left, middle - half, li_right, middle + half)
+    draw.cut_array(cell, "mcon", li_left, middle - half, li_right, middle + half)
+    return draw.rect(cell, "met1", li_left - R("met1.5"), y, li_right + R("met1.5"), top)
+
+
+def tap_row_y(row):
+    return snap(row.y_high + TAP_GAP)
+
+
+def draw_well(cell, device, x1, y1, x2, y2):
+    """Nwell over a pfet region (um), enclosing diff and tap by their rules."""
+    if tech.DEVICES[device]["well"] is None:
+        return None
+    grow = max(R("difftap.8"), R("difftap.10"))
+    return draw.rect(cell, "nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)

@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# tech.py   SKY130 layers, grid and drawing rules
+# ----------------------------------------------------------------------------
+
+GRID = 0.005
+DBU = 0.001
+
+# ----------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "poly":     (66, 20),
+    "licon":    (66, 44),
+    "npc":      (95, 20),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "li1":      (67, 20),
+    "li1.label": (67, 5),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via":      (68, 44),
+    "met2":     (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2":     (69, 44),
+    "met3":     (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3":     (70, 44),
+    "met4":     (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "capm":     (89, 44),
+    "boundary": (235, 4),
+}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+# ----------------------------------------------------------------------------
+# Rules in um, named as in the SKY130 rule manual
+# ----------------------------------------------------------------------------
+
+RULES = {
+    "difftap.1":  0.15,    # diff or tap width
+    "difftap.2":  0.42,    # transistor width, 1.8 V devices
+    "difftap.3":  0.27,    # diff or tap spacing
+    "difftap.8":  0.18,    # nwell enclosure of p-diff
+    "difftap.9":  0.34,    # n-diff to nwell
+    "difftap.10": 0.18,    # nwell enclosure of n-tap
+    "difftap.11": 0.13,    # p-tap to nwell
+    "nwell.1":    0.84,    # nwell width
+    "nwell.2a":   1.27,    # nwell spacing
+    "poly.1a":    0.15,    # poly width and gate length
+    "poly.2":     0.21,    # poly spacing
+    "poly.4":     0.075,   # field poly to diff
+    "poly.5":     0.055,   # field poly to tap
+    "poly.7":     0.25,    # diff extension past gate
+    "poly.8":     0.13,    # poly endcap past diff
+    "licon.1":    0.17,    # contact size
+    "licon.2":    0.17,    # contact spacing
+    "licon.5a":   0.04,    # diff enclosure of contact
+    "licon.5c":   0.06,    # diff enclosure of contact, one direction
+    "licon.7":    0.12,    # tap enclosure of contact, one direction
+    "licon.8":    0.05,    # poly enclosure of contact
+    "licon.8a":   0.08,    # poly enclosure of contact, one direction
+    "licon.9":    0.235,   # poly contact to p-diff, with psdm.5a
+    "licon.11":   0.055,   # diff contact to gate
+    "licon.14":   0.19,    # poly contact to diff
+    "licon.15":   0.10,    # npc enclosure of poly contact
+    "npc.1":      0.27,    # npc width
+    "nsdm.1":     0.38,    # implant spacing
+    "nsdm.2":     0.38,    # implant width
+    "nsd.5a":     0.125,   # implant enclosure of diff or tap
+    "li.1":       0.17,    # li width
+    "li.3":       0.17,    # li spacing
+    "li.5":       0.08,    # li enclosure of contact, one direction
+    "li.6":       0.0561,  # li area, um2
+    "ct.1":       0.17,    # mcon size
+    "ct.2":       0.19,    # mcon spacing
+    "met1.1":     0.14,    # met1 width
+    "met1.2":     0.14,    # met1 spacing
+    "met1.4":     0.03,    # met1 enclosure of mcon
+    "met1.5":     0.06,    # met1 enclosure of mcon, one direction
+    "met1.6":     0.083,   # met1 area, um2
+    "via.1a":     0.15,    # via size
+    "via.2":      0.17,    # via spacing
+    "via.4a":     0.055,   # met1 enclosure of via
+    "via.5a":     0.085,   # met1 enclosure of via, one direction
+    "met2.1":     0.14,    # met2 width
+    "met2.2":     0.14,    # met2 spacing
+    "met2.4":     0.055,   # met2 enclosure of via
+    "met2.5":     0.085,   # met2 enclosure of via, one direction
+    "met2.6":     0.0676,  # met2 area, um2
+    "via2.1a":    0.20,    # via2 size
+    "via2.2":     0.20,    # via2 spacing
+    "via2.4":     0.04,    # met2 enclosure of via2
+    "via2.5":     0.085,   # met2 enclosure of via2, one direction
+    "met3.1":     0.30,    # met3 width
+    "met3.2":     0.30,    # met3 spacing
+    "met3.4":     0.065,   # met3 enclosure of via2
+    "via3.1":     0.20,    # via3 size
+    "via3.2":     0.20,    # via3 spacing
+    "via3.4":     0.06,    # met3 enclosure of via3
+    "via3.5":     0.09,    # met3 enclosure of via3, one direction
+    "met4.1":     0.30,    # met4 width
+    "met4.2":     0.30,    # met4 spacing
+    "met4.3":     0.065,   # met4 enclosure of via3
+    "capm.1":     1.00,    # capm width
+    "capm.2a":    0.84,    # capm spacing
+    "capm.3":     0.14,    # met3 enclosure of capm
+    "capm.4":     0.14,    # capm enclosure of via3
+    "LU.2":       15.0,    # n-diff to p-tap, and p-diff to n-tap
+}
+
+# ----------------------------------------------------------------------------
+# Contact and via cuts: layer below, cut, layer above
+# ----------------------------------------------------------------------------
+
+CUTS = {
+    "licon": {"size": "licon.1", "space": "licon.2", "below": None, "above": "li1"},
+    "mcon":  {"size": "ct.1", "space": "ct.2", "below": "li1", "above": "met1"},
+    "via":   {"size": "via.1a", "space": "via.2", "below": "met1", "above": "met2"},
+    "via2":  {"size": "via2.1a", "space": "via2.2", "below": "met2", "above": "met3"},
+    "via3":  {"size": "via3.1", "space": "via3.2", "below": "met3", "above": "met4"},
+}
+
+# enclosure of a cut by the layer below and above: (all sides, one direction)
+ENCLOSURE = {
+    ("mcon", "li1"):  (0.0, 0.0),
+    ("mcon", "met1"): ("met1.4", "met1.5"),
+    ("via", "met1"):  ("via.4a", "via.5a"),
+    ("via", "met2"):  ("met2.4", "met2.5"),
+    ("via2", "met2"): ("via2.4", "via2.5"),
+    ("via2", "met3"): ("met3.4", "met3.4"),
+    ("via3", "met3"): ("via3.4", "via3.5"),
+    ("via3", "met4"): ("met4.3", "met4.3"),
+}
+
+WIDTH = {"li1": "li.1", "met1": "met1.1", "met2": "met2.1", "met3": "met3.1", "met4": "met4.1"}
+SPACE = {"li1": "li.3", "met1": "met1.2", "met2": "met2.2", "met3": "met3.2", "met4": "met4.2"}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+DEVICES = {
+    "nfet_01v8": {
+        "model":   "sky130_fd_pr__nfet_01v8",
+        "implant": "nsdm",
+        "well":    None,
+        "tap":     "psdm",
+        "w_min":   "difftap.2",
+        "l_min":   "poly.1a",
+        "w_max":   100.0,
+        "l_max":   100.0,
+    },
+    "pfet_01v8": {
+        "model":   "sky130_fd_pr__pfet_01v8",
+        "implant": "psdm",
+        "well":    "nwell",
+        "tap":     "nsdm",
+        "w_min":   "difftap.2",
+        "l_min":   "poly.1a",
+        "w_max":   100.0,
+        "l_max":   100.0,
+    },
+}
+
+FINGERS_MAX = 200
+
+
+def rule(name):
+    return RULES[name]
+
+
+def to_dbu(value):
+    return int(round(value / DBU))
+
+
+def on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap_up(value):
+    """Round up to the manufacturing grid, in um."""
+    steps = value / GRID
+    whole = round(steps)
+    if abs(steps - whole) < 1e-6:
+        return whole * GRID
+    return (int(steps) + 1) * GRID

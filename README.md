@@ -1,0 +1,44 @@
+# mobstone-cells
+
+mobstone-cells is a Python library of SKY130 layout primitives drawn on `klayout.db`, and the blocks built from them: the first integrator of a sigma-delta modulator whose DAC mismatch is shaped like quantization noise, and the Pierce crystal oscillator that clocks it. Every primitive draws its own devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and taps). The PDK's PCells and cells are not used.
+
+## 1. Set-up
+
+Two commands set up and check the project on a fresh machine. Each installs the Python packages it needs into `.venv` on first use.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
+| `make test` | builds every cell and runs the pytest suites |
+
+`make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. CI runs `.ci/run`, which does all of the above with an empty home folder.
+
+## 2. Sign-off
+
+`signoff` is the project's sign-off command. It runs the PDK's KLayout DRC deck and Magic's full rules, Magic extraction and netgen LVS, checks the LEF abstracts, and holds every specification row over its corners. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. Items that are not met or not built yet stand in `signoff/pending`, one row each, and are printed by CI.
+
+## 3. Tools
+
+The project needs the tools in the table, at the versions found on the machine where it was built. The PDK is sky130A under `$PDK_ROOT`.
+
+| Tool | Version | Use |
+|---|---|---|
+| signoff | 1.6c | sign-off: DRC, LVS, extraction, LEF, specification rows |
+| KLayout | 0.30.8 (Python module 0.30.12 from PyPI) | layout generation, DRC deck |
+| Magic | 8.3.629 | extraction, DRC |
+| netgen | 1.5.321 | LVS |
+| ngspice | 45 | simulation |
+| xschem | 3.4.7 | schematics and testbenches |
+| Python | 3.11, with numpy, scipy, pytest | generators, model, tests |
+
+Every package named in the statement of work is served here, so none is replaced.
+
+## 4. Layout
+
+| Folder | Contents |
+|---|---|
+| `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer, device report |
+| `cells/primitives/` | SPICE schematics of the primitive cells, written from the asked sizes |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `doc/` | datasheets and the design review |
+| `tests/` | pytest suites, with inputs in `tests/cases/` and `tests/fixtures/` |
