@@ -9,7 +9,7 @@ STAMP   := $(VENV)/.installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layouts extract test signoff release clean
+.PHONY: all layouts extract ringcheck devices test signoff release clean
 
 all: layouts extract
 
@@ -28,6 +28,16 @@ layouts: $(STAMP)
 
 extract: layouts
 	signoff extract signoff/primitives.toml
+
+# ----------------------------------------------------------------------------
+# Own checks of the built cells
+# ----------------------------------------------------------------------------
+
+ringcheck: layouts
+	$(PYTHON) -m mobstone.ringcheck --built build/gds
+
+devices: extract
+	$(PYTHON) -m mobstone.devices --check
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

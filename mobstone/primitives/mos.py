@@ -11,9 +11,18 @@ GATE_SIDES = ("bottom", "top")
 BODIES = ("tap", "none")
 
 
-def name(device="nfet_01v8", w=1.0, l=0.15, fingers=1, **_):
+def name(device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap", **_):
     prefix = device.split("_")[0]
-    return f"{prefix}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}"
+    text = f"{prefix}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}"
+    if gate != "bottom":
+        text += f"_{gate}"
+    if body != "tap":
+        text += "_untied"
+    return text
+
+
+def expected(device="nfet_01v8", w=1.0, l=0.15, fingers=1, **_):
+    return [(device, w, l, fingers)]
 
 
 def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap"):
@@ -29,7 +38,7 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
     params.choice("gate", gate, GATE_SIDES)
     params.choice("body", body, BODIES)
 
-    cell = layout.create_cell(name(device, w, l, fingers))
+    cell = layout.create_cell(name(device, w, l, fingers, gate, body))
     strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
     drawn = row.draw_row(cell, device, w, l, ["G"] * fingers, strips)
 
