@@ -34,6 +34,9 @@ class Entry:
 
 MOS = "mobstone.primitives.mos.mos"
 RING = "mobstone.primitives.guardring.guard_ring"
+MIRROR = "mobstone.primitives.mirror.mirror"
+PAIR = "mobstone.primitives.diffpair.diffpair"
+SWITCH = "mobstone.primitives.switch.switch"
 
 PRIMITIVES = [
     Entry("nfet_w1p0_l0p5_f2", MOS, {"device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2}),
@@ -42,6 +45,22 @@ PRIMITIVES = [
     Entry("pring_w10p0_h5p0_r0p5", RING, {"kind": "p", "width": 10.0, "height": 5.0, "ring": 0.5}),
     Entry("nring_w5p0_h10p0_r0p5", RING, {"kind": "n", "width": 5.0, "height": 10.0, "ring": 0.5}),
     Entry("pring_w40p0_h40p0_r0p5", RING, {"kind": "p", "width": 40.0, "height": 40.0, "ring": 0.5}),
+    Entry("nmirror_1to4_w1p0_l0p5_u2_d1", MIRROR,
+          {"device": "nfet_01v8", "w": 1.0, "l": 0.5, "ratio": (1, 4), "unit": 2, "dummies": 1}),
+    Entry("nmirror_4to1_w0p5_l1p0_u2_d1", MIRROR,
+          {"device": "nfet_01v8", "w": 0.5, "l": 1.0, "ratio": (4, 1), "unit": 2, "dummies": 1}),
+    Entry("pmirror_2to3_w2p0_l0p5_u2_d1", MIRROR,
+          {"device": "pfet_01v8", "w": 2.0, "l": 0.5, "ratio": (2, 3), "unit": 2, "dummies": 1}),
+    Entry("npair_abba_w1p0_l0p5_f2_d1", PAIR,
+          {"device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2, "style": "abba", "dummies": 1}),
+    Entry("npair_cross_w0p5_l1p0_f2_d1", PAIR,
+          {"device": "nfet_01v8", "w": 0.5, "l": 1.0, "fingers": 2, "style": "cross", "dummies": 1}),
+    Entry("ppair_abba_w2p0_l0p5_f4_d1_sourcebody", PAIR,
+          {"device": "pfet_01v8", "w": 2.0, "l": 0.5, "fingers": 4, "style": "abba", "dummies": 1,
+           "body": "source"}),
+    Entry("switch_wn1p0_wp2p0_l0p15_f1", SWITCH, {"wn": 1.0, "wp": 2.0, "l": 0.15, "fingers": 1}),
+    Entry("switch_wn2p0_wp1p0_l0p15_f1", SWITCH, {"wn": 2.0, "wp": 1.0, "l": 0.15, "fingers": 1}),
+    Entry("switch_wn4p0_wp8p0_l0p15_f4", SWITCH, {"wn": 4.0, "wp": 8.0, "l": 0.15, "fingers": 4}),
 ]
 
 CELLS = {entry.name: entry for entry in PRIMITIVES}

@@ -220,14 +220,37 @@ def report(path):
     return table(read(path))
 
 
-def compare(devices, device, w, l, fingers):
-    """Mismatches between the devices read and one catalogue entry."""
+DUMMY = "dummy"
+
+
+def is_dummy(device):
+    """A dummy finger has its channel shorted, drain and source on one net."""
+    return device.diffusion[0] == device.diffusion[1]
+
+
+def compare(devices, device, w, l, fingers, net=None):
+    """Mismatches between the devices read and one catalogue entry.
+
+    With `net` the entry is the device whose drain or source is that net,
+    or with "dummy" the shorted dummies, all counted together. Without it
+    the entry is the only device of its model.
+    """
     model = device.lower()
     if not model.startswith(PREFIX):
         model = PREFIX + model
     matching = [item for item in devices if item.model == model]
+    if net == DUMMY:
+        dummies = [item for item in matching if is_dummy(item)]
+        if not dummies:
+            return [f"no shorted {model} dummies, {fingers} expected"]
+        matching = [dataclasses.replace(dummies[0], fingers=sum(item.fingers for item in dummies))]
+        if any((item.w, item.l) != (dummies[0].w, dummies[0].l) for item in dummies):
+            return [f"{model} dummies of more than one size"]
+    elif net is not None:
+        matching = [item for item in matching if not is_dummy(item) and net in item.diffusion]
     if len(matching) != 1:
-        return [f"{len(matching)} {model} devices, exactly one expected"]
+        where = f" on {net}" if net else ""
+        return [f"{len(matching)} {model} devices{where}, exactly one expected"]
 
     found = matching[0]
     problems = []
@@ -256,8 +279,8 @@ def check(folder):
         try:
             devices = read(path)
             problems = []
-            for device, w, l, fingers in expected:
-                problems += compare(devices, device, w, l, fingers)
+            for entry in expected:
+                problems += compare(devices, *entry)
         except FileNotFoundError as error:
             problems = [f"{error}, run make to extract it"]
         except ValueError as error:

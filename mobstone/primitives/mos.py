@@ -22,7 +22,7 @@ def name(device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap"
 
 
 def expected(device="nfet_01v8", w=1.0, l=0.15, fingers=1, **_):
-    return [(device, w, l, fingers)]
+    return [(device, w, l, fingers, "D")]
 
 
 def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap"):
@@ -41,13 +41,11 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
     cell = layout.create_cell(name(device, w, l, fingers, gate, body))
     strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
     drawn = row.draw_row(cell, device, w, l, ["G"] * fingers, strips)
+    row.finish(cell, [drawn])
 
     top = drawn.y_high
     if body == "tap":
-        tap_y = row.tap_row_y(drawn)
-        tap_metal = row.draw_tap_strip(cell, device, drawn.x1, drawn.x2, tap_y)
-        draw.label(cell, "met1", "B", tap_metal)
-        top = tap_y + row.TAP_HEIGHT
+        top = row.body_tap(cell, device, drawn)
     row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
 
     for net in ("D", "S", "G"):

@@ -44,10 +44,10 @@ def choice(name, value, options):
     return value
 
 
-def mos(device_name, w, l, fingers):
-    """Shared check of a finger device: returns the device's table entry, w and l."""
+def mos(device_name, w, l, fingers, width_name="w"):
+    """Shared check of a finger device: returns the device's table entry, w, l and fingers."""
     info = device(device_name)
-    w = length("w", w, tech.rule(info["w_min"]), info["w_max"])
+    w = length(width_name, w, tech.rule(info["w_min"]), info["w_max"])
     l = length("l", l, tech.rule(info["l_min"]), info["l_max"])
     fingers = count("fingers", fingers, 1, tech.FINGERS_MAX)
     return info, w, l, fingers

@@ -48,6 +48,7 @@ class Row:
     x1: float
     x2: float
     diff: tuple
+    fingers: list = field(default_factory=list)
     gate_tracks: list = field(default_factory=list)
     diff_tracks: list = field(default_factory=list)
     y_low: float = 0.0
@@ -90,8 +91,8 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
 
     `gates` names the gate net of each finger and `strips` the net of each
     source or drain strip, one more than the fingers. Gate nets get met2
-    tracks below the row, strip nets met2 tracks above it, and a net found
-    in both is joined by a met1 jumper beside the row.
+    tracks below the row and strip nets met2 tracks above it. The tracks
+    themselves are drawn by `finish`, once every row of the cell is known.
     """
     fingers = len(gates)
     if len(strips) != fingers + 1:
@@ -150,10 +151,6 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
     # track rows
     gate_nets = order(gates)
     strip_nets = order(strips)
-    row_left = snap(x0 - TRACK_MARGIN)
-    jumpers = [net for net in gate_nets if net in strip_nets]
-    row_right = snap(x0 + width + TRACK_MARGIN + len(jumpers) * JUMPER_PITCH)
-
     gate_tracks = []
     top = snap(lowest_head - TRACK_SPACE - 0.05)
     for net in gate_nets:
@@ -164,8 +161,6 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
     for net in strip_nets:
         diff_tracks.append(Track(net, bottom, snap(bottom + TRACK)))
         bottom = snap(bottom + TRACK + TRACK_SPACE)
-    for item in gate_tracks + diff_tracks:
-        draw.rect(cell, "met2", row_left, item.y1, row_right, item.y2)
 
     strap = STRIP_METAL / 2
     via_reach = R("via.1a") / 2 + R("via.5a")
@@ -184,18 +179,52 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         draw.rect(cell, "met1", x - strap, strip_low[index], x + strap, track.middle + via_reach)
         via(cell, x, track.middle)
 
-    # jumpers for nets on both sides
-    for index, net in enumerate(jumpers):
-        x = snap(x0 + width + TRACK_MARGIN + index * JUMPER_PITCH + strap)
-        low = gate_tracks[gate_nets.index(net)]
-        high = diff_tracks[strip_nets.index(net)]
-        draw.rect(cell, "met1", x - strap, low.middle - via_reach, x + strap, high.middle + via_reach)
-        via(cell, x, low.middle)
-        via(cell, x, high.middle)
-
-    return Row(device=device, x1=row_left, x2=row_right, diff=(x0, y0, x0 + width, y0 + w),
+    return Row(device=device, x1=snap(x0 - TRACK_MARGIN), x2=snap(x0 + width + TRACK_MARGIN),
+               diff=(x0, y0, x0 + width, y0 + w), fingers=gate_x,
                gate_tracks=gate_tracks, diff_tracks=diff_tracks,
                y_low=gate_tracks[-1].y1, y_high=diff_tracks[-1].y2)
+
+
+def depth(l, gate_nets):
+    """Height from the lowest gate track to the bottom of the diffusion."""
+    levels = head_levels(l)
+    heads = HEAD_GAP + levels * HEAD_HEIGHT + (levels - 1) * R("poly.2")
+    return snap(heads + TRACK_SPACE + 0.05 + gate_nets * TRACK + (gate_nets - 1) * TRACK_SPACE)
+
+
+def finish(cell, rows, ties=None):
+    """Draw every met2 track across the cell and join the tracks of one net.
+
+    A net with more than one track, in one row or several, gets a met1
+    jumper beside the rows with a via on each of its tracks. `ties` maps a
+    net to the height of a met1 strap (a tap strip) that its jumper must
+    also reach. Returns the left and right edges of the tracks.
+    """
+    ties = ties or {}
+    tracks = [item for row in rows for item in row.gate_tracks + row.diff_tracks]
+    left = min(row.x1 for row in rows)
+    right = max(row.x2 for row in rows)
+    nets = order(item.net for item in tracks)
+    joined = [net for net in nets if sum(item.net == net for item in tracks) > 1 or net in ties]
+
+    strap = STRIP_METAL / 2
+    via_reach = R("via.1a") / 2 + R("via.5a")
+    for index, net in enumerate(joined):
+        x = snap(right + index * JUMPER_PITCH + strap)
+        own = [item for item in tracks if item.net == net]
+        low = min(item.middle for item in own)
+        high = max([item.middle for item in own] + [ties.get(net, low)])
+        draw.rect(cell, "met1", x - strap, low - via_reach, x + strap, high + via_reach)
+        for item in own:
+            via(cell, x, item.middle)
+    if joined:
+        right = snap(right + len(joined) * JUMPER_PITCH + TRACK_MARGIN - JUMPER_PITCH + STRIP_METAL)
+
+    for item in tracks:
+        draw.rect(cell, "met2", left, item.y1, right, item.y2)
+    for row in rows:
+        row.x1, row.x2 = left, right
+    return left, right
 
 
 def via(cell, x, y):
@@ -227,6 +256,15 @@ def draw_tap_strip(cell, device, x1, x2, y):
 
 def tap_row_y(row):
     return snap(row.y_high + TAP_GAP)
+
+
+def body_tap(cell, device, drawn, port="B"):
+    """Tap strip above a row, labelled as `port`; returns its top edge."""
+    tap_y = tap_row_y(drawn)
+    metal = draw_tap_strip(cell, device, drawn.x1, drawn.x2, tap_y)
+    if port:
+        draw.label(cell, "met1", port, metal)
+    return snap(tap_y + TAP_HEIGHT)
 
 
 def draw_well(cell, device, x1, y1, x2, y2):

@@ -1,0 +1,69 @@
+* switch.sp   on-resistance of each switch cell against kit devices
+* ----------------------------------------------------------------------------
+* Each switch is on (EN at vdd, ENB at 0) with 50 mV across it, at 0.3 V
+* where the nfet carries most current and at 1.5 V where the pfet does,
+* beside a kit nfet and pfet of the asked sizes. The bench prints the
+* ratio of the two currents at each level.
+
+Vdd    vdd  0  {vdd}
+Ven    en   0  {vdd}
+Venb   enb  0  0
+Vlow   low  0  0.3
+Vhigh  high 0  1.5
+Vlowz  lowz 0  0.25
+Vhighz highz 0 1.45
+
+* Sizes are written out, not passed as subcircuit parameters, because the
+* models are binned and a computed w of 1.0 can land in the next bin.
+
+X1l    low  z1l  en enb vdd 0  switch_wn1p0_wp2p0_l0p15_f1
+X1h    high z1h  en enb vdd 0  switch_wn1p0_wp2p0_l0p15_f1
+XR1ln  low  en  r1l 0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=1
+XR1lp  low  enb r1l vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 m=1
+XR1hn  high en  r1h 0   sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=1
+XR1hp  high enb r1h vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 m=1
+
+X2l    low  z2l  en enb vdd 0  switch_wn2p0_wp1p0_l0p15_f1
+X2h    high z2h  en enb vdd 0  switch_wn2p0_wp1p0_l0p15_f1
+XR2ln  low  en  r2l 0   sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 m=1
+XR2lp  low  enb r2l vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=1
+XR2hn  high en  r2h 0   sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 m=1
+XR2hp  high enb r2h vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=1
+
+X3l    low  z3l  en enb vdd 0  switch_wn4p0_wp8p0_l0p15_f4
+X3h    high z3h  en enb vdd 0  switch_wn4p0_wp8p0_l0p15_f4
+XR3ln  low  en  r3l 0   sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=4
+XR3lp  low  enb r3l vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 m=4
+XR3hn  high en  r3h 0   sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=4
+XR3hp  high enb r3h vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 m=4
+
+V1l  z1l  lowz  0
+V1h  z1h  highz 0
+VR1l r1l  lowz  0
+VR1h r1h  highz 0
+V2l  z2l  lowz  0
+V2h  z2h  highz 0
+VR2l r2l  lowz  0
+VR2h r2h  highz 0
+V3l  z3l  lowz  0
+V3h  z3h  highz 0
+VR3l r3l  lowz  0
+VR3h r3h  highz 0
+
+.control
+op
+let low1 = i(V1l) / i(VR1l)
+let high1 = i(V1h) / i(VR1h)
+let low2 = i(V2l) / i(VR2l)
+let high2 = i(V2h) / i(VR2h)
+let low3 = i(V3l) / i(VR3l)
+let high3 = i(V3h) / i(VR3h)
+echo "switch_wn1p0_wp2p0_l0p15_f1_low_ratio = $&low1"
+echo "switch_wn1p0_wp2p0_l0p15_f1_high_ratio = $&high1"
+echo "switch_wn2p0_wp1p0_l0p15_f1_low_ratio = $&low2"
+echo "switch_wn2p0_wp1p0_l0p15_f1_high_ratio = $&high2"
+echo "switch_wn4p0_wp8p0_l0p15_f4_low_ratio = $&low3"
+echo "switch_wn4p0_wp8p0_l0p15_f4_high_ratio = $&high3"
+.endc
+
+.end

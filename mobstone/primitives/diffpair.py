@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# diffpair.py   common-centroid differential pair
+# ----------------------------------------------------------------------------
+
+from mobstone import draw, tech
+from mobstone.primitives import params, pattern, row
+
+STYLES = ("abba", "cross")
+BODIES = ("tap", "source")
+DUMMIES_MAX = 4
+ROW_GAP = 0.40
+DRAINS = {"A": "DA", "B": "DB"}
+GATES = {"A": "GA", "B": "GB"}
+
+
+def name(device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", dummies=1, body="tap", **_):
+    prefix = device.split("_")[0][0]
+    text = f"{prefix}pair_{style}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}_d{dummies}"
+    return text + ("_sourcebody" if body == "source" else "")
+
+
+def expected(device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", dummies=1, **_):
+    rows = 2 if style == "cross" else 1
+    found = [(device, w, l, fingers, "DA"), (device, w, l, fingers, "DB")]
+    if dummies:
+        found.append((device, w, l, 2 * dummies * rows, pattern.DUMMY))
+    return found
+
+
+def rows_of(style, fingers):
+    """Finger labels of each row, bottom row first.
+
+    An ABBA row of a multiple of four fingers a side is built from finger
+    pairs that share a drain strip, so it ends on the source and both drains
+    see the same diffusion. Otherwise the groups are single fingers and the
+    row ends on DA.
+    """
+    if style == "abba" and fingers % 4 == 0:
+        return [[label for label in "ABBA" * (fingers // 4) for _ in range(2)]]
+    if style == "abba":
+        return [list("ABBA" * (fingers // 2))]
+    half = fingers // 2
+    return [["A"] * half + ["B"] * half, ["B"] * half + ["A"] * half]
+
+
+def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", dummies=1, body="tap"):
+    """Differential pair of devices A and B, ports DA DB GA GB S, and B unless tied.
+
+    `fingers` is per side. Style "abba" is one row of ABBA groups and
+    "cross" two rows, AB over BA, with each quadrant holding half of a
+    side's fingers. Either way both devices have their centroid on the
+    cell's centre. `dummies` shorted fingers close each row end. Body
+    "source" ties the pfet's own nwell to the common source S.
+    """
+    info, w, l, fingers = params.mos(device, w, l, fingers)
+    params.choice("style", style, STYLES)
+    params.choice("body", body, BODIES)
+    dummies = params.count("dummies", dummies, 0, DUMMIES_MAX)
+    if fingers % 2:
+        raise ValueError(f"fingers: {fingers} per side is not even; both styles split a side in two")
+    if body == "source" and info["well"] is None:
+        raise ValueError(f"body: source needs a well of the pair's own, which {device} has not")
+
+    cell = layout.create_cell(name(device, w, l, fingers, style, dummies, body))
+    drawn = []
+    y0 = 0.0
+    for labels in rows_of(style, fingers):
+        gates = [GATES[label] for label in labels]
+        strips = pattern.strip_nets(labels, DRAINS, "S")
+        gates, strips = pattern.add_dummies(gates, strips, dummies, "S")
+        if drawn:
+            y0 = row.snap(drawn[-1].y_high + ROW_GAP + row.depth(l, len(set(gates))))
+        drawn.append(row.draw_row(cell, device, w, l, gates, strips, 0.0, y0))
+    top_row = drawn[-1]
+    tap_middle = row.snap(row.tap_row_y(top_row) + row.TAP_HEIGHT / 2)
+    row.finish(cell, drawn, {"S": tap_middle} if body == "source" else None)
+
+    top = row.body_tap(cell, device, top_row, "B" if body == "tap" else None)
+    row.draw_well(cell, device, top_row.x1, drawn[0].diff[1], top_row.x2, top)
+
+    for net in ("DA", "DB", "GA", "GB", "S"):
+        track = track_of(drawn, net)
+        draw.label(cell, "met2", net, draw.box(top_row.x1, track.y1, top_row.x2, track.y2))
+
+    layout_rows = []
+    for labels in rows_of(style, fingers):
+        layout_rows.append("X" * dummies + "".join(labels) + "X" * dummies)
+    cell.set_property("pattern", "/".join(layout_rows))
+    cell.set_property("ports", "DA DB GA GB S" + (" B" if body == "tap" else ""))
+    return draw.to_origin(cell)
+
+
+def track_of(rows, net):
+    for drawn in rows:
+        try:
+            return drawn.track(net)
+        except KeyError:
+            continue
+    raise KeyError(net)

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# mirror.py   interdigitated current mirror with dummies
+# ----------------------------------------------------------------------------
+
+from mobstone import draw, tech
+from mobstone.primitives import params, pattern, row
+
+RATIO_MAX = 32
+DUMMIES_MAX = 4
+
+
+def name(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1, **_):
+    prefix = device.split("_")[0][0]
+    return (f"{prefix}mirror_{ratio[0]}to{ratio[1]}_w{draw.fmt(w)}_l{draw.fmt(l)}"
+            f"_u{unit}_d{dummies}")
+
+
+def expected(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1, **_):
+    found = [(device, w, l, ratio[0] * unit, "DA"), (device, w, l, ratio[1] * unit, "DB")]
+    if dummies:
+        found.append((device, w, l, 2 * dummies, pattern.DUMMY))
+    return found
+
+
+def check(device, w, l, ratio, unit, dummies):
+    info, w, l, _ = params.mos(device, w, l, 1)
+    if not isinstance(ratio, (tuple, list)) or len(ratio) != 2:
+        raise ValueError(f"ratio: {ratio!r} is not a pair a:b")
+    ratio = (params.count("ratio", ratio[0], 1, RATIO_MAX), params.count("ratio", ratio[1], 1, RATIO_MAX))
+    unit = params.count("unit", unit, 2, tech.FINGERS_MAX)
+    if unit % 2:
+        raise ValueError(f"unit: {unit} fingers is not even; a unit's fingers pair up around their drain strips")
+    dummies = params.count("dummies", dummies, 0, DUMMIES_MAX)
+    return info, w, l, ratio, unit, dummies
+
+
+def finger_pattern(ratio, unit):
+    """Fingers of devices A and B, in pairs around their drain strips."""
+    pairs = pattern.symmetric({"A": ratio[0] * unit // 2, "B": ratio[1] * unit // 2})
+    return [label for label in pairs for _ in range(2)]
+
+
+def mirror(layout, device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1):
+    """Current mirror of devices A and B in a ratio a:b, ports DA DB G S B.
+
+    Each unit is `unit` fingers. Units of A and B are interdigitated in
+    pairs of fingers that share a drain strip, and placed so that both
+    devices have their centroid on the row centre. `dummies` shorted
+    fingers close each end. The gate is common and the source shared. The
+    cell property "pattern" holds the finger pattern (X for a dummy).
+    """
+    info, w, l, ratio, unit, dummies = check(device, w, l, ratio, unit, dummies)
+
+    fingers = finger_pattern(ratio, unit)
+    strips = pattern.strip_nets(fingers, {"A": "DA", "B": "DB"}, "S")
+    gates, strips = pattern.add_dummies(["G"] * len(fingers), strips, dummies, "S")
+
+    cell = layout.create_cell(name(device, w, l, ratio, unit, dummies))
+    drawn = row.draw_row(cell, device, w, l, gates, strips)
+    row.finish(cell, [drawn])
+    top = row.body_tap(cell, device, drawn)
+    row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
+
+    for net in ("DA", "DB", "G", "S"):
+        track = drawn.track(net)
+        draw.label(cell, "met2", net, draw.box(drawn.x1, track.y1, drawn.x2, track.y2))
+    full = "X" * dummies + "".join(fingers) + "X" * dummies
+    cell.set_property("pattern", full)
+    cell.set_property("ports", "DA DB G S B")
+    return draw.to_origin(cell)
