@@ -6,21 +6,18 @@ import argparse
 import pathlib
 import sys
 
-import klayout.db as kdb
-
-from mobstone import catalogue, lef, tech
+from mobstone import catalogue, draw, lef
 
 
 def build_cell(entry, gds_folder, lef_folder):
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
+    layout = draw.new_layout()
     cell = entry.build(layout)
     gds_folder.mkdir(parents=True, exist_ok=True)
     lef_folder.mkdir(parents=True, exist_ok=True)
     gds_path = gds_folder / f"{entry.name}.gds"
     layout.write(str(gds_path))
     (lef_folder / f"{entry.name}.lef").write_text(lef.write(cell))
-    return gds_path
+    return gds_path, cell.property("pattern")
 
 
 def main(argv=None):
@@ -35,8 +32,8 @@ def main(argv=None):
         parser.error(f"not in the catalogue: {' '.join(unknown)}")
     out = pathlib.Path(options.out)
     for name in names:
-        path = build_cell(catalogue.CELLS[name], out / "gds", out / "lef")
-        print(f"wrote {path}")
+        path, pattern = build_cell(catalogue.CELLS[name], out / "gds", out / "lef")
+        print(f"wrote {path}" + (f", finger pattern {pattern}" if pattern else ""))
     return 0
 
 

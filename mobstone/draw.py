@@ -11,6 +11,12 @@ from mobstone import tech
 STEP = tech.to_dbu(tech.GRID)
 
 
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
 def layer(layout, name):
     number, datatype = tech.LAYERS[name]
     return layout.layer(number, datatype)

@@ -77,6 +77,102 @@ def test_check_command(capsys):
 
 
 # ----------------------------------------------------------------------------
+# Mirror, pair and switch cells
+# ----------------------------------------------------------------------------
+
+MATCHED = (catalogue.names(catalogue.MIRROR) + catalogue.names(catalogue.PAIR)
+           + catalogue.names(catalogue.SWITCH))
+SWITCH_WIDTHS = {"nfet_01v8": "wn", "pfet_01v8": "wp"}
+
+
+def problems_by_net(found, expected):
+    """Problems of each expected entry, keyed by its net."""
+    return {entry[4]: devices.compare(found, *entry) for entry in expected}
+
+
+def expected_as(name, other):
+    """Transistors of the other cell, drawn at this cell's w and l."""
+    own = catalogue.CELLS[name].parameters
+    entry = catalogue.CELLS[other]
+    parameters = {**entry.parameters, "w": own["w"], "l": own["l"]}
+    return catalogue.Entry(entry.name, entry.generator, parameters).expected()
+
+
+def test_catalogue_has_matched_cells():
+    for generator in (catalogue.MIRROR, catalogue.PAIR, catalogue.SWITCH):
+        assert catalogue.names(generator), f"no {generator} cells in the catalogue"
+
+
+@pytest.mark.parametrize("name", MATCHED)
+def test_matched_cell_matches_catalogue(name):
+    found = extracted(name)
+    problems = problems_by_net(found, catalogue.CELLS[name].expected())
+    assert all(value == [] for value in problems.values()), problems
+
+
+# Only the ratio differs, 2 fingers against 8 on each drain
+@pytest.mark.parametrize("name, other, expected", [
+    ("nmirror_1to4_w1p0_l0p5_u2_d1", "nmirror_4to1_w0p5_l1p0_u2_d1",
+     {"DA": ["2 fingers, catalogue 8"], "DB": ["8 fingers, catalogue 2"], "dummy": []}),
+    ("nmirror_4to1_w0p5_l1p0_u2_d1", "nmirror_1to4_w1p0_l0p5_u2_d1",
+     {"DA": ["8 fingers, catalogue 2"], "DB": ["2 fingers, catalogue 8"], "dummy": []}),
+])
+def test_swapped_ratio_is_caught(name, other, expected):
+    found = extracted(name)
+    assert problems_by_net(found, expected_as(name, other)) == expected
+
+
+# The ABBA and cross pairs have w and l exchanged
+@pytest.mark.parametrize("name, other", [
+    ("npair_abba_w1p0_l0p5_f2_d1",  "npair_cross_w0p5_l1p0_f2_d1"),
+    ("npair_cross_w0p5_l1p0_f2_d1", "npair_abba_w1p0_l0p5_f2_d1"),
+])
+def test_pair_w_and_l_swap_is_caught(name, other):
+    found = extracted(name)
+    own = catalogue.CELLS[name].parameters
+    swapped = catalogue.CELLS[other].parameters
+    parameters = {**own, "w": swapped["w"], "l": swapped["l"]}
+    expected = catalogue.Entry(name, catalogue.PAIR, parameters).expected()
+
+    problems = problems_by_net(found, expected)
+    assert sorted(problems) == ["DA", "DB", "dummy"]
+    for net, found_problems in problems.items():
+        assert [problem.split()[0] for problem in found_problems] == ["w", "l"], net
+
+
+@pytest.mark.parametrize("name, other", [
+    ("switch_wn1p0_wp2p0_l0p15_f1", "switch_wn2p0_wp1p0_l0p15_f1"),
+    ("switch_wn2p0_wp1p0_l0p15_f1", "switch_wn1p0_wp2p0_l0p15_f1"),
+])
+def test_switch_width_swap_is_caught(name, other):
+    found = extracted(name)
+    own = catalogue.CELLS[name].parameters
+    swapped = catalogue.CELLS[other].parameters
+    expected = catalogue.CELLS[other].expected()
+    assert len(expected) == 2
+    for device, w, l, fingers, net in expected:
+        width_name = SWITCH_WIDTHS[device]
+        problems = devices.compare(found, device, w, l, fingers, net)
+        assert problems == [f"w {own[width_name]:g} um, catalogue {swapped[width_name]:g} um"], device
+
+
+def test_cross_pair_dummies():
+    found = extracted("npair_cross_w0p5_l1p0_f2_d1")
+    dummies = sorted((item.diffusion, item.gate, item.fingers) for item in found if devices.is_dummy(item))
+    assert dummies == [(("DA", "DA"), "S", 2), (("DB", "DB"), "S", 2)]
+
+    # both nets counted as one entry
+    assert devices.compare(found, "nfet_01v8", 0.5, 1.0, 4, devices.DUMMY) == []
+    assert devices.compare(found, "nfet_01v8", 0.5, 1.0, 2, devices.DUMMY) == ["4 fingers, catalogue 2"]
+    assert devices.compare(found, "nfet_01v8", 0.5, 1.0, 6, devices.DUMMY) == ["4 fingers, catalogue 6"]
+
+
+def test_missing_dummies_are_reported():
+    found = [item for item in extracted("npair_cross_w0p5_l1p0_f2_d1") if not devices.is_dummy(item)]
+    assert devices.compare(found, "nfet_01v8", 0.5, 1.0, 4, devices.DUMMY) != []
+
+
+# ----------------------------------------------------------------------------
 # Comparison limits
 # ----------------------------------------------------------------------------
 

@@ -9,12 +9,6 @@ from mobstone import draw, tech
 from mobstone.primitives import guardring
 
 
-def new_layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def step(value, steps):
     return round(value + steps * tech.GRID, 4)
 
@@ -36,7 +30,7 @@ LIMITS = [
 @pytest.mark.parametrize("kind", sorted(guardring.KINDS))
 @pytest.mark.parametrize("parameter, inside, past", LIMITS)
 def test_limits(kind, parameter, inside, past):
-    layout = new_layout()
+    layout = draw.new_layout()
     with pytest.raises(ValueError) as error:
         guardring.guard_ring(layout, kind=kind, **{parameter: past})
     message = str(error.value)
@@ -56,7 +50,7 @@ def test_limits(kind, parameter, inside, past):
     ({"ring": True},         "ring"),
 ])
 def test_bad_parameters(parameters, parameter):
-    layout = new_layout()
+    layout = draw.new_layout()
     with pytest.raises(ValueError, match=f"^{parameter}: "):
         guardring.guard_ring(layout, **parameters)
     assert layout.cells() == 0
@@ -72,7 +66,7 @@ def region(cell, name):
 
 @pytest.mark.parametrize("kind, width, height", [("p", 10.0, 5.0), ("n", 5.0, 10.0)])
 def test_ring_encloses_asked_area(kind, width, height):
-    layout = new_layout()
+    layout = draw.new_layout()
     cell = guardring.guard_ring(layout, kind=kind, width=width, height=height, ring=0.5)
     tap = region(cell, "tap")
     outer = tap.bbox()

@@ -9,12 +9,6 @@ from mobstone import draw, tech
 from mobstone.primitives import mos
 
 
-def new_layout():
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def grid_steps(value, steps):
     return round(value + steps * tech.GRID, 4)
 
@@ -55,7 +49,7 @@ def check_refused(layout, cells_before, error, parameter, value_text, limit_text
 
 @pytest.mark.parametrize("device, parameter, inside, past, limit", LIMITS)
 def test_past_limit_raises(device, parameter, inside, past, limit):
-    layout = new_layout()
+    layout = draw.new_layout()
     cells_before = layout.cells()
     with pytest.raises(ValueError) as error:
         mos.mos(layout, device=device, **{parameter: past})
@@ -64,7 +58,7 @@ def test_past_limit_raises(device, parameter, inside, past, limit):
 
 @pytest.mark.parametrize("device, parameter, inside, past, limit", LIMITS)
 def test_inside_limit_draws(device, parameter, inside, past, limit):
-    layout = new_layout()
+    layout = draw.new_layout()
     cells_before = layout.cells()
     cell = mos.mos(layout, device=device, **{parameter: inside})
     assert layout.cells() == cells_before + 1
@@ -90,7 +84,7 @@ REFUSED = [
 
 @pytest.mark.parametrize("parameters, parameter, value_text, limit_text", REFUSED)
 def test_bad_parameter_raises(parameters, parameter, value_text, limit_text):
-    layout = new_layout()
+    layout = draw.new_layout()
     cells_before = layout.cells()
     with pytest.raises(ValueError) as error:
         mos.mos(layout, **parameters)
@@ -112,7 +106,7 @@ NAMES = [
 
 @pytest.mark.parametrize("parameters, expected", NAMES, ids=[item[1] for item in NAMES])
 def test_cell_name(parameters, expected):
-    layout = new_layout()
+    layout = draw.new_layout()
     assert mos.mos(layout, **parameters).name == expected
     assert layout.cells() == 1
 
@@ -138,8 +132,8 @@ def pin_texts(cell):
 
 def test_gate_top_mirrors_gate_bottom():
     parameters = {"w": 1.0, "l": 0.5, "fingers": 2}
-    bottom_layout = new_layout()
-    top_layout = new_layout()
+    bottom_layout = draw.new_layout()
+    top_layout = draw.new_layout()
     bottom = mos.mos(bottom_layout, gate="bottom", **parameters)
     top = mos.mos(top_layout, gate="top", **parameters)
 

@@ -13,8 +13,8 @@ Vhigh  high 0  1.5
 Vlowz  lowz 0  0.25
 Vhighz highz 0 1.45
 
-* Sizes are written out, not passed as subcircuit parameters, because the
-* models are binned and a computed w of 1.0 can land in the next bin.
+* Sizes are written out. Passed as subcircuit parameters they gave
+* currents up to 1.3% off at ff_cold with ngbehavior=hsa.
 
 X1l    low  z1l  en enb vdd 0  switch_wn1p0_wp2p0_l0p15_f1
 X1h    high z1h  en enb vdd 0  switch_wn1p0_wp2p0_l0p15_f1

@@ -9,13 +9,13 @@ RATIO_MAX = 32
 DUMMIES_MAX = 4
 
 
-def name(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1, **_):
+def name(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummies=1, **_):
     prefix = device.split("_")[0][0]
     return (f"{prefix}mirror_{ratio[0]}to{ratio[1]}_w{draw.fmt(w)}_l{draw.fmt(l)}"
             f"_u{unit}_d{dummies}")
 
 
-def expected(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1, **_):
+def expected(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummies=1, **_):
     found = [(device, w, l, ratio[0] * unit, "DA"), (device, w, l, ratio[1] * unit, "DB")]
     if dummies:
         found.append((device, w, l, 2 * dummies, pattern.DUMMY))
@@ -40,7 +40,7 @@ def finger_pattern(ratio, unit):
     return [label for label in pairs for _ in range(2)]
 
 
-def mirror(layout, device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=2, dummies=1):
+def mirror(layout, device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummies=1):
     """Current mirror of devices A and B in a ratio a:b, ports DA DB G S B.
 
     Each unit is `unit` fingers. Units of A and B are interdigitated in
