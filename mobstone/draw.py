@@ -45,11 +45,6 @@ def rect(cell, name, x1, y1, x2, y2):
     return shape_box
 
 
-def rect_nm(cell, name, shape_box):
-    cell.shapes(layer(cell.layout(), name)).insert(shape_box)
-    return shape_box
-
-
 # ----------------------------------------------------------------------------
 # Cut arrays
 # ----------------------------------------------------------------------------

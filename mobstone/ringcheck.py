@@ -128,8 +128,6 @@ def main(argv=None):
     parser.add_argument("--built", metavar="FOLDER",
                         help="check every guard ring of the catalogue in FOLDER/CELL.gds")
     parser.add_argument("--cell", help="ring cell (default: the file's name)")
-    parser.add_argument("--figures", action="store_true",
-                        help="print bench figures (closed, licon_gap_um, mcon_gap_um) instead")
     options = parser.parse_args(argv)
     if options.built:
         from mobstone import catalogue
@@ -146,18 +144,11 @@ def main(argv=None):
         except RingError as error:
             failed += 1
             print(f"FAIL {cell_name}: {error}")
-            if options.figures:
-                print("closed = 0")
-            continue
-        if options.figures:
-            print("closed = 1")
-            for name, gap in figures.items():
-                print(f"{name}_gap_um = {gap:.3f}")
             continue
         pitches = ", ".join(f"{name} {gap:.3f} um" for name, gap in figures.items())
         print(f"PASS {cell_name}: closed on {', '.join(RING_LAYERS)}; largest contact gap {pitches}")
     print(f"{len(options.layouts)} rings checked, {failed} failed")
-    return 0 if options.figures or not failed else 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

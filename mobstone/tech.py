@@ -142,8 +142,6 @@ ENCLOSURE = {
     ("via3", "met4"): ("met4.3", "met4.3"),
 }
 
-WIDTH = {"li1": "li.1", "met1": "met1.1", "met2": "met2.1", "met3": "met3.1", "met4": "met4.1"}
-SPACE = {"li1": "li.3", "met1": "met1.2", "met2": "met2.2", "met3": "met3.2", "met4": "met4.2"}
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -186,12 +184,3 @@ def to_dbu(value):
 def on_grid(value):
     steps = value / GRID
     return abs(steps - round(steps)) < 1e-6
-
-
-def snap_up(value):
-    """Round up to the manufacturing grid, in um."""
-    steps = value / GRID
-    whole = round(steps)
-    if abs(steps - whole) < 1e-6:
-        return whole * GRID
-    return (int(steps) + 1) * GRID

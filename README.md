@@ -13,6 +13,8 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 
 `make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. CI runs `.ci/run`, which does all of the above with an empty home folder.
 
+Two checks of the library's own run on the built cells. `make ringcheck` holds every guard ring to the continuity check, and `make devices` reports the width, length and finger count of every extracted transistor against the catalogue. The tests run both.
+
 ## 2. Sign-off
 
 `signoff` is the project's sign-off command. It runs the PDK's KLayout DRC deck and Magic's full rules, Magic extraction and netgen LVS, checks the LEF abstracts, and holds every specification row over its corners. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. Items that are not met or not built yet stand in `signoff/pending`, one row each, and are printed by CI.
