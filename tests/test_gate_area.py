@@ -16,7 +16,7 @@ TOLERANCE = 1e-3
 
 MOS_CELLS = [entry for entry in catalogue.PRIMITIVES if entry.generator == catalogue.MOS]
 
-# worked by hand from the catalogue parameters, um2
+# hand calculation from the catalogue parameters, um2
 HAND_AREAS = {
     "nfet_w1p0_l0p5_f2":  1.0,    # 1.0 x 0.5 x 2
     "nfet_w0p5_l1p0_f4":  2.0,    # 0.5 x 1.0 x 4

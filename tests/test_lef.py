@@ -19,7 +19,7 @@ def test_pins_follow_the_port_order():
     text = lef.write(cell)
     assert pins(text) == ["D", "G", "S", "B"]
 
-    # size by hand: the bounding box of the drawn cell
+    # size: the bounding box of the drawn cell
     frame = cell.dbbox()
     assert f"SIZE {frame.width():.3f} BY {frame.height():.3f} ;" in text
 
