@@ -23,6 +23,8 @@ LI_PAD = 0.35
 TRACK = 0.30
 TRACK_SPACE = 0.20
 TRACK_MARGIN = 0.30
+GATE_TRACK_GAP = 0.25
+DIFF_TRACK_GAP = 0.30
 JUMPER_PITCH = 0.50
 TAP_HEIGHT = CONTACT + 2 * 0.06
 TAP_GAP = 0.25
@@ -44,11 +46,9 @@ class Track:
 class Row:
     """What a drawn row offers to the cell around it."""
 
-    device: str
     x1: float
     x2: float
     diff: tuple
-    fingers: list = field(default_factory=list)
     gate_tracks: list = field(default_factory=list)
     diff_tracks: list = field(default_factory=list)
     y_low: float = 0.0
@@ -112,7 +112,7 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
 
     # source and drain contacts
     half = CONTACT / 2
-    strip_low, strip_high = [], []
+    strip_low = []
     for x in strip_x:
         licons = draw.cut_array(cell, "licon", x - half, y0 + R("licon.5c"), x + half, y0 + w - R("licon.5c"))
         span = draw.bounds(licons)
@@ -123,7 +123,6 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         mcons = draw.cut_array(cell, "mcon", x - half, li_low, x + half, li_high, columns=1)
         span = draw.bounds(mcons)
         strip_low.append(snap(min(y0, span.bottom * tech.DBU - R("met1.5"))))
-        strip_high.append(snap(max(y0 + w, span.top * tech.DBU + R("met1.5"))))
 
     # gate heads
     levels = head_levels(l)
@@ -152,12 +151,12 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
     gate_nets = order(gates)
     strip_nets = order(strips)
     gate_tracks = []
-    top = snap(lowest_head - TRACK_SPACE - 0.05)
+    top = snap(lowest_head - GATE_TRACK_GAP)
     for net in gate_nets:
         gate_tracks.append(Track(net, snap(top - TRACK), top))
         top = snap(top - TRACK - TRACK_SPACE)
     diff_tracks = []
-    bottom = snap(y0 + w + TRACK_SPACE + 0.10)
+    bottom = snap(y0 + w + DIFF_TRACK_GAP)
     for net in strip_nets:
         diff_tracks.append(Track(net, bottom, snap(bottom + TRACK)))
         bottom = snap(bottom + TRACK + TRACK_SPACE)
@@ -179,8 +178,8 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         draw.rect(cell, "met1", x - strap, strip_low[index], x + strap, track.middle + via_reach)
         via(cell, x, track.middle)
 
-    return Row(device=device, x1=snap(x0 - TRACK_MARGIN), x2=snap(x0 + width + TRACK_MARGIN),
-               diff=(x0, y0, x0 + width, y0 + w), fingers=gate_x,
+    return Row(x1=snap(x0 - TRACK_MARGIN), x2=snap(x0 + width + TRACK_MARGIN),
+               diff=(x0, y0, x0 + width, y0 + w),
                gate_tracks=gate_tracks, diff_tracks=diff_tracks,
                y_low=gate_tracks[-1].y1, y_high=diff_tracks[-1].y2)
 
@@ -189,7 +188,7 @@ def depth(l, gate_nets):
     """Height from the lowest gate track to the bottom of the diffusion."""
     levels = head_levels(l)
     heads = HEAD_GAP + levels * HEAD_HEIGHT + (levels - 1) * R("poly.2")
-    return snap(heads + TRACK_SPACE + 0.05 + gate_nets * TRACK + (gate_nets - 1) * TRACK_SPACE)
+    return snap(heads + GATE_TRACK_GAP + gate_nets * TRACK + (gate_nets - 1) * TRACK_SPACE)
 
 
 def finish(cell, rows, ties=None):
