@@ -324,4 +324,7 @@ cause inside the models was not traced further.
 cells of sections 1 to 6 on the tree of commit addee49, with DRC, LVS,
 extraction, LEF, originality, the benches of every transistor cell at tt,
 ss_hot and ff_cold, and the planted fault ``guard_ring_open`` caught. In
-that run every bench ratio lay within 0.1% of its target.
+that run every bench ratio lay within 0.1% of its target. The same command,
+run by ``.ci/run`` on a clean clone of commit 3d809c8, ended SIGNOFF PASS
+again, and the layouts and LEFs of the later commits that only reorganise
+the drawing code are identical to that build.

@@ -78,9 +78,7 @@ def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", 
     top = row.body_tap(cell, device, top_row, "B" if body == "tap" else None)
     row.draw_well(cell, device, top_row.x1, drawn[0].diff[1], top_row.x2, top)
 
-    for net in ("DA", "DB", "GA", "GB", "S"):
-        track = track_of(drawn, net)
-        draw.label(cell, "met2", net, draw.box(top_row.x1, track.y1, top_row.x2, track.y2))
+    row.label_tracks(cell, drawn, ("DA", "DB", "GA", "GB", "S"))
 
     layout_rows = []
     for labels in rows_of(style, fingers):
@@ -88,12 +86,3 @@ def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", 
     cell.set_property("pattern", "/".join(layout_rows))
     cell.set_property("ports", "DA DB GA GB S" + (" B" if body == "tap" else ""))
     return draw.to_origin(cell)
-
-
-def track_of(rows, net):
-    for drawn in rows:
-        try:
-            return drawn.track(net)
-        except KeyError:
-            continue
-    raise KeyError(net)

@@ -61,9 +61,7 @@ def mirror(layout, device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummi
     top = row.body_tap(cell, device, drawn)
     row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
 
-    for net in ("DA", "DB", "G", "S"):
-        track = drawn.track(net)
-        draw.label(cell, "met2", net, draw.box(drawn.x1, track.y1, drawn.x2, track.y2))
+    row.label_tracks(cell, [drawn], ("DA", "DB", "G", "S"))
     full = "X" * dummies + "".join(fingers) + "X" * dummies
     cell.set_property("pattern", full)
     cell.set_property("ports", "DA DB G S B")

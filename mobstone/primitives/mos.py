@@ -48,9 +48,7 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
         top = row.body_tap(cell, device, drawn)
     row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
 
-    for net in ("D", "S", "G"):
-        track = drawn.track(net)
-        draw.label(cell, "met2", net, draw.box(drawn.x1, track.y1, drawn.x2, track.y2))
+    row.label_tracks(cell, [drawn], ("D", "S", "G"))
 
     cell.set_property("ports", "D G S B" if body == "tap" else "D G S")
     if gate == "top":

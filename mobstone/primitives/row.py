@@ -54,12 +54,6 @@ class Row:
     y_low: float = 0.0
     y_high: float = 0.0
 
-    def track(self, net):
-        for item in self.diff_tracks + self.gate_tracks:
-            if item.net == net:
-                return item
-        raise KeyError(net)
-
 
 def order(nets):
     seen = []
@@ -217,13 +211,23 @@ def finish(cell, rows, ties=None):
         for item in own:
             via(cell, x, item.middle)
     if joined:
-        right = snap(right + len(joined) * JUMPER_PITCH + TRACK_MARGIN - JUMPER_PITCH + STRIP_METAL)
+        right = snap(right + (len(joined) - 1) * JUMPER_PITCH + STRIP_METAL + TRACK_MARGIN)
 
     for item in tracks:
         draw.rect(cell, "met2", left, item.y1, right, item.y2)
     for row in rows:
         row.x1, row.x2 = left, right
     return left, right
+
+
+def label_tracks(cell, rows, nets):
+    """Label each net on the first of its tracks, across the whole cell."""
+    for net in nets:
+        track = next((item for drawn in rows for item in drawn.diff_tracks + drawn.gate_tracks
+                      if item.net == net), None)
+        if track is None:
+            raise KeyError(net)
+        draw.label(cell, "met2", net, draw.box(rows[0].x1, track.y1, rows[0].x2, track.y2))
 
 
 def via(cell, x, y):

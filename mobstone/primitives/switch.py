@@ -41,8 +41,6 @@ def switch(layout, wn=1.0, wp=2.0, l=0.15, fingers=1):
     top = row.body_tap(cell, "pfet_01v8", high, "VDD")
     row.draw_well(cell, "pfet_01v8", high.x1, high.diff[1], high.x2, top)
 
-    for net, drawn in (("A", low), ("Z", low), ("EN", low), ("ENB", high)):
-        track = drawn.track(net)
-        draw.label(cell, "met2", net, draw.box(drawn.x1, track.y1, drawn.x2, track.y2))
+    row.label_tracks(cell, [low, high], ("A", "Z", "EN", "ENB"))
     cell.set_property("ports", "A Z EN ENB VDD VSS")
     return draw.to_origin(cell)
