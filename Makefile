@@ -34,10 +34,10 @@ extract: layouts
 # ----------------------------------------------------------------------------
 
 ringcheck: layouts
-	$(PYTHON) -m mobstone.ringcheck --built build/gds
+	$(PYTHON) -m mobstone.checks.ringcheck --built build/gds
 
 devices: extract
-	$(PYTHON) -m mobstone.devices --check
+	$(PYTHON) -m mobstone.checks.devices --check
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

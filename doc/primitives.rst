@@ -95,7 +95,7 @@ doubles the ratio, so the bench catches it.
 -----------------
 
 LVS merges parallel fingers, so it does not judge the finger count.
-``python -m mobstone.devices --check`` reads the netlists that
+``python -m mobstone.checks.devices --check`` reads the netlists that
 ``signoff extract`` writes to ``build/extracted/`` and reports the width per
 finger, the length and the finger count of every device, and compares them
 with the catalogue. Its tests hold the two nfet cells against their own
@@ -155,7 +155,7 @@ cell does.
 --------------------
 
 An open ring passes DRC and, being one net, often LVS too. The library's
-own check (``python -m mobstone.ringcheck``, run on every built ring by
+own check (``python -m mobstone.checks.ringcheck``, run on every built ring by
 ``make ringcheck``) reads the layout and passes a ring only where all of
 the following hold:
 

@@ -6,7 +6,8 @@ import pathlib
 
 import pytest
 
-from mobstone import catalogue, devices
+from mobstone import catalogue
+from mobstone.checks import devices
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"

@@ -9,7 +9,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from mobstone import catalogue, ringcheck, tech
+from mobstone import catalogue, tech
+from mobstone.checks import ringcheck
 from mobstone.primitives import guardring
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -322,7 +323,7 @@ def test_unknown_cell_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def run_check(*paths):
-    return subprocess.run([sys.executable, "-m", "mobstone.ringcheck", *map(str, paths)],
+    return subprocess.run([sys.executable, "-m", "mobstone.checks.ringcheck", *map(str, paths)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
