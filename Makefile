@@ -9,7 +9,7 @@ STAMP       := $(VENV)/.installed
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layouts extract ringcheck devices test signoff release clean
+.PHONY: all layouts extract ringcheck placement devices test signoff release clean
 
 all: layouts extract
 
@@ -35,6 +35,9 @@ extract: layouts
 
 ringcheck: layouts
 	$(PYTHON) -m mobstone.checks.ringcheck --built build/gds
+
+placement: layouts
+	$(PYTHON) -m mobstone.checks.placement --built build/gds
 
 devices: extract
 	$(PYTHON) -m mobstone.checks.devices --check

@@ -61,6 +61,26 @@ PRIMITIVES = [
     Entry("switch_wn1p0_wp2p0_l0p15_f1", SWITCH, {"wn": 1.0, "wp": 2.0, "l": 0.15, "fingers": 1}),
     Entry("switch_wn2p0_wp1p0_l0p15_f1", SWITCH, {"wn": 2.0, "wp": 1.0, "l": 0.15, "fingers": 1}),
     Entry("switch_wn4p0_wp8p0_l0p15_f4", SWITCH, {"wn": 4.0, "wp": 8.0, "l": 0.15, "fingers": 4}),
+
+    # edge set: the minimum of each primitive, odd grid steps, the widest
+    # single fingers, a wide cross pair and a 1:1 mirror
+    Entry("nfet_w0p42_l0p15_f1", MOS, {"device": "nfet_01v8", "w": 0.42, "l": 0.15, "fingers": 1}),
+    Entry("pring_w1p0_h1p0_r0p29", RING, {"kind": "p", "width": 1.0, "height": 1.0, "ring": 0.29}),
+    Entry("nmirror_1to1_w0p42_l0p15_u2_d0", MIRROR,
+          {"device": "nfet_01v8", "w": 0.42, "l": 0.15, "ratio": (1, 1), "unit": 2, "dummies": 0}),
+    Entry("npair_abba_w0p42_l0p15_f2_d0", PAIR,
+          {"device": "nfet_01v8", "w": 0.42, "l": 0.15, "fingers": 2, "style": "abba", "dummies": 0}),
+    Entry("switch_wn0p42_wp0p42_l0p15_f1", SWITCH, {"wn": 0.42, "wp": 0.42, "l": 0.15, "fingers": 1}),
+    Entry("pmirror_3to5_w1p0_l1p005_u2_d1", MIRROR,
+          {"device": "pfet_01v8", "w": 1.0, "l": 1.005, "ratio": (3, 5), "unit": 2, "dummies": 1}),
+    Entry("nring_w6p0_h4p0_r0p745", RING, {"kind": "n", "width": 6.0, "height": 4.0, "ring": 0.745}),
+    Entry("nfet_w20p0_l0p15_f1", MOS, {"device": "nfet_01v8", "w": 20.0, "l": 0.15, "fingers": 1}),
+    Entry("pfet_w20p0_l0p15_f1", MOS, {"device": "pfet_01v8", "w": 20.0, "l": 0.15, "fingers": 1}),
+    Entry("ppair_cross_w8p0_l0p5_f4_d1_sourcebody", PAIR,
+          {"device": "pfet_01v8", "w": 8.0, "l": 0.5, "fingers": 4, "style": "cross", "dummies": 1,
+           "body": "source"}),
+    Entry("nmirror_1to1_w2p0_l1p0_u2_d1", MIRROR,
+          {"device": "nfet_01v8", "w": 2.0, "l": 1.0, "ratio": (1, 1), "unit": 2, "dummies": 1}),
 ]
 
 CELLS = {entry.name: entry for entry in PRIMITIVES}

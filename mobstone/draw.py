@@ -34,6 +34,11 @@ def down(value_nm):
     return (value_nm // STEP) * STEP
 
 
+def snap(value):
+    """um to the nearest grid point, in um."""
+    return round(round(value / tech.GRID) * tech.GRID, 4)
+
+
 def box(x1, y1, x2, y2):
     """Box in um, corners in any order."""
     return kdb.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))

@@ -115,8 +115,13 @@ RULES = {
     "capm.2a":    0.84,    # capm spacing
     "capm.3":     0.14,    # met3 enclosure of capm
     "capm.4":     0.14,    # capm enclosure of via3
-    "LU.2":       15.0,    # n-diff to p-tap, and p-diff to n-tap
+    "LU.2":       15.0,    # n-diff to p-tap
+    "LU.3":       15.0,    # p-diff to n-tap
 }
+
+# Magic grows 14.915 um from each tap contact for LU.2 and LU.3, so the
+# generators keep every diffusion within 14.5 um of a tap contact.
+LATCHUP_REACH = 14.5
 
 # ----------------------------------------------------------------------------
 # Contact and via cuts: layer below, cut, layer above

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import shutil
 
 import pytest
 
@@ -198,6 +199,40 @@ def test_compare_wants_exactly_one_device():
 
 
 # ----------------------------------------------------------------------------
+# Unclaimed transistors
+# ----------------------------------------------------------------------------
+
+def test_unclaimed_transistor_is_reported():
+    found = devices.read(CASES / "extra_transistor.spice")
+    expected = catalogue.CELLS["nfet_w1p0_l0p5_f2"].expected()
+    assert [devices.compare(found, *entry) for entry in expected] == [[]]
+    assert devices.mismatches(found, expected) == [
+        "sky130_fd_pr__nfet_01v8 gate G diffusion B S w 1 um l 0.5 um 1 fingers,"
+        " no catalogue entry claims it"
+    ]
+
+
+def test_every_device_claimed_passes():
+    expected = catalogue.CELLS["nfet_w1p0_l0p5_f2"].expected()
+    assert devices.mismatches(extracted("nfet_w1p0_l0p5_f2"), expected) == []
+
+
+def test_check_command_fails_on_unclaimed_transistor(tmp_path, capsys):
+    for name in catalogue.names():
+        if catalogue.CELLS[name].expected():
+            extracted(name)
+            shutil.copy(EXTRACTED / f"{name}.spice", tmp_path)
+    shutil.copy(CASES / "extra_transistor.spice", tmp_path / "nfet_w1p0_l0p5_f2.spice")
+
+    assert devices.main(["--check", "--folder", str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    failed = [line for line in lines if "no catalogue entry claims it" in line]
+    assert len(failed) == 1
+    assert failed[0].startswith("nfet_w1p0_l0p5_f2 ")
+    assert lines[-1].endswith(", 1 failed")
+
+
+# ----------------------------------------------------------------------------
 # Written netlists
 # ----------------------------------------------------------------------------
 
@@ -207,6 +242,11 @@ def test_suffixes_and_continuations():
         ("G", ("D", "S"), 1.0, 0.5, 3),
         ("D", ("D", "S"), 1.0, 0.5, 1),
     ]
+
+
+def test_capacitor_and_resistor_lines():
+    found = devices.read(CASES / "passives.spice")
+    assert [(item.gate, item.diffusion, item.fingers) for item in found] == [("G", ("D", "S"), 1)]
 
 
 @pytest.mark.parametrize("name, line", [
@@ -224,3 +264,33 @@ def test_garbled_input_is_refused(name, line):
     assert str(path) in str(error.value)
     if line:
         assert f"{path}:{line}:" in str(error.value)
+
+
+@pytest.mark.parametrize("name, wrong", [
+    ("capacitor_no_value.spice",   "C0: 2 fields"),
+    ("capacitor_word_value.spice", "C1: value rubbish is not a number"),
+    ("capacitor_zero.spice",       "C0: value 0 is not positive"),
+    ("capacitor_parameter.spice",  "C0: c=1f is a parameter"),
+    ("resistor_rubbish.spice",     "rubbish: 2 fields"),
+    ("resistor_extra_node.spice",  "R0: 4 fields"),
+    ("resistor_negative.spice",    "R0: value -10 is not positive"),
+])
+def test_garbled_capacitor_or_resistor_is_refused(name, wrong):
+    path = CASES / name
+    with pytest.raises(ValueError) as error:
+        devices.read(path)
+    assert str(error.value).startswith(f"{path}:4: {wrong}")
+
+
+@pytest.mark.parametrize("value, passes", [
+    ("0",      False),
+    ("1e-300", True),
+    ("1a",     True),
+])
+def test_capacitor_value_limit(value, passes):
+    fields = ["C0", "D", "S", value]
+    if passes:
+        devices.passive(fields, "here")
+    else:
+        with pytest.raises(ValueError, match="here: C0: value 0 is not positive"):
+            devices.passive(fields, "here")

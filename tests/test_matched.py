@@ -2,14 +2,12 @@
 # test_matched.py   limits and centroids of the mirror, pair and switch
 # ----------------------------------------------------------------------------
 
-import klayout.db as kdb
 import pytest
 
 from mobstone import catalogue, draw, tech
 from mobstone.primitives import diffpair, mirror, pattern, switch
 
 DEVICE_NAMES = ", ".join(sorted(tech.DEVICES))
-TOLERANCE_NM = 1.0
 
 
 def step(value, steps):
@@ -20,7 +18,6 @@ def step(value, steps):
 # Generators
 # ----------------------------------------------------------------------------
 
-# The mirror's own default ratio cannot be drawn, see test_mirror_defaults_draw
 GENERATORS = {
     "mirror": (mirror.mirror,     mirror.name,   {"ratio": (1, 4)}),
     "pair":   (diffpair.diffpair, diffpair.name, {}),
@@ -69,7 +66,8 @@ def limit(kind, inside, past, parameter, value_text, limit_text):
 LIMITS = [
     limit("mirror", {"ratio": (1, 4)},               {"ratio": (0, 4)},               "ratio",   "0",                     "1"),
     limit("mirror", {"ratio": (2, RATIO_MAX)},       {"ratio": (2, RATIO_MAX + 1)},   "ratio",   str(RATIO_MAX + 1),      str(RATIO_MAX)),
-    limit("mirror", {"unit": 2},                     {"unit": 1},                     "unit",    "1",                     "2"),
+    limit("mirror", {"ratio": (2, 4), "unit": 1},    {"unit": 0},                     "unit",    "0",                     "1"),
+    limit("mirror", {"unit": 2},                     {"unit": 1},                     "unit",    "1",                     "even"),
     limit("mirror", {"unit": 4},                     {"unit": 3},                     "unit",    "3",                     "even"),
     limit("mirror", {"dummies": 0},                  {"dummies": -1},                 "dummies", "-1",                    "0"),
     limit("mirror", {"dummies": MIRROR_DUMMIES},     {"dummies": MIRROR_DUMMIES + 1}, "dummies", str(MIRROR_DUMMIES + 1), str(MIRROR_DUMMIES)),
@@ -132,16 +130,36 @@ def test_bad_parameter_raises(kind, parameters, parameter, value_text, limit_tex
     check_refused(layout, error, parameter, value_text, limit_text)
 
 
-def test_mirror_odd_unit_counts_raise():
-    layout = draw.new_layout()
-    with pytest.raises(ValueError, match=r"^pattern: A and B both have an odd count \(1, 3\)"):
-        mirror.mirror(layout, ratio=(1, 3), unit=2)
-    assert layout.cells() == 0
+RATIOS = [(a, b) for a in range(1, 9) for b in range(1, 9)]
 
-    cell = mirror.mirror(layout, ratio=(1, 3), unit=4)
-    assert layout.cells() == 1
-    text = cell.property("pattern")
-    assert (text.count("A"), text.count("B")) == (4, 12)
+
+@pytest.mark.parametrize("unit", [1, 2, 3])
+def test_mirror_draws_every_even_ratio(unit):
+    for ratio in RATIOS:
+        counts = (ratio[0] * unit, ratio[1] * unit)
+        layout = draw.new_layout()
+        if counts[0] % 2 or counts[1] % 2:
+            with pytest.raises(ValueError, match=f"^unit: {unit} fingers at {ratio[0]}:{ratio[1]} gives "
+                                                 f"A {counts[0]} and B {counts[1]} fingers"):
+                mirror.mirror(layout, ratio=ratio, unit=unit, dummies=0)
+            assert layout.cells() == 0
+            continue
+
+        text = mirror.mirror(layout, ratio=ratio, unit=unit, dummies=0).property("pattern")
+        assert (text.count("A"), text.count("B")) == counts, (ratio, text)
+        assert text == text[::-1], (ratio, text)
+        assert pattern.centroids(text) == pytest.approx({"A": 0.0, "B": 0.0}), (ratio, text)
+
+
+@pytest.mark.parametrize("ratio, expected", [
+    ((1, 1), "ABBA"),
+    ((7, 1), "AAAAAAABBAAAAAAA"),
+    ((3, 5), "BBBAABBAABBAABBB"),
+    ((5, 5), "ABBAABBAABBAABBAABBA"),
+    ((1, 4), "BBBBAABBBB"),
+], ids=str)
+def test_mirror_patterns_at_unit_two(ratio, expected):
+    assert "".join(mirror.finger_pattern(ratio, 2)) == expected
 
 
 def test_mirror_defaults_draw():
@@ -161,92 +179,18 @@ MATCHED = [pytest.param(entry, id=entry.name) for entry in catalogue.PRIMITIVES
 PATTERN_NETS = {"A": "DA", "B": "DB", "X": pattern.DUMMY}
 
 
-def region(layout, cell, name):
-    return kdb.Region(cell.begin_shapes_rec(draw.layer(layout, name)))
-
-
-def gate_rows(layout, cell):
-    """Gate centres (nm) of each row, rows bottom first and gates left to right."""
-    gates = region(layout, cell, "poly") & region(layout, cell, "diff")
-    rows = {}
-    for polygon in gates.each():
-        box = polygon.bbox()
-        rows.setdefault(box.bottom, []).append(((box.left + box.right) / 2, (box.bottom + box.top) / 2))
-    return [sorted(rows[y]) for y in sorted(rows)]
-
-
-def label_means(text, rows):
-    """Mean x and y of the fingers of each label, rows of the pattern split at "/"."""
-    labels = text.split("/")
-    assert [len(row) for row in labels] == [len(row) for row in rows], f"{text} does not fit the fingers"
-    places = {}
-    for row_labels, points in zip(labels, rows):
-        for label, point in zip(row_labels, points):
-            places.setdefault(label, []).append(point)
-    return {label: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
-            for label, points in places.items()}
-
-
-def centre_offsets(text, rows, centre):
-    """Offsets of A and B from the centre line in x, and of A from B in y."""
-    means = label_means(text, rows)
-    (a_x, a_y), (b_x, b_y) = means["A"], means["B"]
-    return {"A": a_x - centre, "B": b_x - centre, "A-B in y": a_y - b_y}
-
-
-def off_centre(offsets):
-    return [name for name, offset in offsets.items() if abs(offset) > TOLERANCE_NM]
-
-
-def swap_first_neighbours(text):
-    """The pattern with its first A exchanged with the B beside it."""
-    for index in range(len(text) - 1):
-        if set(text[index:index + 2]) == {"A", "B"}:
-            return text[:index] + text[index + 1] + text[index] + text[index + 2:]
-    raise ValueError(f"{text} has no A beside a B")
-
-
-def drawn(entry):
-    layout = draw.new_layout()
-    cell = entry.build(layout)
-    diffusion = region(layout, cell, "diff").bbox()
-    return cell.property("pattern"), gate_rows(layout, cell), (diffusion.left + diffusion.right) / 2
-
-
 def test_catalogue_has_matched_cells():
     assert {entry.values[0].generator for entry in MATCHED} == {catalogue.MIRROR, catalogue.PAIR}
 
 
+# Placement itself is judged from the drawn wiring in test_placement.py.
 @pytest.mark.parametrize("entry", MATCHED)
 def test_pattern_matches_catalogue(entry):
-    text = drawn(entry)[0]
+    layout = draw.new_layout()
+    text = entry.build(layout).property("pattern")
     counts = {PATTERN_NETS[label]: text.count(label) for label in "ABX"}
     expected = {net: fingers for _, _, _, fingers, net in entry.expected()}
     assert counts == {**expected, pattern.DUMMY: expected.get(pattern.DUMMY, 0)}
-
-
-@pytest.mark.parametrize("entry", MATCHED)
-def test_centroids_on_centre(entry):
-    text, rows, centre = drawn(entry)
-    offsets = centre_offsets(text, rows, centre)
-    assert off_centre(offsets) == [], offsets
-
-
-@pytest.mark.parametrize("entry", MATCHED)
-def test_moved_finger_is_caught(entry):
-    text, rows, centre = drawn(entry)
-    pitch = rows[0][1][0] - rows[0][0][0]
-    moved = swap_first_neighbours(text)
-    offsets = centre_offsets(moved, rows, centre)
-
-    # one A moves by one pitch, so the A centroid moves by pitch / count
-    assert abs(offsets["A"]) >= pitch / moved.count("A") - TOLERANCE_NM, offsets
-    assert "A" in off_centre(offsets)
-
-
-def test_swap_example():
-    assert swap_first_neighbours("XBBBBAABBBBX") == "XBBBABABBBBX"
-    assert swap_first_neighbours("XABX/XBAX") == "XBAX/XBAX"
 
 
 # ----------------------------------------------------------------------------

@@ -17,21 +17,26 @@ def grid_steps(value, steps):
 # Limits
 # ----------------------------------------------------------------------------
 
+# The device's own width limit holds with no tap in the cell. With its tap
+# the cell stops far lower, at the latch-up limit (test_latchup.py).
+UNTIED = {"body": "none"}
+
+
 def limit_cases():
-    """(device, parameter, value just inside, value just past, limit)."""
+    """(device, parameter, value just inside, value just past, limit, other parameters)."""
     cases = []
     for device, info in tech.DEVICES.items():
         w_min = tech.rule(info["w_min"])
         l_min = tech.rule(info["l_min"])
         cases += [
-            (device, "w", w_min,         grid_steps(w_min, -1),         w_min),
-            (device, "w", info["w_max"], grid_steps(info["w_max"], 1),  info["w_max"]),
-            (device, "l", l_min,         grid_steps(l_min, -1),         l_min),
-            (device, "l", info["l_max"], grid_steps(info["l_max"], 1),  info["l_max"]),
+            (device, "w", w_min,         grid_steps(w_min, -1),         w_min,         {}),
+            (device, "w", info["w_max"], grid_steps(info["w_max"], 1),  info["w_max"], UNTIED),
+            (device, "l", l_min,         grid_steps(l_min, -1),         l_min,         {}),
+            (device, "l", info["l_max"], grid_steps(info["l_max"], 1),  info["l_max"], {}),
         ]
     cases += [
-        ("nfet_01v8", "fingers", 1,                0,                    1),
-        ("nfet_01v8", "fingers", tech.FINGERS_MAX, tech.FINGERS_MAX + 1, tech.FINGERS_MAX),
+        ("nfet_01v8", "fingers", 1,                0,                    1,                {}),
+        ("nfet_01v8", "fingers", tech.FINGERS_MAX, tech.FINGERS_MAX + 1, tech.FINGERS_MAX, {}),
     ]
     return [pytest.param(*case, id=f"{case[0]}-{case[1]}-{case[4]}") for case in cases]
 
@@ -47,22 +52,22 @@ def check_refused(layout, cells_before, error, parameter, value_text, limit_text
     assert layout.cells() == cells_before
 
 
-@pytest.mark.parametrize("device, parameter, inside, past, limit", LIMITS)
-def test_past_limit_raises(device, parameter, inside, past, limit):
+@pytest.mark.parametrize("device, parameter, inside, past, limit, other", LIMITS)
+def test_past_limit_raises(device, parameter, inside, past, limit, other):
     layout = draw.new_layout()
     cells_before = layout.cells()
     with pytest.raises(ValueError) as error:
-        mos.mos(layout, device=device, **{parameter: past})
+        mos.mos(layout, device=device, **other, **{parameter: past})
     check_refused(layout, cells_before, error, parameter, str(past), str(limit))
 
 
-@pytest.mark.parametrize("device, parameter, inside, past, limit", LIMITS)
-def test_inside_limit_draws(device, parameter, inside, past, limit):
+@pytest.mark.parametrize("device, parameter, inside, past, limit, other", LIMITS)
+def test_inside_limit_draws(device, parameter, inside, past, limit, other):
     layout = draw.new_layout()
     cells_before = layout.cells()
-    cell = mos.mos(layout, device=device, **{parameter: inside})
+    cell = mos.mos(layout, device=device, **other, **{parameter: inside})
     assert layout.cells() == cells_before + 1
-    assert cell.name == mos.name(device, **{parameter: inside})
+    assert cell.name == mos.name(device, **other, **{parameter: inside})
     assert not cell.bbox().empty()
 
 

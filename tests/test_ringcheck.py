@@ -134,7 +134,7 @@ def widen_left_inwards(layout, cell, name):
 # ----------------------------------------------------------------------------
 
 def test_catalogue_has_rings():
-    assert len(RING_CELLS) == 3, RING_CELLS
+    assert len(RING_CELLS) >= 3, RING_CELLS
 
 
 @pytest.mark.parametrize("name", RING_CELLS)

@@ -52,6 +52,45 @@ V3l    d3l  0  {vdd - 0.1}
 VR3s   r3s  0  {vdd - 0.9}
 VR3l   r3l  0  {vdd - 0.1}
 
+* ----------------------------------------------------------------------------
+* nfet w 0.42 l 0.15 f 1, the smallest cell
+* ----------------------------------------------------------------------------
+
+X4s    d4s  gsat 0 0  nfet_w0p42_l0p15_f1
+X4l    d4l  glin 0 0  nfet_w0p42_l0p15_f1
+XR4s   r4s  gsat 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XR4l   r4l  glin 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+V4s    d4s  0  0.9
+V4l    d4l  0  0.1
+VR4s   r4s  0  0.9
+VR4l   r4l  0  0.1
+
+* ----------------------------------------------------------------------------
+* nfet w 20 l 0.15 f 1, the widest single finger of the edge set
+* ----------------------------------------------------------------------------
+
+X5s    d5s  gsat 0 0  nfet_w20p0_l0p15_f1
+X5l    d5l  glin 0 0  nfet_w20p0_l0p15_f1
+XR5s   r5s  gsat 0 0  sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 m=1
+XR5l   r5l  glin 0 0  sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 m=1
+V5s    d5s  0  0.9
+V5l    d5l  0  0.1
+VR5s   r5s  0  0.9
+VR5l   r5l  0  0.1
+
+* ----------------------------------------------------------------------------
+* pfet w 20 l 0.15 f 1, source on vdd
+* ----------------------------------------------------------------------------
+
+X6s    d6s  gpsat vdd vdd  pfet_w20p0_l0p15_f1
+X6l    d6l  gplin vdd vdd  pfet_w20p0_l0p15_f1
+XR6s   r6s  gpsat vdd vdd  sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 m=1
+XR6l   r6l  gplin vdd vdd  sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 m=1
+V6s    d6s  0  {vdd - 0.9}
+V6l    d6l  0  {vdd - 0.1}
+VR6s   r6s  0  {vdd - 0.9}
+VR6l   r6l  0  {vdd - 0.1}
+
 .control
 op
 let sat1 = i(V1s) / i(VR1s)
@@ -60,12 +99,24 @@ let sat2 = i(V2s) / i(VR2s)
 let lin2 = i(V2l) / i(VR2l)
 let sat3 = i(V3s) / i(VR3s)
 let lin3 = i(V3l) / i(VR3l)
+let sat4 = i(V4s) / i(VR4s)
+let lin4 = i(V4l) / i(VR4l)
+let sat5 = i(V5s) / i(VR5s)
+let lin5 = i(V5l) / i(VR5l)
+let sat6 = i(V6s) / i(VR6s)
+let lin6 = i(V6l) / i(VR6l)
 echo "nfet_w1p0_l0p5_f2_sat_ratio = $&sat1"
 echo "nfet_w1p0_l0p5_f2_lin_ratio = $&lin1"
 echo "nfet_w0p5_l1p0_f4_sat_ratio = $&sat2"
 echo "nfet_w0p5_l1p0_f4_lin_ratio = $&lin2"
 echo "pfet_w2p0_l0p15_f8_sat_ratio = $&sat3"
 echo "pfet_w2p0_l0p15_f8_lin_ratio = $&lin3"
+echo "nfet_w0p42_l0p15_f1_sat_ratio = $&sat4"
+echo "nfet_w0p42_l0p15_f1_lin_ratio = $&lin4"
+echo "nfet_w20p0_l0p15_f1_sat_ratio = $&sat5"
+echo "nfet_w20p0_l0p15_f1_lin_ratio = $&lin5"
+echo "pfet_w20p0_l0p15_f1_sat_ratio = $&sat6"
+echo "pfet_w20p0_l0p15_f1_lin_ratio = $&lin6"
 .endc
 
 .end

@@ -37,6 +37,13 @@ XR3lp  low  enb r3l vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 m=4
 XR3hn  high en  r3h 0   sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=4
 XR3hp  high enb r3h vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 m=4
 
+X4l    low  z4l  en enb vdd 0  switch_wn0p42_wp0p42_l0p15_f1
+X4h    high z4h  en enb vdd 0  switch_wn0p42_wp0p42_l0p15_f1
+XR4ln  low  en  r4l 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XR4lp  low  enb r4l vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+XR4hn  high en  r4h 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XR4hp  high enb r4h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
+
 V1l  z1l  lowz  0
 V1h  z1h  highz 0
 VR1l r1l  lowz  0
@@ -49,6 +56,10 @@ V3l  z3l  lowz  0
 V3h  z3h  highz 0
 VR3l r3l  lowz  0
 VR3h r3h  highz 0
+V4l  z4l  lowz  0
+V4h  z4h  highz 0
+VR4l r4l  lowz  0
+VR4h r4h  highz 0
 
 .control
 op
@@ -58,12 +69,16 @@ let low2 = i(V2l) / i(VR2l)
 let high2 = i(V2h) / i(VR2h)
 let low3 = i(V3l) / i(VR3l)
 let high3 = i(V3h) / i(VR3h)
+let low4 = i(V4l) / i(VR4l)
+let high4 = i(V4h) / i(VR4h)
 echo "switch_wn1p0_wp2p0_l0p15_f1_low_ratio = $&low1"
 echo "switch_wn1p0_wp2p0_l0p15_f1_high_ratio = $&high1"
 echo "switch_wn2p0_wp1p0_l0p15_f1_low_ratio = $&low2"
 echo "switch_wn2p0_wp1p0_l0p15_f1_high_ratio = $&high2"
 echo "switch_wn4p0_wp8p0_l0p15_f4_low_ratio = $&low3"
 echo "switch_wn4p0_wp8p0_l0p15_f4_high_ratio = $&high3"
+echo "switch_wn0p42_wp0p42_l0p15_f1_low_ratio = $&low4"
+echo "switch_wn0p42_wp0p42_l0p15_f1_high_ratio = $&high4"
 .endc
 
 .end

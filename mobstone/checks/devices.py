@@ -142,6 +142,22 @@ def transistor(fields, where):
     )
 
 
+def passive(fields, where):
+    """Check one capacitor or resistor line: name, two nodes and a value."""
+    name = fields[0]
+    for field in fields[1:]:
+        if "=" in field:
+            raise ValueError(f"{where}: {name}: {field} is a parameter, a bare value expected")
+    if len(fields) != 4:
+        raise ValueError(f"{where}: {name}: {len(fields) - 1} fields, two nodes and a value expected")
+
+    parsed = number(fields[3])
+    if parsed is None:
+        raise ValueError(f"{where}: {name}: value {fields[3]} is not a number")
+    if parsed[0] <= 0:
+        raise ValueError(f"{where}: {name}: value {fields[3]} is not positive")
+
+
 def read(path):
     """Devices of a flat extracted netlist, parallel fingers merged."""
     path = pathlib.Path(path)
@@ -175,7 +191,7 @@ def read(path):
         elif subcircuit is None:
             raise ValueError(f"{where}: {fields[0]} outside any .subckt")
         elif keyword[0] in "cr":
-            continue
+            passive(fields, where)
         elif keyword[0] in "xm":
             key = transistor(fields, where)
             fingers[key] = fingers.get(key, 0) + 1
@@ -228,26 +244,44 @@ def is_dummy(device):
     return device.diffusion[0] == device.diffusion[1]
 
 
-def compare(devices, device, w, l, fingers, net=None):
-    """Mismatches between the devices read and one catalogue entry.
-
-    With `net` the entry is the device whose drain or source is that net,
-    or with "dummy" the shorted dummies, all counted together. Without it
-    the entry is the only device of its model.
-    """
+def model_name(device):
     model = device.lower()
     if not model.startswith(PREFIX):
         model = PREFIX + model
+    return model
+
+
+def claimed(devices, device, net=None):
+    """Devices that one catalogue entry stands for, whatever their size.
+
+    With `net` the entry is the device whose drain or source is that net,
+    or with "dummy" the shorted dummies. Without it the entry is every
+    device of its model.
+    """
+    model = model_name(device)
     matching = [item for item in devices if item.model == model]
     if net == DUMMY:
-        dummies = [item for item in matching if is_dummy(item)]
-        if not dummies:
+        return [item for item in matching if is_dummy(item)]
+    if net is not None:
+        return [item for item in matching if not is_dummy(item) and net in item.diffusion]
+    return matching
+
+
+def compare(devices, device, w, l, fingers, net=None):
+    """Mismatches between the devices read and one catalogue entry.
+
+    The entry must claim exactly one device, except that the shorted
+    dummies are counted together as one.
+    """
+    model = model_name(device)
+    matching = claimed(devices, device, net)
+    if net == DUMMY:
+        if not matching:
             return [f"no shorted {model} dummies, {fingers} expected"]
-        matching = [dataclasses.replace(dummies[0], fingers=sum(item.fingers for item in dummies))]
-        if any((item.w, item.l) != (dummies[0].w, dummies[0].l) for item in dummies):
+        first = matching[0]
+        if any((item.w, item.l) != (first.w, first.l) for item in matching):
             return [f"{model} dummies of more than one size"]
-    elif net is not None:
-        matching = [item for item in matching if not is_dummy(item) and net in item.diffusion]
+        matching = [dataclasses.replace(first, fingers=sum(item.fingers for item in matching))]
     if len(matching) != 1:
         where = f" on {net}" if net else ""
         return [f"{len(matching)} {model} devices{where}, exactly one expected"]
@@ -259,6 +293,24 @@ def compare(devices, device, w, l, fingers, net=None):
             problems.append(f"{key} {value:g} um, catalogue {asked:g} um")
     if found.fingers != fingers:
         problems.append(f"{found.fingers} fingers, catalogue {fingers}")
+    return problems
+
+
+def mismatches(devices, expected):
+    """Problems of every catalogue entry, then of every device no entry claims."""
+    problems = []
+    taken = set()
+    for device, w, l, fingers, *net in expected:
+        problems += compare(devices, device, w, l, fingers, *net)
+        taken.update(claimed(devices, device, *net))
+
+    for item in devices:
+        if item not in taken:
+            problems.append(
+                f"{item.model} gate {item.gate} diffusion {' '.join(item.diffusion)}"
+                f" w {item.w:g} um l {item.l:g} um {item.fingers} fingers,"
+                " no catalogue entry claims it"
+            )
     return problems
 
 
@@ -277,10 +329,7 @@ def check(folder):
             print(f"{name:<{width}}  no transistors in the cell, not compared")
             continue
         try:
-            devices = read(path)
-            problems = []
-            for entry in expected:
-                problems += compare(devices, *entry)
+            problems = mismatches(read(path), expected)
         except FileNotFoundError as error:
             problems = [f"{error}, run make to extract it"]
         except ValueError as error:

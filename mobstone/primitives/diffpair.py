@@ -50,7 +50,9 @@ def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", 
     "cross" two rows, AB over BA, with each quadrant holding half of a
     side's fingers. Either way both devices have their centroid on the
     cell's centre. `dummies` shorted fingers close each row end. Body
-    "source" ties the pfet's own nwell to the common source S.
+    "source" ties the pfet's own nwell to the common source S. Tap strips
+    lie above the top row and, where the width needs it or the style is
+    cross, below the bottom row.
     """
     info, w, l, fingers = params.mos(device, w, l, fingers)
     params.choice("style", style, STYLES)
@@ -61,22 +63,37 @@ def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", 
     if body == "source" and info["well"] is None:
         raise ValueError(f"body: source needs a well of the pair's own, which {device} has not")
 
-    cell = layout.create_cell(name(device, w, l, fingers, style, dummies, body))
-    drawn = []
-    y0 = 0.0
+    planned = []
     for labels in rows_of(style, fingers):
         gates = [GATES[label] for label in labels]
         strips = pattern.strip_nets(labels, DRAINS, "S")
-        gates, strips = pattern.add_dummies(gates, strips, dummies, "S")
-        if drawn:
-            y0 = row.snap(drawn[-1].y_high + ROW_GAP + row.depth(l, len(set(gates))))
-        drawn.append(row.draw_row(cell, device, w, l, gates, strips, 0.0, y0))
-    top_row = drawn[-1]
-    tap_middle = row.snap(row.tap_row_y(top_row) + row.TAP_HEIGHT / 2)
-    row.finish(cell, drawn, {"S": tap_middle} if body == "source" else None)
+        planned.append(pattern.add_dummies(gates, strips, dummies, "S"))
 
-    top = row.body_tap(cell, device, top_row, "B" if body == "tap" else None)
-    row.draw_well(cell, device, top_row.x1, drawn[0].diff[1], top_row.x2, top)
+    # One row takes a second tap strip below where its width needs it. The
+    # cross pair always has one below and one above, so each row sees a tap
+    # on its outer side.
+    lowest_gates, highest_strips = planned[0][0], planned[-1][1]
+    below = row.reach_below(l, len(row.order(lowest_gates)), len(lowest_gates))
+    above = row.reach_above(len(row.order(highest_strips)))
+    if len(planned) == 1:
+        sides = row.tap_sides(device, w, above=above, below=below)
+    else:
+        row.tap_sides(device, w, below=below)
+        row.tap_sides(device, w, above=above)
+        sides = ("above", "below")
+
+    cell = layout.create_cell(name(device, w, l, fingers, style, dummies, body))
+    drawn = []
+    y0 = 0.0
+    for gates, strips in planned:
+        if drawn:
+            y0 = row.snap(drawn[-1].y_high + ROW_GAP + row.depth(l, len(row.order(gates)), len(gates)))
+        drawn.append(row.draw_row(cell, device, w, l, gates, strips, 0.0, y0))
+    tie = "S" if body == "source" else "B"
+    row.finish(cell, drawn, {tie: row.tap_middles(drawn[0], drawn[-1], sides)})
+
+    bottom, top = row.body_taps(cell, device, drawn[0], drawn[-1], sides, "B" if body == "tap" else None)
+    row.draw_well(cell, device, drawn[0].x1, bottom, drawn[0].x2, top)
 
     row.label_tracks(cell, drawn, ("DA", "DB", "GA", "GB", "S"))
 

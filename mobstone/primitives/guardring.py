@@ -56,15 +56,15 @@ def draw_ring(cell, kind, x1, y1, x2, y2, ring):
     # contact rows on the centre line
     half = R("licon.1") / 2
     edge = R("licon.7")
-    low_middle = round(y1 - ring / 2, 4)
-    high_middle = round(y2 + ring / 2, 4)
+    low_middle = draw.snap(y1 - ring / 2)
+    high_middle = draw.snap(y2 + ring / 2)
     for middle in (low_middle, high_middle):
         draw.cut_array(cell, "licon", x1 - ring + edge, middle - half, x2 + ring - edge, middle + half)
         draw.cut_array(cell, "mcon", x1 - ring + R("met1.5"), middle - half,
                        x2 + ring - R("met1.5"), middle + half)
     clear_licon = half + R("licon.2")
     clear_mcon = half + R("ct.2")
-    for middle in (round(x1 - ring / 2, 4), round(x2 + ring / 2, 4)):
+    for middle in (draw.snap(x1 - ring / 2), draw.snap(x2 + ring / 2)):
         draw.cut_array(cell, "licon", middle - half, low_middle + clear_licon,
                        middle + half, high_middle - clear_licon)
         draw.cut_array(cell, "mcon", middle - half, low_middle + clear_mcon,

@@ -32,21 +32,26 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
     source where the count is even. Gates are joined on a met2 track on the
     `gate` side, and sources and drains on met2 tracks on the other. With
     body "tap" a contacted tap strip (in an nwell for the pfet) lies beyond
-    the source and drain tracks; with "none" the level above ties the body.
+    the source and drain tracks, and a second one beyond the gate track
+    where the width needs it for latch-up. With "none" the level above ties
+    the body.
     """
     info, w, l, fingers = params.mos(device, w, l, fingers)
     params.choice("gate", gate, GATE_SIDES)
     params.choice("body", body, BODIES)
 
-    cell = layout.create_cell(name(device, w, l, fingers, gate, body))
     strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
-    drawn = row.draw_row(cell, device, w, l, ["G"] * fingers, strips)
-    row.finish(cell, [drawn])
-
-    top = drawn.y_high
+    sides = ()
     if body == "tap":
-        top = row.body_tap(cell, device, drawn)
-    row.draw_well(cell, device, drawn.x1, drawn.diff[1], drawn.x2, top)
+        sides = row.tap_sides(device, w, above=row.reach_above(len(row.order(strips))),
+                              below=row.reach_below(l, 1, fingers))
+
+    cell = layout.create_cell(name(device, w, l, fingers, gate, body))
+    drawn = row.draw_row(cell, device, w, l, ["G"] * fingers, strips)
+    row.finish(cell, [drawn], {"B": row.tap_middles(drawn, drawn, sides)})
+
+    bottom, top = row.body_taps(cell, device, drawn, drawn, sides)
+    row.draw_well(cell, device, drawn.x1, bottom, drawn.x2, top)
 
     row.label_tracks(cell, [drawn], ("D", "S", "G"))
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+import math
 
 from mobstone import draw, tech
 
@@ -63,16 +64,17 @@ def order(nets):
     return seen
 
 
-def snap(value):
-    return round(round(value / tech.GRID) * tech.GRID, 4)
+snap = draw.snap
 
 
 def finger_pitch(l):
     return l + SD_MID
 
 
-def head_levels(l):
+def head_levels(l, fingers=2):
     """Adjacent gate heads sit at one level where the pitch allows, else two."""
+    if fingers < 2:
+        return 1
     return 1 if finger_pitch(l) - max(HEAD_WIDTH, l) >= R("poly.2") else 2
 
 
@@ -119,8 +121,7 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         strip_low.append(snap(min(y0, span.bottom * tech.DBU - R("met1.5"))))
 
     # gate heads
-    levels = head_levels(l)
-    head_half = max(HEAD_WIDTH, l) / 2
+    levels = head_levels(l, fingers)
     head_top = [snap(y0 - HEAD_GAP - (index % levels) * (HEAD_HEIGHT + R("poly.2")))
                 for index in range(fingers)]
     gate_x = []
@@ -130,7 +131,13 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         top = head_top[index]
         bottom = snap(top - HEAD_HEIGHT)
         draw.rect(cell, "poly", left, bottom, left + l, y0 + w + R("poly.8"))
-        draw.rect(cell, "poly", centre - head_half, bottom, centre + head_half, top)
+
+        # A length that is an odd number of grid steps has its centre between
+        # grid points, so a long gate's head takes the finger's own edges.
+        if l >= HEAD_WIDTH:
+            draw.rect(cell, "poly", left, bottom, left + l, top)
+        else:
+            draw.rect(cell, "poly", centre - HEAD_WIDTH / 2, bottom, centre + HEAD_WIDTH / 2, top)
         middle = snap((top + bottom) / 2)
         draw.rect(cell, "licon", centre - half, middle - half, centre + half, middle + half)
         draw.rect(cell, "li1", centre - half, middle - LI_PAD / 2, centre + half, middle + LI_PAD / 2)
@@ -178,38 +185,39 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
                y_low=gate_tracks[-1].y1, y_high=diff_tracks[-1].y2)
 
 
-def depth(l, gate_nets):
+def depth(l, gate_nets, fingers=2):
     """Height from the lowest gate track to the bottom of the diffusion."""
-    levels = head_levels(l)
+    levels = head_levels(l, fingers)
     heads = HEAD_GAP + levels * HEAD_HEIGHT + (levels - 1) * R("poly.2")
     return snap(heads + GATE_TRACK_GAP + gate_nets * TRACK + (gate_nets - 1) * TRACK_SPACE)
 
 
 def finish(cell, rows, ties=None):
-    """Draw every met2 track across the cell and join the tracks of one net.
+    """Draw every met2 track across the cell and join the pieces of one net.
 
     A net with more than one track, in one row or several, gets a met1
     jumper beside the rows with a via on each of its tracks. `ties` maps a
-    net to the height of a met1 strap (a tap strip) that its jumper must
+    net to the heights of met1 straps (tap strips) that its jumper must
     also reach. Returns the left and right edges of the tracks.
     """
     ties = ties or {}
     tracks = [item for row in rows for item in row.gate_tracks + row.diff_tracks]
     left = min(row.x1 for row in rows)
     right = max(row.x2 for row in rows)
-    nets = order(item.net for item in tracks)
-    joined = [net for net in nets if sum(item.net == net for item in tracks) > 1 or net in ties]
+    joined = []
+    for net in order([item.net for item in tracks] + list(ties)):
+        heights = [item.middle for item in tracks if item.net == net] + list(ties.get(net, ()))
+        if len(heights) > 1:
+            joined.append((net, heights))
 
     strap = STRIP_METAL / 2
     via_reach = R("via.1a") / 2 + R("via.5a")
-    for index, net in enumerate(joined):
+    for index, (net, heights) in enumerate(joined):
         x = snap(right + index * JUMPER_PITCH + strap)
-        own = [item for item in tracks if item.net == net]
-        low = min(item.middle for item in own)
-        high = max([item.middle for item in own] + [ties.get(net, low)])
-        draw.rect(cell, "met1", x - strap, low - via_reach, x + strap, high + via_reach)
-        for item in own:
-            via(cell, x, item.middle)
+        draw.rect(cell, "met1", x - strap, min(heights) - via_reach, x + strap, max(heights) + via_reach)
+        for item in tracks:
+            if item.net == net:
+                via(cell, x, item.middle)
     if joined:
         right = snap(right + (len(joined) - 1) * JUMPER_PITCH + STRIP_METAL + TRACK_MARGIN)
 
@@ -261,13 +269,86 @@ def tap_row_y(row):
     return snap(row.y_high + TAP_GAP)
 
 
+def tap_below_y(row):
+    return snap(row.y_low - TAP_GAP - TAP_HEIGHT)
+
+
+def tap_middles(low, high, sides):
+    """Middle heights of the tap strips on `sides`, below `low` and above `high`."""
+    middles = []
+    if "below" in sides:
+        middles.append(snap(tap_below_y(low) + TAP_HEIGHT / 2))
+    if "above" in sides:
+        middles.append(snap(tap_row_y(high) + TAP_HEIGHT / 2))
+    return middles
+
+
+def body_taps(cell, device, low, high, sides, port="B"):
+    """Tap strips below row `low` and above row `high`, as `sides` asks.
+
+    The upper strip is labelled as `port`. A lower strip must be joined to
+    it through `finish`, with the heights of `tap_middles` as a tie.
+    Returns the bottom and top edges of what the taps enclose.
+    """
+    bottom = low.diff[1]
+    top = high.y_high
+    if "below" in sides:
+        bottom = tap_below_y(low)
+        metal = draw_tap_strip(cell, device, low.x1, low.x2, bottom)
+        if port and "above" not in sides:
+            draw.label(cell, "met1", port, metal)
+    if "above" in sides:
+        metal = draw_tap_strip(cell, device, high.x1, high.x2, tap_row_y(high))
+        if port:
+            draw.label(cell, "met1", port, metal)
+        top = snap(tap_row_y(high) + TAP_HEIGHT)
+    return bottom, top
+
+
 def body_tap(cell, device, drawn, port="B"):
     """Tap strip above a row, labelled as `port`; returns its top edge."""
-    tap_y = tap_row_y(drawn)
-    metal = draw_tap_strip(cell, device, drawn.x1, drawn.x2, tap_y)
-    if port:
-        draw.label(cell, "met1", port, metal)
-    return snap(tap_y + TAP_HEIGHT)
+    return body_taps(cell, device, drawn, drawn, ("above",), port)[1]
+
+
+# ----------------------------------------------------------------------------
+# Latch-up
+# ----------------------------------------------------------------------------
+
+def reach_above(strip_nets):
+    """Diffusion top edge to the contacts of a tap strip above the strip tracks."""
+    tracks = strip_nets * TRACK + (strip_nets - 1) * TRACK_SPACE
+    return snap(DIFF_TRACK_GAP + tracks + TAP_GAP + (TAP_HEIGHT - CONTACT) / 2)
+
+
+def reach_below(l, gate_nets, fingers=2):
+    """Diffusion bottom edge to the contacts of a tap strip below the gate tracks."""
+    return snap(depth(l, gate_nets, fingers) + TAP_GAP + (TAP_HEIGHT - CONTACT) / 2)
+
+
+def tap_sides(device, w, above=None, below=None, name="w"):
+    """Sides of a row that need a tap strip, so that its diffusion stays in reach.
+
+    `above` and `below` are the distances from the diffusion to the contacts
+    of a tap strip on that side, None where no strip can go. One strip is
+    taken where it reaches across the whole width, else both. A width that
+    neither reaches raises ValueError naming the latch-up rule.
+    """
+    rule = "LU.3" if tech.DEVICES[device]["well"] else "LU.2"
+    reach = tech.LATCHUP_REACH
+    options = []
+    if above is not None:
+        options.append((("above",), reach - above))
+    if below is not None:
+        options.append((("below",), reach - below))
+    if above is not None and below is not None:
+        options.append((("above", "below"), 2 * reach - above - below))
+    for sides, widest in options:
+        if w <= widest + 1e-9:
+            return sides
+    widest = max(widest for _, widest in options)
+    widest = round(math.floor(widest / tech.GRID + 1e-6) * tech.GRID, 4)
+    raise ValueError(f"{name}: {w} um is above the maximum of {widest} um, beyond which the "
+                     f"diffusion lies more than {reach} um from a tap contact ({rule})")
 
 
 def draw_well(cell, device, x1, y1, x2, y2):

@@ -27,15 +27,18 @@ def switch(layout, wn=1.0, wp=2.0, l=0.15, fingers=1):
     _, wn, l, fingers = params.mos("nfet_01v8", wn, l, fingers, width_name="wn")
     _, wp, _, _ = params.mos("pfet_01v8", wp, l, fingers, width_name="wp")
 
-    cell = layout.create_cell(name(wn, wp, l, fingers))
     strips = ["A" if index % 2 == 0 else "Z" for index in range(fingers + 1)]
+    row.tap_sides("nfet_01v8", wn, below=row.reach_below(l, 1, fingers), name="wn")
+    row.tap_sides("pfet_01v8", wp, above=row.reach_above(len(row.order(strips))), name="wp")
+
+    cell = layout.create_cell(name(wn, wp, l, fingers))
     low = row.draw_row(cell, "nfet_01v8", wn, l, ["EN"] * fingers, strips, 0.0, 0.0)
-    y0 = row.snap(low.y_high + ROW_GAP + row.depth(l, 1))
+    y0 = row.snap(low.y_high + ROW_GAP + row.depth(l, 1, fingers))
     high = row.draw_row(cell, "pfet_01v8", wp, l, ["ENB"] * fingers, strips, 0.0, y0)
     row.finish(cell, [low, high])
 
     # p-tap below the nfet gate track, n-tap above the pfet tracks
-    tap_y = row.snap(low.y_low - row.TAP_GAP - row.TAP_HEIGHT)
+    tap_y = row.tap_below_y(low)
     ground = row.draw_tap_strip(cell, "nfet_01v8", low.x1, low.x2, tap_y)
     draw.label(cell, "met1", "VSS", ground)
     top = row.body_tap(cell, "pfet_01v8", high, "VDD")

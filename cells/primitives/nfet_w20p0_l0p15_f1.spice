@@ -1,0 +1,4 @@
+* nfet_w20p0_l0p15_f1   nfet_01v8, w 20.0 um per finger, l 0.15 um, 1 finger
+.subckt nfet_w20p0_l0p15_f1 D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 m=1
+.ends

@@ -1,0 +1,4 @@
+* pfet_w20p0_l0p15_f1   pfet_01v8, w 20.0 um per finger, l 0.15 um, 1 finger
+.subckt pfet_w20p0_l0p15_f1 D G S B
+XM1 D G S B sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 m=1
+.ends
