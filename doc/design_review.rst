@@ -19,9 +19,11 @@ changes, or the budgets. Every finding was shown with a failing case worked
 through the plan, and a finding reached by two reviewers apart is recorded
 once. The fix of every finding is now written into the plan.
 
-The plan of the oscillator must be reviewed the same way before its design
-starts (the plan, section 10). A later change of the architecture
-gets the same review.
+The plan of the oscillator (the plan, section 10) was later given, with the
+statement of work and the whole plan, to one reviewer who had no part in
+it, who hunted the same kinds of failure with ngspice runs on the PDK's
+models and a model of the envelope. Its findings are numbers 12 to 16. A
+later change of the architecture gets the same review.
 
 2. Findings
 ===========
@@ -31,6 +33,12 @@ in the plan and the test or run that covers it. The project has built the
 primitives of steps 1 and 2, apart from the MIM unit array, so the last
 column names the step of the build order (the plan, section 13) that
 delivers each test and whether it is in place yet.
+
+Every figure in the table comes from the review's worked cases or from the
+plan's feasibility runs, and the project has run none of them. Each stands
+as an estimate until the step that covers its finding reproduces it with
+the project's own benches. The figures of feasibility runs and quick
+models are marked "plan estimate".
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -118,9 +126,9 @@ delivers each test and whether it is in place yet.
        yet.
    * - 6
      - Feedback levels run from -4 to +3 units. In a quick model of the
-       loop the SQNR held at 78 dB up to 2.75 units, fell to 50 dB at
-       3 units, and the integrators ran away at 3.25 units. The largest
-       input is about 0.27 V peak differential, not 0.37 V.
+       loop (plan estimate) the SQNR held at 78 dB up to 2.75 units, fell
+       to 50 dB at 3 units, and the integrators ran away at 3.25 units. The
+       largest input is about 0.27 V peak differential, not 0.37 V.
      - low
      - The plan states about 0.27 V. The model prints the exact figure, and
        the datasheet and the settling bench use it.
@@ -160,7 +168,8 @@ delivers each test and whether it is in place yet.
        that corner.
      - high
      - vcmi is 0.3 V and the pair sits in its own nwell tied to the common
-       source. A feasibility run puts the tail at 1.49 V at ss and -40 C.
+       source. The plan's feasibility run puts the tail at 1.49 V at ss and
+       -40 C (plan estimate, to be reproduced by the sizing code of step 4).
        The 0.39 pF input capacitance of the l 0.5 um pair is carried into
        beta (0.45).
      - 5.1, 5.2, 5.3
@@ -179,8 +188,10 @@ delivers each test and whether it is in place yet.
      - high
      - The sinks are nfet_01v8 with l 2 um and the cascodes have l 1 um,
        both wide for small saturation voltages. The folding node sits at
-       0.35 V and the input pair has l 0.5 um. A feasibility run gives 73 dB at 125 C and 70 dB at a 1.0 Vpp differential output.
-       The sizing code redoes it with its real bias network.
+       0.35 V and the input pair has l 0.5 um. The plan's feasibility run
+       gives 73 dB at 125 C and 70 dB at a 1.0 Vpp differential output
+       (plan estimate). The sizing code of step 4 must reproduce it with
+       its real bias network.
      - 5.3
      - ``dc_gain``, ``swing`` and ``swing_gain`` rows at every corner, and
        the fault ``cascode_l_min``.
@@ -202,3 +213,68 @@ delivers each test and whether it is in place yet.
        ``dac_unit`` row (20 samples).
      - Step 5, front end with settling and DAC unit benches (schematic), and
        step 6, integrator layout (extracted netlist). Not covered yet.
+   * - 12
+     - At tt, Rm 40 ohm, 70 uA at start-up and 0.6 Vpp regulated, the
+       envelope integrates at about 1e4 per second. A filter of 1 ms, a
+       decade below the envelope bandwidth, gives a damping ratio near 0.16
+       (plan estimate), so the amplitude overshoots 27 % and settles in
+       3.4 ms, and a gain of 10 lets the current fall to zero.
+     - high
+     - The regulator's filter sits a decade above the amplitude loop's
+       crossover (about 10 us) and still rejects the 20 MHz ripple a
+       thousandfold.
+     - 10.2
+     - Overshoot (at most 10 %) and settling (within 5 %) in the binding
+       row ``starts``.
+     - Step 8, oscillator. Not covered yet.
+   * - 13
+     - Trapezoidal integration lowers an LC resonance by (w h)^2 / 12, which
+       is -1,314 ppm at 1 ns steps and -13 ppm at 0.1 ns, and Gear
+       integration adds a loss that stops the oscillator. With the MIM
+       corners taking up to 47 ppm, any step above about 0.19 ns fails the
+       100 ppm row on a correct circuit. Lm of 7.92 mH also resonates
+       129 ppm above 20 MHz at 8 pF.
+     - high
+     - The steady bench runs trapezoidal integration with a 0.1 ns maximum
+       step, and its reference is the same crystal ringing with an ideal
+       8 pF load in the same bench. Lm is stated as 7.9221 mH.
+     - 10.3
+     - The ``frequency`` row and its reference run in the steady bench.
+     - Step 8, oscillator. Not covered yet.
+   * - 14
+     - A 1 mV kick on xin of a linear Pierce at gm 1.27 mS leaves 0.42 uV
+       on the crystal (plan estimate), so reaching 90 % of the amplitude
+       takes 1.5 ms at tt and 3.0 ms with the start-up current 25 % low. At
+       125 C the planned 70 uA gives only 4.1 times Rm.
+     - medium
+     - The benches seed the motional arm directly, and the start-up
+       current is sized for five times Rm at 125 C (about 86 uA).
+     - 10.2, 10.3
+     - The negative-resistance stretch row at every corner and the binding
+       row ``starts``.
+     - Step 8, oscillator. Not covered yet.
+   * - 15
+     - A Pierce of 28 transistors costs 0.154 s per simulated microsecond
+       at 1 ns steps and 1.19 s at 0.1 ns before extraction (plan
+       estimate). Start-up runs of 1.5 to 3 ms over seven corners and a
+       100 us steady run would take 46 of the 80 core-minutes of CI.
+     - medium
+     - In CI the start-up is seeded at 10 % of the regulated amplitude, the
+       steady bench starts near the regulated state and measures 500
+       periods, and the 1 uV start-up runs at tt only, with the reason in
+       the configuration.
+     - 10.3
+     - The elapsed time of each configuration printed by CI.
+     - Step 8, oscillator. Not covered yet.
+   * - 16
+     - A self-biased squarer sized for 59 uA at tt and 27 C draws 146 uA at
+       ff and 125 C (plan estimate). The regulated amplifier needs about
+       42 uA, because a single nfet at 25 uA holds at most 0.37 Vpp, and
+       the total reaches 218 uA. The drive level at 0.6 Vpp is 11.4 uW.
+     - low
+     - The squarer runs from the bias generator at a fixed 20 to 30 uA, the
+       regulated amplifier is budgeted at 45 uA, and the datasheet states
+       the drive level.
+     - 10.1, 10.2
+     - The current stretch row at every corner and the ``amplitude`` row.
+     - Step 8, oscillator. Not covered yet.

@@ -17,9 +17,11 @@ on met1 to a met2 track of its own net. The gates are contacted one by one
 on poly heads below the diffusion and joined on a met2 gate track. Where two
 heads would sit closer than the poly spacing (poly.2), alternate heads are
 placed one level lower. The body tie is a contacted tap strip beyond the
-source and drain tracks, inside an nwell for the pfet, so that the cell is
-clean on its own in the PDK's KLayout deck and in Magic's full rules,
-including the latch-up tap rules.
+source and drain tracks, inside an nwell for the pfet. A finger wider than
+one strip can keep within latch-up reach gets a second tap strip beyond the
+gate track, joined to the first by a met1 jumper (section 3.2). The cell is
+therefore clean on its own in the PDK's KLayout deck and in Magic's full
+rules, including the latch-up rules LU.2 and LU.3.
 
 The generator is ``mobstone.primitives.mos.mos(layout, ...)``. Its cell name
 follows from its parameters, for example ``nfet_w1p0_l0p5_f2``.
@@ -35,13 +37,17 @@ the parameter, the value and the limit, and no cell is drawn.
 Parameter     Values                      Limit
 ============  ==========================  ==================================
 ``device``    nfet_01v8, pfet_01v8        no other device
-``w``         width per finger, um        0.42 (difftap.2) to 100
+``w``         width per finger, um        0.42 (difftap.2) to 26.15 with
+                                          the tap (section 3.2), to 100
+                                          with body none
 ``l``         gate length, um             0.15 (poly.1a) to 100
 ``fingers``   whole number                1 to 200
 ``gate``      bottom, top                 side of the gate track
-``body``      tap, none                   none leaves the body to the level
-                                          above
+``body``      tap, none                   none leaves the body, and its
+                                          latch-up reach, to the level above
 ============  ==========================  ==================================
+
+Every dimension may be any multiple of the 5 nm grid within its limits.
 
 1.2 Ports
 ---------
@@ -61,23 +67,28 @@ B      met1   body tap strip (absent with body none)
 1.3 Signed-off sizes
 --------------------
 
-The three sizes of the table are built and signed off. The first two
-exchange w and l and differ in finger count, so LVS and the device report
-see a swapped width and length.
+The cells of the table are built and signed off. The first two exchange w
+and l and differ in finger count, so LVS and the device report see a
+swapped width and length. The last three belong to the edge set of section
+8: the smallest device, and the widest single fingers that the edge set
+takes (20 um, below the 26.15 um that the generator accepts).
 
-======================  =========  =====  =====  =======  ============
-Cell                    Device     w, um  l, um  Fingers  Size, um
-======================  =========  =====  =====  =======  ============
-``nfet_w1p0_l0p5_f2``   nfet_01v8  1.0    0.5    2        2.66 x 3.905
-``nfet_w0p5_l1p0_f4``   nfet_01v8  0.5    1.0    4        6.22 x 3.405
-``pfet_w2p0_l0p15_f8``  pfet_01v8  2.0    0.15   8        4.65 x 5.50
-======================  =========  =====  =====  =======  ============
+========================  =========  =====  =====  =======  =============
+Cell                      Device     w, um  l, um  Fingers  Size, um
+========================  =========  =====  =====  =======  =============
+``nfet_w1p0_l0p5_f2``     nfet_01v8  1.0    0.5    2        2.66 x 3.905
+``nfet_w0p5_l1p0_f4``     nfet_01v8  0.5    1.0    4        6.22 x 3.405
+``pfet_w2p0_l0p15_f8``    pfet_01v8  2.0    0.15   8        4.65 x 5.50
+``nfet_w0p42_l0p15_f1``   nfet_01v8  0.42   0.15   1        1.53 x 3.325
+``nfet_w20p0_l0p15_f1``   nfet_01v8  20.0   0.15   1        2.09 x 23.56
+``pfet_w20p0_l0p15_f1``   pfet_01v8  20.0   0.15   1        2.20 x 23.67
+========================  =========  =====  =====  =======  =============
 
 Each cell passes DRC, LVS against its hand-written schematic in
 ``cells/primitives/``, extraction, the LEF check and the originality check
-in ``signoff run signoff/primitives.toml``, which ended SIGNOFF PASS on the
-tree of commit 8daf602. The sizes in the table are the cell bounding boxes
-of that build.
+in ``signoff run signoff/primitives.toml`` (section 9). The sizes are the
+cell bounding boxes of that build. Both 20 um cells carry a tap strip on
+each side.
 
 1.4 Bench
 ---------
@@ -87,19 +98,22 @@ bench (``benches/primitives/mos.sp``) biases every extracted cell beside one
 kit device of the asked size (``m`` set to the finger count), in saturation
 (\|vgs\| = \|vds\| = 0.9 V) and in the linear region (\|vgs\| = vdd,
 \|vds\| = 0.1 V), and prints the ratio of the drain currents. The rows hold
-each ratio between 0.99 and 1.01 at tt, ss_hot and ff_cold. In the run named
-above every ratio was 1.000 at every corner. A swapped w and l halves or
+each ratio between 0.99 and 1.01 at tt, ss_hot and ff_cold. In the run of
+section 9 every ratio was 1.000 at every corner. A swapped w and l halves or
 doubles the ratio, so the bench catches it.
 
 1.5 Device report
 -----------------
 
 LVS merges parallel fingers, so it does not judge the finger count.
-``python -m mobstone.checks.devices --check`` reads the netlists that
-``signoff extract`` writes to ``build/extracted/`` and reports the width per
-finger, the length and the finger count of every device, and compares them
-with the catalogue. Its tests hold the two nfet cells against their own
-sizes and against each other's, in both orders.
+``python -m mobstone.checks.devices --check`` (``make devices``) reads the
+netlists that ``signoff extract`` writes to ``build/extracted/`` and
+reports the width per finger, the length and the finger count of every
+device, and compares them with the catalogue. A transistor that no
+catalogue entry claims fails the cell. Capacitor and resistor lines must
+hold a name, two nodes and a positive value, and any other line fails the
+read. Its tests hold the two nfet cells against their own sizes and against
+each other's, in both orders.
 
 2. Tap guard ring
 =================
@@ -130,13 +144,17 @@ Parameter     Values                       Limit
 ============  ===========================  ===============================
 
 The narrowest ring holds one contact (0.17 um) with 0.06 um of tap on each
-side. The single port B is labelled on the met1 of the bottom side.
+side. Every value on the 5 nm grid within the limits is drawn. Where the
+ring width is an odd number of grid steps, its contact row sits 2.5 nm off
+the centre line. The single port B is labelled on the met1 of the bottom
+side.
 
 2.2 Signed-off sizes
 --------------------
 
-The three rings of the table are built and signed off. The first two
-exchange width and height.
+The rings of the table are built and signed off. The first two exchange
+width and height. The last two belong to the edge set, the smallest ring
+and a ring width of an odd number of grid steps.
 
 ===========================  ====  ============  =========  ============
 Cell                         Kind  Inner, um     Ring, um   Size, um
@@ -144,6 +162,8 @@ Cell                         Kind  Inner, um     Ring, um   Size, um
 ``pring_w10p0_h5p0_r0p5``    p     10 x 5        0.5        11.25 x 6.25
 ``nring_w5p0_h10p0_r0p5``    n     5 x 10        0.5        6.36 x 11.36
 ``pring_w40p0_h40p0_r0p5``   p     40 x 40       0.5        41.25 x 41.25
+``pring_w1p0_h1p0_r0p29``    p     1 x 1         0.29       1.83 x 1.83
+``nring_w6p0_h4p0_r0p745``   n     6 x 4         0.745      7.85 x 5.85
 ===========================  ====  ============  =========  ============
 
 The sizes are bounding boxes, which hold the implant of a p ring and the
@@ -195,16 +215,69 @@ strip is the source the dummy is shorted whole, and LVS drops it. Where the
 end strip is a drain the dummy stays in the extracted netlist, and the
 schematic lists it.
 
+3.1 Grid
+--------
+
+Every length on the 5 nm grid is drawn. A gate of 0.27 um or longer takes
+a contact head as wide as the gate itself, and a shorter gate a head of
+0.27 um centred on the nearest grid point, so a length of an odd number of
+grid steps puts its head contact 2.5 nm off the gate's centre and nothing
+off the grid. A test draws every finger-row cell at every length from 0.15
+to 1.5 um.
+
+3.2 Latch-up
+------------
+
+Magic's full rules grow the reach of LU.2 (n-diffusion to p-tap) and LU.3
+(p-diffusion to n-tap) 14.915 um from each tap contact. The rows keep every
+diffusion within 14.5 um of a tap contact, so that 0.4 um is kept in hand.
+A single-row cell has its tap strip above the strip tracks and takes a
+second one below the gate tracks where the finger width needs it. The two
+strips are joined by a met1 jumper beside the rows. A cross pair has a
+strip below and one above at every width, so each row sees a tap on its
+outer side. The switch has its p-tap below the nfet and its n-tap above the
+pfet. A width that no arrangement brings within reach raises ``ValueError``
+that names the rule and the widest accepted width, and no cell is drawn.
+
+The widest width per finger depends on the number of tracks between the
+diffusion and each tap, so the table gives it for the usual cases. Where
+gate heads take two levels (l below 0.2 um with two or more fingers) the
+limit is 0.54 um lower, apart from the pfet of the switch.
+
+==============================================  ==========  ===============
+Cell                                            Taps        Widest w, um
+==============================================  ==========  ===============
+MOS device with its tap                         1 or 2      26.15
+current mirror, with dummies / without          1 or 2      25.15 / 25.65
+ABBA pair, with dummies / without               1 or 2      24.65 / 25.15
+cross pair, with dummies / without              2           12.06 / 12.56
+switch, nfet (wn) / pfet (wp)                   1 each      13.06 / 13.09
+==============================================  ==========  ===============
+
+``python -m mobstone.checks.latchup`` measures the largest distance from a
+diffusion to its nearest tap contact in any GDS, growing from the contacts
+in steps that never cross a well edge, as Magic's rules do. A test sweeps
+the width of every kind of cell up to the widest accepted and holds each
+drawing within the 14.5 um, and one width past it must be refused. Two
+distances are held to a hand calculation: 11.41 um for a 10 um nfet of two
+fingers with one tap, and 11.425 um for a 20 um pfet of one finger between
+two taps. The sign-off of the cells themselves rests on the DRC check of
+``signoff``, and this measurement serves the sizes that are not signed off.
+
 4. Current mirror
 =================
 
 The mirror holds devices A (input) and B (output) in a ratio a:b, with a
-common gate G and a shared source S. Each unit is a number of fingers,
-which must be even, because the fingers pair up around their drain
-strips. The pairs of A and B are spread over the row so that both devices
-have their centroid on the row centre (``pattern.symmetric``). This is
-possible unless both devices have an odd number of pairs, and the
-generator refuses that case with the advice to double the unit. The cell
+common gate G and a shared source S. A unit is a number of fingers. The
+fingers pair up around their drain strips, and the pairs of A and B are
+spread over the row so that both devices have their centroid on the row
+centre (``pattern.symmetric``). Where both devices have an odd number of
+pairs, one finger of the larger device goes to each end of the row, which
+then ends on that device's drain (1:1 at two fingers a unit is ABBA). Every
+ratio is drawn whose finger counts a x unit and b x unit are both even. Two
+odd counts cannot both have their centroid on the centre of a row with
+shared strips, and an odd count beside an even one cannot share its strips
+symmetrically, so the generator refuses both with that reason. The cell
 property ``pattern`` holds the finger pattern, with X for a dummy.
 
 The generator is ``mobstone.primitives.mirror.mirror(layout, ...)``. Its
@@ -215,31 +288,44 @@ ports are DA DB G S B.
 
 The parameters beyond those of the MOS device are listed in the table.
 
-============  =============================  =========================
+============  =============================  ==============================
 Parameter     Values                         Limit
-============  =============================  =========================
+============  =============================  ==============================
 ``ratio``     pair (a, b)                    1 to 32 each
-``unit``      fingers a unit                 even, 2 to 200
+``unit``      fingers a unit                 1 to 200, with a x unit and
+                                             b x unit even
 ``dummies``   dummy fingers at each end      0 to 4
-============  =============================  =========================
+============  =============================  ==============================
 
 4.2 Signed-off sizes
 --------------------
 
-The three mirrors of the table are built and signed off. The first two
-exchange w and l and the ratio.
+The mirrors of the table are built and signed off. The first two exchange
+w and l and the ratio. The last three belong to the edge set: the smallest
+mirror, a length of an odd number of grid steps at a ratio of two odd pair
+counts, and a 1:1 mirror with dummies.
 
-================================  =========  =====  =====  =====  ==============  =============
-Cell                              Device     w, um  l, um  Ratio  Pattern         Size, um
-================================  =========  =====  =====  =====  ==============  =============
-``nmirror_1to4_w1p0_l0p5_u2_d1``  nfet_01v8  1.0    0.5    1:4    XBBBBAABBBBX    11.02 x 4.905
-``nmirror_4to1_w0p5_l1p0_u2_d1``  nfet_01v8  0.5    1.0    4:1    XAAAABBAAAAX    17.02 x 4.405
-``pmirror_2to3_w2p0_l0p5_u2_d1``  pfet_01v8  2.0    0.5    2:3    XBBAABBAABBX    11.13 x 5.96
-================================  =========  =====  =====  =====  ==============  =============
+======================================  =========  =====  =====  =====  ====================  =============
+Cell                                    Device     w, um  l, um  Ratio  Pattern               Size, um
+======================================  =========  =====  =====  =====  ====================  =============
+``nmirror_1to4_w1p0_l0p5_u2_d1``        nfet_01v8  1.0    0.5    1:4    XBBBBAABBBBX          11.02 x 4.905
+``nmirror_4to1_w0p5_l1p0_u2_d1``        nfet_01v8  0.5    1.0    4:1    XAAAABBAAAAX          17.02 x 4.405
+``pmirror_2to3_w2p0_l0p5_u2_d1``        pfet_01v8  2.0    0.5    2:3    XBBAABBAABBX          11.13 x 5.96
+``nmirror_1to1_w0p42_l0p15_u2_d0``      nfet_01v8  0.42   0.15   1:1    ABBA                  2.82 x 4.365
+``pmirror_3to5_w1p0_l1p005_u2_d1``      pfet_01v8  1.0    1.005  3:5    XBBBAABBAABBAABBBX    24.90 x 4.96
+``nmirror_1to1_w2p0_l1p0_u2_d1``        nfet_01v8  2.0    1.0    1:1    XABBAX                9.34 x 5.905
+======================================  =========  =====  =====  =====  ====================  =============
+
+The end dummies of the 3:5 mirror are shorted to DB and those of the 1:1
+mirror with dummies to DA, and both schematics list them.
 
 The mirror bench (``benches/primitives/mirror.sp``) feeds A with 10 uA a
 finger, diode-connected, and holds B's drain at A's drain voltage. The rows
 hold the output to input ratio within 1% of b/a at tt, ss_hot and ff_cold.
+The bench has no gradient and the extraction no wire resistance, so the
+ratio comes out exact by construction and judges the finger counts and
+connections only. Matching placement is judged from the drawn wiring by the
+placement check of section 7.
 
 5. Differential pair
 ====================
@@ -251,34 +337,40 @@ share a drain strip, so the row ends on the source and both drains see the
 same diffusion. Otherwise the groups are single fingers, the row ends on
 DA, and both end dummies load DA. Style ``cross`` is two rows, AB over BA,
 each quadrant holding half a side's fingers, so both devices share their
-centroid in x and in y. Body ``source`` ties the pfet's own nwell to S
-through the tap strip, as the front end's input pair needs, and the cell
-then has no B port.
+centroid in x and in y. The cross pair has a tap strip below its lower row
+and one above its upper row. Body ``source`` ties the pfet's own nwell to
+S through the tap strips, as the front end's input pair needs, and the
+cell then has no B port.
 
 The generator is ``mobstone.primitives.diffpair.diffpair(layout, ...)``.
 Its parameters beyond those of the MOS device are ``fingers`` (per side,
 even), ``style`` (abba, cross), ``dummies`` (0 to 4) and ``body`` (tap, or
-source for the pfet only).
+source for the pfet only). The widest finger follows section 3.2.
 
 5.1 Signed-off sizes
 --------------------
 
-The three pairs of the table are built and signed off. The first two
-exchange w and l.
+The pairs of the table are built and signed off. The first two exchange w
+and l. The last two belong to the edge set, the smallest pair and a cross
+pair of width 8 um.
 
-==========================================  =========  =====  =====  ==========  ===========  =============
-Cell                                        Device     w, um  l, um  Fingers     Pattern      Size, um
-==========================================  =========  =====  =====  ==========  ===========  =============
-``npair_abba_w1p0_l0p5_f2_d1``              nfet_01v8  1.0    0.5    2 a side    XABBAX       6.34 x 5.405
-``npair_cross_w0p5_l1p0_f2_d1``             nfet_01v8  0.5    1.0    2 a side    XABX/XBAX    8.78 x 9.535
-``ppair_abba_w2p0_l0p5_f4_d1_sourcebody``   pfet_01v8  2.0    0.5    4 a side    XAABBBBAAX   9.57 x 6.46
-==========================================  =========  =====  =====  ==========  ===========  =============
+===============================================  =========  =====  =====  ==========  =============  =============
+Cell                                             Device     w, um  l, um  Fingers     Pattern        Size, um
+===============================================  =========  =====  =====  ==========  =============  =============
+``npair_abba_w1p0_l0p5_f2_d1``                   nfet_01v8  1.0    0.5    2 a side    XABBAX         6.34 x 5.405
+``npair_cross_w0p5_l1p0_f2_d1``                  nfet_01v8  0.5    1.0    2 a side    XABX/XBAX      9.28 x 10.19
+``ppair_abba_w2p0_l0p5_f4_d1_sourcebody``        pfet_01v8  2.0    0.5    4 a side    XAABBBBAAX     9.57 x 6.46
+``npair_abba_w0p42_l0p15_f2_d0``                 nfet_01v8  0.42   0.15   2 a side    ABBA           2.82 x 4.865
+``ppair_cross_w8p0_l0p5_f4_d1_sourcebody``       pfet_01v8  8.0    0.5    4 a side    XAABBX/XBBAAX  8.45 x 25.30
+===============================================  =========  =====  =====  ==========  =============  =============
 
 The pair bench (``benches/primitives/diffpair.sp``) holds the source and
 drains with sources, prints the ratio of the drain currents at zero input,
 and prints the differential current for 10 mV on GA against that of two kit
 devices of the asked size. Both rows hold within 1% at tt, ss_hot and
-ff_cold. A pair with its gates exchanged would read -1.
+ff_cold. A pair with its gates exchanged would read -1. As with the
+mirror, the balance row judges finger counts and connections, and the
+placement check judges matching.
 
 6. CMOS switch
 ==============
@@ -290,21 +382,24 @@ in its nwell. Their A and Z strips are joined beside the rows. The ports
 are A Z EN ENB VDD VSS, with EN on the nfet gate and ENB on the pfet gate.
 
 The generator is ``mobstone.primitives.switch.switch(layout, ...)`` with
-parameters ``wn``, ``wp``, ``l`` and ``fingers``.
+parameters ``wn``, ``wp``, ``l`` and ``fingers``. Each width is limited by
+the reach of its one tap (section 3.2).
 
 6.1 Signed-off sizes
 --------------------
 
-The three switches of the table are built and signed off. The first two
-exchange the nfet and pfet widths.
+The switches of the table are built and signed off. The first two exchange
+the nfet and pfet widths, and the last is the smallest switch of the edge
+set.
 
-=================================  ===========  ===========  =====  =======  =============
-Cell                               wn, um       wp, um       l, um  Fingers  Size, um
-=================================  ===========  ===========  =====  =======  =============
-``switch_wn1p0_wp2p0_l0p15_f1``    1.0          2.0          0.15   1        2.70 x 9.785
-``switch_wn2p0_wp1p0_l0p15_f1``    2.0          1.0          0.15   1        2.70 x 9.785
-``switch_wn4p0_wp8p0_l0p15_f4``    4.0          8.0          0.15   4        3.99 x 19.325
-=================================  ===========  ===========  =====  =======  =============
+===================================  ===========  ===========  =====  =======  =============
+Cell                                 wn, um       wp, um       l, um  Fingers  Size, um
+===================================  ===========  ===========  =====  =======  =============
+``switch_wn1p0_wp2p0_l0p15_f1``      1.0          2.0          0.15   1        2.70 x 9.245
+``switch_wn2p0_wp1p0_l0p15_f1``      2.0          1.0          0.15   1        2.70 x 9.245
+``switch_wn4p0_wp8p0_l0p15_f4``      4.0          8.0          0.15   4        3.99 x 19.325
+``switch_wn0p42_wp0p42_l0p15_f1``    0.42         0.42         0.15   1        2.70 x 7.085
+===================================  ===========  ===========  =====  =======  =============
 
 The switch bench (``benches/primitives/switch.sp``) turns each switch on
 with 50 mV across it, at 0.3 V where the nfet carries most of the current
@@ -317,14 +412,47 @@ passed as subcircuit parameters, ngspice in its HSPICE compatibility mode
 to 1.3% away from those of the same sizes written out, at ff_cold. The
 cause inside the models was not traced further.
 
-7. Sign-off record
+7. Placement check
 ==================
 
-``signoff run signoff/primitives.toml`` ended SIGNOFF PASS for all fifteen
-cells of sections 1 to 6 on the tree of commit addee49, with DRC, LVS,
-extraction, LEF, originality, the benches of every transistor cell at tt,
-ss_hot and ff_cold, and the planted fault ``guard_ring_open`` caught. In
-that run every bench ratio lay within 0.1% of its target. The same command,
-run by ``.ci/run`` on a clean clone of commit 3d809c8, ended SIGNOFF PASS
-again, and the layouts and LEFs of the later commits that only reorganise
-the drawing code are identical to that build.
+The ratio and balance rows cannot see where the fingers lie, so matching
+is judged from the layout. ``python -m mobstone.checks.placement``
+(``make placement`` on every built mirror and pair) reads the GDS, finds
+every gate finger as poly over diffusion, and traces each of its two
+diffusion strips through licon, li1, mcon, met1 and via to a labelled met2
+track. A finger between S and DA belongs to A, one between S and DB to B,
+and one whose strips share a net is a dummy. Any other finger, an
+unlabelled strip or a device with no fingers fails the cell. The check
+prints the area-weighted centroid of each device and the offset of B from
+A in x and y, and passes a cell only where both offsets are at most one
+grid step (5 nm). It also compares the drawn pattern with the one that the
+generator reports, and fails where they differ.
+
+A row drawn as AABB with l 0.5 um must read an offset of two finger pitches,
+2 x 0.78 = 1.56 um, and BBAA -1.56 um, which the tests hold. The planted
+fault ``mirror_sorted_fingers`` wires the mirror's strips in sorted order
+(AABBBBBBBB at 1:4) while the pattern property keeps the interdigitated
+order. The finger counts and the ratio rows are unchanged, and the
+placement check must fail.
+
+8. Edge set
+===========
+
+Beside the three sizes of each primitive, an edge set of eleven cells is
+built and signed off in the same way: the minimum of every primitive, a
+length (1.005 um) and a ring width (0.745 um) of an odd number of grid
+steps, the widest single-finger nfet and pfet up to 20 um, a cross pair of
+width 8 um and a 1:1 mirror. The tables of sections 1 to 6 list them. This
+fixed list gates CI. Random legal draws are a score taken outside CI, and
+none of their cells is signed off.
+
+9. Sign-off record
+==================
+
+``signoff run signoff/primitives.toml`` ended SIGNOFF PASS for the
+twenty-six cells of sections 1 to 8 on a clean clone of commit dc7df72,
+with DRC, LVS, extraction, LEF, originality, the benches of every
+transistor cell at tt, ss_hot and ff_cold, and the planted faults
+``guard_ring_open`` and ``mirror_sorted_fingers`` caught. In that run
+every bench ratio lay within 0.1% of its target. The sizes in the tables
+are the bounding boxes of that build.

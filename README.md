@@ -13,7 +13,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 
 `make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. CI runs `.ci/run`, which does all of the above with an empty home folder.
 
-Two checks of the library's own run on the built cells. `make ringcheck` holds every guard ring to the continuity check, and `make devices` reports the width, length and finger count of every extracted transistor against the catalogue. The tests run both.
+The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
 ## 2. Sign-off
 
@@ -39,7 +39,8 @@ Every package named in the statement of work is served here, so none is replaced
 
 | Folder | Contents |
 |---|---|
-| `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer, device report |
+| `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer |
+| `mobstone/checks/` | the library's own checks: ring continuity, placement, device report, latch-up reach |
 | `cells/primitives/` | SPICE schematics of the primitive cells, written from the asked sizes |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `doc/` | datasheets and the design review |
