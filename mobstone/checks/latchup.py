@@ -9,6 +9,7 @@ import sys
 import klayout.db as kdb
 
 from mobstone import tech
+from mobstone.checks import gdsfile
 
 # The reach grows from the tap contacts in steps no larger than the nwell
 # width (p-taps) or the nwell spacing (n-taps), clipped to the substrate or
@@ -26,18 +27,7 @@ class LatchupError(Exception):
 
 
 def load(path, cell_name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LatchupError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LatchupError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LatchupError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return gdsfile.load(path, cell_name, LatchupError)
 
 
 def shapes(layout, cell, name):

@@ -10,6 +10,7 @@ import sys
 import klayout.db as kdb
 
 from mobstone import tech
+from mobstone.checks import gdsfile
 
 SOURCE = "S"
 DRAINS = {"DA": "A", "DB": "B"}
@@ -74,18 +75,7 @@ def point(pair):
 # ----------------------------------------------------------------------------
 
 def load(path, cell_name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlacementError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise PlacementError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return gdsfile.load(path, cell_name, PlacementError)
 
 
 def index(layout, name):

@@ -9,6 +9,7 @@ import sys
 import klayout.db as kdb
 
 from mobstone import draw, tech
+from mobstone.checks import gdsfile
 
 RING_LAYERS = ("tap", "li1", "met1")
 CONTACTS = ("licon", "mcon")
@@ -24,18 +25,7 @@ class RingError(Exception):
 
 
 def load(path, cell_name):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RingError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return gdsfile.load(path, cell_name, RingError)
 
 
 def shapes(layout, cell, name):
