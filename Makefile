@@ -38,6 +38,7 @@ ringcheck: layouts
 
 placement: layouts
 	$(PYTHON) -m mobstone.checks.placement --built build/gds
+	$(PYTHON) -m mobstone.checks.mimplace --built build/gds
 
 devices: extract
 	$(PYTHON) -m mobstone.checks.devices --check

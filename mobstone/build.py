@@ -17,7 +17,10 @@ def build_cell(entry, gds_folder, lef_folder):
     gds_path = gds_folder / f"{entry.name}.gds"
     layout.write(str(gds_path))
     (lef_folder / f"{entry.name}.lef").write_text(lef.write(cell))
-    return gds_path, cell.property("pattern")
+    report = [f"pattern {cell.property('pattern')}"] if cell.property("pattern") else []
+    if cell.property("offsets"):
+        report.append(f"centroid offsets {cell.property('offsets')}")
+    return gds_path, report
 
 
 def main(argv=None):
@@ -32,8 +35,8 @@ def main(argv=None):
         parser.error(f"not in the catalogue: {' '.join(unknown)}")
     out = pathlib.Path(options.out)
     for name in names:
-        path, pattern = build_cell(catalogue.CELLS[name], out / "gds", out / "lef")
-        print(f"wrote {path}" + (f", finger pattern {pattern}" if pattern else ""))
+        path, report = build_cell(catalogue.CELLS[name], out / "gds", out / "lef")
+        print(", ".join([f"wrote {path}"] + report))
     return 0
 
 

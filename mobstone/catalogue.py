@@ -37,6 +37,7 @@ RING = "mobstone.primitives.guardring.guard_ring"
 MIRROR = "mobstone.primitives.mirror.mirror"
 PAIR = "mobstone.primitives.diffpair.diffpair"
 SWITCH = "mobstone.primitives.switch.switch"
+MIM = "mobstone.primitives.mimarray.mimarray"
 
 PRIMITIVES = [
     Entry("nfet_w1p0_l0p5_f2", MOS, {"device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2}),
@@ -81,6 +82,17 @@ PRIMITIVES = [
            "body": "source"}),
     Entry("nmirror_1to1_w2p0_l1p0_u2_d1", MIRROR,
           {"device": "nfet_01v8", "w": 2.0, "l": 1.0, "ratio": (1, 1), "unit": 2, "dummies": 1}),
+
+    # cap_mim_m3_1 arrays
+    Entry("mim3x3_w5p0_l5p0_g9_r1", MIM,
+          {"w": 5.0, "l": 5.0, "rows": 3, "columns": 3, "groups": [(9, "T", "B")], "ring": 1, "dummy": "D"}),
+    Entry("mim4x4_w4p0_l6p0_g7_8_1_r1", MIM,
+          {"w": 4.0, "l": 6.0, "rows": 4, "columns": 4,
+           "groups": [(7, "TA", "BA"), (8, "TB", "BB"), (1, "TC", "BC")], "ring": 1, "dummy": "D"}),
+    Entry("mim6x6_w6p0_l4p0_g2_4_8_16_6_r1_sharedtop", MIM,
+          {"w": 6.0, "l": 4.0, "rows": 6, "columns": 6,
+           "groups": [(2, "T", "BA"), (4, "T", "BB"), (8, "T", "BC"), (16, "T", "BD"), (6, "T", "BE")],
+           "ring": 1, "dummy": "D"}),
 ]
 
 CELLS = {entry.name: entry for entry in PRIMITIVES}

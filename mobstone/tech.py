@@ -36,11 +36,15 @@ LAYERS = {
     "met4":     (71, 20),
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
+    "via4":     (71, 44),
+    "met5":     (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
     "capm":     (89, 44),
     "boundary": (235, 4),
 }
 
-METALS = ("li1", "met1", "met2", "met3", "met4")
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 
 # ----------------------------------------------------------------------------
 # Rules in um, named as in the SKY130 rule manual
@@ -111,10 +115,21 @@ RULES = {
     "met4.1":     0.30,    # met4 width
     "met4.2":     0.30,    # met4 spacing
     "met4.3":     0.065,   # met4 enclosure of via3
+    "met4.5ab":   0.40,    # met4 spacing beside metal 3 um wide
+    "via4.1":     0.80,    # via4 size
+    "via4.2":     0.80,    # via4 spacing
+    "via4.4":     0.19,    # met4 enclosure of via4
+    "met5.1":     1.60,    # met5 width
+    "met5.2":     1.60,    # met5 spacing
+    "met5.3":     0.31,    # met5 enclosure of via4
+    "met5.4":     4.0,     # met5 area, um2
     "capm.1":     1.00,    # capm width
     "capm.2a":    0.84,    # capm spacing
+    "capm.2b":    1.20,    # bottom plate spacing, and to other met3
     "capm.3":     0.14,    # met3 enclosure of capm
     "capm.4":     0.14,    # capm enclosure of via3
+    "capm.8":     0.10,    # via2 contact spacing to capm, Magic
+    "capm.11":    1.34,    # capm spacing to other met3, Magic
     "LU.2":       15.0,    # n-diff to p-tap
     "LU.3":       15.0,    # p-diff to n-tap
 }
@@ -133,6 +148,7 @@ CUTS = {
     "via":   {"size": "via.1a", "space": "via.2", "below": "met1", "above": "met2"},
     "via2":  {"size": "via2.1a", "space": "via2.2", "below": "met2", "above": "met3"},
     "via3":  {"size": "via3.1", "space": "via3.2", "below": "met3", "above": "met4"},
+    "via4":  {"size": "via4.1", "space": "via4.2", "below": "met4", "above": "met5"},
 }
 
 # enclosure of a cut by the layer below and above: (all sides, one direction)

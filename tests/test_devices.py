@@ -160,7 +160,7 @@ def test_switch_width_swap_is_caught(name, other):
 
 def test_cross_pair_dummies():
     found = extracted("npair_cross_w0p5_l1p0_f2_d1")
-    dummies = sorted((item.diffusion, item.gate, item.fingers) for item in found if devices.is_dummy(item))
+    dummies = sorted((item.terminals, item.gate, item.fingers) for item in found if devices.is_dummy(item))
     assert dummies == [(("DA", "DA"), "S", 2), (("DB", "DB"), "S", 2)]
 
     # both nets counted as one entry
@@ -207,7 +207,7 @@ def test_unclaimed_transistor_is_reported():
     expected = catalogue.CELLS["nfet_w1p0_l0p5_f2"].expected()
     assert [devices.compare(found, *entry) for entry in expected] == [[]]
     assert devices.mismatches(found, expected) == [
-        "sky130_fd_pr__nfet_01v8 gate G diffusion B S w 1 um l 0.5 um 1 fingers,"
+        "sky130_fd_pr__nfet_01v8 gate G terminals B S w 1 um l 0.5 um 1 fingers,"
         " no catalogue entry claims it"
     ]
 
@@ -238,7 +238,7 @@ def test_check_command_fails_on_unclaimed_transistor(tmp_path, capsys):
 
 def test_suffixes_and_continuations():
     found = devices.read(CASES / "suffixes.spice")
-    assert [(item.gate, item.diffusion, item.w, item.l, item.fingers) for item in found] == [
+    assert [(item.gate, item.terminals, item.w, item.l, item.fingers) for item in found] == [
         ("G", ("D", "S"), 1.0, 0.5, 3),
         ("D", ("D", "S"), 1.0, 0.5, 1),
     ]
@@ -246,7 +246,7 @@ def test_suffixes_and_continuations():
 
 def test_capacitor_and_resistor_lines():
     found = devices.read(CASES / "passives.spice")
-    assert [(item.gate, item.diffusion, item.fingers) for item in found] == [("G", ("D", "S"), 1)]
+    assert [(item.gate, item.terminals, item.fingers) for item in found] == [("G", ("D", "S"), 1)]
 
 
 @pytest.mark.parametrize("name, line", [

@@ -12,6 +12,7 @@ from mobstone import catalogue
 
 PREFIX = "sky130_fd_pr__"
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_1", re.IGNORECASE)
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
 TOLERANCE = 0.01
 
@@ -29,7 +30,7 @@ SCALE = {
     "a":   1e-18,
 }
 
-HEADINGS = ("model", "gate", "diffusion", "bulk", "w (um)", "l (um)", "fingers")
+HEADINGS = ("model", "gate", "terminals", "bulk", "w (um)", "l (um)", "fingers")
 TEXT_COLUMNS = 4
 
 
@@ -37,7 +38,7 @@ TEXT_COLUMNS = 4
 class Device:
     model: str
     gate: str
-    diffusion: tuple
+    terminals: tuple
     bulk: str
     w: float
     l: float
@@ -100,8 +101,13 @@ def length(text, key, where):
     return value
 
 
-def transistor(fields, where):
-    """Grouping key (model, gate, diffusion, bulk, w, l) of one transistor line."""
+def instance(fields, where):
+    """Grouping key (model, gate, terminals, bulk, w, l) of one transistor or MIM line.
+
+    A transistor's drain and source are sorted, because they are
+    interchangeable. A capacitor keeps its top plate first and has no gate
+    or bulk ("-").
+    """
     name = fields[0]
     nets = []
     parameters = {}
@@ -117,25 +123,33 @@ def transistor(fields, where):
             nets.append(field)
 
     model = nets.pop() if nets else "(none)"
-    if not TRANSISTOR.fullmatch(model):
-        raise ValueError(f"{where}: {name}: model {model} is not a {PREFIX} nfet or pfet")
-    if len(nets) != 4:
-        raise ValueError(f"{where}: {name}: {len(nets)} terminals, drain, gate, source and bulk expected")
+    if TRANSISTOR.fullmatch(model):
+        if len(nets) != 4:
+            raise ValueError(f"{where}: {name}: {len(nets)} terminals, drain, gate, source and bulk expected")
+    elif CAPACITOR.fullmatch(model):
+        if len(nets) != 2:
+            raise ValueError(f"{where}: {name}: {len(nets)} terminals, top and bottom plate expected")
+    else:
+        raise ValueError(f"{where}: {name}: model {model} is not a {PREFIX} nfet, pfet or cap_mim_m3_1")
     for key in ("w", "l"):
         if key not in parameters:
             raise ValueError(f"{where}: {name}: no {key}")
 
-    # The finger count is the number of lines, so lines that stand for
-    # several devices are refused rather than counted once.
+    # The finger or unit count is the number of lines, so lines that stand
+    # for several devices are refused rather than counted once.
     for key in ("m", "mult", "nf"):
         if key in parameters and number(parameters[key])[0] != 1:
-            raise ValueError(f"{where}: {name}: {key}={parameters[key]} is not supported, one line a finger expected")
+            raise ValueError(f"{where}: {name}: {key}={parameters[key]} is not supported, one line a device expected")
 
-    drain, gate, source, bulk = nets
+    if len(nets) == 2:
+        terminals, gate, bulk = tuple(nets), "-", "-"
+    else:
+        drain, gate, source, bulk = nets
+        terminals = tuple(sorted((drain, source)))
     return (
         model.lower(),
         gate,
-        tuple(sorted((drain, source))),
+        terminals,
         bulk,
         length(parameters["w"], "w", where),
         length(parameters["l"], "l", where),
@@ -193,15 +207,15 @@ def read(path):
         elif keyword[0] in "cr":
             passive(fields, where)
         elif keyword[0] in "xm":
-            key = transistor(fields, where)
+            key = instance(fields, where)
             fingers[key] = fingers.get(key, 0) + 1
         else:
-            raise ValueError(f"{where}: {fields[0]} is not a transistor, capacitor or resistor")
+            raise ValueError(f"{where}: {fields[0]} is not a transistor, MIM, capacitor or resistor")
 
     if subcircuit is not None:
         raise ValueError(f"{path}: .subckt {subcircuit} has no .ends")
     if not fingers:
-        raise ValueError(f"{path}: no transistors")
+        raise ValueError(f"{path}: no transistors or MIM capacitors")
     return [Device(*key, fingers=count) for key, count in fingers.items()]
 
 
@@ -215,7 +229,7 @@ def table(devices):
         rows.append((
             device.model,
             device.gate,
-            " ".join(device.diffusion),
+            " ".join(device.terminals),
             device.bulk,
             f"{device.w:.3f}",
             f"{device.l:.3f}",
@@ -240,8 +254,8 @@ DUMMY = "dummy"
 
 
 def is_dummy(device):
-    """A dummy finger has its channel shorted, drain and source on one net."""
-    return device.diffusion[0] == device.diffusion[1]
+    """A dummy has its channel or its plates shorted, both on one net."""
+    return device.terminals[0] == device.terminals[1]
 
 
 def model_name(device):
@@ -254,7 +268,7 @@ def model_name(device):
 def claimed(devices, device, net=None):
     """Devices that one catalogue entry stands for, whatever their size.
 
-    With `net` the entry is the device whose drain or source is that net,
+    With `net` the entry is the device whose drain, source or plate is that net,
     or with "dummy" the shorted dummies. Without it the entry is every
     device of its model.
     """
@@ -263,7 +277,7 @@ def claimed(devices, device, net=None):
     if net == DUMMY:
         return [item for item in matching if is_dummy(item)]
     if net is not None:
-        return [item for item in matching if not is_dummy(item) and net in item.diffusion]
+        return [item for item in matching if not is_dummy(item) and net in item.terminals]
     return matching
 
 
@@ -307,7 +321,7 @@ def mismatches(devices, expected):
     for item in devices:
         if item not in taken:
             problems.append(
-                f"{item.model} gate {item.gate} diffusion {' '.join(item.diffusion)}"
+                f"{item.model} gate {item.gate} terminals {' '.join(item.terminals)}"
                 f" w {item.w:g} um l {item.l:g} um {item.fingers} fingers,"
                 " no catalogue entry claims it"
             )

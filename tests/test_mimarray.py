@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------------
+# test_mimarray.py   MIM array limits, assignment and extracted units
+# ----------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from mobstone import catalogue, draw, tech
+from mobstone.checks import devices
+from mobstone.primitives import mimarray
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+CASES = ROOT / "tests" / "cases" / "devices"
+
+W_MIN = tech.rule("capm.1")
+ONE = [(1, "T", "B")]
+SMALL = {"rows": 1, "columns": 1, "groups": ONE, "l": 4.0, "w": 4.0}
+FOUR = [(7, "TA", "BA"), (8, "TB", "BB"), (1, "TC", "BC")]
+
+
+def step(value, steps):
+    return round(value + steps * tech.GRID, 4)
+
+
+def lowest_l(buses):
+    """Smallest unit length whose plate holds `buses` row buses, found on the grid."""
+    length = W_MIN
+    while not mimarray.Unit(length).room(buses):
+        length = step(length, 1)
+    return length
+
+
+def draw_array(**parameters):
+    layout = draw.new_layout()
+    return layout, mimarray.mimarray(layout, **{**SMALL, **parameters})
+
+
+def refused(parameters, start, *fragments):
+    layout = draw.new_layout()
+    with pytest.raises(ValueError) as error:
+        mimarray.mimarray(layout, **{**SMALL, **parameters})
+    message = str(error.value)
+    assert message.startswith(start), message
+    for fragment in fragments:
+        assert fragment in message, message
+    assert layout.cells() == 0
+
+
+# ----------------------------------------------------------------------------
+# Limits, just inside and just past
+# ----------------------------------------------------------------------------
+
+L_ONE = lowest_l(len(ONE) + 2)
+L_FIVE = lowest_l(5 + 2)
+
+LIMITS = {
+    "w":             ({"w": W_MIN},                   {"w": step(W_MIN, -1)},              "w: ",    (str(W_MIN),)),
+    "l-one-group":   ({"l": L_ONE},                   {"l": step(L_ONE, -1)},              "l: ",    (str(L_ONE),)),
+    "ring":          ({"ring": 0},                    {"ring": -1},                        "ring: ", ("0",)),
+    "ring-max":      ({"ring": mimarray.RING_MAX},    {"ring": mimarray.RING_MAX + 1},     "ring: ", (str(mimarray.RING_MAX),)),
+    "empty-group":   ({"groups": [(1, "T", "B")]},    {"groups": [(0, "T", "B")]},         "groups[0] count: ", ("1",)),
+    "short-of-core": ({"rows": 2, "groups": [(2, "T", "B")]}, {"rows": 2, "groups": [(1, "T", "B")]},
+                      "groups: ", ("1 units", "2 units")),
+    "past-core":     ({"rows": 2, "groups": [(2, "T", "B")]}, {"rows": 2, "groups": [(3, "T", "B")]},
+                      "groups[0] count: ", ("3", "maximum of 2")),
+}
+
+
+@pytest.mark.parametrize("case", LIMITS)
+def test_past_limit_raises(case):
+    _, past, start, fragments = LIMITS[case]
+    refused(past, start, *fragments)
+
+
+@pytest.mark.parametrize("case", LIMITS)
+def test_inside_limit_draws(case):
+    inside = LIMITS[case][0]
+    layout, cell = draw_array(**inside)
+    assert layout.cells() == 1
+    assert cell.name == mimarray.name(**{**SMALL, **inside})
+
+
+def test_length_limit_grows_with_the_groups():
+    groups = [(1, "T", f"B{index}") for index in range(5)]
+    refused({"columns": 5, "groups": groups, "l": step(L_FIVE, -1)}, "l: ", str(L_FIVE), "7 bottom-plate buses")
+    draw_array(columns=5, groups=groups, l=L_FIVE)
+    assert L_FIVE > L_ONE
+
+
+@pytest.mark.parametrize("parameters, start, fragment", [
+    ({"groups": [(1, "1T", "B")]},          "groups[0] top: ",    "not a net name"),
+    ({"groups": [(1, "T", "")]},            "groups[0] bottom: ", "not a net name"),
+    ({"groups": [(1, "T", "B-1")]},         "groups[0] bottom: ", "not a net name"),
+    ({"groups": [(1, 5, "B")]},             "groups[0] top: ",    "not a net name"),
+    ({"dummy": "nokit net"},                "dummy: ",            "not a net name"),
+    ({"groups": [(1, "T", "D")]},           "groups[0] bottom: ", "is the dummy net"),
+    ({"groups": [(1, "D", "B")]},           "groups[0] top: ",    "is the dummy net"),
+    ({"groups": [(1, "T", "T")]},           "groups[0] bottom: ", "also a top plate net"),
+    ({"columns": 2, "groups": [(1, "T", "B"), (1, "U", "B")]}, "groups[0] bottom: ", "more than one group"),
+    ({"groups": []},                        "groups: ",           "not a list"),
+    ({"groups": [(1, "T")]},                "groups[0]: ",        "not (count, top, bottom)"),
+    ({"groups": [(1.0, "T", "B")]},         "groups[0] count: ",  "whole number"),
+    ({"w": 1.002},                          "w: ",                "grid"),
+    ({"rows": 0},                           "rows: ",             "minimum of 1"),
+    ({"columns": mimarray.CORE_MAX + 1},    "columns: ",          f"maximum of {mimarray.CORE_MAX}"),
+])
+def test_bad_parameter_raises(parameters, start, fragment):
+    refused(parameters, start, fragment)
+
+
+# ----------------------------------------------------------------------------
+# Assignment
+# ----------------------------------------------------------------------------
+
+def cells_of(grid, index):
+    return sorted((row, column) for row, line in enumerate(grid) for column, found in enumerate(line)
+                  if found == index)
+
+
+def test_four_by_four_by_hand():
+    # No centre unit, so the groups of 7 and 1 share the pair nearest the
+    # centre (1.5, 1.5): the group of 1 sits at (1, 1), half a pitch off in
+    # each direction, and the 7th unit of A at (2, 2), so A is off by 0.5 / 7.
+    grid, offsets = mimarray.assign(4, 4, [7, 8, 1])
+    assert cells_of(grid, 2) == [(1, 1)]
+    assert grid[2][2] == 0
+    assert offsets[2] == pytest.approx((-0.5, -0.5))
+    assert offsets[0] == pytest.approx((0.5 / 7, 0.5 / 7))
+    assert offsets[1] == pytest.approx((0.0, 0.0))
+
+
+@pytest.mark.parametrize("counts, single", [([1, 7, 8], 0), ([8, 7, 1], 2)])
+def test_smallest_group_nearest_the_centre_in_either_order(counts, single):
+    grid, offsets = mimarray.assign(4, 4, counts)
+    assert cells_of(grid, single) == [(1, 1)]
+    assert max(abs(value) for value in offsets[single]) == pytest.approx(0.5)
+
+
+def test_odd_group_takes_the_centre():
+    grid, offsets = mimarray.assign(3, 3, [4, 5])
+    assert grid[1][1] == 1
+    assert offsets == [pytest.approx((0.0, 0.0))] * 2
+
+
+def test_three_odd_groups_in_an_odd_core():
+    # the largest odd group takes the centre, the other two share a pair
+    grid, offsets = mimarray.assign(3, 3, [3, 3, 3])
+    assert grid[1][1] == 2
+    assert offsets[2] == pytest.approx((0.0, 0.0))
+    assert offsets[0] == pytest.approx((-offsets[1][0], -offsets[1][1]))
+    assert max(abs(value) for value in offsets[0]) == pytest.approx(1 / 3)
+
+
+@pytest.mark.parametrize("rows, columns, counts", [
+    (6, 6, [2, 4, 8, 16, 6]),
+    (4, 4, [4, 4, 4, 4]),
+    (2, 5, [2, 8]),
+    (5, 5, [5, 10, 10]),
+])
+def test_even_groups_have_their_centroid_on_the_centre(rows, columns, counts):
+    grid, offsets = mimarray.assign(rows, columns, counts)
+    for index, count in enumerate(counts):
+        assert len(cells_of(grid, index)) == count
+        if count % 2 == 0:
+            assert offsets[index] == pytest.approx((0.0, 0.0))
+
+
+def test_groups_reach_from_middle_to_edge():
+    grid, _ = mimarray.assign(6, 6, [2, 4, 8, 16, 6])
+    for index in (1, 2, 3, 4):
+        rings = {max(abs(row - 2.5), abs(column - 2.5)) for row, column in cells_of(grid, index)}
+        assert len(rings) > 1, index
+
+
+def test_pattern_text_rows_bottom_first():
+    assert mimarray.pattern_text([[0, 1], [1, 0]], 1) == "XXXX/XABX/XBAX/XXXX"
+    assert mimarray.pattern_text([[0, 1], [1, 0]], 0) == "AB/BA"
+
+
+def test_cell_reports_its_assignment():
+    layout, cell = draw_array(rows=4, columns=4, groups=FOUR, w=4.0, l=6.0, ring=1)
+    assert cell.property("pattern") == "XXXXXX/XABABX/XACBBX/XBBAAX/XBABAX/XXXXXX"
+    assert cell.property("offsets") == "A:+0.071429,+0.071429 B:+0.000000,+0.000000 C:-0.500000,-0.500000"
+    assert cell.property("ports") == "TA BA TB BB TC BC D"
+
+
+# ----------------------------------------------------------------------------
+# Units read from the extracted netlists
+# ----------------------------------------------------------------------------
+
+ARRAYS = catalogue.names(catalogue.MIM)
+EXCHANGED = ("mim4x4_w4p0_l6p0_g7_8_1_r1", "mim6x6_w6p0_l4p0_g2_4_8_16_6_r1_sharedtop")
+
+
+def extracted(name):
+    path = EXTRACTED / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing, run make to extract it")
+    return devices.read(path)
+
+
+def test_catalogue_has_three_arrays():
+    assert len(ARRAYS) == 3
+    first, second = (catalogue.CELLS[name].parameters for name in EXCHANGED)
+    assert (first["w"], first["l"]) == (second["l"], second["w"])
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_units_match_catalogue(name):
+    found = extracted(name)
+    assert devices.mismatches(found, catalogue.CELLS[name].expected()) == []
+
+
+@pytest.mark.parametrize("name, other", [EXCHANGED, EXCHANGED[::-1]])
+def test_exchanged_unit_is_caught(name, other):
+    found = extracted(name)
+    own = catalogue.CELLS[name].parameters
+    theirs = catalogue.CELLS[other].parameters
+    for entry in catalogue.CELLS[name].expected():
+        swapped = (entry[0], theirs["w"], theirs["l"], *entry[3:])
+        problems = devices.compare(found, *swapped)
+        assert [problem.split()[0] for problem in problems] == ["w", "l"], problems
+    assert (own["w"], own["l"]) != (theirs["w"], theirs["l"])
+
+
+def test_unit_count_by_group():
+    found = extracted("mim4x4_w4p0_l6p0_g7_8_1_r1")
+    counts = {item.terminals: item.fingers for item in found}
+    assert counts == {("TA", "BA"): 7, ("TB", "BB"): 8, ("TC", "BC"): 1, ("D", "D"): 20}
+    assert devices.compare(found, "cap_mim_m3_1", 4.0, 6.0, 2, "BC") == ["1 fingers, catalogue 2"]
+
+
+def test_missing_unit_line_is_caught(tmp_path):
+    extracted("mim4x4_w4p0_l6p0_g7_8_1_r1")
+    lines = (EXTRACTED / "mim4x4_w4p0_l6p0_g7_8_1_r1.spice").read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("X") and " TA BA " in line)
+    path = tmp_path / "short.spice"
+    path.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
+    problems = devices.compare(devices.read(path), "cap_mim_m3_1", 4.0, 6.0, 7, "BA")
+    assert problems == ["6 fingers, catalogue 7"]
+
+
+@pytest.mark.parametrize("name, wrong", [
+    ("mim_missing_l.spice",       "X0: no l"),
+    ("mim_three_terminals.spice", "X0: 3 terminals, top and bottom plate expected"),
+    ("mim_word_width.spice",      "X0: w=wide is not a numeric parameter"),
+])
+def test_garbled_unit_line_is_refused(name, wrong):
+    path = CASES / name
+    with pytest.raises(ValueError) as error:
+        devices.read(path)
+    assert str(error.value).startswith(f"{path}:3: {wrong}")
