@@ -30,7 +30,7 @@ later change of the architecture gets the same review.
 
 The table gives each finding with its failing case, its severity, the fix now
 in the plan and the test or run that covers it. The project has built the
-primitives of steps 1 and 2, apart from the MIM unit array, so the last
+primitives of steps 1 and 2, the MIM unit array included, so the last
 column names the step of the build order (the plan, section 13) that
 delivers each test and whether it is in place yet.
 

@@ -70,7 +70,7 @@ B      met1   body tap strip (absent with body none)
 The cells of the table are built and signed off. The first two exchange w
 and l and differ in finger count, so LVS and the device report see a
 swapped width and length. The last three belong to the edge set of section
-8: the smallest device, and the widest single fingers that the edge set
+9: the smallest device, and the widest single fingers that the edge set
 takes (20 um, below the 26.15 um that the generator accepts).
 
 ========================  =========  =====  =====  =======  =============
@@ -86,7 +86,7 @@ Cell                      Device     w, um  l, um  Fingers  Size, um
 
 Each cell passes DRC, LVS against its hand-written schematic in
 ``cells/primitives/``, extraction, the LEF check and the originality check
-in ``signoff run signoff/primitives.toml`` (section 9). The sizes are the
+in ``signoff run signoff/primitives.toml`` (section 10). The sizes are the
 cell bounding boxes of that build. Both 20 um cells carry a tap strip on
 each side.
 
@@ -99,7 +99,7 @@ kit device of the asked size (``m`` set to the finger count), in saturation
 (\|vgs\| = \|vds\| = 0.9 V) and in the linear region (\|vgs\| = vdd,
 \|vds\| = 0.1 V), and prints the ratio of the drain currents. The rows hold
 each ratio between 0.99 and 1.01 at tt, ss_hot and ff_cold. In the run of
-section 9 every ratio was 1.000 at every corner. A swapped w and l halves or
+section 10 every ratio was 1.000 at every corner. A swapped w and l halves or
 doubles the ratio, so the bench catches it.
 
 1.5 Device report
@@ -325,7 +325,7 @@ hold the output to input ratio within 1% of b/a at tt, ss_hot and ff_cold.
 The bench has no gradient and the extraction no wire resistance, so the
 ratio comes out exact by construction and judges the finger counts and
 connections only. Matching placement is judged from the drawn wiring by the
-placement check of section 7.
+placement check of section 8.
 
 5. Differential pair
 ====================
@@ -412,7 +412,168 @@ passed as subcircuit parameters, ngspice in its HSPICE compatibility mode
 to 1.3% away from those of the same sizes written out, at ff_cold. The
 cause inside the models was not traced further.
 
-7. Placement check
+7. MIM unit array
+=================
+
+The array holds cap_mim_m3_1 units of one size in groups, each group with
+a top-plate net and a bottom-plate net of its own, with a ring of dummy
+units around the core whose two plates both sit on the dummy net. Groups
+may share their top net, as DAC1 and Cs share the virtual ground. The top
+plate (capm) is the sensitive side and the bottom plate (met3) the driven
+side.
+
+Every unit, dummies included, is drawn alike. Its top plate is contacted by
+two by two via3 on the capm's top edge, the smallest capm contact that
+Magic accepts. A met4 neck of minimum width crosses the plate's margin to a
+via4 clear of the plate, and a met5 strap crosses the channel above the row
+to the met4 bus of the unit's top net. The channel's two outer buses carry
+the dummy net and screen the plates from the signal buses. The bottom plate
+reaches past the capm on its left, where a via2 and a met2 island drop to
+the met1 bus of its net. A set of these buses runs under every row, with a
+bus on the dummy net at each side of the set, and met2 on the dummy net
+covers them in every gap between plates and where they leave the array.
+Top buses are joined on met5 at the left of the array and bottom buses on
+met3 at the right, so the top and bottom wiring never cross.
+
+Magic's extraction sees no screen in the capm, so it couples any top-plate
+metal over a unit to that unit's bottom plate and to the buses under it. In
+layouts tried before this one and not kept, a met4 plate over the whole
+capm added several percent to every unit, and a strap over the capm
+coupled to the buses beneath it, so that the smallest group read high. The
+contact is therefore kept small and on the edge of the capm, and the buses
+stay clear of it. What Magic still extracts between a unit's plates is
+given in section 7.4.
+
+The generator is ``mobstone.primitives.mimarray.mimarray(layout, ...)``.
+Its cell name follows from its parameters, for example
+``mim4x4_w4p0_l6p0_g7_8_1_r1``, with ``_sharedtop`` added where every group
+has the same top net.
+
+7.1 Parameters
+--------------
+
+The parameters and their limits are listed in the table. Bad values raise
+``ValueError`` naming the parameter, the value and the limit, and no cell
+is drawn.
+
+=============  ================================  ==================================
+Parameter      Values                            Limit
+=============  ================================  ==================================
+``w``, ``l``   capm width and length, um         1.0 (capm.1) to 100; ``l`` also
+                                                 holds the row buses, so its
+                                                 minimum grows with the groups
+                                                 (2.135 um for one group, 0.4 um
+                                                 more for each further group)
+``rows``,      core size in units                1 to 32 each
+``columns``
+``groups``     list of (count, top net,          counts of at least 1 that fill
+               bottom net)                       the core; a bottom net of its
+                                                 own; no net used as top and
+                                                 bottom or as the dummy net
+``ring``       dummy ring width in units         0 to 4
+``dummy``      net of both dummy plates          a net name
+=============  ================================  ==================================
+
+7.2 Ports and assignment
+------------------------
+
+The ports are the group nets in order (the top then the bottom net of each
+group, each name once) and then the dummy net. Top nets are labelled on
+met5 at the left of the array and the bottom and dummy nets on met3 at the
+right. The schematic lists the top plate of every unit first.
+
+Units are placed in pairs that are point-symmetric about the core centre,
+so a group of even count has its centroid on the centre. A group of odd
+count takes the centre unit where the core has one, or else shares a
+symmetric pair with another odd group, the smallest groups nearest the
+centre, so its centroid lies as close to the centre as its count allows.
+The pairs left over are spread over the groups in order of distance from
+the centre. The cell properties ``pattern`` (rows bottom first, a letter a
+group, X a dummy) and ``offsets`` (each group's centroid offset from the
+core centre in unit pitches, x then y) report the assignment, and the build
+prints both.
+
+7.3 Signed-off sizes
+--------------------
+
+The three arrays of the table are built and signed off, each with a dummy
+ring one unit wide. The 4x4 and 6x6 arrays exchange the unit's w and l.
+
+=================================================  =====  =====  ==========================  ==============  =============
+Cell                                               w, um  l, um  Groups                      Top nets        Size, um
+=================================================  =====  =====  ==========================  ==============  =============
+``mim3x3_w5p0_l5p0_g9_r1``                         5.0    5.0    A 9                         T               39.73 x 59.10
+``mim4x4_w4p0_l6p0_g7_8_1_r1``                     4.0    6.0    A 7, B 8, C 1               TA, TB, TC      48.53 x 94.68
+``mim6x6_w6p0_l4p0_g2_4_8_16_6_r1_sharedtop``      6.0    4.0    A 2, B 4, C 8, D 16, E 6    T, shared       71.54 x 86.56
+=================================================  =====  =====  ==========================  ==============  =============
+
+The assignments are given in the next table, core rows from the top, as
+the generator reports them. Every group of even count has its centroid on
+the core centre. In the 4x4 core, which has no centre unit, group C (one
+unit) lies half a pitch below and left of the centre, (-0.5, -0.5), and
+group A shares that symmetric pair, (+0.071, +0.071), which is 0.5 / 7.
+
+===========  =======================================
+Cell         Core, top row first
+===========  =======================================
+3x3          AAA AAA AAA
+4x4          BABA BBAA ACBB ABAB
+6x6          DDDEBC EDBDCD CDCDEA AEDCDC DCDBDE CBEDDD
+===========  =======================================
+
+7.4 Bench
+---------
+
+The MIM bench (``benches/primitives/mim.sp``) drives each group's bottom
+plate alone with 1 V of AC at 1 MHz while every top net is held at AC
+ground through a source that measures its current, and reads each group's
+capacitance to its own top net on the extracted netlist. It prints the
+capacitance per unit of every array, the worst deviation of a group's
+capacitance per unit from the array's mean per unit, and the ratio of the
+capacitance per unit to the hand value, the area coefficient times
+(w + dw)(l + dw) taken from the models at the corner. The rows hold the
+worst deviation of the 4x4 and 6x6 arrays at most 0.1 % and each ratio
+within 1 % at tt, ss_hot and ff_cold. The 3x3 array holds one group, so it
+has no deviation to judge. For the 4x4 array the ratio is that of group C,
+which is one unit. The table gives the figures of the run of section 10.
+
+==============================  =======  =======  =======
+Figure                          tt       ss_hot   ff_cold
+==============================  =======  =======  =======
+4x4 worst deviation, %          0.0036   0.0031   0.0043
+6x6 worst deviation, %          0.0228   0.0200   0.0270
+3x3 unit against hand value     1.0070   1.0061   1.0082
+4x4 group C against hand value  1.0067   1.0058   1.0078
+6x6 unit against hand value     1.0075   1.0065   1.0087
+==============================  =======  =======  =======
+
+In the extracted netlists of that run, the wiring capacitance that Magic wrote between each group's
+bottom net and its own top net is 0.34 to 0.39 fF per unit, about 0.7 % of
+a unit.
+
+7.5 Placement and units from the layout
+---------------------------------------
+
+``python -m mobstone.checks.mimplace`` (part of ``make placement``) reads
+each array's GDS and traces every unit's two plates through the drawn
+wiring: the top plate from the capm through via3, met4, via4 and met5, and
+the bottom plate from met3 through via2, met2 and via1 to its labelled
+bus. A via3 on a capm reaches the top plate and one elsewhere met3, so the
+plates are never joined through the capm. Each unit is given to the group
+whose bottom net it reaches, and its top net must be that group's. The
+check computes each group's centroid offset from the centre of the core in
+unit pitches and fails where the drawn pattern or an offset (within
+2e-6 pitches) differs from the generator's report, or where a unit fits no
+group. A test moves one unit of group A and one of group B in the wiring
+and must fail, and the offsets of the 4x4 array are held to the hand values
+above.
+
+The device report (section 1.5) reads the MIM lines of the extracted
+netlist and reports w, l and the unit count of every group, with the top
+and bottom plate in the terminals column. Its tests hold the 4x4 and 6x6
+arrays against their own sizes and against each other's, in both orders.
+
+8. Placement check
 ==================
 
 The ratio and balance rows cannot see where the fingers lie, so matching
@@ -435,7 +596,7 @@ fault ``mirror_sorted_fingers`` wires the mirror's strips in sorted order
 order. The finger counts and the ratio rows are unchanged, and the
 placement check must fail.
 
-8. Edge set
+9. Edge set
 ===========
 
 Beside the three sizes of each primitive, an edge set of eleven cells is
@@ -446,13 +607,13 @@ width 8 um and a 1:1 mirror. The tables of sections 1 to 6 list them. This
 fixed list gates CI. Random legal draws are a score taken outside CI, and
 none of their cells is signed off.
 
-9. Sign-off record
-==================
+10. Sign-off record
+===================
 
-``signoff run signoff/primitives.toml`` ended SIGNOFF PASS for the
-twenty-six cells of sections 1 to 8 on a clean clone of commit dc7df72,
-with DRC, LVS, extraction, LEF, originality, the benches of every
-transistor cell at tt, ss_hot and ff_cold, and the planted faults
-``guard_ring_open`` and ``mirror_sorted_fingers`` caught. In that run
-every bench ratio lay within 0.1% of its target. The sizes in the tables
-are the bounding boxes of that build.
+``signoff run signoff/primitives.toml``, run by ``.ci/run`` on a clean clone
+of commit fbceac7, ended SIGNOFF PASS for the twenty-nine cells of sections
+1 to 9, with DRC, LVS, extraction, LEF, originality, the benches of every
+transistor cell and of the arrays at tt, ss_hot and ff_cold, and the
+planted faults ``guard_ring_open`` and ``mirror_sorted_fingers`` caught. In
+that run every ratio of the transistor benches lay within 0.1 % of its
+target. The sizes in the tables are the bounding boxes of that build.

@@ -13,7 +13,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 
 `make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. CI runs `.ci/run`, which does all of the above with an empty home folder.
 
-The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
+The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
 ## 2. Sign-off
 
@@ -40,7 +40,7 @@ Every package named in the statement of work is served here, so none is replaced
 | Folder | Contents |
 |---|---|
 | `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer |
-| `mobstone/checks/` | the library's own checks: ring continuity, placement, device report, latch-up reach |
+| `mobstone/checks/` | the library's own checks: ring continuity, placement of mirrors, pairs and MIM arrays, device report, latch-up reach |
 | `cells/primitives/` | SPICE schematics of the primitive cells, written from the asked sizes |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `doc/` | datasheets and the design review |
