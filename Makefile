@@ -9,7 +9,7 @@ STAMP       := $(VENV)/.installed
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layouts extract ringcheck placement devices test signoff release clean
+.PHONY: all layouts extract ringcheck placement devices model model-impulse model-ordering test signoff release clean
 
 all: layouts extract
 
@@ -42,6 +42,19 @@ placement: layouts
 
 devices: extract
 	$(PYTHON) -m mobstone.checks.devices --check
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+model: $(STAMP)
+	$(PYTHON) -m mobstone.model
+
+model-impulse: $(STAMP)
+	$(PYTHON) -m pytest -q tests/test_model.py -k impulse
+
+model-ordering: $(STAMP)
+	$(PYTHON) -m pytest -q tests/test_model.py -k ordering
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
