@@ -96,7 +96,10 @@ models are marked "plan estimate".
      - 4
      - Identity and impulse tests of the model, and the faults
        ``carry_polarity_impulse`` and ``carry_polarity_ordering``.
-     - Step 3, behavioural model. Not covered yet.
+     - Covered by ``tests/test_model.py`` (identities at every sample of
+       every run, ``test_impulse_on_dac1_is_shaped``,
+       ``test_impulse_on_dac3_enters_unshaped``) and both faults in
+       ``signoff/integrator.toml``.
    * - 4
      - With a 340 uA tail and 250 uA sinks, a steer beyond 80 uA (about
        73 mV differential at the pair, a 2-unit step) cuts one cascode off.
@@ -134,7 +137,8 @@ models are marked "plan estimate".
        the datasheet and the settling bench use it.
      - 4, 5.1
      - Largest stable input printed by the model.
-     - Step 3, behavioural model. Not covered yet.
+     - Covered by ``make model``, which prints 2.90 steps, 0.309 V peak
+       differential (behavioural model datasheet, section 6).
    * - 7
      - The sigma of one half (0.075 %) was taken for a unit. One code line
        switches a capacitor in each half and the transferred charge is

@@ -114,8 +114,8 @@ def test_ordering_shaped_near_ideal(short_ranges):
 
 
 @pytest.mark.xfail(strict=True, reason="miss:model_shaped_above_unshaped: in this second-order loop at "
-                   "OSR 32 the unshaped 0.25 % mismatch raises the noise floor by only about 4 dB, so "
-                   "shaped lies about 4 dB above unshaped, not 10 dB")
+                   "OSR 32 the unshaped 0.25 % mismatch raises the noise floor by a few dB only, so the "
+                   "shaped DR lies 4.6 dB (16 seeds) or 6.1 dB (short form) above unshaped, not 10 dB")
 def test_ordering_shaped_above_unshaped(short_ranges):
     gap = gaps_of(short_ranges)["above_unshaped"]
     margin = gap - table.ABOVE_UNSHAPED_DB

@@ -11,7 +11,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
 | `make test` | builds every cell and runs the pytest suites |
 
-`make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. CI runs `.ci/run`, which does all of the above with an empty home folder.
+`make` alone builds, and `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make model` prints the dynamic-range table of the behavioural model and writes its SNDR plot to `build/model/`. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
 
 The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
@@ -32,6 +32,8 @@ The project needs the tools in the table, at the versions found on the machine w
 | ngspice | 45 | simulation |
 | xschem | 3.4.7 | schematics and testbenches |
 | Python | 3.11, with numpy, scipy, pytest | generators, model, tests |
+| pydsm | 0.15.2, built against Debian's libopenblas-dev | second simulation of the model's ideal loop |
+| matplotlib | from PyPI | the model's SNDR plot |
 
 Every package named in the statement of work is served here, so none is replaced.
 
@@ -41,6 +43,7 @@ Every package named in the statement of work is served here, so none is replaced
 |---|---|
 | `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer |
 | `mobstone/checks/` | the library's own checks: ring continuity, placement of mirrors, pairs and MIM arrays, device report, latch-up reach |
+| `mobstone/model/` | the behavioural model of the mismatch-shaping loop, its DR table and its checks against pydsm |
 | `cells/primitives/` | SPICE schematics of the primitive cells, written from the asked sizes |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `doc/` | datasheets and the design review |
