@@ -9,9 +9,10 @@ STAMP       := $(VENV)/.installed
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layouts extract ringcheck placement devices model model-impulse model-ordering test signoff release clean
+.PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
+        test signoff release clean
 
-all: layouts extract
+all: layouts extract schematics gmid
 
 $(STAMP): pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -28,6 +29,26 @@ layouts: $(STAMP)
 
 extract: layouts
 	signoff extract signoff/primitives.toml
+
+# ----------------------------------------------------------------------------
+# Schematics of the front end, netlisted by xschem in batch mode
+# ----------------------------------------------------------------------------
+
+SCHEMATICS := $(wildcard cells/integrator/*.sch)
+
+schematics: $(STAMP)
+	@for schematic in $(SCHEMATICS); do \
+	    $(PYTHON) -m mobstone.integrator.schematic $$schematic --out build/xschem || exit 1; \
+	done
+
+# gm/ID tables of nfet_01v8 and pfet_01v8 at the seven corners
+gmid: $(STAMP)
+	$(PYTHON) -m mobstone.integrator.gmid --out build/gmid
+
+# Sizes from the tables, written into the OTA schematic, then its netlist
+ota-resize: gmid
+	$(PYTHON) -m mobstone.integrator.sizing --write
+	$(MAKE) schematics
 
 # ----------------------------------------------------------------------------
 # Own checks of the built cells

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# oppoint.py   operating point of every OTA transistor in the loop-gain bench
+# ----------------------------------------------------------------------------
+#
+# Runs the loop-gain bench's network to its operating point and writes, in
+# the run folder, oppoint.txt (id, gm, vgs, vds and vdsat of every
+# transistor) and oppoint_table.txt (the devices that work in saturation).
+# Prints the least headroom |vds| - |vdsat| over those devices, and names
+# the device on stderr.
+
+import sys
+
+import harness
+
+from mobstone.integrator import oppoint, probe, schematic, sizing
+
+
+def run(setting):
+    path, ports, _ = harness.probed_netlist(setting)
+    try:
+        kinds = probe.transistors(path.read_text(), harness.SUBCKT)
+    except probe.NetlistError as error:
+        raise harness.BenchError(f"{path}: {error}") from None
+    expected = oppoint.saturated(schematic.read_sizes(sizing.SCHEMATIC))
+
+    output = setting.folder / oppoint.OUTPUT
+    output.unlink(missing_ok=True)
+    lines = [
+        f".include {setting.header}",
+        f".include {path}",
+        "",
+        *harness.supplies(setting.vdd),
+        harness.instance(ports),
+        *harness.network(),
+        *harness.probes(harness.LOOPS),
+    ]
+    control = ["set numdgt=10", "op", *oppoint.control(kinds)]
+    harness.simulate(setting.folder, "oppoint",
+                     harness.deck(f"operating point, corner {setting.corner}", lines, control))
+    if not output.is_file():
+        raise harness.BenchError(f"{output.name} was not written")
+
+    try:
+        points = oppoint.parse(output.read_text())
+        verdict = oppoint.judge(points, expected)
+    except oppoint.OperatingPointError as error:
+        raise harness.BenchError(f"{output.name}: {error}") from None
+    (setting.folder / "oppoint_table.txt").write_text(oppoint.table(points, expected) + "\n")
+    print(f"note: least headroom {verdict.worst.name}", file=sys.stderr)
+    return {"headroom_mv": verdict.worst.headroom * 1e3}
+
+
+if __name__ == "__main__":
+    sys.exit(harness.main(run))

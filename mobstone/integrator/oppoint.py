@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# oppoint.py   operating point of the OTA's transistors and their headroom
+# ----------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import re
+import sys
+
+HEADROOM = 0.100          # V, least |vds| - |vdsat| of a saturated device
+OUTPUT = "oppoint.txt"
+FIELDS = ("id", "gm", "vgs", "vds", "vdsat")
+
+# CMFB switches and phase inverters are not judged, because they never
+# work in saturation
+SWITCHES = re.compile(r"^X(S\d+[NP]|[NP]I\d+)$")
+
+
+class OperatingPointError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    name: str
+    id: float
+    gm: float
+    vgs: float
+    vds: float
+    vdsat: float
+
+    @property
+    def headroom(self):
+        return abs(self.vds) - abs(self.vdsat)
+
+    @property
+    def gmid(self):
+        return self.gm / abs(self.id)
+
+
+def saturated(sizes):
+    """Transistors of a sizes table that work in saturation, sorted."""
+    return sorted(name for name, size in sizes.items()
+                  if name.startswith("X") and not name.startswith("XC") and not SWITCHES.match(name))
+
+
+def model_name(name, kind):
+    """The BSIM4 device inside the kit's subcircuit of instance name in the bench's Xota."""
+    return f"@m.xota.{name.lower()}.msky130_fd_pr__{kind}"
+
+
+def control(devices):
+    """ngspice control lines that write one line per device after an op.
+
+    devices maps an instance name to nfet_01v8 or pfet_01v8.
+    """
+    lines = [f"echo \"# name {' '.join(FIELDS)}\" > {OUTPUT}"]
+    for name in sorted(devices):
+        vector = model_name(name, devices[name])
+        values = []
+        for field in FIELDS:
+            lines.append(f"let op_{field} = {vector}[{field}]")
+            values.append(f"$&op_{field}")
+        lines.append(f"echo \"{name} {' '.join(values)}\" >> {OUTPUT}")
+    return lines
+
+
+def parse(text):
+    """Points of an OUTPUT file; a garbled or repeated line raises."""
+    points = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 1 + len(FIELDS):
+            raise OperatingPointError(f"line {number}: {len(fields)} fields, {1 + len(FIELDS)} expected: {line!r}")
+        try:
+            values = [float(value) for value in fields[1:]]
+        except ValueError:
+            raise OperatingPointError(f"line {number}: not a number: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise OperatingPointError(f"line {number}: not finite: {line!r}")
+        name = fields[0]
+        if name in points:
+            raise OperatingPointError(f"line {number}: {name} repeated")
+        points[name] = Point(name, *values)
+    return points
+
+
+@dataclasses.dataclass
+class Verdict:
+    worst: Point
+    short: list      # devices under the limit, worst first
+
+    @property
+    def passed(self):
+        return not self.short
+
+
+def judge(points, devices, limit=HEADROOM):
+    """Worst headroom over devices; a device missing from points raises."""
+    if not devices:
+        raise OperatingPointError("no devices to judge")
+    missing = sorted(set(devices) - set(points))
+    if missing:
+        raise OperatingPointError(f"missing from the operating point: {' '.join(missing)}")
+    for name in devices:
+        if points[name].id == 0:
+            raise OperatingPointError(f"{name} carries no current")
+    chosen = sorted((points[name] for name in devices), key=lambda point: (point.headroom, point.name))
+    return Verdict(chosen[0], [point for point in chosen if point.headroom < limit])
+
+
+def table(points, devices):
+    lines = [f"{'device':<6}  {'id, uA':>8}  {'gm/ID, 1/V':>10}  {'|vds|, V':>8}  {'|vdsat|, V':>10}  {'headroom, mV':>12}"]
+    for name in devices:
+        point = points[name]
+        lines.append(f"{name:<6}  {abs(point.id) * 1e6:>8.1f}  {point.gmid:>10.2f}  {abs(point.vds):>8.3f}  "
+                     f"{abs(point.vdsat):>10.3f}  {point.headroom * 1e3:>12.0f}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command line: the tables that the bench left in signoff's run folders
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judge the headroom of an OTA operating point file.")
+    parser.add_argument("files", nargs="+", help=f"{OUTPUT} files written by benches/integrator/oppoint.py")
+    parser.add_argument("--limit", type=float, default=HEADROOM, help="least |vds| - |vdsat|, V")
+    options = parser.parse_args(argv)
+
+    from mobstone.integrator import schematic, sizing
+    devices = saturated(schematic.read_sizes(sizing.SCHEMATIC))
+    status = 0
+    for path in options.files:
+        path = pathlib.Path(path)
+        try:
+            points = parse(path.read_text())
+            verdict = judge(points, devices, options.limit)
+        except (OSError, OperatingPointError) as error:
+            print(f"{path}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"# {path}\n{table(points, devices)}")
+        print(f"worst {verdict.worst.name} {verdict.worst.headroom * 1e3:.0f} mV")
+        if not verdict.passed:
+            print(f"under {options.limit * 1e3:.0f} mV: {' '.join(point.name for point in verdict.short)}")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# test_benches_integrator.py   OTA benches of the integrator, tt only
+# ----------------------------------------------------------------------------
+
+import cmath
+import concurrent.futures
+import importlib.util
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from mobstone.integrator import schematic, sizing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "integrator"
+OTA = ROOT / "tests" / "cases" / "integrator" / "bench_ota.spice"
+FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+", re.MULTILINE)
+
+NODES          = ("outp", "outn", "vgp", "vgn", "cmfb")
+AGREEMENT      = 5e-3
+TIAN_TOLERANCE = 0.01
+
+
+def load_harness():
+    path = BENCHES / "harness.py"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing")
+    spec = importlib.util.spec_from_file_location("integrator_harness", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+harness = load_harness()
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+
+
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    library = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"{library} is missing")
+    path = tmp_path_factory.mktemp("header") / "header.spice"
+    path.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+def bench(name, folder, header, netlist=OTA):
+    environment = dict(os.environ,
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8",
+                       SIGNOFF_CAP="nominal", SIGNOFF_RES="nominal")
+    return subprocess.run([sys.executable, str(BENCHES / f"{name}.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+# ----------------------------------------------------------------------------
+# Double injection on ideal loops
+# ----------------------------------------------------------------------------
+
+GM = 1e-3
+RO = 1e6
+CO = 1e-12
+CF = 2e-12
+RX = 10e6
+CX = 2e-12
+RY = 20e3
+CY = 3e-12
+
+
+def half(gate, node, output, suffix):
+    """One loop: a VCCS from gate into output, CF back to node, loads on all three."""
+    return [
+        f"G{suffix}   {output} 0 {gate} 0 {GM:g}",
+        f"Ro{suffix}  {output} 0 {RO:g}",
+        f"Co{suffix}  {output} 0 {CO:g}",
+        f"Cf{suffix}  {node} {output} {CF:g}",
+        f"Rx{suffix}  {node} 0 {RX:g}",
+        f"Cx{suffix}  {node} 0 {CX:g}",
+        f"Ry{suffix}  {gate} 0 {RY:g}",
+        f"Cy{suffix}  {gate} 0 {CY:g}",
+    ]
+
+
+def written_ratio(frequency):
+    """Return ratio of the VCCS, by hand."""
+    s = 2j * cmath.pi * frequency
+    node = 1 / RX + s * CX
+    gate = 1 / RY + s * CY
+    output = 1 / RO + s * CO
+    feedback = s * CF
+    return GM * feedback / ((node + gate) * (output + feedback) + feedback * output)
+
+
+LOOP_CIRCUITS = {
+    "dm": half("gatep", "vgp", "outn", "p") + half("gaten", "vgn", "outp", "n"),
+    "cm": half("gatecm", "cmfb", "outp", "c") + ["Rspare outn 0 1k"],
+}
+
+
+@pytest.mark.parametrize("loop", [harness.DIFFERENTIAL, harness.COMMON], ids=["dm", "cm"])
+def test_double_injection_on_ideal_loop(ngspice, tmp_path, loop):
+    lines = LOOP_CIRCUITS[loop.name] + harness.probes([loop])
+    control = harness.injection_control([loop], 1e3, 1e9, 10, "hand")
+    harness.simulate(tmp_path, "hand", harness.deck("ideal loop", lines, control))
+    result = harness.measure_loop(tmp_path, loop, "hand")
+
+    assert len(result.frequency) == 61
+    for frequency, ratio in zip(result.frequency, result.ratio):
+        written = written_ratio(frequency)
+        assert abs(ratio - written) <= TIAN_TOLERANCE * abs(written), f"{frequency:g} Hz"
+
+
+def test_gate_loading_matters_in_ideal_loop(ngspice, tmp_path):
+    # The gate load must move the plain voltage ratio, or the case above
+    # would not tell double injection from a single voltage injection.
+    loop = harness.DIFFERENTIAL
+    lines = LOOP_CIRCUITS["dm"] + harness.probes([loop])
+    control = harness.injection_control([loop], 1e5, 1e5, 1, "hand")
+    harness.simulate(tmp_path, "hand", harness.deck("ideal loop", lines, control))
+    _, voltage_run = harness.read_complex(tmp_path / "hand_dm_v.txt")
+    node = voltage_run["v(vgp)"][0] - voltage_run["v(vgn)"][0]
+    gate = voltage_run["v(gatep)"][0] - voltage_run["v(gaten)"][0]
+    written = written_ratio(1e5)
+    assert abs(-node / gate - written) > 0.1 * abs(written)
+
+
+def test_sign_convention_reads_positive_at_low_frequency(ngspice, tmp_path):
+    loop = harness.DIFFERENTIAL
+    lines = LOOP_CIRCUITS["dm"] + harness.probes([loop])
+    control = harness.injection_control([loop], 1e5, 1e5, 1, "hand")
+    harness.simulate(tmp_path, "hand", harness.deck("ideal loop", lines, control))
+    ratio = harness.measure_loop(tmp_path, loop, "hand").ratio[0]
+    assert abs(cmath.phase(ratio)) < cmath.pi / 4
+
+
+# ----------------------------------------------------------------------------
+# Operating point against the clocked transient
+# ----------------------------------------------------------------------------
+
+def test_operating_point_matches_clocked_steady_state(ngspice, header, tmp_path):
+    netlist = schematic.netlist(sizing.SCHEMATIC, tmp_path / "xschem")
+    folders = {name: tmp_path / name for name in ("loopgain", "current")}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(bench, name, folder, header, netlist) for name, folder in folders.items()}
+        results = {name: run.result() for name, run in runs.items()}
+
+    for name, result in results.items():
+        assert result.returncode == 0, f"{name}: {result.stderr}"
+    assert "phase_margin_deg = " in results["loopgain"].stdout
+    assert "idd_ma = " in results["current"].stdout
+
+    static = harness.read_values(folders["loopgain"] / "operating_point.txt")
+    clocked = harness.read_values(folders["current"] / "steady_state.txt")
+    for node in NODES:
+        assert node in static and node in clocked, node
+        assert abs(static[node] - clocked[node]) <= AGREEMENT, \
+            f"{node}: {static[node]:.4f} V static, {clocked[node]:.4f} V clocked"
+
+
+# ----------------------------------------------------------------------------
+# Failed runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["loopgain", "swing", "current"])
+@pytest.mark.parametrize("missing", ["header", "netlist"])
+def test_missing_input_fails_without_figures(header, tmp_path, name, missing):
+    absent = tmp_path / f"no_{missing}.spice"
+    result = bench(name, tmp_path / "run", absent if missing == "header" else header,
+                   absent if missing == "netlist" else OTA)
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert str(absent) in result.stderr
+
+
+def test_simulation_error_fails_without_figures(ngspice, tmp_path):
+    empty = tmp_path / "header.spice"
+    empty.write_text("* no models\n.temp 27\n")
+    result = bench("loopgain", tmp_path / "run", empty)
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert "ngspice failed" in result.stderr
+
+
+def test_netlist_without_pair_fails_without_figures(header, tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(OTA.read_text().replace("folda inp tail", "folda vcmo tail"))
+    result = bench("loopgain", tmp_path / "run", header, netlist)
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert "no transistor gate on net inp" in result.stderr

@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# test_report_integrator.py   corner tables and figure of merit of the OTA
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from mobstone.integrator import report
+
+
+def write_runs(root, values):
+    """Run folders with a command.log per bench and corner; values[bench][corner] = {name: value}."""
+    for bench, corners in values.items():
+        for corner, figures in corners.items():
+            folder = root / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(
+                "note: something\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def flat(bench, figures):
+    return {bench: {corner: dict(figures) for corner in report.CORNERS}}
+
+
+@pytest.mark.parametrize("first, second", [(61.0, 75.0), (75.0, 61.0)])
+def test_worst_floor_in_both_orders(first, second):
+    found = {"loopgain": {corner: {"dc_gain_db": 70.0} for corner in report.CORNERS}}
+    found["loopgain"]["ss_hot"]["dc_gain_db"] = first
+    found["loopgain"]["ff_cold"]["dc_gain_db"] = second
+    assert report.worst(found, "loopgain", "dc_gain_db", "min") == (
+        ("ss_hot", 61.0) if first < second else ("ff_cold", 61.0))
+
+
+@pytest.mark.parametrize("first, second", [(0.76, 0.71), (0.71, 0.76)])
+def test_worst_ceiling_in_both_orders(first, second):
+    found = {"current": {corner: {"idd_ma": 0.74} for corner in report.CORNERS}}
+    found["current"]["tt_cold"]["idd_ma"] = first
+    found["current"]["ff_hot"]["idd_ma"] = second
+    assert report.worst(found, "current", "idd_ma", "max") == (
+        ("tt_cold", 0.76) if first > second else ("ff_hot", 0.76))
+
+
+def test_figure_of_merit_by_hand():
+    # loop 6 dB under the OTA gain: beta 0.501; load 0.55 pF + 2 pF (1 - 0.501)
+    # = 1.548 pF; 200 MHz x 1.548 pF / 0.75 mA = 412.8 MHz pF / mA
+    found = {"loopgain": {"tt": {"dc_gain_db": 70.0, "loop_gain_db": 64.0, "ota_unity_mhz": 200.0}},
+             "current": {"tt": {"idd_ma": 0.75}}}
+    merit, beta, load = report.figure_of_merit(found, "tt")
+    assert beta == pytest.approx(0.5012, abs=1e-4)
+    assert load == pytest.approx(1.548e-12, rel=1e-3)
+    assert merit == pytest.approx(412.8, rel=1e-3)
+
+
+def test_missing_run_fails(tmp_path):
+    write_runs(tmp_path, flat("loopgain", {"dc_gain_db": 70}))
+    with pytest.raises(report.ReportError, match="command.log: no such file"):
+        report.collect(tmp_path)
+
+
+def test_missing_figure_fails(tmp_path):
+    found = {"loopgain": {corner: {"dc_gain_db": 70.0} for corner in report.CORNERS}}
+    del found["loopgain"]["ss_cold"]["dc_gain_db"]
+    with pytest.raises(report.ReportError, match="loopgain at ss_cold printed no dc_gain_db"):
+        report.worst(found, "loopgain", "dc_gain_db", "min")
+
+
+def test_garbled_curves_fail(tmp_path):
+    path = tmp_path / "loopgain.csv"
+    path.write_text("frequency_hz,dm_gain_db\n1000,70.0\n2000\n")
+    with pytest.raises(report.ReportError, match="loopgain.csv:3: 1 fields, 2 expected"):
+        report.read_curves(path)
+
+
+def test_corner_table_names_the_worst(tmp_path):
+    figures = {
+        "loopgain": {"dc_gain_db": 70, "phase_margin_deg": 80, "cm_phase_margin_deg": 84},
+        "swing": {"swing_vpp": 1.5, "gain_at_1vpp_db": 69},
+        "current": {"idd_ma": 0.74},
+        "oppoint": {"headroom_mv": 140},
+    }
+    values = {bench: {corner: dict(found) for corner in report.CORNERS} for bench, found in figures.items()}
+    values["current"]["ff_hot"]["idd_ma"] = 0.77
+    write_runs(tmp_path, values)
+    table = report.corner_table(report.collect(tmp_path))
+    assert "0.77 (ff_hot)" in table
