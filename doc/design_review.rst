@@ -66,7 +66,10 @@ models are marked "plan estimate".
      - Operating point of the loop-gain bench against the transient steady
        state within 5 mV (outputs, virtual grounds, CMFB node), and a test of
        the netlist edit.
-     - Step 4, OTA and CMFB benches. Not covered yet.
+     - Covered in step 4 on the OTA's schematic at tt
+       (``tests/test_benches_integrator.py``, operating point against the
+       clocked steady state) and by ``tests/test_probe.py`` (netlist edit).
+       The same check on the integrator's netlist comes with step 5.
    * - 2
      - DAC1 top plates sit on the virtual ground, so charge flows when d
        changes. At a wrap (s from 7 to 0, carry +1) a code change in p1
@@ -180,9 +183,12 @@ models are marked "plan estimate".
      - Loop-gain and settling benches at ss_cold, and an operating-point
        check in the sizing code that every transistor keeps 100 mV beyond
        its saturation voltage at every corner.
-     - Step 4, OTA and CMFB benches (sizing check, loop gain), and step 5,
-       front end with settling and DAC unit benches (settling). Not covered
-       yet.
+     - Covered in step 4 on the OTA's schematic: the phase_margin row at
+       ss_cold and ``tests/test_oppoint.py`` (every saturated device at
+       every corner, least 126 mV at ff_cold). The tail sits at 1.505 V at
+       ss_cold and beta reads 0.42 at tt (datasheet of the first
+       integrator, sections 2.1 and 3.1, run on commit 09aa071). The
+       settling bench at ss_cold comes with step 5.
    * - 10
      - The gain budget took intrinsic gains of 110 and 185 at a Vds of
        0.9 V, but the sinks see about 0.25 V at the folding node, where the
@@ -199,9 +205,11 @@ models are marked "plan estimate".
      - 5.3
      - ``dc_gain``, ``swing`` and ``swing_gain`` rows at every corner, and
        the fault ``cascode_l_min``.
-     - Step 4, OTA and CMFB benches (rows on the schematic), and step 6,
-       integrator layout (rows on the extracted netlist, fault). Not covered
-       yet.
+     - Covered in step 4 on the OTA's schematic: the rows at every corner
+       (least gain 72.4 dB at ff_hot, run on commit 09aa071) and the fault
+       ``cascode_l_min``,
+       caught by ``dc_gain``. The rows on the extracted netlist come with
+       step 6.
    * - 11
      - With a per-capacitor sigma of 0.075 % against the mean, a 0.05 %
        systematic shift per unit raises the chance that 30 fixed seeds hold

@@ -163,6 +163,14 @@ def test_operating_point_matches_clocked_steady_state(ngspice, header, tmp_path)
     assert "phase_margin_deg = " in results["loopgain"].stdout
     assert "idd_ma = " in results["current"].stdout
 
+    # One pole sets the crossing, so the loop crosses near beta times the
+    # OTA's own unity-gain frequency
+    figures = dict((name, float(value)) for name, value in
+                   re.findall(r"^(\w+) = (\S+)$", results["loopgain"].stdout, re.MULTILINE))
+    beta = 10 ** ((figures["loop_gain_db"] - figures["dc_gain_db"]) / 20)
+    assert 0.35 < beta < 0.5
+    assert figures["unity_mhz"] == pytest.approx(beta * figures["ota_unity_mhz"], rel=0.15)
+
     static = harness.read_values(folders["loopgain"] / "operating_point.txt")
     clocked = harness.read_values(folders["current"] / "steady_state.txt")
     for node in NODES:
