@@ -91,7 +91,8 @@ folding node.
 The capacitor unit follows from the area coefficient and width offset of
 cap_mim_m3_1 in the combined models. A square unit of 5.625 um gives
 Cu = 66.70 fF, so Cs = 15 Cu = 1.001 pF, CF = 30 Cu = 2.001 pF, C2 = 7 Cu =
-0.467 pF and C4 = 8 Cu = 0.534 pF (``python -m mobstone.integrator.sizing``).
+0.467 pF and C4 = 8 Cu = 0.534 pF (``python -m mobstone.integrator.sizing``
+at commit 09aa071).
 
 2.1 Devices
 -----------
@@ -99,7 +100,8 @@ Cu = 66.70 fF, so Cs = 15 Cu = 1.001 pF, CF = 30 Cu = 2.001 pF, C2 = 7 Cu =
 The device table gives every transistor that works in saturation, with its
 drain current and gm/ID at tt and its least Vds - Vdsat over the seven
 corners. The operating points come from the loop-gain bench's network
-(``benches/integrator/oppoint.py``). Every device must keep 100 mV beyond
+(``benches/integrator/oppoint.py``) in the CI run on commit 09aa071, the
+run of section 3. Every device must keep 100 mV beyond
 its saturation voltage at every corner. ``tests/test_oppoint.py`` holds the
 schematic to it through ``signoff sim`` at each corner, and the row
 ``headroom`` prints the least value in every sign-off run. The tail node
@@ -126,8 +128,8 @@ the bench's range, so there it is a lower bound.
 Against the project's goals for the worst corner on the schematic (66 dB,
 65 degrees, 1.4 Vpp and 0.7 mA), the gain, phase margin and swing keep
 their margins. The supply current is 0.756 mA at its worst corner, over
-the 0.7 mA goal and within the 1.0 mA limit. At tt the operating point
-puts 333 uA in the tail, 331 uA in the two cascode branches and 79 uA in
+the 0.7 mA goal and within the 1.0 mA limit. At tt the same run's
+operating point puts 333 uA in the tail, 331 uA in the two cascode branches and 79 uA in
 the bias network with ``ibias``, which add up to the 0.743 mA of the
 current bench.
 
@@ -213,16 +215,17 @@ the 60 dB limit at every corner.
 ========
 
 The CMFB reference is the ``ibias`` node, which also biases every mirror.
-The switched capacitors kick it at the clock edges. In the current bench's
-deck at tt, with measures of the last period added by hand, the ``ibias``
-node moves by 7.5 mV peak to peak and the output common mode by 3.0 mV
-about its mean of 0.9025 V.
+The switched capacitors kick it at the clock edges. The current bench's
+deck at tt from the CI run on commit b61d3dc, run again with ``meas``
+lines over the last period (``ngspice -b current.sp``), gives 7.5 mV peak
+to peak on the ``ibias`` node and 3.0 mV on the output common mode about
+its mean of 0.9025 V.
 
-The sink gates load ``cmfb`` with about 3 pF (two thirds of the oxide
-capacitance of 544 um2 of gate), against 0.4 pF of sense and switched
-capacitance. The common-mode loop is therefore only about 40 dB at 1 kHz
-(39.6 dB at tt in the loop-gain bench's note) and crosses unity near
-25 MHz. The DC level of the output common mode does not depend on that
+The sink gates load ``cmfb`` with about 3 pF (an estimate, two thirds of
+the oxide capacitance of 544 um2 of gate), against 0.4 pF of sense and
+switched capacitance. The common-mode loop is therefore only about 40 dB
+at 1 kHz (39.6 dB at tt in the loop-gain bench's note of the run of
+section 3) and crosses unity near 25 MHz. The DC level of the output common mode does not depend on that
 gain, because it is set by the charge that the switched capacitors keep
 on the sense capacitors.
 

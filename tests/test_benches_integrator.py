@@ -96,7 +96,7 @@ def half(gate, node, output, suffix):
 
 
 def written_ratio(frequency):
-    """Return ratio of the VCCS, by hand."""
+    """Return ratio of the VCCS from its node equations."""
     s = 2j * cmath.pi * frequency
     node = 1 / RX + s * CX
     gate = 1 / RY + s * CY

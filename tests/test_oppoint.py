@@ -13,6 +13,7 @@ from mobstone.integrator import oppoint, schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "integrator" / "oppoint.py"
+LIMIT = oppoint.headroom_limit()
 
 
 def line(name, headroom, vdsat=0.15, current=1e-4, gm=1e-3, vgs=0.8):
@@ -27,16 +28,20 @@ def points(*rows):
 # Limit, worst device, missing and garbled input
 # ----------------------------------------------------------------------------
 
+def test_limit_is_the_headroom_row():
+    assert LIMIT == pytest.approx(0.100)
+
+
 def test_just_past_the_limit_fails():
-    found = points(line("XNSA", 0.0999), line("XPTA", 0.3))
-    verdict = oppoint.judge(found, ["XNSA", "XPTA"])
+    found = points(line("XNSA", LIMIT - 1e-4), line("XPTA", 0.3))
+    verdict = oppoint.judge(found, ["XNSA", "XPTA"], LIMIT)
     assert not verdict.passed
     assert [point.name for point in verdict.short] == ["XNSA"]
 
 
 def test_just_inside_the_limit_passes():
-    found = points(line("XNSA", 0.1001), line("XPTA", 0.3))
-    assert oppoint.judge(found, ["XNSA", "XPTA"]).passed
+    found = points(line("XNSA", LIMIT + 1e-4), line("XPTA", 0.3))
+    assert oppoint.judge(found, ["XNSA", "XPTA"], LIMIT).passed
 
 
 def test_pfet_signs_are_magnitudes():
@@ -51,7 +56,7 @@ def test_worst_device_in_both_orders(order):
     headrooms = {"XNSA": 0.146, "XPTA": 0.149}
     found = points(*(line(name, headrooms[name]) for name in order))
     for devices in (list(order), list(reversed(order))):
-        verdict = oppoint.judge(found, devices)
+        verdict = oppoint.judge(found, devices, LIMIT)
         assert verdict.worst.name == "XNSA"
         assert verdict.worst.headroom == pytest.approx(0.146)
 
@@ -60,25 +65,25 @@ def test_worst_device_in_both_orders(order):
 def test_short_devices_listed_worst_first(order):
     headrooms = {"XNSA": 0.05, "XPTA": 0.08}
     found = points(*(line(name, headrooms[name]) for name in order))
-    verdict = oppoint.judge(found, list(order))
+    verdict = oppoint.judge(found, list(order), LIMIT)
     assert [point.name for point in verdict.short] == ["XNSA", "XPTA"]
 
 
 def test_missing_device_fails():
     found = points(line("XNSA", 0.3))
     with pytest.raises(oppoint.OperatingPointError, match="missing from the operating point: XPTA"):
-        oppoint.judge(found, ["XNSA", "XPTA"])
+        oppoint.judge(found, ["XNSA", "XPTA"], LIMIT)
 
 
 def test_no_devices_fails():
     with pytest.raises(oppoint.OperatingPointError, match="no devices"):
-        oppoint.judge(points(line("XNSA", 0.3)), [])
+        oppoint.judge(points(line("XNSA", 0.3)), [], LIMIT)
 
 
 def test_device_without_current_fails():
     found = points(line("XNSA", 0.3, current=0))
     with pytest.raises(oppoint.OperatingPointError, match="XNSA carries no current"):
-        oppoint.judge(found, ["XNSA"])
+        oppoint.judge(found, ["XNSA"], LIMIT)
 
 
 @pytest.mark.parametrize("text, fragment", [
@@ -114,7 +119,7 @@ def test_command_line_fails_on_short_device(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# The bench on the schematic at tt, against a second simulation and by hand
+# The bench on the schematic at tt, against a second simulation and a formula
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -138,7 +143,7 @@ def typical_run(tmp_path_factory):
 def test_bench_prints_the_worst_headroom(typical_run):
     _, _, stdout, found = typical_run
     judged = oppoint.saturated(schematic.read_sizes(sizing.SCHEMATIC))
-    worst = oppoint.judge(found, judged).worst
+    worst = oppoint.judge(found, judged, LIMIT).worst
     assert f"headroom_mv = {worst.headroom * 1e3:.6g}" in stdout
 
 
@@ -167,7 +172,7 @@ def test_sink_against_a_direct_operating_point(typical_run):
     assert values["gm"] == pytest.approx(sink.gm, rel=0.01)
 
 
-def test_sink_headroom_by_hand(typical_run):
+def test_sink_headroom_against_formula(typical_run):
     # In moderate inversion vdsat is about 2 / (gm/ID); the model's vdsat
     # lies within 20 % of it, which a swapped vds and vdsat or a factor of
     # two would not.
@@ -194,5 +199,5 @@ def test_headroom_at_every_corner(corner):
     path = SIM_RUNS / corner / oppoint.OUTPUT
     assert path.is_file(), result.stdout[-2000:]
     verdict = oppoint.judge(oppoint.parse(path.read_text()),
-                            oppoint.saturated(schematic.read_sizes(sizing.SCHEMATIC)))
+                            oppoint.saturated(schematic.read_sizes(sizing.SCHEMATIC)), LIMIT)
     assert verdict.passed, " ".join(f"{point.name} {point.headroom * 1e3:.0f} mV" for point in verdict.short)

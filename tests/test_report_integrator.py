@@ -4,7 +4,7 @@
 
 import pytest
 
-from mobstone.integrator import report
+from mobstone.integrator import limits, report
 
 
 def write_runs(root, values):
@@ -82,3 +82,27 @@ def test_corner_table_names_the_worst(tmp_path):
     write_runs(tmp_path, values)
     table = report.corner_table(report.collect(tmp_path))
     assert "0.77 (ff_hot)" in table
+
+
+# ----------------------------------------------------------------------------
+# Rows read from the sign-off configuration
+# ----------------------------------------------------------------------------
+
+def test_rows_follow_the_include():
+    found = limits.rows()
+    assert found["dc_gain"] == limits.Row("dc_gain", "loopgain", "dc_gain_db", "min", 60.0, "dB")
+    assert found["supply_current"].sense == "max"
+    assert found["cm_phase_margin"].limit == 45.0
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no such file"):
+        limits.rows(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("bounds", ["", "min = 1\nmax = 2\n"])
+def test_row_without_one_bound_fails(tmp_path, bounds):
+    path = tmp_path / "config.toml"
+    path.write_text(f'[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n{bounds}')
+    with pytest.raises(ValueError, match="row gain has"):
+        limits.rows(path)

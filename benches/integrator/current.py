@@ -55,20 +55,11 @@ def control(stop, sample):
 
 
 def current(run):
-    path, ports, _ = harness.probed_netlist(run)
+    lines, _ = harness.circuit(run, clocks(run.vdd), L_CLOCKED)
     for name in ("supply.txt", "steady_state.txt"):
         (run.folder / name).unlink(missing_ok=True)
 
     stop, sample = timing()
-    lines = [
-        f".include {run.header}",
-        f".include {path}",
-        "",
-        *harness.supplies(run.vdd, clocks(run.vdd)),
-        harness.instance(ports),
-        *harness.network(L_CLOCKED),
-        *harness.probes(harness.LOOPS),
-    ]
     harness.simulate(run.folder, "current", harness.deck(f"supply current, corner {run.corner}", lines,
                                                          control(stop, sample)))
 

@@ -199,6 +199,21 @@ def probes(loops):
     return lines
 
 
+def circuit(run, clocks=None, inductance=L_LOOP):
+    """Lines of the OTA in its integrating-phase network, and the probed netlist's path."""
+    path, ports, _ = probed_netlist(run)
+    lines = [
+        f".include {run.header}",
+        f".include {path}",
+        "",
+        *supplies(run.vdd, clocks),
+        instance(ports),
+        *network(inductance),
+        *probes(LOOPS),
+    ]
+    return lines, path
+
+
 def deck(title, run_lines, control):
     return "\n".join([f"* {title}", *run_lines, ".control", *control, ".endc", ".end", ""])
 

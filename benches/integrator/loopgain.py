@@ -22,18 +22,9 @@ def operating_point_control():
 
 
 def loopgain(run):
-    path, ports, _ = harness.probed_netlist(run)
+    lines, _ = harness.circuit(run)
     (run.folder / "operating_point.txt").unlink(missing_ok=True)
 
-    lines = [
-        f".include {run.header}",
-        f".include {path}",
-        "",
-        *harness.supplies(run.vdd),
-        harness.instance(ports),
-        *harness.network(),
-        *harness.probes(harness.LOOPS),
-    ]
     control = [
         "set numdgt=10",
         *operating_point_control(),

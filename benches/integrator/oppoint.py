@@ -16,7 +16,7 @@ from mobstone.integrator import oppoint, probe, schematic, sizing
 
 
 def run(setting):
-    path, ports, _ = harness.probed_netlist(setting)
+    lines, path = harness.circuit(setting)
     try:
         kinds = probe.transistors(path.read_text(), harness.SUBCKT)
     except probe.NetlistError as error:
@@ -25,15 +25,6 @@ def run(setting):
 
     output = setting.folder / oppoint.OUTPUT
     output.unlink(missing_ok=True)
-    lines = [
-        f".include {setting.header}",
-        f".include {path}",
-        "",
-        *harness.supplies(setting.vdd),
-        harness.instance(ports),
-        *harness.network(),
-        *harness.probes(harness.LOOPS),
-    ]
     control = ["set numdgt=10", "op", *oppoint.control(kinds)]
     harness.simulate(setting.folder, "oppoint",
                      harness.deck(f"operating point, corner {setting.corner}", lines, control))
@@ -42,7 +33,7 @@ def run(setting):
 
     try:
         points = oppoint.parse(output.read_text())
-        verdict = oppoint.judge(points, expected)
+        verdict = oppoint.judge(points, expected, oppoint.headroom_limit())
     except oppoint.OperatingPointError as error:
         raise harness.BenchError(f"{output.name}: {error}") from None
     (setting.folder / "oppoint_table.txt").write_text(oppoint.table(points, expected) + "\n")

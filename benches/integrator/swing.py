@@ -111,19 +111,10 @@ def figures_of(points):
 
 
 def swing(run):
-    path, ports, _ = harness.probed_netlist(run)
+    lines, _ = harness.circuit(run)
     for name in ("swing_output.txt", "swing_gain.txt"):
         (run.folder / name).unlink(missing_ok=True)
 
-    lines = [
-        f".include {run.header}",
-        f".include {path}",
-        "",
-        *harness.supplies(run.vdd),
-        harness.instance(ports),
-        *harness.network(),
-        *harness.probes(harness.LOOPS),
-    ]
     harness.simulate(run.folder, "swing", harness.deck(f"output swing, corner {run.corner}", lines, control()))
 
     points = read_gains(run.folder)

@@ -122,19 +122,11 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell (default: the file's name)")
     options = parser.parse_args(argv)
 
-    failed = 0
-    for path in options.layouts:
-        cell_name = options.cell or pathlib.Path(path).name.split(".")[0]
-        try:
-            found = check(path, cell_name)
-        except LatchupError as error:
-            failed += 1
-            print(f"FAIL {cell_name}: {error}")
-            continue
-        figures = ", ".join(f"{rule} {value:.3f} um" for rule, value in found.items())
-        print(f"PASS {cell_name}: {figures}")
-    print(f"{len(options.layouts)} cells measured, {failed} failed")
-    return 1 if failed else 0
+    def measure(path, cell_name):
+        return ", ".join(f"{rule} {value:.3f} um" for rule, value in check(path, cell_name).items())
+
+    jobs = [(path, options.cell or pathlib.Path(path).name.split(".")[0]) for path in options.layouts]
+    return gdsfile.report(jobs, measure, LatchupError, "cells measured")
 
 
 if __name__ == "__main__":

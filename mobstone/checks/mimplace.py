@@ -224,19 +224,12 @@ def main(argv=None):
     if not names:
         print("mimplace: the catalogue holds no MIM array", file=sys.stderr)
         return 1
-    failed = 0
-    for name in names:
-        path = pathlib.Path(options.built) / f"{name}.gds"
-        try:
-            groups, dummy, pattern, offsets = generator_report(name)
-            placement = check(path, name, groups, dummy, pattern, offsets)
-        except MimPlacementError as error:
-            failed += 1
-            print(f"FAIL {name}: {error}")
-            continue
-        print(f"PASS {name}: {placement.summary()}")
-    print(f"{len(names)} arrays checked, {failed} failed")
-    return 1 if failed else 0
+    def measure(path, name):
+        groups, dummy, pattern, offsets = generator_report(name)
+        return check(path, name, groups, dummy, pattern, offsets).summary()
+
+    jobs = [(pathlib.Path(options.built) / f"{name}.gds", name) for name in names]
+    return gdsfile.report(jobs, measure, MimPlacementError, "arrays checked")
 
 
 if __name__ == "__main__":

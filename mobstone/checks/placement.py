@@ -295,19 +295,12 @@ def main(argv=None):
         print("placement: no layouts given", file=sys.stderr)
         return 1
 
-    failed = 0
-    for path, cell_name in jobs:
-        try:
-            pattern = generator_pattern(cell_name)
-            placement = check(path, cell_name, pattern)
-        except PlacementError as error:
-            failed += 1
-            print(f"FAIL {cell_name}: {error}")
-            continue
+    def measure(path, cell_name):
+        pattern = generator_pattern(cell_name)
         note = "" if pattern else ", no generator pattern to compare"
-        print(f"PASS {cell_name}: {placement.summary()}{note}")
-    print(f"{len(jobs)} cells checked, {failed} failed")
-    return 1 if failed else 0
+        return check(path, cell_name, pattern).summary() + note
+
+    return gdsfile.report(jobs, measure, PlacementError, "cells checked")
 
 
 if __name__ == "__main__":

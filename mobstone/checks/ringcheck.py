@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as kdb
 
-from mobstone import draw, tech
+from mobstone import tech
 from mobstone.checks import gdsfile
 
 RING_LAYERS = ("tap", "li1", "met1")
@@ -126,19 +126,12 @@ def main(argv=None):
     if not options.layouts:
         parser.error("no layouts given")
 
-    failed = 0
-    for path in options.layouts:
-        cell_name = options.cell or pathlib.Path(path).name.split(".")[0]
-        try:
-            figures = check(path, cell_name)
-        except RingError as error:
-            failed += 1
-            print(f"FAIL {cell_name}: {error}")
-            continue
-        pitches = ", ".join(f"{name} {gap:.3f} um" for name, gap in figures.items())
-        print(f"PASS {cell_name}: closed on {', '.join(RING_LAYERS)}; largest contact gap {pitches}")
-    print(f"{len(options.layouts)} rings checked, {failed} failed")
-    return 1 if failed else 0
+    def measure(path, cell_name):
+        pitches = ", ".join(f"{name} {gap:.3f} um" for name, gap in check(path, cell_name).items())
+        return f"closed on {', '.join(RING_LAYERS)}; largest contact gap {pitches}"
+
+    jobs = [(path, options.cell or pathlib.Path(path).name.split(".")[0]) for path in options.layouts]
+    return gdsfile.report(jobs, measure, RingError, "rings checked")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ import pathlib
 import re
 import sys
 
-HEADROOM = 0.100          # V, least |vds| - |vdsat| of a saturated device
+from mobstone.integrator import limits
+
 OUTPUT = "oppoint.txt"
 FIELDS = ("id", "gm", "vgs", "vds", "vdsat")
 
@@ -99,7 +100,15 @@ class Verdict:
         return not self.short
 
 
-def judge(points, devices, limit=HEADROOM):
+def headroom_limit():
+    """Least |vds| - |vdsat| in V, from the headroom row of the sign-off configuration."""
+    row = limits.rows()["headroom"]
+    if row.sense != "min" or row.unit != "mV":
+        raise OperatingPointError(f"headroom row: {row.sense} in {row.unit}, a floor in mV expected")
+    return row.limit * 1e-3
+
+
+def judge(points, devices, limit):
     """Worst headroom over devices; a device missing from points raises."""
     if not devices:
         raise OperatingPointError("no devices to judge")
@@ -129,17 +138,18 @@ def table(points, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge the headroom of an OTA operating point file.")
     parser.add_argument("files", nargs="+", help=f"{OUTPUT} files written by benches/integrator/oppoint.py")
-    parser.add_argument("--limit", type=float, default=HEADROOM, help="least |vds| - |vdsat|, V")
+    parser.add_argument("--limit", type=float, help="least |vds| - |vdsat|, V (default: the headroom row)")
     options = parser.parse_args(argv)
 
     from mobstone.integrator import schematic, sizing
     devices = saturated(schematic.read_sizes(sizing.SCHEMATIC))
+    limit = headroom_limit() if options.limit is None else options.limit
     status = 0
     for path in options.files:
         path = pathlib.Path(path)
         try:
             points = parse(path.read_text())
-            verdict = judge(points, devices, options.limit)
+            verdict = judge(points, devices, limit)
         except (OSError, OperatingPointError) as error:
             print(f"{path}: {error}", file=sys.stderr)
             status = 1
@@ -147,7 +157,7 @@ def main(argv=None):
         print(f"# {path}\n{table(points, devices)}")
         print(f"worst {verdict.worst.name} {verdict.worst.headroom * 1e3:.0f} mV")
         if not verdict.passed:
-            print(f"under {options.limit * 1e3:.0f} mV: {' '.join(point.name for point in verdict.short)}")
+            print(f"under {limit * 1e3:.0f} mV: {' '.join(point.name for point in verdict.short)}")
             status = 1
     return status
 

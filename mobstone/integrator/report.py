@@ -7,7 +7,7 @@ import pathlib
 import re
 import sys
 
-from mobstone.integrator import gmid, oppoint, schematic, sizing
+from mobstone.integrator import gmid, limits, oppoint, schematic, sizing
 
 # run folders of signoff run signoff/integrator.toml, spec/BENCH/CORNER
 RUNS = pathlib.Path("build") / "signoff" / "integrator" / "spec"
@@ -20,15 +20,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NEXT_STAGE = 0.5e-12
 OUTPUT_WIRING = 0.05e-12
 
-ROWS = (
-    ("dc_gain", "loopgain", "dc_gain_db", "min", 60, "dB"),
-    ("phase_margin", "loopgain", "phase_margin_deg", "min", 60, "deg"),
-    ("swing", "swing", "swing_vpp", "min", 1.0, "V"),
-    ("swing_gain", "swing", "gain_at_1vpp_db", "min", 54, "dB"),
-    ("supply_current", "current", "idd_ma", "max", 1.0, "mA"),
-    ("cm_phase_margin", "loopgain", "cm_phase_margin_deg", "min", 45, "deg"),
-    ("headroom", "oppoint", "headroom_mv", "min", 100, "mV"),
-)
+ROWS = ("dc_gain", "phase_margin", "swing", "swing_gain", "supply_current", "cm_phase_margin", "headroom")
 
 
 class ReportError(Exception):
@@ -48,9 +40,17 @@ def figures(folder):
     return found
 
 
+def spec_rows():
+    found = limits.rows()
+    missing = [name for name in ROWS if name not in found]
+    if missing:
+        raise ReportError(f"no row {' '.join(missing)} in {limits.CONFIG.name}")
+    return [found[name] for name in ROWS]
+
+
 def collect(runs):
     """{bench: {corner: figures}} of every bench and corner."""
-    benches = sorted({row[1] for row in ROWS})
+    benches = sorted({row.bench for row in spec_rows()})
     return {bench: {corner: figures(pathlib.Path(runs) / bench / corner) for corner in CORNERS}
             for bench in benches}
 
@@ -98,11 +98,11 @@ def rst_table(header, rows):
 def corner_table(found):
     header = ["row", "limit"] + list(CORNERS) + ["worst"]
     rows = []
-    for name, bench, figure, sense, limit, unit in ROWS:
-        values = [value(found, bench, corner, figure) for corner in CORNERS]
-        corner, least = worst(found, bench, figure, sense)
-        bound = ">=" if sense == "min" else "<="
-        rows.append([name, f"{bound} {limit:g} {unit}"] + [f"{number:.4g}" for number in values]
+    for row in spec_rows():
+        values = [value(found, row.bench, corner, row.figure) for corner in CORNERS]
+        corner, least = worst(found, row.bench, row.figure, row.sense)
+        bound = ">=" if row.sense == "min" else "<="
+        rows.append([row.name, f"{bound} {row.limit:g} {row.unit}"] + [f"{number:.4g}" for number in values]
                     + [f"{least:.4g} ({corner})"])
     return rst_table(header, rows)
 
