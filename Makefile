@@ -36,7 +36,10 @@ extract: layouts
 
 SCHEMATICS := $(wildcard cells/integrator/*.sch)
 
+# The integrator's sheets are written by mobstone.integrator.sheets from the
+# sizing code, and must not have drifted from it
 schematics: $(STAMP)
+	$(PYTHON) -m mobstone.integrator.sheets --check
 	@for schematic in $(SCHEMATICS); do \
 	    $(PYTHON) -m mobstone.integrator.schematic $$schematic --out build/xschem || exit 1; \
 	done

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_benches_integrator.py   OTA benches of the integrator, tt only
+# test_benches_integrator.py   integrator benches at tt
 # ----------------------------------------------------------------------------
 
 import cmath
@@ -18,10 +18,11 @@ from mobstone.integrator import schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "integrator"
-OTA = ROOT / "tests" / "cases" / "integrator" / "bench_ota.spice"
+SHEET = ROOT / "cells" / "integrator" / "integrator.sch"
 FIGURE = re.compile(r"^\s*\w+\s*=\s*\S+", re.MULTILINE)
 
 NODES          = ("outp", "outn", "vgp", "vgn", "cmfb")
+IDLE           = 8
 AGREEMENT      = 5e-3
 TIAN_TOLERANCE = 0.01
 
@@ -58,7 +59,7 @@ def header(tmp_path_factory):
     return path
 
 
-def bench(name, folder, header, netlist=OTA):
+def bench(name, folder, header, netlist):
     environment = dict(os.environ,
                        SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8",
@@ -147,66 +148,84 @@ def test_sign_convention_reads_positive_at_low_frequency(ngspice, tmp_path):
     assert abs(cmath.phase(ratio)) < cmath.pi / 4
 
 
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return schematic.netlist(SHEET, tmp_path_factory.mktemp("xschem"))
+
+
 # ----------------------------------------------------------------------------
 # Operating point against the clocked transient
 # ----------------------------------------------------------------------------
 
-def test_operating_point_matches_clocked_steady_state(ngspice, header, tmp_path):
-    netlist = schematic.netlist(sizing.SCHEMATIC, tmp_path / "xschem")
-    folders = {name: tmp_path / name for name in ("loopgain", "current")}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(bench, name, folder, header, netlist) for name, folder in folders.items()}
-        results = {name: run.result() for name, run in runs.items()}
+def clocked_state(header, netlist, folder):
+    """Nodes at the end of the last p2 of an idle clocked run after reset."""
+    folder.mkdir(parents=True, exist_ok=True)
+    run = harness.Setting(header, netlist, folder, "tt", 1.8)
+    samples = [harness.Sample(reset=True)] * 2 + [harness.Sample()] * IDLE
+    drive, periods = harness.clocked(1.8, samples)
+    lines, _ = harness.circuit(run, drive, clocked=True)
+    nodes = " ".join(f"v({node})" for node in NODES)
+    control = ["set wr_singlescale", f"tran 0.1n {periods[-1].p1_rise:.9g} 0 0.1n", f"wrdata idle.txt {nodes}"]
+    harness.simulate(folder, "idle", harness.deck("idle after reset", lines, control))
+    rows = harness.read_wave(folder / "idle.txt")
+    time = periods[-1].p2_fall - 0.5e-9
+    return {node: harness.value_at_time(rows, column, time) for column, node in enumerate(NODES, start=1)}
 
-    for name, result in results.items():
-        assert result.returncode == 0, f"{name}: {result.stderr}"
-    assert "phase_margin_deg = " in results["loopgain"].stdout
-    assert "idd_ma = " in results["current"].stdout
+
+def test_operating_point_matches_clocked_steady_state(ngspice, header, netlist, tmp_path):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        static = pool.submit(bench, "loopgain", tmp_path / "loopgain", header, netlist)
+        clocked = pool.submit(clocked_state, header, netlist, tmp_path / "idle")
+        result, state = static.result(), clocked.result()
+
+    assert result.returncode == 0, result.stderr
+    assert "phase_margin_deg = " in result.stdout
 
     # One pole sets the crossing, so the loop crosses near beta times the
     # OTA's own unity-gain frequency
     figures = dict((name, float(value)) for name, value in
-                   re.findall(r"^(\w+) = (\S+)$", results["loopgain"].stdout, re.MULTILINE))
+                   re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     beta = 10 ** ((figures["loop_gain_db"] - figures["dc_gain_db"]) / 20)
     assert 0.35 < beta < 0.5
     assert figures["unity_mhz"] == pytest.approx(beta * figures["ota_unity_mhz"], rel=0.15)
 
-    static = harness.read_values(folders["loopgain"] / "operating_point.txt")
-    clocked = harness.read_values(folders["current"] / "steady_state.txt")
+    held = harness.read_values(tmp_path / "loopgain" / "operating_point.txt")
     for node in NODES:
-        assert node in static and node in clocked, node
-        assert abs(static[node] - clocked[node]) <= AGREEMENT, \
-            f"{node}: {static[node]:.4f} V static, {clocked[node]:.4f} V clocked"
+        assert node in held, node
+        assert abs(held[node] - state[node]) <= AGREEMENT, \
+            f"{node}: {held[node]:.4f} V static, {state[node]:.4f} V clocked"
 
 
 # ----------------------------------------------------------------------------
 # Failed runs
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["loopgain", "swing", "current"])
+@pytest.mark.parametrize("name", ["loopgain", "swing", "current", "oppoint", "settling", "dacunit"])
 @pytest.mark.parametrize("missing", ["header", "netlist"])
-def test_missing_input_fails_without_figures(header, tmp_path, name, missing):
+def test_missing_input_fails_without_figures(header, netlist, tmp_path, name, missing):
     absent = tmp_path / f"no_{missing}.spice"
     result = bench(name, tmp_path / "run", absent if missing == "header" else header,
-                   absent if missing == "netlist" else OTA)
+                   absent if missing == "netlist" else netlist)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
     assert str(absent) in result.stderr
 
 
-def test_simulation_error_fails_without_figures(ngspice, tmp_path):
+def test_simulation_error_fails_without_figures(ngspice, netlist, tmp_path):
     empty = tmp_path / "header.spice"
     empty.write_text("* no models\n.temp 27\n")
-    result = bench("loopgain", tmp_path / "run", empty)
+    result = bench("loopgain", tmp_path / "run", empty, netlist)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
     assert "ngspice failed" in result.stderr
 
 
-def test_netlist_without_pair_fails_without_figures(header, tmp_path):
-    netlist = tmp_path / "ota.spice"
-    netlist.write_text(OTA.read_text().replace("folda inp tail", "folda vcmo tail"))
-    result = bench("loopgain", tmp_path / "run", header, netlist)
+def test_netlist_without_pair_fails_without_figures(header, netlist, tmp_path):
+    broken = tmp_path / "integrator.spice"
+    text = netlist.read_text()
+    assert " folda inp tail " in text
+    broken.write_text(text.replace(" folda inp tail ", " folda vcmo tail "))
+    result = bench("loopgain", tmp_path / "run", header, broken)
     assert result.returncode != 0
     assert not FIGURE.search(result.stdout)
-    assert "no transistor gate on net inp" in result.stderr
+    assert "no transistor gate on net vgp" in result.stderr

@@ -13,6 +13,7 @@ from mobstone.integrator import oppoint, schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "integrator" / "oppoint.py"
+SHEET = ROOT / "cells" / "integrator" / "integrator.sch"
 LIMIT = oppoint.headroom_limit()
 
 
@@ -131,7 +132,7 @@ def typical_run(tmp_path_factory):
     library = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     header = folder / "header.spice"
     header.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-    netlist = schematic.netlist(sizing.SCHEMATIC, folder / "xschem")
+    netlist = schematic.netlist(SHEET, folder / "xschem")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
@@ -190,7 +191,7 @@ SIM_RUNS = ROOT / "build" / "signoff" / "integrator.sim.oppoint" / "spec" / "opp
 
 @pytest.mark.parametrize("corner", ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
 def test_headroom_at_every_corner(corner):
-    netlist = ROOT / "build" / "xschem" / "ota.spice"
+    netlist = ROOT / "build" / "xschem" / "integrator.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing: run make schematics")
     result = subprocess.run(["signoff", "sim", "signoff/integrator.toml", "oppoint", "--corner", corner,

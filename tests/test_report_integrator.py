@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_report_integrator.py   corner tables and figure of merit of the OTA
+# test_report_integrator.py   datasheet tables and figures of the integrator
 # ----------------------------------------------------------------------------
 
 import pytest
@@ -40,14 +40,14 @@ def test_worst_ceiling_in_both_orders(first, second):
 
 
 def test_figure_of_merit_by_hand():
-    # loop 6 dB under the OTA gain: beta 0.501; load 0.55 pF + 2 pF (1 - 0.501)
-    # = 1.548 pF; 200 MHz x 1.548 pF / 0.75 mA = 412.8 MHz pF / mA
+    # loop 6 dB under the OTA gain: beta 0.501; load 0.5 pF + 2 pF (1 - 0.501)
+    # = 1.498 pF; 200 MHz x 1.498 pF / 0.75 mA = 399.4 MHz pF / mA
     found = {"loopgain": {"tt": {"dc_gain_db": 70.0, "loop_gain_db": 64.0, "ota_unity_mhz": 200.0}},
              "current": {"tt": {"idd_ma": 0.75}}}
     merit, beta, load = report.figure_of_merit(found, "tt")
     assert beta == pytest.approx(0.5012, abs=1e-4)
-    assert load == pytest.approx(1.548e-12, rel=1e-3)
-    assert merit == pytest.approx(412.8, rel=1e-3)
+    assert load == pytest.approx(1.498e-12, rel=1e-3)
+    assert merit == pytest.approx(399.4, rel=1e-3)
 
 
 def test_missing_run_fails(tmp_path):
@@ -76,6 +76,8 @@ def test_corner_table_names_the_worst(tmp_path):
         "swing": {"swing_vpp": 1.5, "gain_at_1vpp_db": 69},
         "current": {"idd_ma": 0.74},
         "oppoint": {"headroom_mv": 140},
+        "settling": {"settle_ns": 15},
+        "dacunit": {"unit_error_pct": 0.01},
     }
     values = {bench: {corner: dict(found) for corner in report.CORNERS} for bench, found in figures.items()}
     values["current"]["ff_hot"]["idd_ma"] = 0.77
@@ -106,3 +108,70 @@ def test_row_without_one_bound_fails(tmp_path, bounds):
     path.write_text(f'[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n{bounds}')
     with pytest.raises(ValueError, match="row gain has"):
         limits.rows(path)
+
+
+# ----------------------------------------------------------------------------
+# DAC1 units over the mismatch samples
+# ----------------------------------------------------------------------------
+
+HEADER = "line,differential_v,half_p_f,half_n_f"
+
+
+def write_units(folder, steps, error=0.1, half=0.2):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = [HEADER] + [f"d{line},{step},{step / 2},{step / 2}" for line, step in enumerate(steps, 1)]
+    (folder / "dacunit.csv").write_text("\n".join(rows) + "\n")
+    (folder / "command.log").write_text(f"unit_error_pct = {error}\nhalf_error_pct = {half}\n")
+
+
+def test_unit_deviations_by_hand(tmp_path):
+    # mean of 1.0 x 6 and 1.007 is 1.001, so the last unit sits 0.5994 % above it
+    write_units(tmp_path, [1.0] * 6 + [1.007])
+    pair, half_p, half_n = report.unit_deviations(tmp_path)
+    assert pair[-1] == pytest.approx(0.5994, abs=1e-4)
+    assert pair[0] == pytest.approx(-0.0999, abs=1e-4)
+    assert half_p == pytest.approx(pair) and half_n == pytest.approx(pair)
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("line,a,b\nd1,1,2\n", "unexpected header"),
+    (HEADER + "\nd1,1,1,1\nd3,1,1,1\n", "unexpected line"),
+    (HEADER + "\nd1,1,x,1\n", "not a number"),
+    (HEADER + "\n" + "".join(f"d{line},1,1,1\n" for line in range(1, 7)), "6 units, seven expected"),
+])
+def test_garbled_unit_file_fails(tmp_path, text, fragment):
+    (tmp_path / "dacunit.csv").write_text(text)
+    with pytest.raises(report.ReportError, match=fragment):
+        report.unit_deviations(tmp_path)
+
+
+def test_missing_sample_fails(tmp_path):
+    for index in range(1, report.SAMPLES):
+        write_units(tmp_path / "dacunit" / f"tt_sample_{index}", [1.0] * 7)
+    with pytest.raises(report.ReportError, match=f"tt_sample_{report.SAMPLES}"):
+        report.samples(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.2), (0.2, 0.12)])
+def test_sample_table_names_the_worst_sample_in_both_orders(tmp_path, first, second):
+    for index in range(1, report.SAMPLES + 1):
+        error = {3: first, 9: second}.get(index, 0.05)
+        write_units(tmp_path / "dacunit" / f"tt_sample_{index}", [1.0] * 6 + [1.001], error=error)
+    table = report.sample_table(report.samples(tmp_path), 0.25)
+    assert f"0.2000 (sample {3 if first > second else 9})" in table
+
+
+def test_sigma_by_hand():
+    assert report.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2910, abs=1e-4)
+
+
+def test_switch_table_lists_every_group():
+    table = report.switch_table()
+    for name in report.SWITCH_USE:
+        assert f"\n{name} " in table
+
+
+def test_switch_group_without_a_use_fails(monkeypatch):
+    monkeypatch.setitem(report.sizing.SWITCHES, "spare", (1.0, 2.0))
+    with pytest.raises(report.ReportError, match="spare"):
+        report.switch_table()

@@ -1,68 +1,68 @@
 # ----------------------------------------------------------------------------
-# current.py   OTA supply current with its CMFB clocked
+# current.py   integrator supply current in operation
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 
+import numpy as np
+
 import harness
+import settling
 
-PERIOD  = 50e-9
-GAP     = 1e-9
-EDGE    = 0.1e-9
-SETTLE  = 1e-6
-AVERAGE = 10
-STEP    = 0.1e-9
-NODES   = ("outp", "outn", "vgp", "vgn", "cmfb")
+from mobstone.model import loop
 
-# The DC loops only set the starting point here. At 1 GH the transient of
-# the schematic's netlist stalls in its first femtoseconds (timestep too
-# small at tt_hot), and 1 kH still stands above 100 Gohm at fs.
-L_CLOCKED = 1e3
+RESET     = 2
+RUN_IN    = 4
+AVERAGE   = 10
+TONE      = 16
+TRAN_STEP = 0.1e-9
 
 
-def clocks(vdd):
-    """p2 high from the start, so the operating point is the integrating phase."""
-    high = PERIOD / 2 - 2 * EDGE - GAP
-    p2_fall = PERIOD / 2 - EDGE - GAP
-    p1_rise = p2_fall + EDGE + GAP
-    return (
-        harness.element("Vp1", "p1", "0", f"pulse(0 {vdd:g} {p1_rise:.6g} {EDGE:g} {EDGE:g} {high:.6g} {PERIOD:g})"),
-        harness.element("Vp2", "p2", "0", f"pulse({vdd:g} 0 {p2_fall:.6g} {EDGE:g} {EDGE:g} "
-                                          f"{PERIOD - high - 2 * EDGE:.6g} {PERIOD:g})"),
-    )
+def operation(samples=RUN_IN + AVERAGE, amplitude=settling.STABLE_STEPS, tone=TONE):
+    """Samples that follow the behavioural model on a sine at the largest stable input.
+
+    The code and the carry are the model's own for that input, so the
+    integrator output follows the model's first integrator u1.
+    """
+    x = amplitude * np.sin(2 * math.pi * np.arange(samples) / tone)
+    run = loop.simulate(x[np.newaxis, :], "shaping")
+    y, carry = run.y[0].astype(int), run.carry[0].astype(int)
+
+    found = []
+    state = 0
+    for k in range(samples):
+        state = state + y[k] - loop.CARRY_WEIGHT * carry[k]
+        if not 0 <= state <= loop.ELEMENTS:
+            raise harness.BenchError(f"sample {k}: accumulator {state} outside 0..{loop.ELEMENTS}")
+        code = tuple(int(state > line) for line in range(loop.ELEMENTS))
+        found.append(harness.Sample(code=code, carry=int(carry[k]),
+                                    differential=float(x[k]) * settling.VOLTS_PER_STEP))
+    return found
 
 
-def timing():
-    """Stop time, and the sampling instant late in the last integrating phase."""
-    stop = SETTLE + AVERAGE * PERIOD
-    high = PERIOD / 2 - 2 * EDGE - GAP
-    sample = stop - PERIOD + EDGE + high - 0.5e-9
-    return stop, sample
-
-
-def control(stop, sample):
-    lines = [
+def control(start, stop):
+    return [
         "set numdgt=10",
-        f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
-        f"meas tran supply avg i(vdd) from={SETTLE:.6g} to={stop:.6g}",
+        f"tran {TRAN_STEP:g} {stop:.9g} 0 {TRAN_STEP:g}",
+        f"meas tran supply avg i(vdd) from={start:.9g} to={stop:.9g}",
         "let idd = -supply",
         "echo \"idd $&idd\" > supply.txt",
     ]
-    for node in NODES:
-        lines += [f"meas tran {node}_end find v({node}) at={sample:.6g}",
-                  f"echo \"{node} $&{node}_end\" >> steady_state.txt"]
-    return lines
 
 
 def current(run):
-    lines, _ = harness.circuit(run, clocks(run.vdd), L_CLOCKED)
-    for name in ("supply.txt", "steady_state.txt"):
-        (run.folder / name).unlink(missing_ok=True)
+    # The input of each sample is taken in the p1 ahead of it, so the first
+    # sample of operation follows the last reset sample.
+    samples = [harness.Sample(reset=True)] * RESET + operation()
+    drive, periods = harness.clocked(run.vdd, samples)
+    lines, _ = harness.circuit(run, drive, clocked=True)
+    (run.folder / "supply.txt").unlink(missing_ok=True)
 
-    stop, sample = timing()
+    start = periods[-AVERAGE].start
+    stop = periods[-1].p1_fall + harness.EDGE + harness.GAP
     harness.simulate(run.folder, "current", harness.deck(f"supply current, corner {run.corner}", lines,
-                                                         control(stop, sample)))
-
+                                                         control(start, stop)))
     supply = harness.read_values(run.folder / "supply.txt")
     if "idd" not in supply:
         return {}

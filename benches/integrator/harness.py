@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# harness.py   integrating-phase network of the OTA benches
+# harness.py   bench network of the integrator
 # ----------------------------------------------------------------------------
 
 import cmath
@@ -17,31 +17,36 @@ if str(ROOT) not in sys.path:
 
 from mobstone.integrator import probe  # noqa: E402
 
-SUBCKT  = "ota"
-MOVED   = {"inp": "gatep", "inn": "gaten", "cmfb": "gatecm"}
-EXPOSED = ("cmfb",)
+SUBCKT  = "integrator"
+OTA     = "xota"
+CMFB    = f"{OTA}_cmfb"
+MOVED   = {"vgp": "gatep", "vgn": "gaten", CMFB: "gatecm"}
+EXPOSED = ("vgp", "vgn", CMFB)
 
 VCMO    = 0.9
 VCMI    = 0.3
+VCM_IN  = 0.9
+VREFP   = 1.3
+VREFN   = 0.5
 IBIAS   = 20e-6
+LOAD    = 0.5e-12
 L_LOOP  = 1e9
+# Clocked runs start in reset, which sets the virtual grounds and outputs.
+# The CMFB node alone needs a DC path at the operating point. It gets one
+# through a bench switch that opens right after the start, because an
+# inductor big enough to stay open for microseconds costs three times the
+# Newton iterations.
+RELEASE = 0.5e-9
+CODE    = tuple(f"d{index}" for index in range(1, 8))
+LOGIC   = ("p1", "p1e", "p2", *CODE, "cup", "cdn", "rst")
 
-# Bench nets of the OTA's ports, the probe ports included
+# Bench nets of the integrator's ports, the probe ports included
 PORTS = {
-    "vdd":    "vdd",
-    "vss":    "0",
-    "inp":    "vgp",
-    "inn":    "vgn",
-    "outp":   "outp",
-    "outn":   "outn",
-    "vcmo":   "vcmo",
-    "ibias":  "ibias",
-    "p1":     "p1",
-    "p2":     "p2",
-    "gatep":  "gatep",
-    "gaten":  "gaten",
-    "gatecm": "gatecm",
-    "cmfb":   "cmfb",
+    "vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
+    "vcmi": "vcmi", "vcmo": "vcmo", "vrefp": "vrefp", "vrefn": "vrefn", "ibias": "ibias",
+    **{name: name for name in LOGIC},
+    "gatep": "gatep", "gaten": "gaten", "gatecm": "gatecm",
+    "vgp": "vgp", "vgn": "vgn", CMFB: "cmfb",
 }
 
 SPICEINIT = """\
@@ -112,10 +117,11 @@ def setting():
 
 
 def probed_netlist(run):
-    """Write the OTA with its pair and sink gates on probe ports, return its path."""
+    """Write the flattened integrator with the OTA's pair and sink gates on probe ports."""
     text = run.netlist.read_text()
     try:
-        edited, moved = probe.move_gates(text, SUBCKT, MOVED, EXPOSED)
+        flat = probe.flatten(text, SUBCKT)
+        edited, moved = probe.move_gates(flat, SUBCKT, MOVED, EXPOSED)
         ports = probe.subckt_ports(edited, SUBCKT)
     except probe.NetlistError as error:
         raise BenchError(f"{run.netlist}: {error}") from None
@@ -127,7 +133,7 @@ def probed_netlist(run):
     missing = [port for port in PORTS if port not in names]
     if missing:
         raise BenchError(f"{run.netlist}: {SUBCKT} lacks the ports {' '.join(missing)}")
-    path = run.folder / "ota_probed.spice"
+    path = run.folder / "integrator_probed.spice"
     path.write_text(edited)
     return path, ports, moved
 
@@ -137,53 +143,72 @@ def probed_netlist(run):
 # ----------------------------------------------------------------------------
 
 def instance(ports):
-    return element("Xota", *(PORTS[port.lower()] for port in ports), SUBCKT)
-
-
-def supplies(vdd, clocks=None):
-    """Supply, bias and phases. Without clocks the integrating phase is held."""
-    if clocks is None:
-        clocks = (element("Vp1", "p1", "0", "0"), element("Vp2", "p2", "0", f"{vdd:g}"))
-    return [
-        element("Vdd", "vdd", "0", f"{vdd:g}"),
-        element("Vcmo", "vcmo", "0", f"{VCMO:g}"),
-        element("Ibias", "vdd", "ibias", f"{IBIAS:g}"),
-        *clocks,
-    ]
+    return element("Xdut", *(PORTS[port.lower()] for port in ports), SUBCKT)
 
 
 def element(name, *fields):
-    return f"{name:<7}" + " ".join(f"{field:<7}" for field in fields).rstrip()
+    return f"{name:<6} " + " ".join(f"{field:<7}" for field in fields).rstrip()
 
 
-def network(inductance=L_LOOP):
-    """Capacitors of the integrating phase and the inductive DC loops."""
+def held(vdd, code=(0,) * 7, carry=0, differential=0.0):
+    """Sources of the held integrating phase: p2 asserted, the rest deasserted."""
+    drive = {name: "0" for name in LOGIC}
+    drive["p2"] = f"{vdd:g}"
+    for line, bit in zip(CODE, code):
+        drive[line] = f"{vdd:g}" if bit else "0"
+    if carry:
+        drive["cup" if carry > 0 else "cdn"] = f"{vdd:g}"
+    drive["inp"] = f"{VCM_IN + differential / 2:.9g}"
+    drive["inn"] = f"{VCM_IN - differential / 2:.9g}"
+    return drive
+
+
+def supplies(vdd, drive):
+    """Supply, references, bias, and the drive of every input (net -> source text)."""
+    missing = [name for name in (*LOGIC, "inp", "inn") if name not in drive]
+    if missing:
+        raise BenchError(f"no drive for {' '.join(missing)}")
+    lines = [
+        element("Vdd", "vdd", "0", f"{vdd:g}"),
+        element("Vcmi", "vcmi", "0", f"{VCMI:g}"),
+        element("Vcmo", "vcmo", "0", f"{VCMO:g}"),
+        element("Vrefp", "vrefp", "0", f"{VREFP:g}"),
+        element("Vrefn", "vrefn", "0", f"{VREFN:g}"),
+        element("Ibias", "vdd", "ibias", f"{IBIAS:g}"),
+    ]
+    for name in ("inp", "inn", *LOGIC):
+        lines.append(element(f"V{name}", name, "0", drive[name]))
+    return lines
+
+
+def network(clocked=False):
+    """Next-stage load and the DC loops: inductive when held, switched when clocked."""
     lines = []
     for side, virtual, opposite, output in (("p", "vgp", "outn", "outp"), ("n", "vgn", "outp", "outn")):
-        lines += [
-            f"* half {side}",
-            element(f"Cs{side}", virtual, "0", "1p"),
-            element(f"C24{side}", virtual, "0", "1.0p"),
-            element(f"Cvw{side}", virtual, "0", "0.05p"),
-            element(f"CF{side}", virtual, opposite, "2p"),
-            element(f"Cl{side}", output, "0", "0.5p"),
-            element(f"Cow{side}", output, "0", "0.05p"),
-            element(f"Ll{side}", opposite, f"dc{side}", f"{inductance:g}"),
-            element(f"Vl{side}", f"dc{side}", virtual, f"{VCMO - VCMI:g}"),
-        ]
+        lines += [f"* half {side}", element(f"Cl{side}", output, "0", f"{LOAD:g}")]
+        if not clocked:
+            lines += [element(f"Ll{side}", opposite, f"dc{side}", f"{L_LOOP:g}"),
+                      element(f"Vl{side}", f"dc{side}", virtual, f"{VCMO - VCMI:g}")]
 
-    # One inductor from a copy of the held common mode leaves the
-    # differential output to the OTA, where an inductor to each output with
-    # a fixed source would tie outp to outn at DC. The copy is built from
-    # linear sources, because a behavioural source on v(ibias) stops the
-    # transient at its first time point.
+    # A copy of the held common mode leaves the differential output to the
+    # OTA, where a loop to each output with a fixed source would tie outp to
+    # outn at DC. The copy is built from linear sources, because a
+    # behavioural source on v(ibias) stops the transient at its first time
+    # point.
     lines += [
         "* CMFB node",
         element("Ecmp", "cmhalf", "0", "outp", "0", "0.5"),
         element("Ecmn", "cmmean", "cmhalf", "outn", "0", "0.5"),
         element("Ecm", "cmhold", "cmmean", "ibias", "vcmo", "1"),
-        element("Lcm", "cmhold", "cmfb", f"{inductance:g}"),
     ]
+    if clocked:
+        lines += [
+            element("Vhold", "hold", "0", f"pwl(0 1 {RELEASE:g} 1 {2 * RELEASE:g} 0)"),
+            element("Scm", "cmhold", "cmfb", "hold", "0", "dcloop"),
+            ".model dcloop sw vt=0.5 vh=0 ron=1 roff=1e15",
+        ]
+    else:
+        lines.append(element("Lcm", "cmhold", "cmfb", f"{L_LOOP:g}"))
     return lines
 
 
@@ -199,17 +224,48 @@ def probes(loops):
     return lines
 
 
-def circuit(run, clocks=None, inductance=L_LOOP):
-    """Lines of the OTA in its integrating-phase network, and the probed netlist's path."""
+def initial(source):
+    """Value at t = 0 of a constant or pwl(...) source text."""
+    fields = source.replace("(", " ").replace(")", " ").split()
+    try:
+        if fields[0].lower() == "pwl":
+            return float(fields[2])
+        return float(fields[0])
+    except (IndexError, ValueError):
+        raise BenchError(f"cannot read the starting value of {source!r}") from None
+
+
+def registers(path, drive):
+    """Starting state of the flip-flops' master latches, which hold it while p2 is high.
+
+    A nodeset alone can let the operating point settle in the other state
+    of the latch, so a clocked run also holds the node with .ic while its
+    operating point is found.
+    """
+    text = path.read_text().lower()
+    lines = []
+    for line in (*CODE, "cup", "cdn"):
+        node = f"xr{line}_m"
+        if f" {node} " not in text:
+            raise BenchError(f"{path.name}: no master node {node}")
+        level = f"{initial(drive[line]):g}"
+        lines += [f".nodeset v(xdut.{node})={level}", f".ic v(xdut.{node})={level}"]
+    return lines
+
+
+def circuit(run, drive=None, clocked=False):
+    """Lines of the integrator with its bench network, and the probed netlist's path."""
+    drive = drive or held(run.vdd)
     path, ports, _ = probed_netlist(run)
     lines = [
         f".include {run.header}",
         f".include {path}",
         "",
-        *supplies(run.vdd, clocks),
+        *supplies(run.vdd, drive),
         instance(ports),
-        *network(inductance),
+        *network(clocked),
         *probes(LOOPS),
+        *registers(path, drive),
     ]
     return lines, path
 
@@ -391,3 +447,137 @@ def main(body):
         return 1
     report(figures)
     return 0
+
+
+# ----------------------------------------------------------------------------
+# Clocked runs
+# ----------------------------------------------------------------------------
+
+PERIOD     = 50e-9
+GAP        = 1e-9
+EARLY      = 0.5e-9
+EDGE       = 0.1e-9
+HIGH       = PERIOD / 2 - EDGE - GAP
+# Code, carry and input change in the middle of the p1 ahead of their p2
+SETUP      = 12e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Sample:
+    """What the p2 of one period integrates, and how long that p2 is held."""
+    code: tuple = (0,) * 7
+    carry: int = 0
+    differential: float = 0.0
+    reset: bool = False
+    hold: float = HIGH
+
+
+@dataclasses.dataclass(frozen=True)
+class Period:
+    start: float
+    p2_fall: float
+    p1_rise: float
+    p1e_fall: float
+    p1_fall: float
+    setup: float
+
+
+def timeline(samples):
+    """Edges of each period. Period k opens with the p2 of samples[k], and its p1
+    samples the input and sets up the code of samples[k + 1]."""
+    periods = []
+    start = 0.0
+    for sample in samples:
+        p2_fall = start + sample.hold
+        p1_rise = p2_fall + EDGE + GAP
+        p1_fall = p1_rise + HIGH
+        periods.append(Period(start, p2_fall, p1_rise, p1_fall - EARLY, p1_fall, p1_rise + SETUP))
+        start = p1_fall + EDGE + GAP
+    return periods
+
+
+def pwl(points):
+    """pwl() text of (time, value) steps, each taken in EDGE."""
+    text = []
+    level = points[0][1]
+    text.append(f"0 {level:.9g}")
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        text.append(f"{time:.9g} {level:.9g} {time + EDGE:.9g} {value:.9g}")
+        level = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def clocked(vdd, samples):
+    """Drive of every input for a run of samples, and the periods' edges.
+
+    The run opens in the p2 of samples[0], whose code and carry the
+    registers hold from the operating point. A sample with reset keeps rst
+    asserted through its p2 and releases it in the middle of the next p1.
+    """
+    if not samples:
+        raise BenchError("no samples to run")
+    periods = timeline(samples)
+    high = lambda flag: vdd if flag else 0.0
+
+    p2 = [(0.0, vdd)]
+    p1 = [(0.0, 0.0)]
+    p1e = [(0.0, 0.0)]
+    for period in periods:
+        p2 += [(period.start, vdd), (period.p2_fall, 0.0)]
+        p1 += [(period.p1_rise, vdd), (period.p1_fall, 0.0)]
+        p1e += [(period.p1_rise, vdd), (period.p1e_fall, 0.0)]
+
+    first = samples[0]
+    rst = [(0.0, high(first.reset))]
+    lines = {line: [(0.0, high(first.code[index]))] for index, line in enumerate(CODE)}
+    lines["cup"] = [(0.0, high(first.carry > 0))]
+    lines["cdn"] = [(0.0, high(first.carry < 0))]
+    inputs = [(0.0, first.differential)]
+    for period, sample, following in zip(periods, samples, samples[1:] + samples[-1:]):
+        for index, line in enumerate(CODE):
+            lines[line].append((period.setup, high(following.code[index])))
+        lines["cup"].append((period.setup, high(following.carry > 0)))
+        lines["cdn"].append((period.setup, high(following.carry < 0)))
+        rst.append((period.setup, high(sample.reset and following.reset)))
+        # The input is sampled in this p1, so it moves during the p2 before it
+        inputs.append((period.start + 2e-9, following.differential))
+
+    drive = {"p1": pwl(p1), "p1e": pwl(p1e), "p2": pwl(p2), "rst": pwl(rst)}
+    drive.update({name: pwl(points) for name, points in lines.items()})
+    drive["inp"] = pwl([(time, VCM_IN + value / 2) for time, value in inputs])
+    drive["inn"] = pwl([(time, VCM_IN - value / 2) for time, value in inputs])
+    return drive, periods
+
+
+def read_wave(path):
+    """(time, values) rows of a wrdata file written with wr_singlescale."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0][0].isdigit():
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path.name}: unreadable line {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path.name}: not finite: {line!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path.name}: no waveform")
+    return rows
+
+
+def value_at_time(rows, column, time):
+    """Linear interpolation of one column at time."""
+    for before, after in zip(rows, rows[1:]):
+        if before[0] <= time <= after[0]:
+            if after[0] == before[0]:
+                return after[column]
+            fraction = (time - before[0]) / (after[0] - before[0])
+            return before[column] + fraction * (after[column] - before[column])
+    raise BenchError(f"{time:g} s lies outside the run")

@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------------
-# oppoint.py   operating point of every OTA transistor in the loop-gain bench
+# oppoint.py   operating point of the OTA inside the integrator
 # ----------------------------------------------------------------------------
-#
-# Runs the loop-gain bench's network to its operating point and writes, in
-# the run folder, oppoint.txt (id, gm, vgs, vds and vdsat of every
-# transistor) and oppoint_table.txt (the devices that work in saturation).
-# Prints the least headroom |vds| - |vdsat| over those devices, and names
-# the device on stderr.
 
 import sys
 
@@ -17,15 +11,18 @@ from mobstone.integrator import oppoint, probe, schematic, sizing
 
 def run(setting):
     lines, path = harness.circuit(setting)
+    prefix = f"{harness.OTA}_".upper()
     try:
-        kinds = probe.transistors(path.read_text(), harness.SUBCKT)
+        kinds = {name.removeprefix(prefix): kind
+                 for name, kind in probe.transistors(path.read_text(), harness.SUBCKT).items()
+                 if name.startswith(prefix)}
     except probe.NetlistError as error:
         raise harness.BenchError(f"{path}: {error}") from None
     expected = oppoint.saturated(schematic.read_sizes(sizing.SCHEMATIC))
 
     output = setting.folder / oppoint.OUTPUT
     output.unlink(missing_ok=True)
-    control = ["set numdgt=10", "op", *oppoint.control(kinds)]
+    control = ["set numdgt=10", "op", *oppoint.control(kinds, f"xdut.{harness.OTA}_")]
     harness.simulate(setting.folder, "oppoint",
                      harness.deck(f"operating point, corner {setting.corner}", lines, control))
     if not output.is_file():

@@ -47,19 +47,20 @@ def saturated(sizes):
                   if name.startswith("X") and not name.startswith("XC") and not SWITCHES.match(name))
 
 
-def model_name(name, kind):
-    """The BSIM4 device inside the kit's subcircuit of instance name in the bench's Xota."""
-    return f"@m.xota.{name.lower()}.msky130_fd_pr__{kind}"
+def model_name(name, kind, path):
+    """The BSIM4 device inside the kit's subcircuit of instance path + name."""
+    return f"@m.{path}{name.lower()}.msky130_fd_pr__{kind}"
 
 
-def control(devices):
+def control(devices, path):
     """ngspice control lines that write one line per device after an op.
 
-    devices maps an instance name to nfet_01v8 or pfet_01v8.
+    devices maps an instance name to nfet_01v8 or pfet_01v8, and path is
+    the hierarchy ahead of it (xdut.xota_ in the flattened integrator).
     """
     lines = [f"echo \"# name {' '.join(FIELDS)}\" > {OUTPUT}"]
     for name in sorted(devices):
-        vector = model_name(name, devices[name])
+        vector = model_name(name, devices[name], path)
         values = []
         for field in FIELDS:
             lines.append(f"let op_{field} = {vector}[{field}]")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# probe.py   move transistor gates of a subcircuit to new ports
+# probe.py   gate moves and flattening of subcircuit netlists
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -215,3 +215,181 @@ def transistors(text, subckt):
         model = positional(tokens)[-1].text.lower()
         models[tokens[0].text.upper()] = model.removeprefix("sky130_fd_pr__")
     return models
+
+
+# ----------------------------------------------------------------------------
+# Flatten
+# ----------------------------------------------------------------------------
+
+KIT_PREFIX = "sky130_fd_pr__"
+GROUND     = "0"
+
+
+@dataclasses.dataclass(frozen=True)
+class Definition:
+    name: str
+    ports: tuple
+    body: tuple
+
+
+def definitions(found):
+    """{lowered name: Definition} of every .subckt in found."""
+    names = []
+    for tokens in found:
+        if tokens[0].text.lower() == ".subckt":
+            header = positional(tokens)
+            if len(header) < 2:
+                raise NetlistError(f"{where(tokens)} has no name")
+            names.append(header[1].text)
+
+    spans = {}
+    for name in names:
+        spans.setdefault(name.lower(), (name, *find_subckt(found, name)))
+
+    # Nesting and stray .ends
+    for name, start, end in spans.values():
+        for other, inner, _ in spans.values():
+            if start < inner < end:
+                raise NetlistError(f".subckt {other} is defined inside .subckt {name}, which is not supported")
+    closing = {end for _, _, end in spans.values()}
+    for index, tokens in enumerate(found):
+        if tokens[0].text.lower() == ".ends" and index not in closing:
+            raise NetlistError(f"{where(tokens)} closes no .subckt")
+
+    defined = {}
+    for key, (name, start, end) in spans.items():
+        tail = positional(found[end])
+        if len(tail) > 1 and tail[1].text.lower() != key:
+            raise NetlistError(f"{where(found[end])} {tail[1].text} closes .subckt {name}")
+        header = positional(found[start])
+        if len(header) < len(found[start]):
+            raise NetlistError(f"{where(found[start])} {name}: parameters on a .subckt line are not supported")
+        ports = tuple(token.text for token in header[2:])
+        lowered = [port.lower() for port in ports]
+        for port in ports:
+            if lowered.count(port.lower()) > 1:
+                raise NetlistError(f".subckt {name} names port {port} twice")
+        defined[key] = Definition(name, ports, tuple(own_statements(found, start, end)))
+    return defined
+
+
+def joined(path, name):
+    return f"{path}_{name}" if path else name
+
+
+class Flattener:
+    """Leaf lines of a hierarchy and the owners of their net and instance names."""
+
+    def __init__(self, defined):
+        self.defined = defined
+        self.lines = []
+        self.nets = {}
+        self.instances = {}
+
+    def claim(self, names, name, identity, origin):
+        # Two different nets (or instances) that flatten to one name would be
+        # shorted together silently, so every name keeps its first owner.
+        owner = names.setdefault(name.lower(), (identity, origin))
+        if owner[0] != identity:
+            kind = "net" if names is self.nets else "instance"
+            raise NetlistError(f"flattened {kind} {name} ({origin}) collides with {owner[1]}")
+
+    def net(self, token, path, binding):
+        key = token.text.lower()
+        if key in binding:
+            return binding[key]
+        if key == GROUND:
+            return token.text
+        name = joined(path, token.text)
+        self.claim(self.nets, name, (path.lower(), key), f"{token.text} in {path or 'the top'}")
+        return name
+
+    def leaf(self, tokens, name, nodes, rest, path, binding):
+        self.claim(self.instances, name, (path.lower(), tokens[0].text.lower()),
+                   f"{tokens[0].text} in {path or 'the top'}")
+        fields = [name] + [self.net(node, path, binding) for node in nodes] + [token.text for token in rest]
+        self.lines.append(" ".join(fields))
+
+    def expand(self, cell, path, binding, stack):
+        for tokens in cell.body:
+            name = tokens[0].text
+            letter = name[0].lower()
+
+            # Dot statements
+            if letter == ".":
+                raise NetlistError(f"{where(tokens)} inside .subckt {cell.name} is not supported")
+
+            # Subcircuit instances and kit devices
+            if letter == "x":
+                fields = positional(tokens)
+                if len(fields) < 2:
+                    raise NetlistError(f"{where(tokens)} has no model")
+                model = fields[-1].text
+                child = self.defined.get(model.lower())
+                if child is None:
+                    if not model.lower().startswith(KIT_PREFIX):
+                        raise NetlistError(f"{where(tokens)}: model {model} is neither a .subckt of the netlist "
+                                           f"nor a {KIT_PREFIX} device")
+                    # terminal count of kit transistors
+                    transistor(tokens)
+                    if len(fields) < 3 or not parameters_are_well_formed(tokens[len(fields):]):
+                        raise NetlistError(f"{where(tokens)}: expected nodes, model, then name=value parameters")
+                    self.leaf(tokens, joined(path, name), fields[1:-1], tokens[len(fields) - 1:], path, binding)
+                    continue
+
+                if len(fields) < len(tokens):
+                    raise NetlistError(f"{where(tokens)}: parameters on an instance of .subckt {child.name} "
+                                       f"are not supported")
+                nodes = fields[1:-1]
+                if len(nodes) != len(child.ports):
+                    raise NetlistError(f"{where(tokens)}: {len(nodes)} nodes on {name}, "
+                                       f".subckt {child.name} has {len(child.ports)} ports")
+                if child.name.lower() in (entry.lower() for entry in stack):
+                    chain = " -> ".join([*stack, child.name])
+                    raise NetlistError(f"{where(tokens)}: recursive instance of .subckt {child.name} ({chain})")
+                inner = {port.lower(): self.net(node, path, binding) for port, node in zip(child.ports, nodes)}
+                self.expand(child, joined(path, name), inner, [*stack, child.name])
+                continue
+
+            # Two-terminal elements
+            if letter in "rcl":
+                nodes = tokens[1:3]
+                if len(tokens) < 4 or any("=" in node.text for node in nodes):
+                    raise NetlistError(f"{where(tokens)}: expected two nodes and a value")
+                if not parameters_are_well_formed(tokens[len(positional(tokens)):]):
+                    raise NetlistError(f"{where(tokens)}: parameters are not all name=value")
+                if path:
+                    name = "_".join(part for part in (name[0], path, name[1:]) if part)
+                self.leaf(tokens, name, nodes, tokens[3:], path, binding)
+                continue
+
+            raise NetlistError(f"{where(tokens)}: element {name[0]} of {name} inside .subckt {cell.name} "
+                               f"is not supported, only X, R, C and L")
+
+
+def flatten(text, top):
+    """Text of .subckt top with every instance of a .subckt of the text expanded.
+
+    A child is copied under the name of the instance that calls it (its
+    path, xa_xb for xb inside xa). Its X lines become path_name (xa_xb_XM1),
+    and its R, C and L lines keep their letter in front, as letter_path_rest
+    (R1 becomes R_xa_xb_1). Ports take the nets of the instance line, ground
+    (0) is global, and every other net becomes path_net (xa_xb_n1). Leaves are
+    X lines of sky130_fd_pr__ models, and R, C and L lines, written one
+    statement a line in depth-first order.
+    """
+    found = statements(text.splitlines())
+    defined = definitions(found)
+    root = defined.get(top.lower())
+    if root is None:
+        raise NetlistError(f"no .subckt {top} in the netlist")
+
+    flattener = Flattener(defined)
+    for port in root.ports:
+        flattener.claim(flattener.nets, port, ("", port.lower()), f"port {port} of {root.name}")
+    flattener.expand(root, "", {}, [root.name])
+    if not flattener.lines:
+        raise NetlistError(f".subckt {root.name} holds no devices to flatten")
+
+    header = " ".join([".subckt", root.name, *root.ports])
+    return "\n".join([f"* flattened from {root.name}", header, *flattener.lines, f".ends {root.name}"]) + "\n"

@@ -20,6 +20,8 @@ RCFILE  = pathlib.Path("sky130A/libs.tech/xschem/xschemrc")
 MULTIPLIER = {
     "sky130_fd_pr/nfet_01v8.sym":    "mult",
     "sky130_fd_pr/pfet_01v8.sym":    "mult",
+    "sky130_fd_pr/nfet_01v8_lvt.sym": "mult",
+    "sky130_fd_pr/pfet_01v8_lvt.sym": "mult",
     "sky130_fd_pr/cap_mim_m3_1.sym": "MF",
 }
 # spiceprefix of the PDK symbol templates
@@ -323,8 +325,7 @@ def netlist(sch, out_folder):
             program, "-n", "-s", "-q", "-x",
             "-l", str(log),
             "--rcfile", str(settings),
-            "--tcl", "set undo_type memory",
-            "--tcl", "set top_is_subckt 1",
+            "--tcl", f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{sch.parent}",
             "-o", str(out_folder),
             "-N", spice.name,
             str(sch),

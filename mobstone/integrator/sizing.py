@@ -68,6 +68,40 @@ def capacitors(path=None):
 
 
 # ----------------------------------------------------------------------------
+# Switches and logic of the front end, (nfet width, pfet width) in um
+# ----------------------------------------------------------------------------
+
+SWITCH_LENGTH = 0.15
+SWITCHES = {
+    "sample":        (10.0, 20.0),
+    "share":         (10.0, 20.0),
+    "top":           (6.0, 2.0),
+    "integrate":     (6.0, 2.0),
+    "carry":         (8.0, 4.0),
+    "carry_high":    (8.0, 32.0),
+    "carry_low":     (16.0, 8.0),
+    "unit_high":     (1.0, 4.0),
+    "unit_low":      (2.0, 1.0),
+    "reset_ground":  (2.0, 1.0),
+    "reset_output":  (2.0, 4.0),
+}
+# Switches on the inputs' 0.9 V common mode take low-threshold devices. At
+# ss and -40 C a standard switch of 10 um a side reads 14 kohm at 1.05 V,
+# where both devices sit near threshold with their body effect.
+LOW_THRESHOLD = {"sample", "share", "unit_high", "carry_high"}
+LOW_THRESHOLD_LENGTH = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+
+GATES = {
+    "phase":     (2.0, 4.0),
+    "logic":     (1.0, 2.0),
+    "carry":     (4.0, 8.0),
+    "driver":    (8.0, 16.0),
+    "flip_flop": (1.0, 2.0),
+    "slave_nor": (1.0, 4.0),
+}
+
+
+# ----------------------------------------------------------------------------
 # Budget of the OTA
 # ----------------------------------------------------------------------------
 
