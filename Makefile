@@ -10,7 +10,7 @@ CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
-        test signoff release clean
+        noise test signoff release clean
 
 all: layouts extract schematics gmid
 
@@ -76,6 +76,13 @@ model-impulse: $(STAMP)
 
 model-ordering: $(STAMP)
 	$(PYTHON) -m pytest -q tests/test_model.py -k ordering
+
+# ----------------------------------------------------------------------------
+# kT/C study of both front ends, outside the sign-off
+# ----------------------------------------------------------------------------
+
+noise: $(STAMP)
+	$(PYTHON) benches/noise/study.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
