@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------------
+# test_noise.py   kT/C analysis, raw files and intervals of the noise study
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import math
+import pathlib
+import struct
+import sys
+
+import numpy as np
+import pytest
+
+from mobstone.integrator import noise
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "noise"
+
+
+def load(name):
+    path = BENCHES / f"{name}.py"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing")
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    spec = importlib.util.spec_from_file_location(f"noise_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+harness = load("harness")
+study = load("study")
+
+RUN = ROOT / "doc" / "noise_run.txt"
+
+# Cs = 1 pF, CF = 2 pF, Cu = Cs / 15
+HAND = {"Cs": 1e-12, "CF": 2e-12, "C2": 7e-12 / 15, "C4": 8e-12 / 15}
+
+
+# ----------------------------------------------------------------------------
+# Analysis against the hand calculation
+# ----------------------------------------------------------------------------
+
+def test_sampling_phase_by_hand():
+    # (1 + 8/15) kT/Cs and (1 + 15/15) kT/Cs
+    assert noise.sampling_phase(HAND, "new") == pytest.approx(23 / 15, rel=1e-9)
+    assert noise.sampling_phase(HAND, "standard") == pytest.approx(2.0, rel=1e-9)
+
+
+def test_project_capacitors_give_the_unit_ratios():
+    values = noise.project_capacitors()
+    assert values["Cs"] == pytest.approx(1e-12, rel=0.01)
+    assert noise.sampling_phase(values, "new") == pytest.approx(1.5333, abs=1e-4)
+    assert noise.sampling_phase(values, "standard") == pytest.approx(2.0, abs=1e-9)
+
+
+def test_in_band_with_ideal_ota_by_hand():
+    # both phases of Cs and C4, C2 shaped: pi^2 / (3 OSR^2) to first order
+    shaped = math.pi ** 2 / (3 * 32 ** 2)
+    assert noise.shaped_fraction(32) == pytest.approx(shaped, rel=1e-3)
+    expected = 2 * (1 + 8 / 15) + 7 / 15 * shaped
+    assert noise.in_band(HAND, "new", 32) == pytest.approx(expected, rel=1e-4)
+    assert noise.in_band(HAND, "standard", 32) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_equal_full_scale_by_hand():
+    fair = noise.equal_full_scale(HAND)
+    assert fair["new"] == pytest.approx(23 / 15, rel=1e-9)
+    assert fair["standard"] == pytest.approx(22 / 15, rel=1e-9)
+
+
+def test_integrating_share_tends_to_one_with_a_fast_ota():
+    fast = noise.Ota(dc_gain_db=200, unity_hz=1e13)
+    for front_end in noise.FRONT_ENDS:
+        share = noise.integrating_share(HAND, front_end, fast)
+        assert all(value == pytest.approx(1.0, abs=1e-3) for value in share.values())
+
+
+def test_integrating_share_with_a_frozen_ota_by_hand():
+    # The virtual ground floats on CF, so the trapped charge of Cs and C5
+    # has variance kT (Cs + C5) CF / (Cs + C5 + CF), a share of 2/4.
+    frozen = noise.Ota(unity_hz=1e-3)
+    share = noise.integrating_share(HAND, "standard", frozen)
+    assert share["Cs"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_snr_by_hand():
+    # 2 x 1.5 x 4.1440e-21 / 1e-12 / 32 = 3.8850e-10 V2 against 0.3^2 / 2
+    assert noise.snr_db(1.5, 1e-12, 0.3) == pytest.approx(10 * math.log10(0.045 / 3.8850e-10), abs=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    {"C4": None},
+    {"Cs": None},
+    {"C2": -1e-13},
+    {"CF": 0.0},
+    {"Cs": float("nan")},
+    {"C4": "5e-13"},
+])
+def test_missing_or_bad_capacitor_fails(change):
+    values = dict(HAND)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(noise.CapacitorError):
+        noise.summary(values)
+
+
+def test_unknown_front_end_fails():
+    with pytest.raises(ValueError):
+        noise.sampling_phase(HAND, "thermometer")
+
+
+# ----------------------------------------------------------------------------
+# Limits of the study
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, limit, inside", [
+    (1.049, 0.05, True), (1.051, 0.05, False), (0.951, 0.05, True), (0.949, 0.05, False),
+    (1.099, 0.10, True), (1.101, 0.10, False), (0.901, 0.10, True), (0.899, 0.10, False),
+])
+def test_agreement_just_inside_and_past_each_limit(measured, limit, inside):
+    assert study.within(measured, 1.0, limit) is inside
+
+
+def test_amplitude_by_hand():
+    # 4 kT R one-sided up to 1 / (2 step): sqrt(2 kT R / step)
+    assert harness.amplitude(300, 25e-12) == pytest.approx(math.sqrt(2 * 4.1440e-21 * 300 / 25e-12), rel=1e-4)
+    with pytest.raises(ValueError):
+        harness.amplitude(-300, 25e-12)
+
+
+# ----------------------------------------------------------------------------
+# Raw files and intervals
+# ----------------------------------------------------------------------------
+
+def write_raw(path, names, rows, points=None, trim=0):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(rows)}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - trim])
+    return path
+
+
+def test_raw_file_is_read(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0.0, 1.0), (1e-9, 2.0), (2e-9, 3.0)])
+    vectors = harness.read_raw(path)
+    assert list(vectors["v(out)"]) == [1.0, 2.0, 3.0]
+    rows = harness.at(vectors, np.array([1e-9]))
+    assert rows["v(out)"][0] == 2.0
+
+
+@pytest.mark.parametrize("kind", ["missing", "short", "count", "garbled", "nan"])
+def test_bad_raw_file_fails(tmp_path, kind):
+    rows = [(0.0, 1.0), (1e-9, 2.0)]
+    path = tmp_path / "a.raw"
+    if kind == "short":
+        write_raw(path, ["time", "v(out)"], rows, trim=4)
+    elif kind == "count":
+        write_raw(path, ["time", "v(out)"], rows, points=5)
+    elif kind == "garbled":
+        path.write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(32))
+    elif kind == "nan":
+        write_raw(path, ["time", "v(out)"], [(0.0, float("nan")), (1e-9, 2.0)])
+    with pytest.raises(harness.BenchError):
+        harness.read_raw(path)
+
+
+def test_instant_off_the_grid_fails(tmp_path):
+    vectors = harness.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0.0, 1.0), (1e-9, 2.0)]))
+    with pytest.raises(harness.BenchError):
+        harness.at(vectors, np.array([0.4e-9]))
+
+
+def test_interval_needs_enough_batches():
+    with pytest.raises(harness.BenchError):
+        harness.variance(np.ones(350))
+
+
+def test_white_level_takes_out_a_differenced_term():
+    generator = np.random.default_rng(3)
+    white = generator.normal(0, math.sqrt(1.5), 200001)
+    shaped = generator.normal(0, math.sqrt(0.5), 200001)
+    increments = white[1:] + shaped[1:] - shaped[:-1]
+    level, half = harness.white_level(increments)
+    assert level == pytest.approx(1.5, rel=0.03)
+    assert half < 0.03 * level
+    plain, _ = harness.variance(increments)
+    assert plain == pytest.approx(2.5, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Recorded run of make noise
+# ----------------------------------------------------------------------------
+
+def recorded(label):
+    """Figures of one row of the recorded table: [(value, half-width or None)] for new and standard."""
+    if not RUN.is_file():
+        pytest.fail(f"{RUN.relative_to(ROOT)} is missing")
+    for line in RUN.read_text().splitlines():
+        if line.startswith(label + " ") or line.startswith(label + "\t"):
+            rest = line[len(label):].split()
+            cells = []
+            while rest and len(cells) < 2:
+                value = float(rest.pop(0))
+                half = None
+                if rest and rest[0] == "+-":
+                    rest.pop(0)
+                    half = float(rest.pop(0))
+                cells.append((value, half))
+            if len(cells) == 2:
+                return cells
+    pytest.fail(f"{RUN.relative_to(ROOT)} has no row '{label}'")
+
+
+def test_recorded_intervals_are_within_five_percent():
+    for value, half in recorded("per sample, transient"):
+        assert half <= 0.05 * value
+
+
+@pytest.mark.parametrize("index, front_end", [(0, "new"), (1, "standard")])
+def test_recorded_sampling_phase_against_the_analysis(index, front_end):
+    value, _ = recorded("sampling phase, transient")[index]
+    assert study.within(value, noise.sampling_phase(noise.project_capacitors(), front_end), 0.10)
+
+
+def test_recorded_standard_front_end_against_the_analysis():
+    value, _ = recorded("per sample, transient")[1]
+    assert study.within(value, noise.summary()["standard"]["bench_ota"], 0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="make noise on b95636c: new front end 2.254 +- 0.112 kT/Cs per sample "
+                                      "against 2.620 by analysis, 14 % low (miss:noise_new_front_end_transient)")
+def test_recorded_new_front_end_against_the_analysis():
+    value, _ = recorded("per sample, transient")[0]
+    assert study.within(value, noise.summary()["new"]["bench_ota"], 0.10)
