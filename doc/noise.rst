@@ -257,9 +257,19 @@ is kept as a strict expected failure in ``tests/test_noise.py`` and stands
 as ``miss:noise_new_front_end_transient``. The analysis was not changed.
 
 Every transient figure lies below its analysis. Part of the gap is the
-roll-off of trnoise, 2 % to 4 % in the static check, which weighs more on
-the faster modes of the integrating phase (time constants down to 0.2 ns).
-This explanation has not been checked by a run with a shorter step.
+roll-off of trnoise. A frequency-domain integral of the p2 network (a
+one-off script, not kept) gives the same shares as ``integrating_share()``
+(0.7080 and 0.6171) and 2.7 % and 3.0 % less under the sinc^4 density of
+trnoise, and the sampling branch loses 1.9 % the same way. With these
+losses the analysis would give 2.56 and 3.16 kT/Cs per sample, and the
+transient still lies 12 % and 7 % below. The static check itself reads
+2 % below that estimate. The rest of the gap is not explained, and no run
+with a shorter step was made.
+
+The ``sampling`` and ``share`` figures are read 0.4 ns before their
+switches open, so they are the stationary variances of the charge, which
+correlate only about 0.46 with the charge that is trapped. The ``island``
+figure holds the trapped charges themselves.
 
 The seeds are set with ``set rndseed`` in every deck, and they do not fix
 the trnoise sequence. ngspice 45 fills the generator behind trnoise once
