@@ -7,7 +7,6 @@ import math
 import numbers
 
 import numpy as np
-import scipy.linalg
 
 from mobstone.integrator import sizing
 
