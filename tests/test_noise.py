@@ -29,7 +29,7 @@ def load(name):
     return module
 
 
-harness = load("harness")
+trnoise = load("trnoise")
 study = load("study")
 
 RUN = ROOT / "doc" / "noise_run.txt"
@@ -128,9 +128,9 @@ def test_agreement_just_inside_and_past_each_limit(measured, limit, inside):
 
 def test_amplitude_by_hand():
     # 4 kT R one-sided up to 1 / (2 step): sqrt(2 kT R / step)
-    assert harness.amplitude(300, 25e-12) == pytest.approx(math.sqrt(2 * 4.1440e-21 * 300 / 25e-12), rel=1e-4)
+    assert trnoise.amplitude(300, 25e-12) == pytest.approx(math.sqrt(2 * 4.1440e-21 * 300 / 25e-12), rel=1e-4)
     with pytest.raises(ValueError):
-        harness.amplitude(-300, 25e-12)
+        trnoise.amplitude(-300, 25e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -149,9 +149,9 @@ def write_raw(path, names, rows, points=None, trim=0):
 
 def test_raw_file_is_read(tmp_path):
     path = write_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0.0, 1.0), (1e-9, 2.0), (2e-9, 3.0)])
-    vectors = harness.read_raw(path)
+    vectors = trnoise.read_raw(path)
     assert list(vectors["v(out)"]) == [1.0, 2.0, 3.0]
-    rows = harness.at(vectors, np.array([1e-9]))
+    rows = trnoise.at(vectors, np.array([1e-9]))
     assert rows["v(out)"][0] == 2.0
 
 
@@ -167,19 +167,19 @@ def test_bad_raw_file_fails(tmp_path, kind):
         path.write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(32))
     elif kind == "nan":
         write_raw(path, ["time", "v(out)"], [(0.0, float("nan")), (1e-9, 2.0)])
-    with pytest.raises(harness.BenchError):
-        harness.read_raw(path)
+    with pytest.raises(trnoise.BenchError):
+        trnoise.read_raw(path)
 
 
 def test_instant_off_the_grid_fails(tmp_path):
-    vectors = harness.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0.0, 1.0), (1e-9, 2.0)]))
-    with pytest.raises(harness.BenchError):
-        harness.at(vectors, np.array([0.4e-9]))
+    vectors = trnoise.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(out)"], [(0.0, 1.0), (1e-9, 2.0)]))
+    with pytest.raises(trnoise.BenchError):
+        trnoise.at(vectors, np.array([0.4e-9]))
 
 
 def test_interval_needs_enough_batches():
-    with pytest.raises(harness.BenchError):
-        harness.variance(np.ones(350))
+    with pytest.raises(trnoise.BenchError):
+        trnoise.variance(np.ones(350))
 
 
 def test_white_level_takes_out_a_differenced_term():
@@ -187,10 +187,10 @@ def test_white_level_takes_out_a_differenced_term():
     white = generator.normal(0, math.sqrt(1.5), 200001)
     shaped = generator.normal(0, math.sqrt(0.5), 200001)
     increments = white[1:] + shaped[1:] - shaped[:-1]
-    level, half = harness.white_level(increments)
+    level, half = trnoise.white_level(increments)
     assert level == pytest.approx(1.5, rel=0.03)
     assert half < 0.03 * level
-    plain, _ = harness.variance(increments)
+    plain, _ = trnoise.variance(increments)
     assert plain == pytest.approx(2.5, rel=0.03)
 
 

@@ -34,7 +34,7 @@ def load(name):
     return module
 
 
-harness = load("harness")
+trnoise = load("trnoise")
 static = load("static")
 frontend = load("frontend")
 
@@ -47,7 +47,8 @@ def ngspice():
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
-    monkeypatch.setattr(harness, "BUILD", tmp_path)
+    monkeypatch.setattr(static.trnoise, "BUILD", tmp_path)
+    monkeypatch.setattr(frontend.trnoise, "BUILD", tmp_path)
     return tmp_path
 
 
@@ -61,8 +62,8 @@ def test_trnoise_against_noise_on_the_sampling_branch(build):
                                       "which set rndseed does not reach (miss:noise_trnoise_seed)")
 def test_trnoise_repeats_with_its_seed(build):
     def trace(seed, folder):
-        harness.run(build / folder, "static", static.transient_deck("cs", seed, 0.2e-6))
-        return harness.read_raw(build / folder / "static.raw")["v(top)"]
+        trnoise.run(build / folder, "static", static.transient_deck("cs", seed, 0.2e-6))
+        return trnoise.read_raw(build / folder / "static.raw")["v(top)"]
 
     first, again, other = trace(7, "first"), trace(7, "again"), trace(8, "other")
     assert np.array_equal(first, again)
@@ -70,8 +71,8 @@ def test_trnoise_repeats_with_its_seed(build):
 
 
 def test_short_transient_of_the_new_front_end(build):
-    harness.run(build / "short", "frontend", frontend.deck("new", SHORT_PERIODS, SHORT_SEED, SIGNAL))
-    rows = frontend.samples(harness.read_raw(build / "short" / "frontend.raw"), "new")
+    trnoise.run(build / "short", "frontend", frontend.deck("new", SHORT_PERIODS, SHORT_SEED, SIGNAL))
+    rows = frontend.samples(trnoise.read_raw(build / "short" / "frontend.raw"), "new")
     assert len(rows["output"]) == SHORT_PERIODS
 
     # 2 mV on Cs moves the output up by Cs / CF of it every period
@@ -90,7 +91,7 @@ def test_short_transient_of_the_new_front_end(build):
 
 
 def test_failed_run_is_never_a_figure(build):
-    with pytest.raises(harness.BenchError):
-        harness.run(build / "broken", "broken", "* broken\nX1 a 0 nosuch\nR1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n")
-    with pytest.raises(harness.BenchError):
-        harness.read_raw(build / "broken" / "frontend.raw")
+    with pytest.raises(trnoise.BenchError):
+        trnoise.run(build / "broken", "broken", "* broken\nX1 a 0 nosuch\nR1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(trnoise.BenchError):
+        trnoise.read_raw(build / "broken" / "frontend.raw")

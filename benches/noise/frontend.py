@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-import harness
+import trnoise
 
 from mobstone.integrator import noise
 
@@ -58,10 +58,10 @@ def sampled_branch(prefix, farads, ohms, bottom_in_p1, quiet):
     """Capacitor sampled in p1 (top on p1e) and moved onto the virtual ground in p2."""
     top, bottom = f"{prefix}t", f"{prefix}b"
     return ([f"C{prefix} {bottom} {top} {farads:.6e}"]
-            + harness.switch(f"{prefix}in", bottom_in_p1, bottom, "p1", ohms, quiet=quiet)
-            + harness.switch(f"{prefix}cm", top, "0", "p1e", ohms, quiet=quiet)
-            + harness.switch(f"{prefix}gnd", bottom, "0", "p2", ohms, quiet=quiet)
-            + harness.switch(f"{prefix}vg", top, "vg", "p2", ohms, quiet=quiet))
+            + trnoise.switch(f"{prefix}in", bottom_in_p1, bottom, "p1", ohms, quiet=quiet)
+            + trnoise.switch(f"{prefix}cm", top, "0", "p1e", ohms, quiet=quiet)
+            + trnoise.switch(f"{prefix}gnd", bottom, "0", "p2", ohms, quiet=quiet)
+            + trnoise.switch(f"{prefix}vg", top, "vg", "p2", ohms, quiet=quiet))
 
 
 def deck(front_end, periods, seed, signal=0.0, quiet=False, ota=None, capacitors=None):
@@ -77,7 +77,7 @@ def deck(front_end, periods, seed, signal=0.0, quiet=False, ota=None, capacitors
     if front_end == "new":
         lines += sampled_branch("c4", values["C4"], single["C4"], "0", quiet)
         lines += [f"Cc2 c2b vg {values['C2']:.6e}"]
-        lines += harness.switch("c2", "0", "c2b", "d", single["C2"], quiet=quiet)
+        lines += trnoise.switch("c2", "0", "c2b", "d", single["C2"], quiet=quiet)
     else:
         lines += sampled_branch("c5", parts["C5"][0], single["C5"], "0", quiet)
     lines += [f"Cf vg out {values['CF']:.6e}"]
@@ -103,19 +103,19 @@ def samples(vectors, front_end, capacitors=None):
     values = noise.checked(capacitors or noise.project_capacitors())
     time = vectors.get("time")
     if time is None:
-        raise harness.BenchError("raw file has no time vector")
+        raise trnoise.BenchError("raw file has no time vector")
     periods = int(round(time[-1] / PERIOD)) - WARMUP
     if periods < 2:
-        raise harness.BenchError(f"{periods} periods after the warm-up, 2 at least")
+        raise trnoise.BenchError(f"{periods} periods after the warm-up, 2 at least")
     starts = (WARMUP + np.arange(periods)) * PERIOD
-    held = harness.at(vectors, starts + SAMPLED)
-    end = harness.at(vectors, starts + INTEGRATED)
+    held = trnoise.at(vectors, starts + SAMPLED)
+    end = trnoise.at(vectors, starts + INTEGRATED)
 
     second = "c4" if front_end == "new" else "c5"
     other = noise.branches(values, front_end)["C4" if front_end == "new" else "C5"][0]
     for name in ("v(out)", "v(vg)", "v(csb)", "v(cst)", f"v({second}b)", f"v({second}t)"):
         if name not in held:
-            raise harness.BenchError(f"raw file has no {name}")
+            raise trnoise.BenchError(f"raw file has no {name}")
 
     def trapped(rows):
         return (values["Cs"] * (rows["v(csb)"] - rows["v(cst)"])
@@ -125,7 +125,7 @@ def samples(vectors, front_end, capacitors=None):
     island = values["CF"] * (held["v(vg)"] - held["v(out)"])
     if front_end == "new":
         if "v(c2b)" not in held:
-            raise harness.BenchError("raw file has no v(c2b)")
+            raise trnoise.BenchError("raw file has no v(c2b)")
         island = island + values["C2"] * (held["v(vg)"] - held["v(c2b)"])
     return {"sampling": trapped(held), "integrating": trapped(end), "island": island,
             "output": held["v(out)"], "switched": values["Cs"] + other}
@@ -139,13 +139,13 @@ def figures(vectors, front_end, capacitors=None):
     ideal = noise.BOLTZMANN * noise.TEMPERATURE * rows["switched"]
 
     result = {}
-    value, half = harness.variance(rows["sampling"])
+    value, half = trnoise.variance(rows["sampling"])
     result["sampling"] = (value / unit, half / unit)
-    value, half = harness.variance(rows["integrating"])
+    value, half = trnoise.variance(rows["integrating"])
     result["share"] = (value / ideal, half / ideal)
-    value, half = harness.variance(np.diff(rows["island"]))
+    value, half = trnoise.variance(np.diff(rows["island"]))
     result["island"] = (value / unit, half / unit)
-    value, half = harness.white_level(np.diff(rows["output"]) * values["CF"])
+    value, half = trnoise.white_level(np.diff(rows["output"]) * values["CF"])
     result["output"] = (value / unit, half / unit)
     return result, len(rows["island"])
 
@@ -162,20 +162,20 @@ def main(argv=None):
                         help="fail unless the island figure's half-width is within this fraction")
     options = parser.parse_args(argv)
 
-    folder = harness.BUILD / (options.folder or f"{options.front_end}_seed{options.seed}")
+    folder = trnoise.BUILD / (options.folder or f"{options.front_end}_seed{options.seed}")
     try:
         if options.periods < 2:
             raise ValueError(f"periods = {options.periods} must be at least 2")
-        harness.run(folder, "frontend", deck(options.front_end, options.periods, options.seed,
+        trnoise.run(folder, "frontend", deck(options.front_end, options.periods, options.seed,
                                              options.signal, options.quiet))
-        vectors = harness.read_raw(folder / "frontend.raw")
+        vectors = trnoise.read_raw(folder / "frontend.raw")
         if options.quiet:
             rows = samples(vectors, options.front_end)
             print(f"periods = {len(rows['output'])}")
             print(f"step_v = {float(np.mean(np.diff(rows['output']))):.6e}")
             return 0
         result, periods = figures(vectors, options.front_end)
-    except (harness.BenchError, ValueError) as error:
+    except (trnoise.BenchError, ValueError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
 

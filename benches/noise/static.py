@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-import harness
+import trnoise
 
 from mobstone.integrator import noise
 
@@ -47,12 +47,12 @@ def noise_deck(case):
     return "\n".join(lines)
 
 
-def transient_deck(case, seed, duration, step=harness.STEP):
+def transient_deck(case, seed, duration, step=trnoise.STEP):
     switches, ohms, farads = branch(case)
     nodes = ["0"] + [f"n{index}" for index in range(1, switches)] + ["top"]
     lines = [f"* {case}: trnoise of {switches} switch resistances and the capacitor, seed {seed}"]
     for index in range(switches):
-        level = harness.amplitude(ohms, step)
+        level = trnoise.amplitude(ohms, step)
         lines += [f"Vn{index} {nodes[index]} m{index} dc 0 trnoise({level:.6e} {step:.6e} 0 0)",
                   f"R{index} m{index} {nodes[index + 1]} {ohms:.6g}"]
     lines += [f"C1 top 0 {farads:.6e}",
@@ -77,21 +77,21 @@ def read_total(path):
                 except ValueError:
                     pass
     if "total" not in values:
-        raise harness.BenchError(f"{path}: no integrated noise")
+        raise trnoise.BenchError(f"{path}: no integrated noise")
     return values["total"]
 
 
 def measure(case, seed, duration, folder):
     """.noise total, trnoise variance with its half-width, and kT/C, all in V^2."""
-    folder = harness.BUILD / folder
-    harness.run(folder / f"{case}_noise", "noise", noise_deck(case))
+    folder = trnoise.BUILD / folder
+    trnoise.run(folder / f"{case}_noise", "noise", noise_deck(case))
     total = read_total(folder / f"{case}_noise" / "noise.txt")
 
-    harness.run(folder / f"{case}_tran", "static", transient_deck(case, seed, duration))
-    vectors = harness.read_raw(folder / f"{case}_tran" / "static.raw")
+    trnoise.run(folder / f"{case}_tran", "static", transient_deck(case, seed, duration))
+    vectors = trnoise.read_raw(folder / f"{case}_tran" / "static.raw")
     time = vectors["time"]
     kept = vectors["v(top)"][time > SETTLE]
-    variance, half = harness.variance(kept)
+    variance, half = trnoise.variance(kept)
     _, _, farads = branch(case)
     return {"noise_v2": total, "trnoise_v2": variance, "trnoise_half_v2": half,
             "kt_over_c_v2": noise.kt_over(farads)}
@@ -106,7 +106,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         figures = measure(options.case, options.seed, options.duration, options.folder)
-    except (harness.BenchError, ValueError) as error:
+    except (trnoise.BenchError, ValueError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -7,13 +7,13 @@ import concurrent.futures
 import subprocess
 import sys
 
-import harness
+import trnoise
 import static
 
 from mobstone.integrator import noise
 from mobstone.model import loop, table
 
-HERE = harness.ROOT / "benches" / "noise"
+HERE = trnoise.ROOT / "benches" / "noise"
 
 STATIC_SEEDS    = {"cs": 11, "c4": 12, "c2": 13}
 TRANSIENT_SEEDS = {"new": 21, "standard": 22}
@@ -40,7 +40,7 @@ def figures(text):
 def command(arguments):
     done = subprocess.run([sys.executable] + arguments, cwd=HERE, capture_output=True, text=True)
     if done.returncode != 0:
-        raise harness.BenchError(f"{' '.join(arguments)} failed\n{done.stderr.strip()}")
+        raise trnoise.BenchError(f"{' '.join(arguments)} failed\n{done.stderr.strip()}")
     return figures(done.stdout)
 
 
@@ -70,7 +70,7 @@ def main(argv=None):
         try:
             statics = dict(pool.map(static_case, STATIC_SEEDS))
             runs = dict(pool.map(lambda front_end: transient(front_end, options.periods), noise.FRONT_ENDS))
-        except harness.BenchError as error:
+        except trnoise.BenchError as error:
             print(f"study: {error}", file=sys.stderr)
             return 1
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# harness.py   decks, runs and raw files of the noise benches
+# trnoise.py   decks, runs and raw files of the noise benches
 # ----------------------------------------------------------------------------
 
 import math
