@@ -14,7 +14,7 @@ import sys
 
 import pytest
 
-from mobstone.integrator import schematic, sizing
+from mobstone.integrator import schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "integrator"
@@ -44,19 +44,6 @@ harness = load_harness()
 def ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
-
-
-@pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"{library} is missing")
-    path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-    return path
 
 
 def bench(name, folder, header, netlist):

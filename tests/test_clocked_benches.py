@@ -210,14 +210,13 @@ def flattened(folder, dropped=None):
 def test_registers_start_at_the_first_sample(tmp_path):
     path = flattened(tmp_path)
     drive, _ = harness.clocked(VDD, [harness.Sample(code=(1, 1, 1, 0, 0, 0, 0), carry=1), harness.Sample()])
-    expected = [f"{kind} v(xdut.xr{line}_m)={value}" for line, value in
-                (("d1", "1.8"), ("d2", "1.8"), ("d3", "1.8"), ("d4", "0"), ("d5", "0"), ("d6", "0"),
-                 ("d7", "0"), ("cup", "1.8"), ("cdn", "0"))
-                for kind in (".nodeset", ".ic")]
-    assert harness.registers(path, drive) == expected
+    levels = (("d1", "1.8"), ("d2", "1.8"), ("d3", "1.8"), ("d4", "0"), ("d5", "0"), ("d6", "0"),
+              ("d7", "0"), ("cup", "1.8"), ("cdn", "0"))
+    expected = [f"{kind} v(xdut.xr{line}_m)={value}" for line, value in levels for kind in (".nodeset", ".ic")]
+    assert harness.registers(path, drive, clocked=True) == expected
 
     still = harness.held(VDD, code=(1, 1, 1, 0, 0, 0, 0), carry=1)
-    assert harness.registers(path, still) == expected
+    assert harness.registers(path, still) == [f".nodeset v(xdut.xr{line}_m)={value}" for line, value in levels]
 
 
 @pytest.mark.parametrize("instance", ["xrd4", "xrcdn"])
@@ -483,3 +482,34 @@ def test_operation_follows_the_model(samples, amplitude, tone):
 def test_operation_carries_both_ways():
     carries = {sample.carry for sample in current.operation(32)}
     assert carries == {-1, 0, 1}
+
+
+# ----------------------------------------------------------------------------
+# Held phase
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, fails", [(0.1 * VDD + 0.01, True), (0.1 * VDD - 0.01, False)])
+def test_carry_register_at_one_fails_the_held_phase(level, fails):
+    import loopgain
+    values = {"qup": 0.0, "qdn": level}
+    if fails:
+        with pytest.raises(harness.BenchError, match="carry register qdn"):
+            loopgain.check_carry(values, VDD)
+    else:
+        loopgain.check_carry(values, VDD)
+
+
+def test_carry_register_missing_from_the_operating_point_fails():
+    import loopgain
+    with pytest.raises(harness.BenchError, match="no qup"):
+        loopgain.check_carry({"qdn": 0.0}, VDD)
+
+
+def test_held_run_pulls_each_master_to_its_level(tmp_path):
+    path = flattened(tmp_path)
+    lines = harness.registers(path, harness.held(VDD, code=(1, 0, 0, 0, 0, 0, 0)))
+    assert not [line for line in lines if line.startswith(".ic")]
+    text = path.read_text()
+    assert "rpull_d1 xrd1_m vdd 1000" in text
+    assert "rpull_cup xrcup_m vss 1000" in text
+    assert text.index("rpull_d1") < text.lower().rindex(".ends")

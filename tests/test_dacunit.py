@@ -19,25 +19,11 @@ SHEET   = ROOT / "cells" / "integrator" / "integrator.sch"
 if str(BENCHES) not in sys.path:
     sys.path.insert(0, str(BENCHES))
 
-import dacunit  # noqa: E402
 import harness  # noqa: E402
 
 AGREEMENT = 1e-4
 SWING     = harness.VREFP - harness.VREFN
 FREQUENCY = 1e3
-
-
-@pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"{library} is missing")
-    path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -11,6 +11,8 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import load_bench
+
 from mobstone.integrator import noise
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -18,15 +20,7 @@ BENCHES = ROOT / "benches" / "noise"
 
 
 def load(name):
-    path = BENCHES / f"{name}.py"
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} is missing")
-    if str(BENCHES) not in sys.path:
-        sys.path.insert(0, str(BENCHES))
-    spec = importlib.util.spec_from_file_location(f"noise_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("noise", name)
 
 
 trnoise = load("trnoise")

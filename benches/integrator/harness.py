@@ -37,6 +37,7 @@ L_LOOP  = 1e9
 # inductor big enough to stay open for microseconds costs three times the
 # Newton iterations.
 RELEASE = 0.5e-9
+PULL    = 1e3
 CODE    = tuple(f"d{index}" for index in range(1, 8))
 LOGIC   = ("p1", "p1e", "p2", *CODE, "cup", "cdn", "rst")
 
@@ -235,21 +236,37 @@ def initial(source):
         raise BenchError(f"cannot read the starting value of {source!r}") from None
 
 
-def registers(path, drive):
+def registers(path, drive, clocked=False):
     """Starting state of the flip-flops' master latches, which hold it while p2 is high.
 
     A nodeset alone can let the operating point settle in the other state
-    of the latch, so a clocked run also holds the node with .ic while its
-    operating point is found.
+    of a latch, and a carry register left at one closes S1 and S3 together,
+    which ties the virtual grounds through C4's top plate. A clocked run
+    therefore holds each master node with .ic while its operating point is
+    found. A held run has no such step, and a nodeset is dropped when the
+    operating point needs gmin stepping (tt_hot and ff_hot), so each master
+    node gets a 1 kohm pull to its level in the netlist. The pull outdrives
+    the latch's feedback and fixes the code of the held phase.
     """
-    text = path.read_text().lower()
+    text = path.read_text()
+    lowered = text.lower()
     lines = []
+    pulls = []
     for line in (*CODE, "cup", "cdn"):
         node = f"xr{line}_m"
-        if f" {node} " not in text:
+        if f" {node} " not in lowered:
             raise BenchError(f"{path.name}: no master node {node}")
-        level = f"{initial(drive[line]):g}"
-        lines += [f".nodeset v(xdut.{node})={level}", f".ic v(xdut.{node})={level}"]
+        level = initial(drive[line])
+        lines.append(f".nodeset v(xdut.{node})={level:g}")
+        if clocked:
+            lines.append(f".ic v(xdut.{node})={level:g}")
+        else:
+            pulls.append(f"rpull_{line} {node} {'vdd' if level > 0 else 'vss'} {PULL:g}")
+    if pulls:
+        ends = lowered.rfind("\n.ends")
+        if ends < 0:
+            raise BenchError(f"{path.name}: no .ends")
+        path.write_text(text[:ends + 1] + "\n".join(pulls) + text[ends:])
     return lines
 
 
@@ -265,7 +282,7 @@ def circuit(run, drive=None, clocked=False):
         instance(ports),
         *network(clocked),
         *probes(LOOPS),
-        *registers(path, drive),
+        *registers(path, drive, clocked),
     ]
     return lines, path
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loopgain.py   OTA loop gain in the integrating phase
+# loopgain.py   integrator loop gain in the integrating phase
 # ----------------------------------------------------------------------------
 
 import sys
@@ -11,6 +11,7 @@ STOP       = 10e9
 PER_DECADE = 40
 GAIN_AT    = 1e3
 NODES      = ("outp", "outn", "vgp", "vgn", "cmfb", "ibias")
+CARRY      = ("qup", "qdn")
 
 
 def operating_point_control():
@@ -18,7 +19,19 @@ def operating_point_control():
     for node in NODES:
         lines += [f"let {node}_op = v({node})",
                   f"echo \"{node} $&{node}_op\" >> operating_point.txt"]
+    for node in CARRY:
+        lines += [f"let {node}_op = v(xdut.{node})",
+                  f"echo \"{node} $&{node}_op\" >> operating_point.txt"]
     return lines
+
+
+def check_carry(values, vdd):
+    """The held phase has no carry; a register at one would tie the virtual grounds."""
+    for node in CARRY:
+        if node not in values:
+            raise harness.BenchError(f"operating_point.txt has no {node}")
+        if values[node] > 0.1 * vdd:
+            raise harness.BenchError(f"carry register {node} holds {values[node]:.3f} V in the held phase")
 
 
 def loopgain(run):
@@ -31,6 +44,8 @@ def loopgain(run):
         *harness.injection_control(harness.LOOPS, START, STOP, PER_DECADE, "loop"),
     ]
     harness.simulate(run.folder, "loopgain", harness.deck(f"loop gain, corner {run.corner}", lines, control))
+
+    check_carry(harness.read_values(run.folder / "operating_point.txt"), run.vdd)
 
     figures = {}
     differential = harness.measure_loop(run.folder, harness.DIFFERENTIAL, "loop")

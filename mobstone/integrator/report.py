@@ -224,6 +224,16 @@ def samples(runs, count=SAMPLES):
     return found
 
 
+def save(figure, out):
+    from matplotlib import pyplot
+
+    figure.tight_layout()
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)
+
+
 def sigma(values):
     mean = sum(values) / len(values)
     return (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
@@ -262,11 +272,7 @@ def histogram(found, out, caption):
     axes.set_ylabel("units")
     axes.legend(fontsize=8)
     axes.set_title(f"DAC1 units over {len(found)} mismatch samples at tt\n{caption}", fontsize=9)
-    figure.tight_layout()
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    save(figure, out)
 
 
 # ----------------------------------------------------------------------------
@@ -313,11 +319,7 @@ def plot(runs, found, out, caption):
     phase.set_xlabel("frequency, Hz")
     phase.grid(True, which="both", alpha=0.3)
     magnitude.set_title(f"Integrator loop gain at {corner}, phase margin {margin:.1f} deg\n{caption}", fontsize=9)
-    figure.tight_layout()
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    save(figure, out)
     return corner
 
 
@@ -372,11 +374,7 @@ def settling_plot(runs, found, out, caption):
     error.set_ylabel("|error| / step, %")
     error.legend(fontsize=8)
     error.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    out = pathlib.Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    save(figure, out)
     return corner
 
 
