@@ -30,9 +30,10 @@ later change of the architecture gets the same review.
 
 The table gives each finding with its failing case, its severity, the fix now
 in the plan and the test or run that covers it. The project has built the
-primitives of steps 1 and 2, the MIM unit array included, so the last
-column names the step of the build order (the plan, section 13) that
-delivers each test and whether it is in place yet.
+primitives of steps 1 and 2, the behavioural model of step 3 and the
+integrator's schematic of steps 4 and 5, so the last column names the step
+of the build order (the plan, section 13) that delivers each test and
+whether it is in place yet.
 
 Every figure in the table comes from the review's worked cases or from the
 plan's feasibility runs, and the project has run none of them. Each stands
@@ -66,10 +67,11 @@ models are marked "plan estimate".
      - Operating point of the loop-gain bench against the transient steady
        state within 5 mV (outputs, virtual grounds, CMFB node), and a test of
        the netlist edit.
-     - Covered in step 4 on the OTA's schematic at tt
-       (``tests/test_benches_integrator.py``, operating point against the
-       clocked steady state) and by ``tests/test_probe.py`` (netlist edit).
-       The same check on the integrator's netlist comes with step 5.
+     - Covered in step 4 on the OTA's schematic at tt and in step 5 on the
+       integrator's schematic at tt (``tests/test_benches_integrator.py``,
+       held operating point against the end of a p2 in an idle clocked run
+       after reset), and by ``tests/test_probe.py`` and
+       ``tests/test_flatten.py`` (netlist edit).
    * - 2
      - DAC1 top plates sit on the virtual ground, so charge flows when d
        changes. At a wrap (s from 7 to 0, carry +1) a code change in p1
@@ -83,8 +85,12 @@ models are marked "plan estimate".
      - Wrap step of the settling bench (seven units falling with a +1
        carry), and a transient test that the held output does not move in
        p1 when d changes.
-     - Step 5, front end with settling and DAC unit benches. Not covered
-       yet.
+     - Covered in step 5 on the integrator's schematic at every corner:
+       the wrap step of the settling bench (``settle_wrap_ns``, 16.0 ns at tt, 28.8 ns at ss_cold),
+       and ``p1_code_move_mv``, the move of the held output over the p1 in
+       which the code falls and the carry rises (at most 0.06 mV over the seven corners, against 373 mV
+       without the registers), held under 1 mV by
+       ``tests/test_integrator.py`` at tt and ss_cold.
    * - 3
      - With delaying integrators an error e on one DAC1 element at k0
        returns -e at k0 + 2 and +e at k0 + 3, so an undelayed test of
@@ -115,8 +121,10 @@ models are marked "plan estimate".
      - 5.3
      - Settling bench at ss_hot with the largest step, and the
        ``supply_current`` row.
-     - Step 4, OTA and CMFB benches (current), and step 5, front end with
-       settling and DAC unit benches (settling). Not covered yet.
+     - Covered on the integrator's schematic: the settling bench at
+       ss_hot with the largest input step (16.5 ns) and the
+       ``supply_current`` row (0.787 mA at ff_hot). The wrap step at ss_hot misses
+       the settling row and stands on the pending list.
    * - 5
      - Shorting CF for reset puts the virtual grounds at 0.9 V. At ss and
        -40 C the PMOS pair needs a gate drive of 0.8 V, which leaves its
@@ -128,8 +136,11 @@ models are marked "plan estimate".
      - 5.1
      - Transient from reset release at ss_cold, whose first sample must
        settle like any other (settling bench).
-     - Step 5, front end with settling and DAC unit benches. Not covered
-       yet.
+     - Covered by the settling bench's first sample after reset at every
+       corner and by ``tests/test_integrator.py``. At tt it settles like
+       the same step later in the run. At ss_cold it does not (19.0 ns against 16.2 ns),
+       which is kept as the listed miss
+       ``miss:first_sample_after_reset_ss_cold``.
    * - 6
      - Feedback levels run from -4 to +3 units. In a quick model of the
        loop (plan estimate) the SQNR held at 78 dB up to 2.75 units, fell
@@ -152,8 +163,10 @@ models are marked "plan estimate".
        half beside the row.
      - 5.3, 6
      - DAC unit bench.
-     - Step 5, front end with settling and DAC unit benches. Not covered
-       yet.
+     - Covered by the DAC unit bench: ``unit_error_pct`` is the pair's,
+       ``half_error_pct`` the worst single half's, read across its CF.
+       Over the 20 samples the pair's sigma is 0.051 % and a half's
+       0.072 %.
    * - 8
      - The plan let the project add only ``tool:`` rows to its pending list
        yet asked for ``unbuilt:`` rows. Because ``signoff`` fails a row under
@@ -223,8 +236,10 @@ models are marked "plan estimate".
      - 5.3
      - ``dac_unit_corners`` row (no mismatch, every corner) and
        ``dac_unit`` row (20 samples).
-     - Step 5, front end with settling and DAC unit benches (schematic), and
-       step 6, integrator layout (extracted netlist). Not covered yet.
+     - Covered on the schematic by ``dac_unit_corners`` and
+       ``dac_unit_systematic`` (no mismatch, every corner, worst
+       0.0056 %) and ``dac_unit`` (20 samples, worst 0.131 %).
+       The extracted items wait for the layout (step 6).
    * - 12
      - At tt, Rm 40 ohm, 70 uA at start-up and 0.6 Vpp regulated, the
        envelope integrates at about 1e4 per second. A filter of 1 ms, a

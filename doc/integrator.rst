@@ -1,12 +1,96 @@
 .. ---------------------------------------------------------------------------
-.. integrator.rst   datasheet of the first integrator's front end
+.. integrator.rst   datasheet of the first integrator
 .. ---------------------------------------------------------------------------
 
-==============================================
-First integrator, folded-cascode OTA and CMFB
-==============================================
+======================================
+First integrator with DAC1, C4 and OTA
+======================================
 
-1. OTA
+1. Integrator
+=============
+
+The integrator (``cells/integrator/integrator.sch``, symbol
+``integrator.sym``) is the fully differential switched-capacitor front end
+of the modulator. Each half samples its input on Cs (15 Cu) with its
+bottom plate in p1, and integrates on CF (30 Cu) in p2, when the bottom
+plate of Cs goes to vcmo. DAC1 is seven unit
+capacitors a half whose top plates sit on the virtual ground at all times,
+so a change of the registered code moves Cu (vrefp - vrefn) a unit and
+the integrator amplifies the change of the code. C4 (8 Cu a half) adds the
+signed carry in p2 through S1 to S4. Reset ties each virtual ground to
+vcmi and each output to vcmo. The OTA and its CMFB are those of section 2.
+Every capacitor is a cap_mim_m3_1 of the unit size, every switch a CMOS
+pair and every gate a kit transistor, so the block holds no ideal element.
+
+.. figure:: figures/integrator_block.png
+
+   One half of the integrator, drawn by ``python -m
+   mobstone.integrator.diagram``. Half n mirrors it on ``vgp`` and
+   ``outn``, with vrefp and vrefn swapped at DAC1 and C4.
+
+The half that drives ``outp`` integrates on the OTA's ``inn`` (``vgn``)
+and samples ``inp``, so the block is non-inverting for the input. A code
+line that rises moves its half-p bottom plate from vrefn to vrefp and its
+half-n plate from vrefp to vrefn, which lowers ``outp - outn`` by
+2 Cu (vrefp - vrefn) / CF = 53.4 mV. A carry of +1 (``cup``) swings the
+bottom of C4R up and of C4F down, and S1 and S2 route them to ``vgn`` and
+``vgp``. A carry of -1 (``cdn``) routes them crossed through S3 and S4.
+The feedback of a sample is therefore the change of the code plus eight
+times the carry, in units, as in the behavioural model.
+
+The ports are listed in the table.
+
+=============  =========  =======================================================  ===============
+Port           Direction  Function                                                 Level
+=============  =========  =======================================================  ===============
+vdd, vss       supply     supply and ground                                        1.8 V, 0 V
+inp, inn       input      differential input                                       0.9 V common
+outp, outn     output     differential output                                      0.9 V common
+vcmi           input      virtual-ground common mode                               0.3 V
+vcmo           input      output common-mode reference                             0.9 V
+vrefp, vrefn   input      DAC references                                           1.3 V, 0.5 V
+ibias          input      bias current, sunk by a diode-connected nfet             20 uA
+p1, p1e, p2    input      sampling, early sampling and integrating phases          1.8 V logic
+d1..d7         input      DAC1 thermometer code, set up before p2 rises            1.8 V logic
+cup, cdn       input      carry +1 and -1, neither for 0, set up before p2 rises   1.8 V logic
+rst            input      reset of virtual grounds to vcmi, outputs to vcmo        1.8 V logic
+=============  =========  =======================================================  ===============
+
+1.1 Phases and registers
+------------------------
+
+The phases come from outside and the block makes their complements with
+local inverters. The benches drive them as in the table, for fs = 20 MHz.
+
+============  ========  =========  ===============================================
+Edge          Time, ns  Phase      Action
+============  ========  =========  ===============================================
+p2 rises      0         integrate  registers take d and the carry, DAC1 and C4
+                                   bottoms move, Cs and C4 tops join the virtual
+                                   grounds, Cs bottoms go to vcmo
+p2 falls      23.9      hold       Cs and C4 tops leave the virtual grounds
+p1, p1e rise  25        sample     carry registers clear, C4 bottoms return,
+                                   Cs and C4 tops go to vcmi, Cs bottoms to the
+                                   inputs
+d, carry      37        setup      the next sample's code and carry may change
+p1e falls     48.4      sample     Cs and C4 tops open (bottom-plate sampling)
+p1 falls      48.9      hold       Cs bottoms open
+============  ========  =========  ===============================================
+
+The code d1..d7 and the carry are registered on the rising edge of p2 by
+rising-edge master-slave flip-flops (``cells/integrator/dffr.sch``) drawn
+from nfet_01v8 and pfet_01v8 alone. DAC1's bottom plates therefore move on
+the edge that starts the integration, and a code that changes in p1 does
+not reach the virtual grounds, whose DAC1 plates are always connected. The
+carry registers clear asynchronously while p1 is high, so the enables of
+S1 to S4 (p2 and the registered carry) never see the previous carry at the
+p2 edge. C4's bottoms follow the registered carry and return in p1, after
+its tops have left the virtual grounds. Three inverters follow each code
+register and the carry logic is as deep, and the switches to vrefp are
+pfet-heavy and those to vrefn nfet-heavy, so that DAC1 and C4 deliver
+their packets of a wrap together.
+
+2. OTA
 ======
 
 The OTA (``cells/integrator/ota.sch``, symbol ``ota.sym``) is a fully
@@ -35,7 +119,7 @@ ibias       input      bias current, sunk by a diode-connected nfet   20 uA
 p1, p2      input      CMFB phases, non-overlapping                   1.8 V logic
 ==========  =========  =============================================  ===========
 
-1.1 Bias network
+2.1 Bias network
 ----------------
 
 The 20 uA of ``ibias`` is sunk by the diode XNB0 (nfet, 8/2), whose gate
@@ -47,7 +131,7 @@ feeds 20 uA into the NMOS diode XNB4, a narrow l 2 um device whose gate
 voltage puts the folding node near 0.33 V. The bias network draws 80 uA in
 all, with ``ibias``.
 
-1.2 Common-mode feedback
+2.2 Common-mode feedback
 ------------------------
 
 The CMFB is switched-capacitor and clocked by p1 and p2, whose complements
@@ -58,13 +142,17 @@ they are placed beside the sense capacitors. Every capacitor is a
 cap_mim_m3_1 of the unit size and every switch a CMOS pair (nfet 1/0.15,
 pfet 2/0.15). No ideal element is inside the cell.
 
-2. Sizing
+3. Sizing
 =========
 
-The sizes come from ``mobstone/integrator/sizing.py`` and are written into
-the schematic by ``make ota-resize`` (``python -m mobstone.integrator.sizing
---write``, then the xschem netlist). A test holds the netlist's W, L and
-finger count of every instance equal to the sizing code's.
+The sizes come from ``mobstone/integrator/sizing.py``. The OTA's are
+written into its schematic by ``make ota-resize`` (``python -m
+mobstone.integrator.sizing --write``, then the xschem netlist), and a test
+holds the netlist's W, L and finger count of every OTA instance equal to
+the sizing code's. The integrator's sheets and the flip-flop are written
+whole from the sizing code by ``python -m mobstone.integrator.sheets``, and
+``make schematics`` fails when a committed sheet differs from what the
+generator writes.
 
 The sizing code reads gm/ID tables of nfet_01v8 and pfet_01v8 (10 um wide,
 l 0.5, 1 and 2 um, drain voltages of 0.2 to 1.2 V) at the seven corners. The tables
@@ -92,17 +180,36 @@ The capacitor unit follows from the area coefficient and width offset of
 cap_mim_m3_1 in the combined models. A square unit of 5.625 um gives
 Cu = 66.70 fF, so Cs = 15 Cu = 1.001 pF, CF = 30 Cu = 2.001 pF, C2 = 7 Cu =
 0.467 pF and C4 = 8 Cu = 0.534 pF (``python -m mobstone.integrator.sizing``
-at commit 09aa071).
+at commit 09aa071). Cs, CF and C4 are single instances with ``MF`` = 15, 30
+and 8, and each DAC1 unit is an instance of its own. The kit's xschem
+symbol writes its multiplier as ``MF`` and ``m`` and no ``mult``, so the
+model draws one unit's mismatch for a whole multi-unit instance. This
+overstates the mismatch of Cs, CF and C4 and has no bearing on the DAC1
+rows, whose units are drawn one by one.
 
-2.1 Devices
+The switches are listed in the table. Those on the input's 0.9 V common
+mode take low-threshold devices, because at ss and -40 C a standard switch
+of 10 um a side reads 14 kohm at 1.05 V, where both of its devices sit near
+threshold with their body effect (an ngspice operating point of the two
+devices at ss_cold, not kept). Those to vrefp take them too, so that a
+bottom plate rises to vrefp as fast as it falls to vrefn. The logic runs on nfet 1/0.15
+and pfet 2/0.15 (the phase inverters on twice that, the carry logic on four
+times, the C4 bottom drivers on eight times) and the flip-flops on nfet
+1/0.15 and pfet 2/0.15, with the slave's NOR at pfet 4/0.15.
+
+.. include:: integrator_tables.rst
+   :start-after: .. _integrator-switch-table:
+   :end-before: .. _ota-device-table:
+
+3.1 Devices
 -----------
 
 The device table gives every transistor that works in saturation, with its
 drain current and gm/ID at tt and its least Vds - Vdsat over the seven
 corners. The operating points come from the loop-gain bench's network
-(``benches/integrator/oppoint.py``) in the CI run on commit 09aa071, the
-run of section 3. Every device must keep 100 mV beyond
-its saturation voltage at every corner. ``tests/test_oppoint.py`` holds the
+(``benches/integrator/oppoint.py``) on the integrator's netlist in the CI
+run on commit efdef09, the run of section 4. Every device must keep
+100 mV beyond its saturation voltage at every corner. ``tests/test_oppoint.py`` holds the
 schematic to it through ``signoff sim`` at each corner, and the row
 ``headroom`` prints the least value in every sign-off run. The tail node
 sits lowest at ss_cold, at 1.505 V (0.295 V across XPT).
@@ -111,27 +218,93 @@ sits lowest at ss_cold, at 1.505 V (0.295 V across XPT).
    :start-after: .. _ota-device-table:
    :end-before: .. _ota-merit-table:
 
-3. Performance on the schematic
+4. Performance on the schematic
 ===============================
 
-``signoff run signoff/integrator.toml`` runs the four command benches of
-``benches/integrator/`` on the xschem netlist at every corner. The table
+``signoff run signoff/integrator.toml`` runs the six command benches of
+``benches/integrator/`` on the integrator's xschem netlist at every corner,
+and the DAC unit bench also over 20 mismatch samples at tt. The table
 gives each row at the seven corners, from the run of ``.ci/run`` on a clean
-clone of commit 09aa071. Every row is met on the schematic. The extracted
-items stay open until the OTA is laid out. A swing of 1.6 V is the end of
-the bench's range, so there it is a lower bound.
+clone of commit efdef09. The extracted items stay open until the integrator
+is laid out. A swing of 1.6 V is the end of the bench's range, so there it
+is a lower bound.
 
 .. include:: integrator_tables.rst
-   :start-after: .. _ota-corner-table:
-   :end-before: .. _ota-device-table:
+   :start-after: .. _integrator-corner-table:
+   :end-before: .. _integrator-sample-table:
 
-Against the project's goals for the worst corner on the schematic (66 dB,
+All rows but ``settling`` are met on the schematic at every corner. The
+settling row is met at five corners and missed at ss_cold (28.8 ns) and
+ss_hot (21.5 ns), both by the wrap step (section 4.1), and stands on the
+pending list. The supply current is 0.787 mA at its worst corner (ff_hot),
+against the plan's budget of 0.75 mA and within the 1.0 mA limit. Against
+the project's goals for the worst corner on the schematic (66 dB,
 65 degrees, 1.4 Vpp and 0.7 mA), the gain, phase margin and swing keep
-their margins. The supply current is 0.756 mA at its worst corner, over
-the 0.7 mA goal and within the 1.0 mA limit. At tt the same run's
-operating point puts 333 uA in the tail, 331 uA in the two cascode branches and 79 uA in
-the bias network with ``ibias``, which add up to the 0.743 mA of the
-current bench.
+their margins and the current misses its goal. The DAC1 rows hold with a
+wide margin: 0.131 % at the worst of the 20 samples against 0.25 %, and a
+systematic error of at most 0.0056 % without mismatch against 0.05 %.
+
+4.1 Settling
+------------
+
+The settling bench runs the block with its clocks from reset. The first
+sample after reset release takes the largest stable input of the
+behavioural model (2.90 DAC steps, 0.309 V peak differential), a later
+sample takes the wrap (the code falls from seven units to none with a +1
+carry, a net step of -1 unit), and a third repeats the first step later in
+the run. Each of the three is integrated in a p2 held ten times longer, so
+the bench reads the final value in the same run. The plot gives the run at
+the slowest corner.
+
+.. figure:: figures/integrator_settling.png
+
+   Settling run at the slowest corner, with the error of each step against
+   its final value, written by ``python -m mobstone.integrator.report``
+   from the run of section 4.
+
+The largest input step settles in 12.1 ns at tt and 19.0 ns at ss_cold,
+and the same step later in the run in 12.1 and 16.2 ns. The first sample
+after reset therefore settles like any other at tt, and 17 % slower at
+ss_cold, which is kept as a listed miss (section 7.1). Every step is the
+size a hand calculation gives: 154.5 mV for Cs/CF times 0.309 V, and
+-53.2 mV for the wrap against 2 Cu (vrefp - vrefn) / CF = 53.4 mV. The
+held output moves by at most 0.06 mV over the p1 in which the code falls
+and the carry rises (``p1_code_move_mv``), no more than over a p1 in which
+nothing changes, where a code that reached DAC1 in p1 would move it by
+seven units, 373 mV.
+
+4.2 DAC1 units
+--------------
+
+The DAC unit bench raises each code line alone from the same state and
+lowers it again, and takes the mean of the rise and the negated fall, which
+removes whatever every p2 adds alike. The unit is the pair of capacitors
+that one line switches, and its charge is CF times the differential output
+step. A single half is the unit's capacitance as the simulator draws it,
+read from ngspice after the run, because a half's output step also carries
+the common-mode charge that Cs returns each period. The table gives the
+figures of the 20 mismatch samples at tt, and the histogram their
+deviations.
+
+.. include:: integrator_tables.rst
+   :start-after: .. _integrator-sample-table:
+   :end-before: .. _integrator-switch-table:
+
+.. figure:: figures/integrator_dacunit.png
+
+   Deviation of each DAC1 unit from the mean of its seven over the 20
+   samples, written by ``python -m mobstone.integrator.report`` from the
+   run of section 4.
+
+The sigma of a unit (the pair) is 0.051 % and that of a single half
+0.072 %, against 0.053 % and 0.075 % in the plan's budget for a
+capacitor of 33.3 um2. Without
+mismatch the units differ by at most 0.0056 % (ss_cold), and the mean
+unit charge at tt, 106.69 fC, lies 0.03 % under 2 Cu (vrefp - vrefn) =
+106.72 fC, the part that the finite loop gain keeps back.
+
+4.3 Loop gain and figure of merit
+---------------------------------
 
 The loop gain at the corner of the least phase margin is plotted below,
 with the common-mode loop dashed.
@@ -139,28 +312,27 @@ with the common-mode loop dashed.
 .. figure:: figures/ota_loopgain.png
 
    Loop gain of the integrating phase, written by ``python -m
-   mobstone.integrator.report`` from the same run.
-
-3.1 Figure of merit
--------------------
+   mobstone.integrator.report`` from the run of section 4.
 
 The small-signal figure of merit is the OTA's unity-gain frequency times
 its load over the supply current. The unity-gain frequency is read from
 the gain of probe to output in the loop-gain bench, so it carries the
-integrating-phase load. The load is the next-stage capacitor and output
-wiring (0.55 pF) plus CF (1 - beta), with beta the ratio of loop gain to
-OTA gain at 1 kHz. The supply current includes the bias network and
-``ibias``.
+integrating-phase load. The load is the next-stage capacitor (0.5 pF) plus
+CF (1 - beta), with beta the ratio of loop gain to OTA gain at 1 kHz. The
+supply current is that of the whole block in operation.
 
 .. include:: integrator_tables.rst
    :start-after: .. _ota-merit-table:
 
-4. Benches
+5. Benches
 ==========
 
 Each bench is a command that ``signoff`` runs at every corner with its
 own header and the netlist under test. It prints ``name = value`` lines
-and exits non-zero, with no figures, when a simulation fails.
+and exits non-zero, with no figures, when a simulation fails. Every bench
+flattens the integrator's netlist (``probe.flatten``) and moves the gates
+of the OTA's pair and sinks to probe ports, which carry zero-volt sources
+in the clocked runs.
 
 ============  ==============================================================
 Bench         Figures
@@ -169,66 +341,144 @@ loopgain      ``dc_gain_db`` (probe to output at 1 kHz), ``loop_gain_db``,
               ``unity_mhz``, ``phase_margin_deg``, ``cm_phase_margin_deg``,
               ``ota_unity_mhz``
 swing         ``swing_vpp``, ``gain_at_1vpp_db``
-current       ``idd_ma``, mean over ten periods at fs 20 MHz
-oppoint       ``headroom_mv``, and the operating point of every transistor
+current       ``idd_ma``, mean over ten periods in operation
+settling      ``settle_ns`` (worst of the three steps), ``settle_first_ns``,
+              ``settle_wrap_ns``, ``settle_later_ns``, the steps, and
+              ``p1_code_move_mv`` and ``p1_quiet_move_mv``, the move of the
+              held output over a p1 in which the code falls and the carry
+              rises, and over a p1 in which nothing changes
+dacunit       ``unit_error_pct`` (pair), ``half_error_pct`` (single half),
+              ``unit_charge_fc``
+oppoint       ``headroom_mv``, and the operating point of every OTA transistor
 ============  ==============================================================
 
-The network of the integrating phase is built from bench capacitors per
-half: Cs (1 pF) and C2 + C4 (1.0 pF) with 0.05 pF of wiring on the virtual
-ground, CF (2 pF) across, and 0.5 pF of next-stage load with 0.05 pF of
-wiring on the output. In the held integrating phase the virtual grounds
-and the CMFB node see only capacitors and off switches, so their DC state
-is closed by bench-only 1 GH inductors. Each half has one from its output
-to its virtual ground in series with vcmo - vcmi. The CMFB node has one
-from a copy of the output common mode less vcmo plus the sink reference,
-built from linear sources, so the differential output stays free at DC.
-The loop is broken at the pair and sink gates, which the bench moves to
-probe ports (``mobstone/integrator/probe.py``), and measured by Tian's
-double injection, differential at the pair and common-mode at the sinks.
-A test holds the return ratio of an ideal loop to its hand calculation
-within 1 %.
+The loop-gain, swing and operating-point benches hold the integrating
+phase: p2 asserted, p1, p1e and rst deasserted, the code at zero and no
+carry, with the block's own switches and capacitors and 0.5 pF of
+next-stage load on each output. The virtual grounds and the CMFB node see
+only capacitors and off switches there, so their DC state is closed by
+bench-only 1 GH inductors. Each half has one from its output to its
+virtual ground in series with vcmo - vcmi. The CMFB node has one from a
+copy of the output common mode less vcmo plus the sink reference, built
+from linear sources, so the differential output stays free at DC. The loop
+is broken at the pair and sink gates and measured by Tian's double
+injection, differential at the pair and common-mode at the sinks. A test
+holds the return ratio of an ideal loop to its hand calculation within
+1 %. The swing bench repeats the 1 kHz gain at differential output levels
+of -0.8 to +0.8 V, set by the sources in the DC loops.
 
-The swing bench repeats the 1 kHz gain at differential output levels of
--0.8 to +0.8 V, set by the sources in the DC loops, so no DC sweep is
-used. Where the gain holds 54 dB to the end of that range the printed
-swing is a lower bound and the bench says so.
+The flip-flops hold a state while p2 is high, so every bench sets the
+master latch of each register to its starting code. A nodeset alone can
+let the operating point settle in the other state of the latch, and a
+carry register left at one closes S1 and S3 together, which ties the two
+virtual grounds through C4's top plate. The clocked runs therefore also
+hold the latches with ``.ic`` while their operating point is found.
 
-The current bench clocks the CMFB with non-overlapping phases (1 ns at
-each edge) and averages the supply current, bias included, over ten
-periods after 1 us. Its DC loops use 1 kH inductors, because at 1 GH the
-transient stalls in its first femtoseconds. Its steady state at the end of
-the last p2 is held to the loop-gain bench's operating point within 5 mV
-on the outputs, the virtual grounds and the CMFB node at tt
-(``tests/test_benches_integrator.py``).
+The clocked benches (settling, current, dacunit) start in reset with p2
+asserted and release it in the middle of the second p1. Reset sets the
+virtual grounds and the outputs, and the CMFB node gets its DC state from
+the same copy of the common mode through a bench switch that opens 1 ns
+after the start. Code, carry and input change in the middle of the p1
+ahead of their p2 (the input in the p2 before it). The current bench
+feeds the code and carry that the behavioural model produces for a sine at
+the largest stable input (fs/16), sampled and held, so the output follows
+the model's first integrator. The settling bench runs with ``reltol`` 1e-4
+and the DAC unit bench with ``reltol`` 1e-4 and a 1 ns step limit, whose
+unit steps agree with a run at ``reltol`` 1e-5 within 5 ppm at tt.
 
-5. Planted fault
+The held operating point of the loop-gain bench agrees with the state at
+the end of a p2 in an idle clocked run after reset within 5 mV on the
+outputs, the virtual grounds and the CMFB node at tt
+(``tests/test_benches_integrator.py``). The DAC unit bench's unit step at
+tt agrees within 0.01 % with the small-signal transfer from each bottom
+plate of the unit to the output at 1 kHz times vrefp - vrefn
+(``tests/test_dacunit.py``), and its mean unit charge lies within 0.2 % of
+2 Cu (vrefp - vrefn) = 106.7 fC.
+
+6. Planted fault
 ================
 
 ``cascode_l_min`` (``tests/faults/cascode_l_min.patch``) writes the NMOS
-cascodes into the schematic at 0.15 um and rebuilds the netlist with
-``make ota-resize``. It must fail the ``dc_gain`` row, and the sign-off run
-catches it on the schematic. In the run of section 3 the faulty netlist
-gives a DC gain of 52.6 dB (ff_hot) to 58.4 dB (ss_cold), under
-the 60 dB limit at every corner.
+cascodes into the OTA's schematic at 0.15 um and rebuilds the netlists
+with ``make ota-resize``. It must fail the ``dc_gain`` row, and the
+sign-off run of section 4 catches it on the integrator's schematic.
 
-6. Notes
+7. Notes
 ========
 
+7.1 Settling of the wrap
+------------------------
+
+The wrap step misses the settling row at ss_cold and ss_hot (section 4),
+and stands on the pending list with its best figure. The error after the
+wrap falls with the loop's time constant of about 2 ns to near 0.5 mV
+some 12 ns after the edge, and from there with a time constant of about
+11 ns, while the virtual grounds' common mode sits about 2 mV off its final
+value and returns at the same pace (ss_cold). The slow part is larger after
+the wrap, because DAC1's seven units and C4's eight do not reach the
+virtual grounds at the same instant, and the two packets kick the OTA by
+well over the net step of one unit (0.3 ns apart at ss_cold on the netlist
+of the fourth row below).
+
+Five changes were tried, each measured with the settling bench on the
+netlist of the moment, at ss_cold and ss_hot. None of these netlists was
+committed, and the figures are those of the runs.
+
+==========================================================  ===========  ==========
+Netlist                                                     wrap,        wrap,
+                                                            ss_cold, ns  ss_hot, ns
+==========================================================  ===========  ==========
+first netlist, standard sampling switches                   37.4         23.5
+low-threshold sampling and Cs bottom switches               30.7         22.0
+bottom switches sized for equal rise and fall, carry logic  29.5         21.4
+buffered from one inverter a register
+switches to vrefp low-threshold                             29.1         21.5
+three inverters a code line, slave NOR pfets doubled        28.5         20.9
+Cs bottoms to vcmo in p2 (the committed design)             28.8         21.5
+==========================================================  ===========  ==========
+
+Three bench-only experiments narrow it down. An ideal
+common-mode path in parallel with the CMFB (the bench's copy of the common
+mode held on the CMFB node through the whole run) cut the ss_cold wrap
+from 30.7 to 27.8 ns and the first sample after reset from 20.6 to
+16.8 ns, on the netlist of the second row. Sinks and their references at
+l 1 um in place of 2 um, which quarter the gate capacitance on the CMFB
+node, gave 29.4 ns on the committed design, no better, and 100 pF bench
+capacitors on the bias nodes (``pb1``, ``pb2``, ``nb4`` and ``ibias``) left
+it at 28.8 ns, so the bias network is not the cause. What remains is the
+common-mode loop, whose gain is low (section 7.2), and the conversion of
+its slow error into a differential one while the two outputs sit at
+different levels.
+
+7.2 Common mode
+---------------
+
+In p2 the bottom plates of Cs go to vcmo. Shorting them to each other
+would leave the virtual grounds' common mode floating, because the island
+of the two bottom plates then returns every charge that the tops take,
+and the common mode would walk with the switches' charge injection (2 mV
+a period at tt in an idle run). With the bottoms on vcmo, Cs pulls the
+common mode back to vcmi each period, by about a quarter of its error.
+``tests/test_benches_integrator.py`` holds an idle clocked run after reset
+to the held operating point within 5 mV at tt.
+
 The CMFB reference is the ``ibias`` node, which also biases every mirror.
-The switched capacitors kick it at the clock edges. The current bench's
-deck at tt from the CI run on commit b61d3dc, run again with ``meas``
-lines over the last period (``ngspice -b current.sp``), gives 7.5 mV peak
-to peak on the ``ibias`` node and 3.0 mV on the output common mode about
-its mean of 0.9025 V.
+The switched capacitors kick it at the clock edges. On the OTA's own bench
+(the current bench's deck at tt from the CI run on commit b61d3dc) this
+gave 7.5 mV peak to peak on the ``ibias`` node and 3.0 mV on the output
+common mode about its mean of 0.9025 V.
 
 The sink gates load ``cmfb`` with about 3 pF (an estimate, two thirds of
 the oxide capacitance of 544 um2 of gate), against 0.4 pF of sense and
-switched capacitance. The common-mode loop is therefore only about 40 dB
-at 1 kHz (39.6 dB at tt in the loop-gain bench's note of the run of
-section 3) and crosses unity near 25 MHz. The DC level of the output common mode does not depend on that
-gain, because it is set by the charge that the switched capacitors keep
-on the sense capacitors.
+switched capacitance, so the common-mode loop is only about 35 to 40 dB
+at 1 kHz. The DC level of the output common mode does not depend on that
+gain, because it is set by the charge that the switched capacitors keep on
+the sense capacitors.
 
-The kit's xschem symbol of cap_mim_m3_1 writes its multiplier as ``MF``
-and ``m``, and no ``mult``, so the model's mismatch term of a multi-unit
-instance is that of one unit. The CMFB capacitors are not matched parts.
+7.3 Layout
+----------
+
+The sampling switches, the Cs bottom switches to vcmo and the switches to
+vrefp are nfet_01v8_lvt and pfet_01v8_lvt. The primitives of the library
+draw nfet_01v8 and pfet_01v8 only, so the layout of step 6 needs
+low-threshold fingers first.

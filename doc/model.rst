@@ -202,7 +202,7 @@ clean clone named above. Neither is a timed test.
 8. What the figures leave out
 =============================
 
-The model has no thermal noise (the kT/C study, not done yet, is to cover
-it), no finite OTA gain, bandwidth or slewing, no settling error, no error
+The model has no thermal noise (the kT/C study of the noise datasheet
+covers it), no finite OTA gain, bandwidth or slewing, no settling error, no error
 in the second feedback path, no clock jitter and no reference noise. Its
 DAC errors are static. The DRs are those of the loop and the DACs alone.

@@ -1,6 +1,6 @@
 # mobstone-cells
 
-mobstone-cells is a Python library of SKY130 layout primitives drawn on `klayout.db`, and the blocks built from them: the first integrator of a sigma-delta modulator whose DAC mismatch is shaped like quantization noise, and the Pierce crystal oscillator that clocks it. Every primitive draws its own devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and taps). The PDK's PCells and cells are not used.
+mobstone-cells is a Python library of SKY130 layout primitives drawn on `klayout.db`, and the blocks built from them: the first integrator of a sigma-delta modulator whose DAC mismatch is shaped like quantization noise, and the Pierce crystal oscillator that clocks it. Every primitive draws its own devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and taps), and the integrator's schematic also uses nfet_01v8_lvt and pfet_01v8_lvt switches, which the primitives do not draw yet. The PDK's PCells and cells are not used.
 
 ## 1. Set-up
 
@@ -11,7 +11,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
 | `make test` | builds every cell and runs the pytest suites |
 
-`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`). `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range table of the behavioural model and writes its SNDR plot to `build/model/`. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
+`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`). `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range table of the behavioural model and writes its SNDR plot to `build/model/`. `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
 
 The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
@@ -46,7 +46,7 @@ Every package named in the statement of work is served here, so none is replaced
 | `mobstone/model/` | the behavioural model of the mismatch-shaping loop, its DR table and its checks against pydsm |
 | `mobstone/integrator/` | the front end's sizing code, gm/ID tables, the generator of the integrator's sheets, xschem netlisting, netlist flattening and the loop-gain probe edit, the operating-point check, and the datasheet's tables and figures |
 | `cells/integrator/` | xschem schematics and symbols of the front end |
-| `benches/` | command benches that `signoff` runs (`benches/integrator/`), the MIM bench and the gm/ID sweep deck |
+| `benches/` | command benches that `signoff` runs (`benches/integrator/`), the transient-noise benches of the kT/C study (`benches/noise/`), the MIM bench and the gm/ID sweep deck |
 | `cells/primitives/` | SPICE schematics of the primitive cells, written from the asked sizes |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `doc/` | datasheets and the design review |
