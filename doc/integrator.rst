@@ -331,8 +331,8 @@ Each bench is a command that ``signoff`` runs at every corner with its
 own header and the netlist under test. It prints ``name = value`` lines
 and exits non-zero, with no figures, when a simulation fails. Every bench
 flattens the integrator's netlist (``probe.flatten``) and moves the gates
-of the OTA's pair and sinks to probe ports, which carry zero-volt sources
-in the clocked runs.
+of the OTA's pair and sinks to probe ports, joined to their nets by
+zero-volt sources.
 
 ============  ==============================================================
 Bench         Figures
@@ -372,7 +372,11 @@ master latch of each register to its starting code. A nodeset alone can
 let the operating point settle in the other state of the latch, and a
 carry register left at one closes S1 and S3 together, which ties the two
 virtual grounds through C4's top plate. The clocked runs therefore also
-hold the latches with ``.ic`` while their operating point is found.
+hold the latches with ``.ic`` while their operating point is found. The
+held runs have no such step, and at tt_hot and ff_hot their operating
+point needs gmin stepping, which drops the nodesets, so each master node
+there gets a 1 kohm bench resistor to its level. The loop-gain bench fails
+when a carry register is found at one.
 
 The clocked benches (settling, current, dacunit) start in reset with p2
 asserted and release it in the middle of the second p1. Reset sets the
@@ -383,8 +387,9 @@ ahead of their p2 (the input in the p2 before it). The current bench
 feeds the code and carry that the behavioural model produces for a sine at
 the largest stable input (fs/16), sampled and held, so the output follows
 the model's first integrator. The settling bench runs with ``reltol`` 1e-4
-and the DAC unit bench with ``reltol`` 1e-4 and a 1 ns step limit, whose
-unit steps agree with a run at ``reltol`` 1e-5 within 5 ppm at tt.
+and the DAC unit bench with ``reltol`` 1e-4 and a 1 ns step limit. On an
+earlier netlist of this step its unit steps at tt agreed with a run at
+``reltol`` 1e-5 within 5 ppm.
 
 The held operating point of the loop-gain bench agrees with the state at
 the end of a p2 in an idle clocked run after reset within 5 mV on the

@@ -142,10 +142,11 @@ largest stable input, ideal OTA      77.8             76.6
 The model's ideal loop reaches a DR of 71.6 dB at OSR 32, so its
 quantization floor lies near -71.6 dBFS, and its peak SNDR is about 77 dB
 at -5 dBFS (the model's datasheet). The kT/C floor of the new front end
-lies near -81 dBFS. By hand, adding the two powers lowers the DR by about
+lies near -81 dBFS. The sum of the two powers lowers the DR by about
 0.5 dB and the peak SNR by about 3 dB, because at -5 dBFS the kT/C SNR
-(about 76 dB) is of the same order as the quantization SNR. This estimate
-was not simulated. The OTA's noise, left out here, adds to it.
+(about 76 dB) is of the same order as the quantization SNR. This sum of
+the figures above was not simulated. The OTA's noise, left out here, adds
+to it.
 
 4. Transient-noise benches
 ==========================
