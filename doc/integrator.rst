@@ -97,9 +97,11 @@ The OTA (``cells/integrator/ota.sch``, symbol ``ota.sym``) is a fully
 differential folded cascode with a PMOS input pair. The pair (pfet_01v8,
 l 0.5 um) sits in its own nwell tied to its common source, so its threshold
 does not rise with the source and the virtual grounds can sit at 0.3 V.
-Each pair device carries 170 uA from a 340 uA tail. NMOS sinks (l 2 um)
-carry 340 uA each, so a fully steered pair leaves the far cascode branch
-with its 170 uA, and NMOS cascodes (l 1 um) fold the signal to the outputs.
+Each pair device carries 200 uA from a 400 uA tail. NMOS sinks (l 2 um)
+carry 400 uA each, so a fully steered pair leaves the far cascode branch
+with its 200 uA, and NMOS cascodes (l 1 um) fold the signal to the outputs.
+The tail was 340 uA in step 4. It was raised to 400 uA for the settling of
+the wrap step at ss_hot (section 7.1).
 PMOS top sources (l 2 um) and PMOS cascodes (l 1 um, bodies on their own
 sources) load the outputs from above. Every device of the signal path is
 long and wide to keep its saturation voltage small, because the folding
@@ -123,9 +125,10 @@ p1, p2      input      CMFB phases, non-overlapping                   1.8 V logi
 ----------------
 
 The 20 uA of ``ibias`` is sunk by the diode XNB0 (nfet, 8/2), whose gate
-is the reference of the folding sinks (17 fingers of the same device). Two
-copies of it feed the PMOS diode XPB1, which sets the tail and top sources
-(68 and 34 fingers of its 12/2 finger), and the PMOS diode XPB2, which sets
+is the reference of the folding sinks (20 fingers of the same device). Two
+copies of it feed the PMOS diode XPB1 (two fingers of 23.5/2), which sets
+the tail and top sources (40 and 20 fingers of the same), and the PMOS
+diode XPB2, which sets
 the PMOS cascode gate about 0.32 V below the top sources' drains. XPB3
 feeds 20 uA into the NMOS diode XNB4, a narrow l 2 um device whose gate
 voltage puts the folding node near 0.33 V. The bias network draws 80 uA in
@@ -136,11 +139,15 @@ all, with ``ibias``.
 
 The CMFB is switched-capacitor and clocked by p1 and p2, whose complements
 are made in the cell. Two sense capacitors (2 Cu each) couple the outputs
-to the sink gates (``cmfb``). In p1 two switched capacitors (1 Cu each) are
-charged to vcmo minus the sink reference (the ``ibias`` node), and in p2
-they are placed beside the sense capacitors. Every capacitor is a
-cap_mim_m3_1 of the unit size and every switch a CMOS pair (nfet 1/0.15,
-pfet 2/0.15). No ideal element is inside the cell.
+to the sink gates (``cmfb``). In p1 two switched capacitors (a quarter of
+a unit's area each, 2.74 um square, 16.7 fF) are charged to vcmo minus the
+sink reference (the ``ibias`` node), and in p2 they are placed beside the
+sense capacitors. Every capacitor is a cap_mim_m3_1 and every switch a
+CMOS pair (nfet 1/0.15, pfet 2/0.15). No ideal element is inside the cell.
+The switched capacitors were a whole unit until the integrator's settling
+runs showed that their kick at each phase edge set a slow tail on the
+settling at ss_cold (section 7.1). At a quarter unit the output common
+mode still settles to the same DC level, only over more periods.
 
 3. Sizing
 =========
@@ -164,11 +171,11 @@ targets are listed in the table.
 ==================  =========  ==========  =========================================
 Group               Length     gm/ID, 1/V  Width from
 ==================  =========  ==========  =========================================
-input pair          0.5 um     10.5        170 uA, fingers of 10 um
-folding sinks       2 um       7.9         340 uA, 17 fingers, ratio to the reference
-NMOS cascodes       1 um       14          170 uA, fingers of 20 um
-PMOS cascodes       1 um       10          170 uA, fingers of 20 um
-tail, top sources   2 um       9.2         170 uA, 34 fingers, tail 68
+input pair          0.5 um     10.5        200 uA, fingers of 10 um
+folding sinks       2 um       7.9         400 uA, 20 fingers, ratio to the reference
+NMOS cascodes       1 um       14          200 uA, fingers of 20 um
+PMOS cascodes       1 um       10          200 uA, fingers of 20 um
+tail, top sources   2 um       9.2         200 uA, 20 fingers, tail 40
 ==================  =========  ==========  =========================================
 
 The cascode bias diodes are sized from their gate voltages at tt. The NMOS
@@ -474,7 +481,7 @@ gave 7.5 mV peak to peak on the ``ibias`` node and 3.0 mV on the output
 common mode about its mean of 0.9025 V.
 
 The sink gates load ``cmfb`` with about 3 pF (an estimate, two thirds of
-the oxide capacitance of 544 um2 of gate), against 0.4 pF of sense and
+the oxide capacitance of 544 um2 of gate), against 0.3 pF of sense and
 switched capacitance, so the common-mode loop is only about 35 to 40 dB
 at 1 kHz. The DC level of the output common mode does not depend on that
 gain, because it is set by the charge that the switched capacitors keep on

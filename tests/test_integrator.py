@@ -192,9 +192,6 @@ def test_first_sample_after_reset_settles_like_any_other(runs):
     assert figures["settle_ns"] == max(figures[f"settle_{name}_ns"] for name in ("first", "wrap", "later"))
 
 
-@pytest.mark.xfail(strict=True, reason="at ss_cold the first sample after reset settles in 19.0 ns against "
-                                       "16.2 ns for the same step later; 10 ns into that p2 the virtual-ground "
-                                       "common mode is 3.3 mV off its final value, against 1.4 mV later")
 def test_first_sample_after_reset_settles_like_any_other_at_ss_cold(runs):
     figures = runs["ss_cold"]
     assert figures["settle_first_ns"] == pytest.approx(figures["settle_later_ns"], rel=0.1)

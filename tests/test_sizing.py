@@ -129,6 +129,24 @@ def test_netlist_sizes_equal_the_sizing_code(tmp_path):
 
 def test_unit_capacitor_reaches_the_schematic():
     side, _ = sizing.unit_capacitor()
+    switched = sizing.fraction_side(sizing.CMFB_SWITCHED_AREA)
     sizes = schematic.read_sizes(sizing.SCHEMATIC)
-    for name in ("XCCA", "XCCB", "XCSA", "XCSB"):
+    for name in ("XCCA", "XCCB"):
         assert sizes[name]["w"] == sizes[name]["l"] == side
+    for name in ("XCSA", "XCSB"):
+        assert sizes[name]["w"] == sizes[name]["l"] == switched
+
+
+def test_quarter_unit_by_hand():
+    # (5.625 + 0.15) / 2 - 0.15 = 2.7375 um, on the 5 nm grid 2.74 um
+    area, offset = sizing.mim_coefficients()
+    side = sizing.fraction_side(0.25)
+    assert side == pytest.approx(2.74)
+    unit = sizing.unit_capacitor()[1]
+    assert area * (side + offset) ** 2 == pytest.approx(unit / 4, rel=0.01)
+
+
+@pytest.mark.parametrize("fraction", [0.0, -0.25, 1.01])
+def test_area_fraction_out_of_range_fails(fraction):
+    with pytest.raises(ValueError, match="area fraction"):
+        sizing.fraction_side(fraction)

@@ -203,10 +203,10 @@ model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=XPB1
-W=12
+W=23.5
 L=2
 nf=1
-mult=4
+mult=2
 model=pfet_01v8
 spiceprefix=""
 }
@@ -219,7 +219,7 @@ model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=XPB2
-W=3
+W=3.05
 L=1
 nf=1
 mult=1
@@ -227,10 +227,10 @@ model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=XPB3
-W=12
+W=23.5
 L=2
 nf=1
-mult=4
+mult=2
 model=pfet_01v8
 spiceprefix=""
 }
@@ -243,10 +243,10 @@ model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=XPT
-W=12
+W=23.5
 L=2
 nf=1
-mult=68
+mult=40
 model=pfet_01v8
 spiceprefix=""
 }
@@ -254,7 +254,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=XPIP
 W=10
 L=0.5
 nf=1
-mult=15
+mult=18
 model=pfet_01v8
 spiceprefix=""
 }
@@ -262,7 +262,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=XPIN
 W=10
 L=0.5
 nf=1
-mult=15
+mult=18
 model=pfet_01v8
 spiceprefix=""
 }
@@ -270,7 +270,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=XNSA
 W=8
 L=2
 nf=1
-mult=17
+mult=20
 model=nfet_01v8
 spiceprefix=""
 }
@@ -278,7 +278,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=XNSB
 W=8
 L=2
 nf=1
-mult=17
+mult=20
 model=nfet_01v8
 spiceprefix=""
 }
@@ -286,7 +286,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 480 0 0 {name=XNCA
 W=20
 L=1
 nf=1
-mult=8
+mult=10
 model=nfet_01v8
 spiceprefix=""
 }
@@ -294,7 +294,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=XNCB
 W=20
 L=1
 nf=1
-mult=8
+mult=10
 model=nfet_01v8
 spiceprefix=""
 }
@@ -302,7 +302,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=XPCA
 W=20
 L=1
 nf=1
-mult=13
+mult=16
 model=pfet_01v8
 spiceprefix=""
 }
@@ -310,23 +310,23 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=XPCB
 W=20
 L=1
 nf=1
-mult=13
+mult=16
 model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2100 480 0 0 {name=XPTA
-W=12
+W=23.5
 L=2
 nf=1
-mult=34
+mult=20
 model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2400 480 0 0 {name=XPTB
-W=12
+W=23.5
 L=2
 nf=1
-mult=34
+mult=20
 model=pfet_01v8
 spiceprefix=""
 }
@@ -377,15 +377,15 @@ model=cap_mim_m3_1
 spiceprefix=""
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 960 0 0 {name=XCSA
-W=5.625
-L=5.625
+W=2.74
+L=2.74
 MF=1
 model=cap_mim_m3_1
 spiceprefix=""
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 960 0 0 {name=XCSB
-W=5.625
-L=5.625
+W=2.74
+L=2.74
 MF=1
 model=cap_mim_m3_1
 spiceprefix=""

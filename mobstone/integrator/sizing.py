@@ -27,7 +27,11 @@ CAPACITOR_PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_cap_nom
 CS = 1e-12
 CF = 2e-12
 UNITS = {"Cs": 15, "CF": 30, "C2": 7, "C4": 8}
-CMFB_UNITS = {"sense": 2, "switched": 1}
+CMFB_UNITS = {"sense": 2}
+# The switched CMFB capacitors kick the common mode at every phase edge,
+# and at a full unit that kick set a slow tail on the settling at ss and
+# -40 C. A quarter of a unit's area keeps the kick small.
+CMFB_SWITCHED_AREA = 0.25
 
 
 def mim_coefficients(path=None):
@@ -59,6 +63,16 @@ def unit_capacitor(path=None):
         if best is None or abs(value - wanted) < abs(best[1] - wanted):
             best = (side, value)
     return best
+
+
+def fraction_side(fraction, path=None):
+    """Side (um, on the grid) of a square cap_mim_m3_1 with fraction of the unit's area."""
+    if not 0 < fraction <= 1:
+        raise ValueError(f"area fraction {fraction} is not in (0, 1]")
+    side, _ = unit_capacitor(path)
+    _, offset = mim_coefficients(path)
+    exact = (side + offset) * math.sqrt(fraction) - offset
+    return round(round(exact / tech.GRID) * tech.GRID, 4)
 
 
 def capacitors(path=None):
@@ -107,7 +121,7 @@ GATES = {
 
 VDD = 1.8
 BIAS = 20e-6
-TAIL = 340e-6
+TAIL = 400e-6
 BRANCH = TAIL / 2
 
 # PMOS cascode bias: its diode sets the cascode gate so that the top
@@ -183,8 +197,8 @@ def design(tables):
         sizes[name] = {"w": pcascode.finger, "l": pcascode.length, "m": fingers}
     notes["pcascode"] = pcascode
 
-    # top sources, tail and their 20 uA reference: 8.5 and 17 of four fingers
-    top = Device("pfet_01v8", 2.0, 0.0, BRANCH, 9.2, 0.35, ratio=34)
+    # top sources, tail and their 20 uA reference: 10 and 20 of four fingers
+    top = Device("pfet_01v8", 2.0, 0.0, BRANCH, 9.2, 0.35, ratio=round(2 * BRANCH / BIAS))
     finger = grid_up(width_for(top, tables) / top.ratio)
     for name in ("XPTA", "XPTB"):
         sizes[name] = {"w": finger, "l": top.length, "m": top.ratio}
@@ -214,8 +228,9 @@ def design(tables):
     side, _ = unit_capacitor()
     for name in ("XCCA", "XCCB"):
         sizes[name] = {"w": side, "l": side, "m": CMFB_UNITS["sense"]}
+    switched = fraction_side(CMFB_SWITCHED_AREA)
     for name in ("XCSA", "XCSB"):
-        sizes[name] = {"w": side, "l": side, "m": CMFB_UNITS["switched"]}
+        sizes[name] = {"w": switched, "l": switched, "m": 1}
     return sizes, notes
 
 
