@@ -86,7 +86,7 @@ models are marked "plan estimate".
        carry), and a transient test that the held output does not move in
        p1 when d changes.
      - Covered in step 5 on the integrator's schematic at every corner:
-       the wrap step of the settling bench (``settle_wrap_ns``, 16.0 ns at tt, 28.8 ns at ss_cold),
+       the wrap step of the settling bench (``settle_wrap_ns``, 13.1 ns at tt, 18.0 ns at ss_hot),
        and ``p1_code_move_mv``, the move of the held output over the p1 in
        which the code falls and the carry rises (at most 0.06 mV over the seven corners, against 373 mV
        without the registers), held under 1 mV by
@@ -122,9 +122,8 @@ models are marked "plan estimate".
      - Settling bench at ss_hot with the largest step, and the
        ``supply_current`` row.
      - Covered on the integrator's schematic: the settling bench at
-       ss_hot with the largest input step (16.5 ns) and the
-       ``supply_current`` row (0.787 mA at ff_hot). The wrap step at ss_hot misses
-       the settling row and stands on the pending list.
+       ss_hot with the largest input step (13.7 ns) and the
+       ``supply_current`` row (0.905 mA at ff_hot).
    * - 5
      - Shorting CF for reset puts the virtual grounds at 0.9 V. At ss and
        -40 C the PMOS pair needs a gate drive of 0.8 V, which leaves its
@@ -137,10 +136,9 @@ models are marked "plan estimate".
      - Transient from reset release at ss_cold, whose first sample must
        settle like any other (settling bench).
      - Covered by the settling bench's first sample after reset at every
-       corner and by ``tests/test_integrator.py``. At tt it settles like
-       the same step later in the run. At ss_cold it does not (19.0 ns against 16.2 ns),
-       which is kept as the listed miss
-       ``miss:first_sample_after_reset_ss_cold``.
+       corner and by ``tests/test_integrator.py`` at tt and ss_cold, which
+       hold it within 10 % of the same step later in the run (11.0 ns
+       against 10.7 ns at ss_cold).
    * - 6
      - Feedback levels run from -4 to +3 units. In a quick model of the
        loop (plan estimate) the SQNR held at 78 dB up to 2.75 units, fell
@@ -238,7 +236,7 @@ models are marked "plan estimate".
        ``dac_unit`` row (20 samples).
      - Covered on the schematic by ``dac_unit_corners`` and
        ``dac_unit_systematic`` (no mismatch, every corner, worst
-       0.0056 %) and ``dac_unit`` (20 samples, worst 0.131 %).
+       0.0023 %) and ``dac_unit`` (20 samples, worst 0.129 %).
        The extracted items wait for the layout (step 6).
    * - 12
      - At tt, Rm 40 ohm, 70 uA at start-up and 0.6 Vpp regulated, the

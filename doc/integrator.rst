@@ -214,12 +214,12 @@ times, the C4 bottom drivers on eight times) and the flip-flops on nfet
 The device table gives every transistor that works in saturation, with its
 drain current and gm/ID at tt and its least Vds - Vdsat over the seven
 corners. The operating points come from the loop-gain bench's network
-(``benches/integrator/oppoint.py``) on the integrator's netlist in the CI
-run on commit efdef09, the run of section 4. Every device must keep
+(``benches/integrator/oppoint.py``) on the integrator's netlist in the run
+of section 4. Every device must keep
 100 mV beyond its saturation voltage at every corner. ``tests/test_oppoint.py`` holds the
 schematic to it through ``signoff sim`` at each corner, and the row
 ``headroom`` prints the least value in every sign-off run. The tail node
-sits lowest at ss_cold, at 1.505 V (0.295 V across XPT).
+sits lowest at ss_cold, at 1.504 V (0.296 V across XPT).
 
 .. include:: integrator_tables.rst
    :start-after: .. _ota-device-table:
@@ -231,8 +231,8 @@ sits lowest at ss_cold, at 1.505 V (0.295 V across XPT).
 ``signoff run signoff/integrator.toml`` runs the six command benches of
 ``benches/integrator/`` on the integrator's xschem netlist at every corner,
 and the DAC unit bench also over 20 mismatch samples at tt. The table
-gives each row at the seven corners, from the run of ``.ci/run`` on a clean
-clone of commit efdef09. The extracted items stay open until the integrator
+gives each row at the seven corners, from ``signoff run
+signoff/integrator.toml`` on a clean clone of commit cc8e5be. The extracted items stay open until the integrator
 is laid out. A swing of 1.6 V is the end of the bench's range, so there it
 is a lower bound.
 
@@ -240,16 +240,16 @@ is a lower bound.
    :start-after: .. _integrator-corner-table:
    :end-before: .. _integrator-sample-table:
 
-All rows but ``settling`` are met on the schematic at every corner. The
-settling row is met at five corners and missed at ss_cold (28.8 ns) and
-ss_hot (21.5 ns), both by the wrap step (section 4.1), and stands on the
-pending list. The supply current is 0.787 mA at its worst corner (ff_hot),
-against the plan's budget of 0.75 mA and within the 1.0 mA limit. Against
-the project's goals for the worst corner on the schematic (66 dB,
-65 degrees, 1.4 Vpp and 0.7 mA), the gain, phase margin and swing keep
-their margins and the current misses its goal. The DAC1 rows hold with a
-wide margin: 0.131 % at the worst of the 20 samples against 0.25 %, and a
-systematic error of at most 0.0056 % without mismatch against 0.05 %.
+Every row is met on the schematic at every corner. The settling row is
+set by the wrap step at ss_hot, 18.0 ns against 20 ns (section 4.1). The
+supply current is 0.905 mA at its worst corner (ff_hot), within the 1.0 mA
+limit and over the plan's budget of 0.75 mA, because the tail was raised
+to 400 uA for the settling. Against the project's goals for the worst
+corner on the schematic (66 dB, 65 degrees, 1.4 Vpp and 0.7 mA), the gain,
+phase margin and swing keep their margins and the current misses its
+goal. The DAC1 rows hold with a wide margin: 0.129 % at the worst of the
+20 samples against 0.25 %, and a systematic error of at most 0.0023 %
+without mismatch against 0.05 %.
 
 4.1 Settling
 ------------
@@ -269,10 +269,10 @@ the slowest corner.
    its final value, written by ``python -m mobstone.integrator.report``
    from the run of section 4.
 
-The largest input step settles in 12.1 ns at tt and 19.0 ns at ss_cold,
-and the same step later in the run in 12.1 and 16.2 ns. The first sample
-after reset therefore settles like any other at tt, and 17 % slower at
-ss_cold, which is kept as a listed miss (section 7.1). Every step is the
+The largest input step settles in 9.6 ns at tt and 11.0 ns at ss_cold,
+and the same step later in the run in 9.6 and 10.7 ns, so the first sample
+after reset settles like any other. The wrap takes longest, 13.1 ns at tt
+and 18.0 ns at ss_hot. Every step is the
 size a hand calculation gives: 154.5 mV for Cs/CF times 0.309 V, and
 -53.2 mV for the wrap against 2 Cu (vrefp - vrefn) / CF = 53.4 mV. The
 held output moves by at most 0.06 mV over the p1 in which the code falls
@@ -306,7 +306,7 @@ deviations.
 The sigma of a unit (the pair) is 0.051 % and that of a single half
 0.072 %, against 0.053 % and 0.075 % in the plan's budget for a
 capacitor of 33.3 um2. Without
-mismatch the units differ by at most 0.0056 % (ss_cold), and the mean
+mismatch the units differ by at most 0.0023 % (ff_cold), and the mean
 unit charge at tt, 106.69 fC, lies 0.03 % under 2 Cu (vrefp - vrefn) =
 106.72 fC, the part that the finite loop gain keeps back.
 
@@ -421,20 +421,18 @@ sign-off run of section 4 catches it on the integrator's schematic.
 7.1 Settling of the wrap
 ------------------------
 
-The wrap step misses the settling row at ss_cold and ss_hot (section 4),
-and stands on the pending list with its best figure. The error after the
-wrap falls with the loop's time constant of about 2 ns to near 0.5 mV
-some 12 ns after the edge, and from there with a time constant of about
-11 ns, while the virtual grounds' common mode sits about 2 mV off its final
-value and returns at the same pace (ss_cold). The slow part is larger after
-the wrap, because DAC1's seven units and C4's eight do not reach the
-virtual grounds at the same instant, and the two packets kick the OTA by
-well over the net step of one unit (0.3 ns apart at ss_cold on the netlist
-of the fourth row below).
+The wrap step is the slowest of the three. DAC1's seven units and C4's
+eight do not reach the virtual grounds at the same instant, and the two
+packets kick the OTA by well over the net step of one unit. In the first
+netlists the error then fell with the loop's time constant of about 2 ns
+to near 0.5 mV some 12 ns after the edge, and from there with a time
+constant of about 11 ns, while the virtual grounds' common mode sat about
+2 mV off its final value and returned at the same pace (ss_cold).
 
-Five changes were tried, each measured with the settling bench on the
-netlist of the moment, at ss_cold and ss_hot. None of these netlists was
-committed, and the figures are those of the runs.
+The changes that were tried are listed in the table, each measured with
+the settling bench at ss_cold and ss_hot on the netlist of the moment.
+Only the last netlist is committed, and the other figures are those of
+the runs on the way.
 
 ==========================================================  ===========  ==========
 Netlist                                                     wrap,        wrap,
@@ -446,21 +444,21 @@ bottom switches sized for equal rise and fall, carry logic  29.5         21.4
 buffered from one inverter a register
 switches to vrefp low-threshold                             29.1         21.5
 three inverters a code line, slave NOR pfets doubled        28.5         20.9
-Cs bottoms to vcmo in p2 (the committed design)             28.8         21.5
+Cs bottoms to vcmo in p2                                    28.8         21.5
+switched CMFB capacitors at a quarter of a unit             16.2         20.7
+OTA tail at 400 uA (the committed design)                   14.3         18.0
 ==========================================================  ===========  ==========
 
-Three bench-only experiments narrow it down. An ideal
-common-mode path in parallel with the CMFB (the bench's copy of the common
-mode held on the CMFB node through the whole run) cut the ss_cold wrap
-from 30.7 to 27.8 ns and the first sample after reset from 20.6 to
-16.8 ns, on the netlist of the second row. Sinks and their references at
-l 1 um in place of 2 um, which quarter the gate capacitance on the CMFB
-node, gave 29.4 ns on the committed design, no better, and 100 pF bench
-capacitors on the bias nodes (``pb1``, ``pb2``, ``nb4`` and ``ibias``) left
-it at 28.8 ns, so the bias network is not the cause. What remains is the
-common-mode loop, whose gain is low (section 7.2), and the conversion of
-its slow error into a differential one while the two outputs sit at
-different levels.
+Bench-only experiments found the cause. An ideal common-mode path in
+parallel with the CMFB (the bench's copy of the common mode held on the
+CMFB node through the whole run) cut the ss_cold wrap from 30.7 to 27.8 ns
+on the netlist of the second row. Sinks at l 1 um (a quarter of the gate
+capacitance on the CMFB node) gave 29.4 ns, and 100 pF bench capacitors on
+the bias nodes 28.8 ns, no better. Switched CMFB capacitors of two units
+gave 52.8 ns, and of half a unit 18.6 ns: the slow tail was the common-mode
+kick of the switched capacitors at the phase edges. At a quarter of a unit
+the ss_cold wrap fell to 16.2 ns, and the ss_hot wrap, now limited by the
+loop's speed, met the row once the tail rose from 340 to 400 uA.
 
 7.2 Common mode
 ---------------
@@ -482,8 +480,8 @@ common mode about its mean of 0.9025 V.
 
 The sink gates load ``cmfb`` with about 3 pF (an estimate, two thirds of
 the oxide capacitance of 544 um2 of gate), against 0.3 pF of sense and
-switched capacitance, so the common-mode loop is only about 35 to 40 dB
-at 1 kHz. The DC level of the output common mode does not depend on that
+switched capacitance, so the common-mode loop is only 32 to 37 dB at
+1 kHz. The DC level of the output common mode does not depend on that
 gain, because it is set by the charge that the switched capacitors keep on
 the sense capacitors.
 

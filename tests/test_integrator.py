@@ -92,11 +92,14 @@ def test_flip_flops_use_standard_devices_only(netlist):
 
 def test_capacitors_take_the_unit_of_the_sizing_code(flat):
     side, _ = sizing.unit_capacitor()
+    switched = sizing.fraction_side(sizing.CMFB_SWITCHED_AREA)
     units = {}
     for name, fields in flat.items():
         if model_of(fields) != "sky130_fd_pr__cap_mim_m3_1":
             continue
-        assert float(parameter(fields, "W")) == side and float(parameter(fields, "L")) == side, name
+        # the OTA's switched CMFB capacitors are a quarter unit
+        wanted = switched if name.upper() in ("XOTA_XCSA", "XOTA_XCSB") else side
+        assert float(parameter(fields, "W")) == wanted and float(parameter(fields, "L")) == wanted, name
         units[name.upper()] = int(parameter(fields, "m"))
     counts = sizing.UNITS
     for half in ("P", "N"):
