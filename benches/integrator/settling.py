@@ -6,10 +6,12 @@ import sys
 
 import harness
 
+from mobstone.model import table
+
 # Largest stable input of the behavioural model (make model), in DAC steps,
 # and one step of differential input at the circuit's scaling
 STABLE_STEPS = 2.90
-VOLTS_PER_STEP = 0.8 * 2 / 15
+VOLTS_PER_STEP = table.volts_per_step_input()
 LARGEST = STABLE_STEPS * VOLTS_PER_STEP
 
 LONG      = 10 * harness.HIGH

@@ -24,7 +24,7 @@ ROW     = 240
 PER_ROW = 8
 SECTION = 120
 
-UNITS = 7
+UNITS = sizing.UNITS["C2"]
 REFERENCE = {"vrefp": "high", "vrefn": "low"}
 CODE  = tuple(f"d{index}" for index in range(1, UNITS + 1))
 

@@ -197,7 +197,7 @@ def design(tables):
         sizes[name] = {"w": pcascode.finger, "l": pcascode.length, "m": fingers}
     notes["pcascode"] = pcascode
 
-    # top sources, tail and their 20 uA reference: 10 and 20 of four fingers
+    # top sources, tail and their 20 uA reference, in whole fingers of one size
     top = Device("pfet_01v8", 2.0, 0.0, BRANCH, 9.2, 0.35, ratio=round(2 * BRANCH / BIAS))
     finger = grid_up(width_for(top, tables) / top.ratio)
     for name in ("XPTA", "XPTB"):
