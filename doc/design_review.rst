@@ -35,11 +35,14 @@ integrator's schematic of steps 4 and 5, so the last column names the step
 of the build order (the plan, section 13) that delivers each test and
 whether it is in place yet.
 
-Every figure in the table comes from the review's worked cases or from the
-plan's feasibility runs, and the project has run none of them. Each stands
-as an estimate until the step that covers its finding reproduces it with
-the project's own benches. The figures of feasibility runs and quick
-models are marked "plan estimate".
+Every figure in the failing case and fix columns comes from the review's
+worked cases or from the plan's feasibility runs, and the project has run
+none of them. Each stands as an estimate until the step that covers its
+finding reproduces it with the project's own benches. The figures of
+feasibility runs and quick models are marked "plan estimate". The status
+column gives the project's own figures. Those of findings 2, 4, 5, 7 and
+11 come from ``signoff run signoff/integrator.toml`` on a clean clone of
+commit cc8e5be, the run of section 4 of the integrator's datasheet.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
