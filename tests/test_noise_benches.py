@@ -18,7 +18,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "noise"
 
 STATIC_SEED    = 11
-STATIC_LENGTH  = 12e-6
+# trnoise cannot be seeded in ngspice 45, so each run is a fresh draw. At
+# 12 us its 95 % interval was +-2.1 % against a 1.2 % margin, and one CI run
+# failed; 120 us narrows it to about +-0.7 %.
+STATIC_LENGTH  = 120e-6
 SHORT_SEED     = 31
 SHORT_PERIODS  = 100
 SIGNAL         = 0.002
