@@ -34,6 +34,8 @@ class Run:
     carry: np.ndarray
     u1_peak: np.ndarray
     u2_peak: np.ndarray
+    dac1_error: np.ndarray = None
+    dac3_error: np.ndarray = None
 
 
 def kinds(names, lanes):
@@ -61,7 +63,7 @@ def mismatch(seeds, sigma):
     return rows[:, :ELEMENTS], rows[:, ELEMENTS]
 
 
-def simulate(x, dac, units=None, dac3=None, replay=None, inject=None):
+def simulate(x, dac, units=None, dac3=None, replay=None, inject=None, parts=False):
     """Run the loop on input x (lanes by samples, in units of one DAC step).
 
     The output y(k) = Y(k) - 4 takes the quantizer's codes 0..7 less 4.
@@ -82,7 +84,8 @@ def simulate(x, dac, units=None, dac3=None, replay=None, inject=None):
     error to the fed-back value. Every run checks that the DAC1 count
     change plus 8 c equals y at every sample, and that Y - z^-2 (X - D) -
     (1 - z^-1)^2 E stays zero, to 1e-9, and raises IdentityError naming the
-    first sample that breaks either.
+    first sample that breaks either. With `parts`, the run also returns the
+    error fed back by DAC1 (or the thermometer DAC) and by DAC3 apart.
     """
     x = np.atleast_2d(np.asarray(x, dtype=float))
     lanes, samples = x.shape
@@ -118,6 +121,9 @@ def simulate(x, dac, units=None, dac3=None, replay=None, inject=None):
     error_out = np.zeros((samples, lanes))
     carry_out = np.zeros((samples, lanes), dtype=np.int8)
     count_check = np.zeros(samples)
+    if parts:
+        dac1_out = np.zeros((samples, lanes))
+        dac3_out = np.zeros((samples, lanes))
     loop_check = np.zeros(samples)
 
     u1 = np.zeros(lanes)
@@ -149,9 +155,13 @@ def simulate(x, dac, units=None, dac3=None, replay=None, inject=None):
         if with_errors:
             new_error = cumulative[lane, np.clip(new_state, 0, ELEMENTS).astype(np.intp)]
             code_error = cumulative[lane, (y + OFFSET).astype(np.intp)]
-            dac_error = (shaping * (new_error - state_error + carry_charge * dac3)
-                         + thermometer * code_error)
+            dac1_error = shaping * (new_error - state_error) + thermometer * code_error
+            dac3_error = shaping * carry_charge * dac3
+            dac_error = dac1_error + dac3_error
             state_error = new_error
+            if parts:
+                dac1_out[k] = dac1_error
+                dac3_out[k] = dac3_error
         if inject_steps is not None:
             dac_error = inject_steps[k] if not with_errors else dac_error + inject_steps[k]
         feedback = shaping * count + others * y + dac_error
@@ -181,4 +191,7 @@ def simulate(x, dac, units=None, dac3=None, replay=None, inject=None):
             first = int(broken[0])
             raise IdentityError(f"sample {first}: {name} (by {check[first]:.3g})")
 
-    return Run(y=y_out.T, error=error_out.T, carry=carry_out.T, u1_peak=u1_peak, u2_peak=u2_peak)
+    run = Run(y=y_out.T, error=error_out.T, carry=carry_out.T, u1_peak=u1_peak, u2_peak=u2_peak)
+    if parts:
+        run.dac1_error, run.dac3_error = dac1_out.T, dac3_out.T
+    return run
