@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model.py   identities, impulse response and DR ordering
+# test_model.py   identities, impulse response, floors and DR ordering
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -8,6 +8,7 @@ import pytest
 from mobstone.model import impulse, loop, spectrum, table
 
 SHORT_SEEDS = (1, 2, 3, 4)
+SHORT_OSRS = (table.HEADLINE_OSR, table.ORDERING_OSR)
 
 
 # ----------------------------------------------------------------------------
@@ -84,51 +85,67 @@ def test_impulse_path_must_be_known():
 
 
 # ----------------------------------------------------------------------------
-# DR ordering, short form: 4 seeds at OSR 32
+# DR ordering, short form: 4 seeds at OSR 32 and 64, both tones
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def short_ranges():
-    """DRs of the short form, or the IdentityError that stopped the model."""
+    """DRs of the short form by tone, or the IdentityError that stopped the model."""
     try:
-        result = table.sweep(seeds=SHORT_SEEDS, osrs=(table.HEADLINE_OSR,))
+        stable = table.stable_dbfs(table.largest_stable(seeds=SHORT_SEEDS)[0])
+        return {tone: table.dynamic_ranges(table.floors(seeds=SHORT_SEEDS, osrs=SHORT_OSRS, tone=tone), stable)
+                for tone in table.TONES}
     except loop.IdentityError as error:
         return error
-    return table.dynamic_ranges(result)
 
 
-def gaps_of(short_ranges):
+def gaps_of(short_ranges, osr):
     if isinstance(short_ranges, loop.IdentityError):
         pytest.fail(f"DR ordering not reached: the model stopped at {short_ranges}")
-    gaps, reason = table.ordering(short_ranges)
+    gaps, reason = table.ordering(short_ranges[table.TONE], osr)
     if gaps is None:
         pytest.fail(f"DR ordering not reached: {reason}")
     return gaps
 
 
-def test_ordering_shaped_near_ideal(short_ranges):
-    gap = gaps_of(short_ranges)["above_ideal"]
-    margin = table.ABOVE_IDEAL_DB - gap
-    print(f"shaped - ideal = {gap:.2f} dB, at most {table.ABOVE_IDEAL_DB} dB, margin {margin:.2f} dB")
-    assert gap <= table.ABOVE_IDEAL_DB, f"DR ordering: shaped lies {gap:.2f} dB above ideal"
+def test_ordering_at_osr_64(short_ranges):
+    gaps = gaps_of(short_ranges, table.ORDERING_OSR)
+    spread = table.resolution(short_ranges[table.TONES[0]], short_ranges[table.TONES[1]], table.ORDERING_OSR)
+    print(f"OSR {table.ORDERING_OSR}: shaped - unshaped = {gaps['above_unshaped']:.2f} dB "
+          f"(at least {table.ABOVE_UNSHAPED_DB:g}), shaped - ideal = {gaps['above_ideal']:.2f} dB "
+          f"(at most the resolution {spread:.2f})")
+    assert table.ordering_misses(gaps, spread) == []
+
+
+@pytest.mark.parametrize("above_unshaped, above_ideal, misses", [
+    (4.99, 0.0, ["shaped lies 4.99 dB above unshaped, not 5 dB"]),
+    (5.00, 0.0, []),
+    (8.00, 1.51, ["shaped lies 1.51 dB above ideal, more than the resolution 1.50 dB"]),
+    (8.00, 1.50, []),
+    (float("nan"), 0.0, ["shaped lies nan dB above unshaped, not 5 dB"]),
+])
+def test_ordering_limits_just_past(above_unshaped, above_ideal, misses):
+    gaps = {"above_unshaped": above_unshaped, "above_ideal": above_ideal}
+    assert table.ordering_misses(gaps, 1.5) == misses
 
 
 @pytest.mark.xfail(strict=True, reason="miss:model_shaped_above_unshaped: in this second-order loop at "
-                   "OSR 32 the unshaped 0.25 % mismatch raises the noise floor by a few dB only, so the "
-                   "shaped DR lies 4.6 dB (16 seeds) or 6.1 dB (short form) above unshaped, not 10 dB")
-def test_ordering_shaped_above_unshaped(short_ranges):
-    gap = gaps_of(short_ranges)["above_unshaped"]
-    margin = gap - table.ABOVE_UNSHAPED_DB
-    print(f"shaped - unshaped = {gap:.2f} dB, at least {table.ABOVE_UNSHAPED_DB} dB, margin {margin:.2f} dB")
-    assert gap >= table.ABOVE_UNSHAPED_DB, f"DR ordering: shaped lies only {gap:.2f} dB above unshaped"
+                   "OSR 32 the unshaped mismatch floor lies near the in-band quantization noise, so shaping "
+                   "wins back about 2 dB (1.9 dB median of 16 seeds), not 10 dB")
+def test_ordering_shaped_above_unshaped_at_osr_32(short_ranges):
+    gaps = gaps_of(short_ranges, table.HEADLINE_OSR)
+    print(f"OSR {table.HEADLINE_OSR}: shaped - unshaped = {gaps['above_unshaped']:.2f} dB, at least "
+          f"{table.HEADLINE_ABOVE_UNSHAPED_DB:g} dB")
+    assert table.ordering_misses(gaps, float("inf"), table.HEADLINE_ABOVE_UNSHAPED_DB) == []
 
 
-def test_ordering_of_a_collapsed_loop_is_a_message():
-    flat = [(None, "the noise-limited part rises 0.10 dB per dB, not near 1")]
-    ranges = {dac: {32: flat} for dac in loop.DACS}
-    gaps, reason = table.ordering(ranges)
+def test_ordering_of_a_missing_dac_is_a_message():
+    ranges = {dac: {32: np.array([70.0])} for dac in ("ideal", "thermometer")}
+    gaps, reason = table.ordering(ranges, 32)
     assert gaps is None
-    assert reason.startswith("no DR for ideal at OSR 32: the noise-limited part rises 0.10")
+    assert reason == "no shaping DR was computed at OSR 32"
+    gaps, reason = table.ordering({dac: {32: np.array([70.0])} for dac in loop.DACS}, 64)
+    assert gaps is None and reason == "no ideal DR was computed at OSR 64"
 
 
 @pytest.mark.parametrize("shaped, unshaped, ideal, above_unshaped, above_ideal", [
@@ -136,8 +153,8 @@ def test_ordering_of_a_collapsed_loop_is_a_message():
     (70.0, 80.0, 69.0, -10.0, 1.0),
 ])
 def test_ordering_gaps_in_both_orders(shaped, unshaped, ideal, above_unshaped, above_ideal):
-    ranges = {"shaping": {32: [(shaped, None)]}, "thermometer": {32: [(unshaped, None)]},
-              "ideal": {32: [(ideal, None)]}}
+    ranges = {"shaping": {64: np.array([shaped])}, "thermometer": {64: np.array([unshaped])},
+              "ideal": {64: np.array([ideal])}}
     gaps, reason = table.ordering(ranges)
     assert reason is None
     assert gaps == {"above_unshaped": pytest.approx(above_unshaped), "above_ideal": pytest.approx(above_ideal)}
@@ -149,63 +166,77 @@ def test_ordering_gaps_in_both_orders(shaped, unshaped, ideal, above_unshaped, a
     ([66.0, 70.0, 60.0], 66.0, 60.0),
 ])
 def test_median_and_worst_in_any_order(values, median, worst):
-    assert table.summary([(value, None) for value in values]) == (median, worst, None)
+    assert table.summary(values) == (median, worst)
 
 
-def test_seed_without_dr_is_named():
-    assert table.summary([(70.0, None), (None, "only 2 noise-limited points")]) == (
-        None, None, "only 2 noise-limited points")
+@pytest.mark.parametrize("values", [[], [70.0, float("nan")], [float("inf")]])
+def test_summary_of_garbled_values_fails(values):
+    with pytest.raises(ValueError, match="DR: no values"):
+        table.summary(values)
 
 
-# ----------------------------------------------------------------------------
-# DR estimator
-# ----------------------------------------------------------------------------
-
-LEVELS = np.arange(-100.0, 1.0, 5.0)
-
-
-def curve(slope, peak_level=-5.0, offset=80.0):
-    """SNDR rising at `slope` to a peak at `peak_level`, then collapsing."""
-    sndr = slope * (LEVELS - peak_level) + offset
-    sndr[LEVELS > peak_level] = 0.0
-    return sndr
-
-
-def test_dynamic_range_by_hand():
-    # 1 dB per dB, 80 dB at -5 dBFS: 0 dB at -85 dBFS, so 80 dB of DR
-    dr, reason = spectrum.dynamic_range(LEVELS, curve(1.0))
-    assert reason is None
-    assert dr == pytest.approx(80.0)
-
-
-@pytest.mark.parametrize("slope, passes", [
-    (0.69, False), (0.71, True), (1.29, True), (1.31, False),
+@pytest.mark.parametrize("first, second, spread", [
+    ((80.0, 70.0), (79.0, 73.0), 3.0),
+    ((79.0, 73.0), (80.0, 70.0), 3.0),
+    ((80.0, 73.0), (76.0, 72.0), 4.0),
 ])
-def test_slope_just_past_its_limits(slope, passes):
-    dr, reason = spectrum.dynamic_range(LEVELS, curve(slope))
-    assert (dr is not None) == passes, reason
+def test_resolution_is_the_largest_change_in_both_orders(first, second, spread):
+    one = {"ideal": {64: np.array([first[0]])}, "thermometer": {64: np.array([first[1]])}}
+    two = {"ideal": {64: np.array([second[0]])}, "thermometer": {64: np.array([second[1]])}}
+    assert table.resolution(one, two, 64) == pytest.approx(spread)
 
 
-@pytest.mark.parametrize("lowest, points", [(10.0, 2), (10.1, 3)])
-def test_noise_floor_just_past(lowest, points):
-    # three points at least 10 dB below the peak's level, the lowest at `lowest`
-    levels = np.array([-40.0, -35.0, -30.0, -10.0])
-    sndr = np.array([lowest, lowest + 5.0, lowest + 10.0, 40.0])
-    dr, reason = spectrum.dynamic_range(levels, sndr)
-    if points == 2:
-        assert dr is None and reason.startswith("only 2 noise-limited points"), reason
-    else:
-        assert reason is None
-        assert dr == pytest.approx(-10.0 + 40.0 + lowest)
+def test_resolution_needs_both_tones():
+    one = {"ideal": {64: np.array([80.0])}}
+    with pytest.raises(ValueError, match="no ideal DR at OSR 32"):
+        table.resolution(one, one, 32)
+    with pytest.raises(ValueError, match="no ideal DR at OSR 64 for both"):
+        table.resolution(one, {}, 64)
 
 
-def test_garbled_curves_fail():
-    with pytest.raises(ValueError, match="not rising"):
-        spectrum.dynamic_range(LEVELS[::-1], curve(1.0))
-    with pytest.raises(ValueError, match="at least 3 points"):
-        spectrum.dynamic_range([0.0, 1.0], [1.0, 2.0])
-    dr, reason = spectrum.dynamic_range(LEVELS, np.full(LEVELS.size, np.nan))
-    assert dr is None and "not finite" in reason
+# ----------------------------------------------------------------------------
+# Floor and DR by hand
+# ----------------------------------------------------------------------------
+
+def floors_of(noise, reference=2.0, levels=(-60.0, -50.0)):
+    """A Floors record with given noise powers, one case, levels by phases by one OSR."""
+    noise = np.asarray(noise, dtype=float).reshape(1, len(levels), -1, 1)
+    return table.Floors(tone=table.TONE, osrs=(32,), levels=levels, reference=reference,
+                        noise={"ideal": noise}, seeds=(1,), units={"ideal": np.zeros((1, 7))})
+
+
+def test_floor_is_the_power_mean_by_hand():
+    # noise 1, 3 at -60 dBFS and 2, 6 at -50 dBFS: mean 3, reference 2e8,
+    # so 10 log10(3 / 2e8) = -78.24 dBFS, and DR = -3 + 78.24 = 75.24 dB
+    result = floors_of([1.0, 3.0, 2.0, 6.0], reference=2e8)
+    assert table.floor_dbfs(result, "ideal")[0, 0] == pytest.approx(-78.239, abs=1e-3)
+    assert table.floor_dbfs(result, "ideal", levels=[-60.0])[0, 0] == pytest.approx(-80.0, abs=1e-9)
+    ranges = table.dynamic_ranges(result, -3.0)
+    assert ranges["ideal"][32][0] == pytest.approx(75.239, abs=1e-3)
+
+
+def test_full_scale_reference_against_the_window():
+    # a sine of amplitude 4 puts (4 / 2)^2 sum(w)^2 into its peak bin; the
+    # whole lobe holds (4 / 2)^2 N sum(w^2), Parseval over the window's
+    # transform
+    from scipy.signal import windows
+    window = windows.blackmanharris(table.SAMPLES, sym=False)
+    expected = 4.0 * table.SAMPLES * np.sum(window ** 2)
+    assert table.full_scale_power() == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("call, fragment", [
+    (lambda: table.floor_dbfs(floors_of([1.0, 1.0]), "shaping"), "no floor was run for 'shaping'"),
+    (lambda: table.floor_dbfs(floors_of([1.0, 1.0]), "ideal", levels=[-55.0]), "-55 dBFS was not run"),
+    (lambda: table.floor_dbfs(floors_of([1.0, 0.0]), "ideal", levels=[-50.0]), "not positive"),
+    (lambda: table.floor_dbfs(floors_of([1.0, float("nan")]), "ideal"), "not finite"),
+    (lambda: table.floor_dbfs(floors_of([1.0, 1.0], reference=0.0), "ideal"), "reference: 0.0"),
+    (lambda: table.dynamic_ranges(floors_of([1.0, 1.0]), None), "stable input: None"),
+    (lambda: table.stable_dbfs(None), "runs away at every amplitude"),
+])
+def test_garbled_floor_input_fails(call, fragment):
+    with pytest.raises(ValueError, match=fragment):
+        call()
 
 
 # ----------------------------------------------------------------------------
@@ -220,6 +251,9 @@ def test_garbled_curves_fail():
     (lambda: table.sweep(levels=20.5), "levels: 20.5"),
     (lambda: table.sweep(levels=2), "levels: 2"),
     (lambda: table.sweep(seeds=()), "seeds: none"),
+    (lambda: table.floors(levels=()), "levels: none"),
+    (lambda: table.floors(phases=0), "phases: 0"),
+    (lambda: table.floors(osrs=(256,)), "not inside the band of OSR 256"),
 ])
 def test_wrong_argument_fails(call, fragment):
     with pytest.raises(ValueError, match=fragment):
@@ -240,3 +274,40 @@ def test_circuit_scaling_by_hand():
     # 2 Cu (vrefp - vrefn) / Cs = 2 x 66.67 fF x 0.8 V / 1 pF, and / 2 pF
     assert table.volts_per_step_input() == pytest.approx(0.10667, rel=1e-4)
     assert table.volts_per_step_integrator() == pytest.approx(0.05333, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# DAC1 and DAC3 parts of the fed-back error
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def parted():
+    units, dac3 = loop.mismatch((1,), table.SIGMA)
+    x = table.tone_input([2.5], 4096)
+    return x, loop.simulate(x, "shaping", units, dac3, parts=True), dac3[0]
+
+
+def test_dac_parts_add_to_the_fed_back_error(parted):
+    # D(k - 2) = X(k - 2) - Y(k) + E(k) - 2 E(k - 1) + E(k - 2), read from
+    # the loop's identity instead of from the DACs
+    x, run, _ = parted
+    y, error = run.y[0].astype(float), run.error[0]
+    fed_back = x[0, :-2] - y[2:] + error[2:] - 2 * error[1:-1] + error[:-2]
+    parts = run.dac1_error[0] + run.dac3_error[0]
+    assert np.max(np.abs(parts[:-2] - fed_back)) < loop.TOLERANCE
+    assert np.max(np.abs(run.dac1_error[0])) > 0 and np.max(np.abs(run.dac3_error[0])) > 0
+
+
+def test_dac3_part_is_the_carry_times_its_error(parted):
+    _, run, dac3 = parted
+    assert (run.carry[0] != 0).sum() > 10
+    assert np.max(np.abs(run.dac3_error[0] - loop.CARRY_WEIGHT * run.carry[0] * dac3)) < loop.TOLERANCE
+
+
+def test_hump_splits_the_shaping_error():
+    found = table.hump(seeds=(1, 2), levels=(-40.0, -30.0), osrs=(32,), samples=2 ** 14)
+    parts = found[32]
+    assert set(parts) == {"ideal", "noise", "dac1", "dac3", "dac"}
+    assert all(len(values) == 2 for values in parts.values())
+    assert np.all(np.isfinite(parts["ideal"])) and np.all(np.isfinite(parts["dac1"]))
+    assert parts["dac"][1] >= max(parts["dac1"][1], parts["dac3"][1]) - 3.0

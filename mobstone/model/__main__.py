@@ -1,97 +1,171 @@
 # ----------------------------------------------------------------------------
-# __main__.py   dynamic range table of the shaping loop
+# __main__.py   dynamic range tables of the shaping loop
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import pathlib
 import sys
 import time
 
 import numpy as np
 
-from mobstone.model import loop, table
+from mobstone.model import loop, second, table
 
-PLOT = pathlib.Path("build") / "model" / "sndr_osr32.png"
+PLOT = pathlib.Path("doc") / "figures" / "model_sndr.png"
+HAND_SEED_INDEX = 0
 
 
-def cell(summary):
-    median, worst, reason = summary
-    if median is None:
-        return "no DR"
+def cell(values):
+    median, worst = table.summary(values)
     return f"{median:5.1f} / {worst:5.1f}"
 
 
-def print_table(result, ranges, seeds):
-    print(f"Dynamic range, dB, median / worst over {len(seeds)} seeds "
-          f"(the ideal DAC has no errors and runs once)")
-    header = f"{'DAC':<12}" + "".join(f"  {'OSR ' + str(osr):>13}" for osr in result.osrs)
-    print(header + f"  {'reference':>9}")
-    for dac in result.sndr:
-        row = f"{dac:<12}" + "".join(f"  {cell(table.summary(ranges[dac][osr])):>13}" for osr in result.osrs)
-        print(row + f"  {table.REFERENCE_DR[dac]:>9}")
-    print("The reference column is the fourth-order loop of the reference, for comparison only.")
-    for dac in result.sndr:
-        for osr in result.osrs:
-            reason = table.summary(ranges[dac][osr])[2]
-            if reason:
-                print(f"no DR for {dac} at OSR {osr}: {reason}")
+def print_ranges(ranges, osrs, spread, reference=True):
+    header = f"{'DAC':<12}" + "".join(f"  {'OSR ' + str(osr):>13}" for osr in osrs)
+    print(header + (f"  {'reference':>9}" if reference else ""))
+    for dac in ranges:
+        row = f"{dac:<12}" + "".join(f"  {cell(ranges[dac][osr]):>13}" for osr in osrs)
+        print(row + (f"  {table.REFERENCE_DR[dac]:>9}" if reference else ""))
+    print(f"{'resolution':<12}" + "".join(f"  {spread[osr]:13.1f}" for osr in osrs))
 
 
-def plot(result, path):
+def second_order(options, seeds):
+    stable, swing = table.largest_stable(seeds=seeds, sigma=options.sigma)
+    level = table.stable_dbfs(stable)
+    found = {tone: table.floors(seeds=seeds, sigma=options.sigma, osrs=options.osr, tone=tone)
+             for tone in table.TONES}
+    ranges = {tone: table.dynamic_ranges(found[tone], level) for tone in table.TONES}
+    spread = {osr: table.resolution(ranges[table.TONES[0]], ranges[table.TONES[1]], osr) for osr in options.osr}
+    curves = table.sweep(seeds=seeds, sigma=options.sigma, levels=options.levels, osrs=options.osr)
+    return stable, swing, level, found, ranges, spread, curves
+
+
+def print_second_order(stable, swing, level, found, ranges, spread, curves, seeds):
+    print(f"1. Second-order loop: dynamic range, dB, median / worst over {len(seeds)} seeds")
+    print(f"   largest stable input {level:.2f} dBFS less the floor over {table.FLOOR_LEVELS[0]:g} to "
+          f"{table.FLOOR_LEVELS[-1]:g} dBFS and {table.PHASES} phases, tone at bin {table.TONE}")
+    print_ranges(ranges[table.TONE], found[table.TONE].osrs, spread)
+    print(f"The resolution is the largest change of a median between tones at bins {table.TONES[0]} and "
+          f"{table.TONES[1]}. The reference column is the reference's fourth-order loop, for comparison only.")
+    print()
+
+    print("Peak SNDR of the median curve, dB at dBFS (printed only, it sets no DR)")
+    print(f"{'DAC':<12}" + "".join(f"  {'OSR ' + str(osr):>13}" for osr in curves.osrs))
+    for dac in curves.sndr:
+        peaks = [table.peak(curves, dac, osr) for osr in curves.osrs]
+        print(f"{dac:<12}" + "".join(f"  {value:5.1f} at {place:4.0f}" for place, value in peaks))
+    print()
+
+    for osr, asked in ((table.ORDERING_OSR, table.ABOVE_UNSHAPED_DB),
+                       (table.HEADLINE_OSR, table.HEADLINE_ABOVE_UNSHAPED_DB)):
+        if osr not in found[table.TONE].osrs:
+            continue
+        gaps, _ = table.ordering(ranges[table.TONE], osr)
+        misses = table.ordering_misses(gaps, spread[osr], asked)
+        print(f"ordering at OSR {osr}: shaped - unshaped {gaps['above_unshaped']:.1f} dB (at least {asked:g}), "
+              f"shaped - ideal {gaps['above_ideal']:.1f} dB (at most {spread[osr]:.1f}): "
+              + ("met" if not misses else "missed, " + "; ".join(misses)))
+    print()
+
+
+def print_hand(found, seeds, sigma):
+    result = found[table.TONE]
+    osrs = [osr for osr in (32, 64) if osr in result.osrs]
+    units = result.units["thermometer"][HAND_SEED_INDEX]
+    lanes = len(table.start_phases())
+    x = table.tone_input(table.amplitude([-60.0] * lanes), table.SAMPLES, table.TONE, table.start_phases())
+    codes = loop.simulate(x, "thermometer", np.repeat(units[None, :], lanes, axis=0), np.zeros(lanes)).y
+
+    print(f"2. Floors against hand estimates, dBFS (thermometer of seed {seeds[HAND_SEED_INDEX]})")
+    print(f"{'figure':<52}" + "".join(f"  {'OSR ' + str(osr):>8}" for osr in osrs))
+    rows = [
+        ("ideal floor, model", [table.floor_dbfs(result, "ideal")[0, result.osrs.index(osr)] for osr in osrs]),
+        ("ideal floor at -60 dBFS, model", [table.floor_dbfs(result, "ideal", [-60.0])[0, result.osrs.index(osr)]
+                                            for osr in osrs]),
+        ("textbook quantization noise", [second.textbook_floor_dbfs(osr) for osr in osrs]),
+        ("thermometer floor, model", [table.floor_dbfs(result, "thermometer")[HAND_SEED_INDEX,
+                                                                              result.osrs.index(osr)]
+                                      for osr in osrs]),
+        ("thermometer floor at -60 dBFS, model", [table.floor_dbfs(result, "thermometer", [-60.0])[
+            HAND_SEED_INDEX, result.osrs.index(osr)] for osr in osrs]),
+        ("hand, code-0 error with a white indicator", [second.unshaped_floor_dbfs(units, osr) for osr in osrs]),
+        ("hand, code-0 error with the indicator's own spectrum",
+         [second.unshaped_floor_dbfs(units, osr, second.indicator_power(codes[:, table.SETTLE:], osr))
+          for osr in osrs]),
+    ]
+    for name, values in rows:
+        print(f"{name:<52}" + "".join(f"  {value:8.1f}" for value in values))
+    print(f"median thermometer floor over {len(seeds)} seeds, and sigma^2 / (8 OSR) of white mismatch: "
+          + ", ".join(f"OSR {osr} {np.median(table.floor_dbfs(result, 'thermometer')[:, result.osrs.index(osr)]):.1f}"
+                      f" and {10 * np.log10(sigma ** 2 / (8 * osr) / second.full_scale_power()):.1f}"
+                      for osr in osrs))
+    print()
+
+
+def print_hump(seeds, sigma, osrs):
+    found = table.hump(seeds=seeds, sigma=sigma, osrs=osrs)
+    print(f"3. Shaping DAC at mid levels, in-band error in dBFS, median over {len(seeds)} seeds")
+    print(f"{'OSR':>4}  {'input':>7}  {'ideal':>7}  {'shaping':>7}  {'DACs':>7}  {'DAC1':>7}  {'DAC3':>7}")
+    for osr in osrs:
+        parts = found[osr]
+        for row, level in enumerate(table.HUMP_LEVELS):
+            values = [parts[name][row] for name in ("ideal", "noise", "dac", "dac1", "dac3")]
+            print(f"{osr:>4}  {level:7.0f}  " + "  ".join(
+                f"{value:7.1f}" if np.isfinite(value) else f"{'none':>7}" for value in values))
+    print("DACs is the whole fed-back error; none is a part without a single carry.")
+    print()
+
+
+def plot(curves, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    column = result.osrs.index(table.HEADLINE_OSR)
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
-    for dac, curves in result.sndr.items():
-        axes.plot(result.levels, np.median(curves[:, :, column], axis=0), marker="o", markersize=3, label=dac)
-    axes.set_xlabel("input level, dBFS")
-    axes.set_ylabel(f"SNDR at OSR {table.HEADLINE_OSR}, dB (median over seeds)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
+    shown = [osr for osr in (32, 64) if osr in curves.osrs]
+    figure, axes = pyplot.subplots(1, len(shown), figsize=(9.6, 4.0), sharey=True, squeeze=False)
+    for axis, osr in zip(axes[0], shown):
+        column = curves.osrs.index(osr)
+        for dac, found in curves.sndr.items():
+            axis.plot(curves.levels, np.median(found[:, :, column], axis=0), marker="o", markersize=3, label=dac)
+        axis.set_title(f"OSR {osr}")
+        axis.set_xlabel("input level, dBFS")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("SNDR, dB (median over seeds)")
+    axes[0][0].legend()
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Dynamic range of the mismatch-shaping loop.")
     parser.add_argument("--seeds", type=int, default=len(table.SEEDS), help="mismatch seeds, from 1 up")
     parser.add_argument("--osr", type=int, nargs="+", default=list(table.OSRS), help="oversampling ratios")
-    parser.add_argument("--levels", type=int, default=table.LEVEL_COUNT, help="input levels from -100 to 0 dBFS")
+    parser.add_argument("--levels", type=int, default=table.LEVEL_COUNT, help="SNDR curve levels, -100 to 0 dBFS")
     parser.add_argument("--sigma", type=float, default=table.SIGMA, help="relative unit mismatch, sigma")
-    parser.add_argument("--plot", type=pathlib.Path, default=PLOT, help="SNDR plot at OSR 32")
+    parser.add_argument("--plot", type=pathlib.Path, default=PLOT, help="SNDR plot at OSR 32 and 64")
     options = parser.parse_args(argv)
 
+    start = time.perf_counter()
     try:
         seeds = tuple(range(1, table.check_count("seeds", options.seeds, 1) + 1))
-        start = time.perf_counter()
-        result = table.sweep(seeds=seeds, sigma=options.sigma, levels=options.levels, osrs=options.osr)
-        ranges = table.dynamic_ranges(result)
-        stable, swing = table.largest_stable(seeds=seeds, sigma=options.sigma)
-        elapsed = time.perf_counter() - start
+        stable, swing, level, found, ranges, spread, curves = second_order(options, seeds)
+        print_second_order(stable, swing, level, found, ranges, spread, curves, seeds)
+        print_hand(found, seeds, options.sigma)
+        print_hump(seeds, options.sigma, [osr for osr in (32, 64) if osr in options.osr])
     except (ValueError, loop.IdentityError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print_table(result, ranges, seeds)
-    print()
-    if stable is None:
-        print("largest stable input: the loop runs away at every amplitude tried")
-        return 1
-    level = 20 * math.log10(stable / loop.FULL_SCALE)
     print(f"largest stable input: {stable:.2f} DAC steps peak ({level:.1f} dBFS), shaping DAC, "
           f"{len(seeds)} seeds, |u1| <= {table.U1_BOUND:g} and |u2| <= {table.U2_BOUND:g}")
     print(f"at Cs = 1 pF, CF = 2 pF, Cu = Cs / 15 and vrefp - vrefn = 0.8 V: "
           f"input {stable * table.volts_per_step_input():.3f} V peak differential, "
           f"first integrator {swing * table.volts_per_step_integrator():.3f} V peak differential "
           f"({swing:.2f} steps)")
-    if table.HEADLINE_OSR in result.osrs:
-        plot(result, options.plot)
-        print(f"wrote {options.plot}")
-    print(f"simulated in {elapsed:.1f} s")
+    plot(curves, options.plot)
+    print(f"wrote {options.plot}")
+    print(f"simulated in {time.perf_counter() - start:.1f} s")
     return 0
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spectrum.py   in-band SNDR and dynamic range of output records
+# spectrum.py   in-band signal, noise and SNDR of output records
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -7,11 +7,6 @@ from scipy.signal import windows
 
 # A 4-term Blackman-Harris window keeps a tone within 4 bins of its own.
 LOBE = 4
-NOISE_FLOOR_DB = 10.0
-BELOW_PEAK_DB = 10.0
-# A noise floor that grows with the signal, as the thermometer DAC's does
-# when more codes toggle, makes the curve rise faster than 1 dB per dB.
-SLOPE_RANGE = (0.7, 1.3)
 CHUNK = 64
 
 
@@ -35,44 +30,40 @@ def band_powers(records, tone):
     return np.concatenate(powers)
 
 
-def sndr_db(powers, tone, osr):
-    """SNDR of each lane in the band up to fs / (2 osr), DC lobe left out."""
+def band_edge(powers, tone, osr):
+    """Last bin of the band up to fs / (2 osr), which must hold the tone's lobe."""
     osr = check_osr(osr)
-    samples = 2 * (powers.shape[1] - 1)
+    samples = 2 * (np.shape(powers)[-1] - 1)
     edge = samples // (2 * osr)
     if tone + LOBE > edge:
         raise ValueError(f"tone: bin {tone} is not inside the band of OSR {osr} (bins up to {edge})")
-    signal = powers[:, tone - LOBE:tone + LOBE + 1].sum(axis=1)
-    noise = powers[:, LOBE + 1:edge + 1].sum(axis=1) - signal
+    return edge
+
+
+def signal_power(powers, tone):
+    """Power in the tone's main lobe, one value a lane."""
+    return np.atleast_2d(powers)[:, tone - LOBE:tone + LOBE + 1].sum(axis=1)
+
+
+def noise_power(powers, tone, osr):
+    """In-band power of each lane with the DC lobe and the tone's lobe left out."""
+    powers = np.atleast_2d(powers)
+    edge = band_edge(powers, tone, osr)
+    return powers[:, LOBE + 1:edge + 1].sum(axis=1) - signal_power(powers, tone)
+
+
+def sndr_db(powers, tone, osr):
+    """SNDR of each lane in the band up to fs / (2 osr), DC lobe left out."""
+    noise = noise_power(powers, tone, osr)
     with np.errstate(divide="ignore"):
-        return 10 * np.log10(signal / noise)
+        return 10 * np.log10(signal_power(powers, tone) / noise)
 
 
-def dynamic_range(levels, sndr):
-    """DR in dB from an SNDR curve, and the reason where there is none.
-
-    DR runs from the input level of peak SNDR down to the level where a
-    line fitted to the noise-limited part of the curve reaches 0 dB. The
-    noise-limited part holds the points at least 10 dB below the peak's
-    level whose SNDR is above 10 dB, because lower down a single record is
-    noisy and idle tones of the loop can fall on the signal. A curve with
-    fewer than three such points, or whose fit does not rise near 1 dB per
-    dB, gives no DR.
-    """
-    levels = np.asarray(levels, dtype=float)
-    sndr = np.asarray(sndr, dtype=float)
-    if levels.shape != sndr.shape or levels.size < 3:
-        raise ValueError(f"levels and sndr: shapes {levels.shape} and {sndr.shape}, at least 3 points each")
-    if not np.all(np.diff(levels) > 0):
-        raise ValueError("levels: not rising")
-    if not np.all(np.isfinite(sndr)):
-        return None, "the SNDR curve holds a value that is not finite"
-
-    peak = int(np.argmax(sndr))
-    part = (levels <= levels[peak] - BELOW_PEAK_DB) & (sndr > NOISE_FLOOR_DB)
-    if part.sum() < 3:
-        return None, f"only {int(part.sum())} noise-limited points below the peak at {levels[peak]:g} dBFS"
-    slope, intercept = np.polyfit(levels[part], sndr[part], 1)
-    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-        return None, f"the noise-limited part rises {slope:.2f} dB per dB, not near 1"
-    return float(levels[peak] + intercept / slope), None
+def level_db(power, reference):
+    """Power in dB against a reference power, which both must be positive and finite."""
+    power = np.asarray(power, dtype=float)
+    if not np.isfinite(reference) or reference <= 0:
+        raise ValueError(f"reference: {reference!r} is not a positive power")
+    if power.size == 0 or not np.all(np.isfinite(power)) or np.any(power <= 0):
+        raise ValueError("power: empty, not finite or not positive")
+    return 10 * np.log10(power / reference)
