@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# impulse.py   error impulses on DAC1 and DAC3 of the linearized loop
+# impulse.py   error and input impulses of the linearized loop
 # ----------------------------------------------------------------------------
 
 import dataclasses
 
 import numpy as np
+from scipy.signal import lfilter
 
 from mobstone.model import loop
 
@@ -22,14 +23,14 @@ class Response:
     at: int
 
 
-def wrapping_input(samples=SAMPLES):
-    """A slow sine of 2.5 steps, which drives the accumulator past both ends many times."""
+def wrapping_input(samples=SAMPLES, amplitude=AMPLITUDE):
+    """A slow sine, 2.5 steps unless told, which drives the accumulator past both ends many times."""
     steps = np.arange(samples)
-    return AMPLITUDE * np.sin(2 * np.pi * CYCLES / samples * steps)[None, :]
+    return amplitude * np.sin(2 * np.pi * CYCLES / samples * steps)[None, :]
 
 
-def response(path, size=SIZE, samples=SAMPLES, element=3):
-    """Output change caused by one error impulse, and the change that the loop should make.
+def response(path, size=SIZE, samples=SAMPLES, element=3, design=None, amplitude=AMPLITUDE):
+    """Output change caused by one impulse, and the change that the loop should make.
 
     The loop is made linear by replaying the quantization error of a
     normal run, so that two replayed runs differ only by what is injected.
@@ -38,18 +39,23 @@ def response(path, size=SIZE, samples=SAMPLES, element=3):
     output then moves by size (1 - z^-1), and the output by
     -size (1 - z^-1) z^-2. On "dac3" it is an error of `size` on DAC3 at
     the first carry after the middle: the output moves by -8 c size z^-2,
-    unshaped.
+    unshaped. On "input" it is `size` added to the input at the sample
+    that "dac1" would take, and the output moves by size z^-2.
+
+    With a fourth-order `design`, the same impulses run in that loop, and
+    the expected change is the stimulus filtered by its STF, B / P. Its
+    loop runs away near 2.5 steps, so it takes a smaller `amplitude`.
     """
-    if path not in ("dac1", "dac3"):
-        raise ValueError(f"path: {path!r} is not dac1 or dac3")
-    x = wrapping_input(samples)
-    base = loop.simulate(x, "shaping")
-    replayed = loop.simulate(x, "shaping", replay=base.error)
+    if path not in ("dac1", "dac3", "input"):
+        raise ValueError(f"path: {path!r} is not dac1, dac3 or input")
+    x = wrapping_input(samples, amplitude)
+    base = loop.simulate(x, "shaping", design=design)
+    replayed = loop.simulate(x, "shaping", replay=base.error, design=design)
 
     # the accumulator state, rebuilt from the output and the carries
     state = np.cumsum(base.y[0].astype(float) - loop.CARRY_WEIGHT * base.carry[0])
     middle = samples // 2
-    if path == "dac1":
+    if path in ("dac1", "input"):
         candidates = np.flatnonzero((state > element) & (np.arange(samples) >= middle))
     else:
         candidates = np.flatnonzero((base.carry[0] != 0) & (np.arange(samples) >= middle))
@@ -58,15 +64,22 @@ def response(path, size=SIZE, samples=SAMPLES, element=3):
     at = int(candidates[0])
 
     inject = np.zeros_like(x)
+    pulse = np.zeros_like(x)
     expected = np.zeros(samples)
     if path == "dac1":
         inject[0, at] += size
         inject[0, at + 1] -= size
         expected[at + 2] = -size
         expected[at + 3] = size
-    else:
+    elif path == "dac3":
         weight = loop.CARRY_WEIGHT * base.carry[0, at]
         inject[0, at] = weight * size
         expected[at + 2] = -weight * size
-    perturbed = loop.simulate(x, "shaping", replay=base.error, inject=inject)
+    else:
+        pulse[0, at] = size
+        expected[at + 2] = size
+    if design is not None:
+        expected = lfilter(design.signal, design.denominator, pulse[0] - inject[0])
+
+    perturbed = loop.simulate(x + pulse, "shaping", replay=base.error, inject=inject, design=design)
     return Response(base=base, delta=perturbed.y[0] - replayed.y[0], expected=expected, at=at)
