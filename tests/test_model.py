@@ -311,3 +311,29 @@ def test_hump_splits_the_shaping_error():
     assert all(len(values) == 2 for values in parts.values())
     assert np.all(np.isfinite(parts["ideal"])) and np.all(np.isfinite(parts["dac1"]))
     assert parts["dac"][1] >= max(parts["dac1"][1], parts["dac3"][1]) - 3.0
+
+
+# ----------------------------------------------------------------------------
+# OSR of the fourth-order variant
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, chosen", [
+    ({16: 85.4, 18: 89.9, 20: 94.0}, 18),
+    ({20: 94.0, 18: 89.9, 16: 85.4}, 18),
+    ({16: 88.0, 20: 94.0}, 16),
+    ({20: 94.0, 16: 88.0}, 16),
+    ({16: 89.0, 20: 93.0}, 16),
+    ({20: 93.0, 16: 89.0}, 16),
+])
+def test_nearest_osr_in_both_orders(values, chosen):
+    assert table.nearest(values, 91.0) == chosen
+
+
+@pytest.mark.parametrize("values, fragment", [
+    ({}, "no values"),
+    ({16: None, 18: 90.0}, "16 has no finite value"),
+    ({16: float("nan")}, "16 has no finite value"),
+])
+def test_nearest_of_garbled_values_fails(values, fragment):
+    with pytest.raises(ValueError, match=fragment):
+        table.nearest(values, 91.0)

@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from mobstone.model import loop, second, table
+from mobstone.model import fourth, loop, second, table
 
 PLOT = pathlib.Path("doc") / "figures" / "model_sndr.png"
 HAND_SEED_INDEX = 0
@@ -116,6 +116,36 @@ def print_hump(seeds, sigma, osrs):
     print()
 
 
+def fourth_order(seeds, sigma):
+    designs = [fourth.design(osr) for osr in table.FOURTH_OSRS]
+    scan = table.ideal_ranges(designs, seeds=seeds, sigma=sigma)
+    chosen = table.nearest({osr: dr for osr, (dr, _) in scan.items()}, table.REFERENCE_DR["ideal"])
+    design = designs[table.FOURTH_OSRS.index(chosen)]
+    stable = scan[chosen][1]
+    ranges = {tone: table.dynamic_ranges(table.floors(seeds=seeds, sigma=sigma, osrs=(chosen,), tone=tone,
+                                                      design=design), stable)
+              for tone in table.TONES}
+    spread = {chosen: table.resolution(ranges[table.TONES[0]], ranges[table.TONES[1]], chosen)}
+
+    print(f"4. Fourth-order variant: pydsm's NTF (order 4, optimised zeros, H_inf {fourth.H_INF:g}), "
+          f"the same first integrator and DACs")
+    print(f"{'OSR':>4}  {'ideal DR':>8}  {'stable':>6}  {'||h||_1':>7}  {'STF':>6}")
+    for entry in designs:
+        dr, level = scan[entry.osr]
+        gain = 20 * np.log10(abs(entry.stf(table.TONE / table.SAMPLES)))
+        print(f"{entry.osr:>4}  {dr:8.1f}  {level:6.2f}  {entry.h1:7.2f}  {gain:6.2f}")
+    print(f"stable in dBFS, STF in dB at the tone. OSR {chosen} has the ideal DR nearest "
+          f"{table.REFERENCE_DR['ideal']} dB; coefficients c1 {design.c1:.5f}, g1 {design.g1:.5f}, "
+          f"a2 {design.a2:.5f}, a3 {design.a3:.5f}, a4 {design.a4:.5f}, g2 {design.g2:.5f}")
+    print(f"Dynamic range at OSR {chosen}, dB, median / worst over {len(seeds)} seeds, "
+          f"largest stable input {stable:.2f} dBFS less the floor")
+    print_ranges(ranges[table.TONE], (chosen,), spread)
+    gaps, _ = table.ordering(ranges[table.TONE], chosen)
+    print(f"shaped - unshaped {gaps['above_unshaped']:.1f} dB, shaped - ideal {gaps['above_ideal']:.1f} dB; "
+          f"both loop identities held at every sample of every run")
+    print()
+
+
 def plot(curves, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -153,6 +183,7 @@ def main(argv=None):
         print_second_order(stable, swing, level, found, ranges, spread, curves, seeds)
         print_hand(found, seeds, options.sigma)
         print_hump(seeds, options.sigma, [osr for osr in (32, 64) if osr in options.osr])
+        fourth_order(seeds, options.sigma)
     except (ValueError, loop.IdentityError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -38,8 +38,13 @@ HUMP_LEVELS = (-40.0, -35.0, -30.0, -25.0)
 # comparison only: fourth-order loop of the reference, Section III-C
 REFERENCE_DR = {"ideal": 91, "thermometer": 74, "shaping": 86}
 
+# fourth-order variant, run at the candidate OSR whose ideal DR lies
+# nearest the reference's
+FOURTH_OSRS = (8, 10, 12, 14, 16, 18, 20, 24, 32)
+
 # largest stable input
 AMPLITUDES = tuple(np.round(np.arange(2.0, 3.6001, 0.05), 4))
+FOURTH_AMPLITUDES = tuple(np.round(np.arange(1.0, 3.6001, 0.05), 4))
 STABLE_SAMPLES = 2 ** 15
 U1_BOUND = 4 * loop.FULL_SCALE
 U2_BOUND = 2 * loop.FULL_SCALE
@@ -400,3 +405,32 @@ def volts_per_step_input():
 def volts_per_step_integrator():
     """Differential first-integrator output, in volts, of one step of u1."""
     return 2 * CU * VREF / CF
+
+
+# ----------------------------------------------------------------------------
+# Fourth-order variant
+# ----------------------------------------------------------------------------
+
+def nearest(values, target):
+    """Key whose value lies nearest the target; the lower key where two lie equally near."""
+    if not values:
+        raise ValueError("nearest: no values given")
+    for key, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"nearest: {key} has no finite value ({value!r})")
+    return min(sorted(values), key=lambda key: abs(values[key] - target))
+
+
+def ideal_ranges(designs, seeds=SEEDS, sigma=SIGMA, samples=SAMPLES, tone=TONE, amplitudes=FOURTH_AMPLITUDES):
+    """Ideal DR and largest stable input (dBFS) of each design, {osr: (dr, stable)}.
+
+    The stable input is that of the shaping DAC over the seeds, as for the
+    second-order loop, and the floor is the ideal DAC's at the design's OSR.
+    """
+    found = {}
+    for design in designs:
+        stable = stable_dbfs(largest_stable(seeds=seeds, sigma=sigma, amplitudes=amplitudes, design=design)[0])
+        result = floors(dacs=("ideal",), seeds=seeds, sigma=sigma, osrs=(design.osr,), samples=samples,
+                        tone=tone, design=design)
+        found[design.osr] = (float(stable - floor_dbfs(result, "ideal")[0, 0]), stable)
+    return found

@@ -11,7 +11,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
 | `make test` | builds every cell and runs the pytest suites |
 
-`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`). `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range table of the behavioural model and writes its SNDR plot to `build/model/`. `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
+`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`). `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
 
 The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
@@ -32,7 +32,7 @@ The project needs the tools in the table, at the versions found on the machine w
 | ngspice | 45 | simulation |
 | xschem | 3.4.7 | schematics and testbenches |
 | Python | 3.11, with numpy, scipy, pytest | generators, model, tests |
-| pydsm | 0.15.2, built against Debian's libopenblas-dev | second simulation of the model's ideal loop |
+| pydsm | 0.15.2, built against Debian's libopenblas-dev | second simulation of the model's ideal loop, and the NTF of its fourth-order variant |
 | matplotlib | from PyPI | the model's SNDR plot and the integrator's figures |
 
 Every package named in the statement of work is served here, so none is replaced. pygmid is not used. Its sweep runs Spectre only, so the gm/ID tables come from the project's own ngspice deck (`benches/sizing/gmid.sp`, filled in by `mobstone.integrator.gmid`), and the sizing code looks them up with numpy interpolation. One table point is held to a direct ngspice operating point of the same device within 1 % in the tests.
@@ -43,7 +43,7 @@ Every package named in the statement of work is served here, so none is replaced
 |---|---|
 | `mobstone/` | the Python package: rules (`tech.py`), drawing helpers (`draw.py`), primitives, catalogue, LEF writer |
 | `mobstone/checks/` | the library's own checks: ring continuity, placement of mirrors, pairs and MIM arrays, device report, latch-up reach |
-| `mobstone/model/` | the behavioural model of the mismatch-shaping loop, its DR table and its checks against pydsm |
+| `mobstone/model/` | the behavioural model of the mismatch-shaping loop and its fourth-order variant, the DR tables, and the checks against pydsm and hand estimates |
 | `mobstone/integrator/` | the front end's sizing code, gm/ID tables, the generator of the integrator's sheets, xschem netlisting, netlist flattening and the loop-gain probe edit, the operating-point check, and the datasheet's tables and figures |
 | `cells/integrator/` | xschem schematics and symbols of the front end |
 | `benches/` | command benches that `signoff` runs (`benches/integrator/`), the transient-noise benches of the kT/C study (`benches/noise/`), the MIM bench and the gm/ID sweep deck |
