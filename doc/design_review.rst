@@ -25,6 +25,12 @@ it, who hunted the same kinds of failure with ngspice runs on the PDK's
 models and a model of the envelope. Its findings are numbers 12 to 16. A
 later change of the architecture gets the same review.
 
+The behavioural model, the noise study and the integrator on its schematic
+were then given, each with the plan and the requirements, to reviewers who
+ran programs of their own beside the project's. Findings 17 and 18 are
+theirs on the model. The later findings of that review are recorded as the
+work that covers them lands.
+
 2. Findings
 ===========
 
@@ -306,3 +312,45 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
      - 10.1, 10.2
      - The current stretch row at every corner and the ``amplitude`` row.
      - Step 8, oscillator. Not covered yet.
+   * - 17
+     - The independent run behind the 10 dB ordering at OSR 32 summed its
+       noise from bin 1, inside the window's DC lobe, so the thermometer
+       DAC's static offset read as in-band noise and its DR fell from 67.2
+       to 57.7 dB. With the lobe left out, the unshaped mismatch floor at
+       OSR 32 lies within 3 dB of the in-band quantization noise
+       (-82.2 dBFS), so shaping can win back only about 3 dB there (plan
+       estimate).
+     - high
+     - The ordering is taken at OSR 64, shaped at least 5 dB above
+       unshaped. The 10 dB test at OSR 32 stays in as a listed miss with
+       the analysis as its reason.
+     - 4
+     - The ordering test at OSR 64, the fault ``carry_polarity_ordering``,
+       and the hand estimate of the unshaped floor against the model.
+     - Covered by ``tests/test_model.py`` (``test_ordering_at_osr_64``,
+       8.3 dB over 16 seeds and 18.3 dB in the short form, and the listed
+       miss at OSR 32, 1.9 dB) and the fault in
+       ``signoff/integrator.toml``. The white hand estimate of the unshaped
+       floor reads 5.3 and 8.3 dB low at OSR 32 and 64, a listed miss
+       (``miss:model_unshaped_floor_by_hand``), and the same estimate with
+       the indicator's measured spectrum lands within 0.2 dB
+       (``tests/test_model_second.py``). Figures from ``make model`` on
+       commit 44d5bfb, the run of the model's datasheet.
+   * - 18
+     - The DR ran from the level of peak SNDR, on a 5 dB grid, to the zero
+       of a line fitted to a tonal low-level curve. Over eight start phases
+       the ideal DR spanned 71.6 to 76.8 dB at OSR 32 and 82.9 to 88.4 dB
+       at OSR 64 (plan estimate), and the thermometer DAC's peak one grid
+       step lower made most of the 4.6 dB gap.
+     - medium
+     - The DR is the largest stable input less the small-signal floor, the
+       power mean of the in-band noise over -60 to -40 dBFS and four start
+       phases. The resolution is printed as the spread between two tones.
+     - 4
+     - The model's DR table and its tests of the hand estimates.
+     - Covered by ``make model`` (the table of the model's datasheet,
+       section 3, with its resolution, 0.3 dB at OSR 32 and 1.6 dB at OSR
+       64) and ``tests/test_model_second.py``, which holds the ideal floor
+       within 3 dB of the textbook noise (2.2 and 2.1 dB at OSR 32 and 64)
+       and within 2 dB of pydsm's floor (0.0 dB). Figures from
+       ``make model`` on commit 44d5bfb.
