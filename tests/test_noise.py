@@ -128,6 +128,130 @@ def test_amplitude_by_hand():
 
 
 # ----------------------------------------------------------------------------
+# Switch noise and the trnoise step
+# ----------------------------------------------------------------------------
+
+OHMS = 300.0
+FARADS = 1e-12
+EDGE = 0.1e-9
+
+
+def trapped(density, ohms=OHMS, farads=FARADS, edge=EDGE, steps=20000):
+    """Variance left on a capacitor, in kT/C, when its switch opens over one edge.
+
+    Starts from kT/C with the switch on, and integrates the variance
+    equation d var / dt = -2 G var / C + N0 / C^2 exactly over short steps,
+    with the control falling linearly from 1 to 0 over the edge and then
+    held at 0 for ten edges. density(control) gives N0, the two-sided
+    density of the switch's noise current.
+    """
+    kt = noise.BOLTZMANN * noise.TEMPERATURE
+    value = kt / farads
+    times = np.linspace(0.0, 11 * edge, 11 * steps + 1)
+    for start, stop in zip(times[:-1], times[1:]):
+        control = max(1.0 - 0.5 * (start + stop) / edge, 0.0)
+        rate = 2 * trnoise.conductance(control, ohms) / farads
+        fixed = density(control) / (rate * farads ** 2)
+        value = fixed + (value - fixed) * math.exp(-rate * (stop - start))
+    return value / (kt / farads)
+
+
+def test_switch_noise_follows_the_conductance_through_an_edge():
+    # the deck's law: white noise of 2 kT R on the node, times noise_gain
+    kt = noise.BOLTZMANN * noise.TEMPERATURE
+    follows = trapped(lambda control: 2 * kt * OHMS * trnoise.noise_gain(control, OHMS) ** 2)
+
+    # a source of fixed density in series, as the switch had before
+    fixed = trapped(lambda control: 2 * kt * OHMS * trnoise.conductance(control, OHMS) ** 2)
+    print(f"\ntrapped over kT/C: {follows:.5f} following the conductance, {fixed:.5f} in series")
+    assert follows == pytest.approx(1.0, abs=0.005)
+    assert fixed < 0.98
+
+
+def test_switch_line_carries_the_noise_gain():
+    line = trnoise.switch("cs", "a", "b", "p1", OHMS)[0]
+    slope, offset = (float(value) for value in
+                     line.split("sqrt(")[1].rstrip(")").replace("* V(p1)", "").split("+"))
+    for control in (0.0, 0.3, 1.0):
+        assert math.sqrt(slope * control + offset) == pytest.approx(trnoise.noise_gain(control, OHMS), rel=1e-6)
+
+
+@pytest.mark.parametrize("control", [-0.01, 1.01, float("nan")])
+def test_control_outside_its_levels_fails(control):
+    with pytest.raises(ValueError, match="control"):
+        trnoise.conductance(control, OHMS)
+
+
+def triangle_response(step, tau, points=40000):
+    """Response of an RC to a unit triangle of half-width `step`, exact, on a fine grid."""
+    times = np.linspace(-step, step + 30 * tau, points)
+    drive = np.interp(times, [-step, 0.0, step], [0.0, 1.0, 0.0])
+    response = np.zeros_like(times)
+    for index in range(1, len(times)):
+        width = times[index] - times[index - 1]
+        slope = (drive[index] - drive[index - 1]) / width
+        decay = math.exp(-width / tau)
+        response[index] = (drive[index] - slope * tau
+                           + (response[index - 1] - drive[index - 1] + slope * tau) * decay)
+    return times, response
+
+
+@pytest.mark.parametrize("step, tau", [(25e-12, 0.6e-9), (25e-12, 0.3e-9), (10e-12, 0.6e-9)])
+def test_step_factor_against_the_time_domain(step, tau):
+    # samples of variance s^2 at spacing NT, interpolated: the output's mean
+    # variance is (s^2 / NT) times the integral of g^2 for the triangle
+    # response g, and the white figure is s^2 NT / (2 tau)
+    times, response = triangle_response(step, tau)
+    kept = 2 * tau / step ** 2 * np.trapezoid(response ** 2, times)
+    assert trnoise.step_factor(step, tau) == pytest.approx(kept, rel=2e-4)
+
+
+def test_step_factor_by_hand():
+    # 1 - (7/15) NT / tau to first order, 0.999222 at 1 ps into 0.6 ns; at
+    # 25 ps the first order gives 0.98056, and the next term adds 0.0003
+    assert trnoise.step_factor(1e-12, 0.6e-9) == pytest.approx(1 - 7 / 15 / 600, abs=2e-6)
+    assert trnoise.step_factor(25e-12, 0.6e-9) == pytest.approx(0.98084, abs=1e-5)
+
+
+@pytest.mark.parametrize("step, tau", [(0.0, 1e-9), (25e-12, -1e-9), (float("nan"), 1e-9)])
+def test_step_factor_refuses_garbled_input(step, tau):
+    with pytest.raises(ValueError):
+        trnoise.step_factor(step, tau)
+
+
+def monitor_vectors(scale, samples=20000):
+    values = np.random.default_rng(9).normal(0.0, math.sqrt(scale * trnoise.monitor_expected()), samples)
+    return {"time": np.arange(samples) * 0.5e-9, f"v({trnoise.MONITOR_NODE})": values}
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_monitor_factor_reads_the_pools_scale(scale):
+    factor, half = trnoise.monitor_factor(monitor_vectors(scale), 0.0)
+    assert factor == pytest.approx(scale, rel=0.03)
+    assert half < 0.03
+
+
+def test_monitor_without_noise_or_vector_fails():
+    vectors = monitor_vectors(1.0)
+    vectors[f"v({trnoise.MONITOR_NODE})"][:] = 0.0
+    with pytest.raises(trnoise.BenchError, match="drew no noise"):
+        trnoise.monitor_factor(vectors, 0.0)
+    with pytest.raises(trnoise.BenchError, match="no v\\(mon\\)"):
+        trnoise.monitor_factor({"time": np.zeros(3)}, 0.0)
+
+
+def test_branch_time_constants_and_factors_by_hand():
+    # two 300 ohm switches on Cs, and one of 300 x 15/7 ohm on C2
+    taus = noise.time_constants(HAND, "new")
+    assert taus["Cs"] == pytest.approx(600e-12 * 1.0, rel=1e-9)
+    assert taus["C4"] == pytest.approx(600e-12, rel=1e-9)
+    assert taus["C2"] == pytest.approx(300e-12, rel=1e-9)
+
+    # the sampling phase keeps (1 x 0.9 + 8/15 x 0.8) kT/Cs
+    assert noise.sampling_phase(HAND, "new", {"Cs": 0.9, "C4": 0.8}) == pytest.approx(0.9 + 0.8 * 8 / 15)
+
+
+# ----------------------------------------------------------------------------
 # Raw files and intervals
 # ----------------------------------------------------------------------------
 

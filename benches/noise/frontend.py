@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # The switches and capacitors are the only noise sources. Each switch is
-# its on-resistance with a trnoise source in series, and the OTA is a
+# a conductance whose trnoise current follows it, and the OTA is a
 # single-pole VCVS with the DC gain and unity-gain frequency of the OTA's
 # schematic at tt. The VCVS stands in for the OTA in this study only.
 # Every reference is an ideal source at 0 V, because the network is
@@ -82,9 +82,10 @@ def deck(front_end, periods, seed, signal=0.0, quiet=False, ota=None, capacitors
         lines += sampled_branch("c5", parts["C5"][0], single["C5"], "0", quiet)
     lines += [f"Cf vg out {values['CF']:.6e}"]
     lines += ota_lines(ota)
+    lines += trnoise.monitor(quiet=quiet)
 
     second = "c4" if front_end == "new" else "c5"
-    saved = ["v(out)", "v(vg)", "v(csb)", "v(cst)", f"v({second}b)", f"v({second}t)"]
+    saved = ["v(out)", "v(vg)", "v(csb)", "v(cst)", f"v({second}b)", f"v({second}t)", f"v({trnoise.MONITOR_NODE})"]
     if front_end == "new":
         saved.append("v(c2b)")
     stop = (WARMUP + periods) * PERIOD
@@ -132,11 +133,16 @@ def samples(vectors, front_end, capacitors=None):
 
 
 def figures(vectors, front_end, capacitors=None):
-    """Input-referred figures of one run, in kT/Cs, each with its 95 % half-width."""
+    """Input-referred figures of one run, in kT/Cs, each with its 95 % half-width.
+
+    Every figure is divided by the monitor's factor of the same run, which
+    is returned as "monitor" with its own half-width.
+    """
     values = noise.checked(capacitors or noise.project_capacitors())
     rows = samples(vectors, front_end, values)
-    unit = noise.BOLTZMANN * noise.TEMPERATURE * values["Cs"]
-    ideal = noise.BOLTZMANN * noise.TEMPERATURE * rows["switched"]
+    scale, scale_half = trnoise.monitor_factor(vectors, WARMUP * PERIOD)
+    unit = noise.BOLTZMANN * noise.TEMPERATURE * values["Cs"] * scale
+    ideal = noise.BOLTZMANN * noise.TEMPERATURE * rows["switched"] * scale
 
     result = {}
     value, half = trnoise.variance(rows["sampling"])
@@ -147,6 +153,7 @@ def figures(vectors, front_end, capacitors=None):
     result["island"] = (value / unit, half / unit)
     value, half = trnoise.white_level(np.diff(rows["output"]) * values["CF"])
     result["output"] = (value / unit, half / unit)
+    result["monitor"] = (scale, scale_half)
     return result, len(rows["island"])
 
 
@@ -181,6 +188,9 @@ def main(argv=None):
 
     print(f"periods = {periods}")
     print(f"seed = {options.seed}")
+    scale, scale_half = result.pop("monitor")
+    print(f"monitor_factor = {scale:.5f}")
+    print(f"monitor_half = {scale_half:.5f}")
     for name, (value, half) in result.items():
         print(f"{name}_kt_cs = {value:.5f}")
         print(f"{name}_half_kt_cs = {half:.5f}")

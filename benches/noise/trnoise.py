@@ -22,6 +22,12 @@ BUILD = ROOT / "build" / "noise"
 STEP = 25e-12
 OFF_SIEMENS = 1e-12
 
+# periods of sinc^4 integrated one by one in step_factor
+STEP_PERIODS = 400
+
+# samples in a batch of the variance's interval
+BATCH = 50
+
 SPICEINIT = """\
 set ngbehavior=hsa
 set num_threads=1
@@ -43,17 +49,112 @@ def amplitude(ohms, step=STEP):
     return math.sqrt(2 * noise.BOLTZMANN * noise.TEMPERATURE * ohms / step)
 
 
+def step_factor(step, tau):
+    """Variance that a time constant tau keeps of trnoise's white noise at step NT.
+
+    trnoise interpolates its samples linearly, so its density falls as
+    sinc^4(f NT), and a first-order network keeps
+    (4 tau / NT) * integral over x > 0 of sinc^4(x) / (1 + (2 pi x tau / NT)^2),
+    about 1 - (7/15) NT / tau of the white variance kT / C.
+    """
+    if not (math.isfinite(step) and math.isfinite(tau)) or step <= 0 or tau <= 0:
+        raise ValueError(f"step {step!r} and tau {tau!r} must be finite and above zero")
+    import scipy.integrate
+
+    ratio = tau / step
+
+    def density(x):
+        return np.sinc(x) ** 4 / (1 + (2 * math.pi * x * ratio) ** 2)
+
+    # whole periods of the sinc, then the tail, which falls as x^-6
+    total = sum(scipy.integrate.quad(density, start, start + 1, limit=200)[0] for start in range(STEP_PERIODS))
+    tail = 1 / (math.pi ** 4 * (2 * math.pi * ratio) ** 2 * 5 * STEP_PERIODS ** 5) * 3 / 8
+    return 4 * ratio * (total + tail)
+
+
+def conductance(control, ohms):
+    """Conductance of a switch at a control level from 0 to 1 V, linear over the edge.
+
+    The controls are pulses from exactly 0 to 1 V, and the off conductance
+    keeps the square root of noise_gain real.
+    """
+    if not 0 <= control <= 1:
+        raise ValueError(f"control {control!r} V is outside 0 to 1 V")
+    return control / ohms + OFF_SIEMENS
+
+
+def noise_gain(control, ohms):
+    """Current per volt of the switch's noise node, so that the noise follows the conductance.
+
+    The node carries white noise of density 4 kT R at the on-resistance R,
+    and the current density 4 kT R gain^2 equals 4 kT G at every control.
+    """
+    return math.sqrt(conductance(control, ohms) / ohms)
+
+
 def switch(name, left, right, control, ohms, step=STEP, quiet=False):
-    """Switch with its on-resistance's trnoise source in series.
+    """Switch whose noise current follows its conductance, 4 kT G(t) at every instant.
 
     The conductance follows the 0 to 1 V control linearly over its edge.
     The ideal sw model stalls the timestep at every edge, and a smooth
-    conductance does not.
+    conductance does not. A noise source in series would hold its density
+    while the conductance falls, and leave less than kT/C on the capacitor
+    when the switch opens.
     """
-    middle = f"{name.lower()}_n"
-    level = 0.0 if quiet else amplitude(ohms, step)
-    return [f"B{name} {left} {middle} I = V({left},{middle}) * ({1 / ohms:.6e} * V({control}) + {OFF_SIEMENS:g})",
-            f"Vn{name} {middle} {right} dc 0 trnoise({level:.6e} {step:.6e} 0 0)"]
+    node = f"{name.lower()}_n"
+    middle = f"{name.lower()}_m"
+    current = f"V({left},{middle}) * ({1 / ohms:.6e} * V({control}) + {OFF_SIEMENS:g})"
+
+    # A zero-volt source in series keeps ngspice's sparse solver from
+    # finding a floating plate singular at the first clock edge.
+    lines = [f"Vm{name} {middle} {right} dc 0"]
+    if quiet:
+        return [f"B{name} {left} {middle} I = {current}"] + lines
+    level = amplitude(ohms, step)
+    return ([f"B{name} {left} {middle} I = {current} + V({node}) * sqrt({1 / ohms ** 2:.6e} * V({control}) "
+             f"+ {OFF_SIEMENS / ohms:.6e})"]
+            + lines + [f"Vn{name} {node} 0 dc 0 trnoise({level:.6e} {step:.6e} 0 0)"])
+
+
+# ----------------------------------------------------------------------------
+# Monitor of the trnoise pool
+# ----------------------------------------------------------------------------
+
+# ngspice 45 draws every trnoise source of a deck from one pool whose scale
+# wanders within a run, so every deck carries a monitor of known variance.
+MONITOR_OHM = 600.0
+MONITOR_FARADS = 1e-12
+MONITOR_NODE = "mon"
+
+
+def monitor(step=STEP, quiet=False):
+    """A trnoise source at the deck's step into a known resistor and capacitor."""
+    source = "dc 0" if quiet else f"dc 0 trnoise({amplitude(MONITOR_OHM, step):.6e} {step:.6e} 0 0)"
+    return [f"Vmon {MONITOR_NODE}_n 0 {source}",
+            f"Rmon {MONITOR_NODE}_n {MONITOR_NODE} {MONITOR_OHM:g} noisy=0",
+            f"Cmon {MONITOR_NODE} 0 {MONITOR_FARADS:g}"]
+
+
+def monitor_expected(step=STEP):
+    """Variance of the monitor's capacitor, kT/C less what the step's interpolation takes away."""
+    return (noise.BOLTZMANN * noise.TEMPERATURE / MONITOR_FARADS
+            * step_factor(step, MONITOR_OHM * MONITOR_FARADS))
+
+
+def monitor_factor(vectors, start, step=STEP, batch=BATCH):
+    """The pool's scale over a run: the monitor's variance after `start` over its expected one.
+
+    Returns the factor and its 95 % half-width.
+    """
+    name = f"v({MONITOR_NODE})"
+    if name not in vectors or "time" not in vectors:
+        raise BenchError(f"raw file has no {name} or no time vector")
+    kept = vectors[name][vectors["time"] >= start]
+    value, half = variance(kept, batch)
+    expected = monitor_expected(step)
+    if not value > 0:
+        raise BenchError(f"the monitor's variance is {value:g}, so the run drew no noise")
+    return value / expected, half / expected
 
 
 def run(folder, name, text):
@@ -138,7 +239,6 @@ def at(vectors, instants, tolerance=1e-12):
 # Variance and its interval
 # ----------------------------------------------------------------------------
 
-BATCH = 50
 
 
 def interval(terms, batch=BATCH):

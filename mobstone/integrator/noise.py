@@ -110,26 +110,35 @@ def shaped_fraction(osr=OSR):
     return 2 * osr / math.pi * (edge - math.sin(edge))
 
 
-def sampling_phase(capacitors, front_end):
-    """The figure of the reference: one kT/C of every unshaped capacitor, in kT/Cs."""
-    return sum(term.weight for term in terms(capacitors, front_end) if term.phase == "sampling")
+def sampling_phase(capacitors, front_end, factors=None):
+    """The figure of the reference: one kT/C of every unshaped capacitor, in kT/Cs.
+
+    factors is {capacitor: fraction of its kT/C that the noise sources
+    deliver}, 1 for white sources.
+    """
+    factors = factors or {}
+    return sum(term.weight * factors.get(term.capacitor, 1.0)
+               for term in terms(capacitors, front_end) if term.phase == "sampling")
 
 
-def in_band(capacitors, front_end, osr=OSR, integrating_share=None):
+def in_band(capacitors, front_end, osr=OSR, integrating_share=None, factors=None):
     """Input-referred in-band kT/C per sample over both phases, in kT/Cs of white noise.
 
     integrating_share is {capacitor: share of its kT/C left in the
-    integrating phase}, 1 for an ideal OTA.
+    integrating phase}, 1 for an ideal OTA, and factors scales each
+    capacitor's terms as in sampling_phase.
     """
     share = integrating_share or {}
+    factors = factors or {}
     total = 0.0
     for term in terms(capacitors, front_end):
+        factor = factors.get(term.capacitor, 1.0)
         if term.shaped:
-            total += term.weight * shaped_fraction(osr)
+            total += term.weight * factor * shaped_fraction(osr)
         elif term.phase == "integrating":
-            total += term.weight * share.get(term.capacitor, 1.0)
+            total += term.weight * factor * share.get(term.capacitor, 1.0)
         else:
-            total += term.weight
+            total += term.weight * factor
     return total
 
 
@@ -170,6 +179,13 @@ def switch_ohms(capacitors, front_end, switch=SWITCH_OHM):
         single = switch * values["Cs"] / farads
         ohms[name] = single if shaped else 2 * single
     return ohms
+
+
+def time_constants(capacitors, front_end, switch=SWITCH_OHM):
+    """Time constant of every branch on its own switches: {capacitor: seconds}."""
+    values = checked(capacitors)
+    ohms = switch_ohms(values, front_end, switch)
+    return {name: ohms[name] * farads for name, (farads, _) in branches(values, front_end).items()}
 
 
 def integrating_network(capacitors, front_end, ota, switch=SWITCH_OHM):
