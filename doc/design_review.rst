@@ -28,8 +28,8 @@ later change of the architecture gets the same review.
 The behavioural model, the noise study and the integrator on its schematic
 were then given, each with the plan and the requirements, to reviewers who
 ran programs of their own beside the project's. Findings 17 and 18 are
-theirs on the model. The later findings of that review are recorded as the
-work that covers them lands.
+theirs on the model, and 19 and 20 on the noise study. The later findings
+of that review are recorded as the work that covers them lands.
 
 2. Findings
 ===========
@@ -354,3 +354,44 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        within 3 dB of the textbook noise (2.2 and 2.1 dB at OSR 32 and 64)
        and within 2 dB of pydsm's floor (0.0 dB). Figures from
        ``make model`` on commit 44d5bfb.
+   * - 19
+     - Each switch of the noise benches had a noise source of fixed
+       amplitude in series with a conductance that ramps to zero over its
+       0.1 ns edge. Integrated through the edge, the charge trapped when
+       p1e opens carried 0.950 kT C instead of 1.000, and the p2 shares
+       came out 0.657 and 0.567 instead of 0.708 and 0.618, most of the new
+       front end's 14 % shortfall per sample (plan estimate).
+     - medium
+     - The switch noise is a current of density 4 kT G(t) that follows the
+       conductance.
+     - 7
+     - A deterministic test of one edge, and the study's transient figures
+       against the analysis.
+     - Covered by ``tests/test_noise.py``
+       (``test_switch_noise_follows_the_conductance_through_an_edge``:
+       1.000 of kT/C, against 0.899 for a source in series on 300 ohm and
+       1 pF) and by ``make noise`` on commit 9341a61, the run of the noise
+       datasheet's section 5: 2.580 +- 0.120 kT/Cs per sample against
+       2.620 for the new front end, and 3.346 +- 0.144 against 3.234 for
+       the standard one.
+   * - 20
+     - ngspice 45 seeds trnoise from its process id. Over 4 to 32 million
+       draws a deck's sources shared a variance factor of 0.954 to 1.006,
+       drifting from 0.99 to 0.90 inside one run, so the static check
+       against ``.noise`` gated CI on a fresh draw with a systematic offset
+       of -1.9 % and read 0.949 against its 0.95 floor in one CI run (plan
+       estimate).
+     - medium
+     - The gate runs a PWL twin carrying a fixed-seed Gaussian sequence at
+       the same step; every trnoise deck carries a monitor whose variance
+       normalises its figures, and the trnoise runs are scores.
+     - 7
+     - The twin's test against the exact response and ``.noise``, and the
+       monitor factors printed in the study.
+     - Covered by ``tests/test_noise_benches.py`` (the twin of the Cs
+       branch, seed 11, within 0.1 % of its exact response and 5 % of
+       ``.noise`` times the step factor; the trnoise run a printed score)
+       and by ``make noise`` on commit 9341a61 (monitor factors 0.969 and
+       0.964 in the front-end runs, 0.969 to 1.024 in the static runs).
+       Two 120 us static runs of the Cs branch before the monitor read
+       1.009 and 0.902. ``miss:noise_trnoise_seed`` stands.

@@ -39,7 +39,7 @@ C5         15            1.001 pF    standard
 All figures are per half, at 27 C (kT/Cs = 4.142e-9 V2, 64.4 uV rms), and
 input referred in units of kT/Cs. The analysis and SNR figures of sections
 2 and 3 are computed by ``noise.summary()`` and ``noise.snr_db()`` and were
-printed by the ``make noise`` run of section 5, on commit b95636c.
+printed by the ``make noise`` run of section 5, on commit 9341a61.
 
 2. Analysis
 ===========
@@ -139,14 +139,13 @@ largest stable input, ideal OTA      77.8             76.6
 0 dBFS of the model, ideal OTA       80.6             79.4
 ===================================  ===============  ===============
 
-The model's ideal loop reaches a DR of 71.6 dB at OSR 32, so its
-quantization floor lies near -71.6 dBFS, and its peak SNDR is about 77 dB
-at -5 dBFS (the model's datasheet). The kT/C floor of the new front end
-lies near -81 dBFS. The sum of the two powers lowers the DR by about
-0.5 dB and the peak SNR by about 3 dB, because at -5 dBFS the kT/C SNR
-(about 76 dB) is of the same order as the quantization SNR. This sum of
-the figures above was not simulated. The OTA's noise, left out here, adds
-to it.
+The model's ideal loop has a small-signal floor of -80.0 dBFS at OSR 32
+and a DR of 77.2 dB, with its peak SNDR of 77.2 dB at -5 dBFS (the model's
+datasheet, section 3). The kT/C floor of the new front end with the
+bench's OTA lies at -81.3 dBFS, of the same size. The sum of the two
+powers therefore lowers the DR by about 2.4 dB and the peak SNR by about
+3.5 dB. This sum of the figures above was not simulated. The OTA's noise,
+left out here, adds to it.
 
 4. Transient-noise benches
 ==========================
@@ -158,8 +157,15 @@ noise of the switches and capacitors, and the benches are not signed-off
 blocks.
 
 - Every switch is a conductance that follows its 0 to 1 V phase over the
-  0.1 ns edges, to 1/Ron when closed and 1e-12 S when open, with a trnoise
-  source in series. The Cs switches have Ron = 300 ohm, the tt figure of
+  0.1 ns edges, to 1/Ron when closed and 1e-12 S when open, with a noise
+  current in parallel whose density follows the conductance, 4 kT G(t) at
+  every instant. The current is a white noise voltage of density 4 kT Ron
+  on a node of its own, times sqrt(G(t) / Ron), so the noise dies with the
+  switch as it opens, as a physical switch's does. A source of fixed
+  density in series, as the benches had before, leaves 0.899 of kT/C on
+  1 pF when a 300 ohm switch opens over 0.1 ns, and the new switch leaves
+  1.000 (``tests/test_noise.py``, the variance equation integrated through
+  one edge). The Cs switches have Ron = 300 ohm, the tt figure of
   the plan's budget (the plan, section 5.3). The C4, C5 and C2 switches are
   scaled with their capacitors, so every branch has the time constant of
   Cs. C2's seven unit switches are one switch of 643 ohm, held closed,
@@ -173,30 +179,65 @@ blocks.
 - The clocks run at fs = 20 MHz. p1 and p2 are high for 23.8 ns with 1 ns
   between them, and p1e falls 0.5 ns before p1.
 
-Each trnoise source has the step 25 ps and the rms amplitude
-sqrt(2 kT Ron / 25 ps), which gives the one-sided density 4 kT Ron below
-20 GHz. The linear interpolation of trnoise rolls the density off as
-sinc^4, which takes about 2 % from a 0.6 ns branch and about 3 % from the
-single 0.3 ns switch of C2. ``benches/noise/static.py`` checks every
-branch in a static case against ``.noise`` of the same resistors and
-capacitor (integrated from 1 kHz to 10 THz), and the ``.noise`` figure
-against kT/C. The limit is 5 % between trnoise and ``.noise``.
+Each trnoise source has the step NT = 25 ps and the rms amplitude
+sqrt(2 kT Ron / NT), which gives the one-sided density 4 kT Ron below
+20 GHz. trnoise interpolates its samples linearly, so its density falls as
+sinc^4(f NT), and a first-order network of time constant tau keeps about
+1 - (7/15) NT / tau of the white variance (``trnoise.step_factor()``, an
+integral that the tests hold to the response of the RC to one triangle
+within 0.02 %). The table gives the factor of every branch on its own
+switches.
+
+=======================  ========  ========
+Branch                   tau, ns   Kept
+=======================  ========  ========
+Cs, C4 and C5            0.600     0.9809
+C2                       0.300     0.9623
+=======================  ========  ========
+
+The transient figures of section 5 are divided by the loss that these
+factors give the analysis, term by term. The integrating phase takes the
+factor of the sampling phase's time constant, which overstates its loss a
+little, because the p2 network is slower. A step of 10 ps would bring the
+losses to 0.8 % and 1.5 %, but a front-end run then costs 2.4 times as
+long (70 s against 29 s for 200 periods of the new front end, with the
+switches of before), so the study keeps 25 ps and corrects for it.
+
+ngspice 45 draws every trnoise source of a deck from one pool, seeded
+from the process number, whose scale wanders within a run and from run to
+run by several percent. Every deck therefore carries a monitor, a trnoise
+source at the same step into 600 ohm and 1 pF. Its variance over the run,
+over kT/C times its own step factor (0.9809), is the run's monitor factor,
+and every transient figure of the run is divided by it. The factor is
+printed beside the figures.
+
+``benches/noise/static.py`` checks every branch in a static case against
+``.noise`` of the same resistors and capacitor (integrated from 1 kHz to
+10 THz), and ``.noise`` against kT/C. The gate is a PWL twin of the
+trnoise deck. Its sources carry a Gaussian sequence drawn with a fixed
+seed at the same step and amplitude, which PWL interpolates as trnoise
+does. ngspice's run time grows with the square of a PWL table's length, so
+the twin holds 40 copies of the branch, 125 ns each, side by side, and its
+timestep is held to NT / 4. The twin must match the exact response of its
+sequence within 0.1 % (the rms of the difference, and the variance), and
+.noise times the step factor within 5 %. The trnoise run of the same
+branch is a score, never a gate: its variance over .noise times the step
+factor, divided by its monitor factor, printed with its 95 % interval.
 
 Each run has its own folder under ``build/noise/`` and its own
-``.spiceinit`` with ``set num_threads=1``. Each deck sets its seed with
-``set rndseed``, which trnoise does not follow (section 5). The seeds are
-listed in the table.
+``.spiceinit`` with ``set num_threads=1``. The twins' seeds fix their
+sequences. The trnoise decks set a seed with ``set rndseed``, which trnoise
+does not follow (section 5). The seeds are listed in the table.
 
 ========================  ======
 Run                       Seed
 ========================  ======
-static, Cs branch         11
-static, C4 branch         12
-static, C2 switch         13
+twin and score, Cs        11
+twin and score, C4        12
+twin and score, C2        13
 new front end             21
 standard front end        22
 test, seed repeat         7, 8
-test, short transient     31
 ========================  ======
 
 Every period is read at two instants, 0.4 ns before p1e falls and 0.4 ns
@@ -220,65 +261,69 @@ batches of 50 periods. The ``island`` figure must hold its interval within
 5. Results
 ==========
 
-``make noise`` was run on commit b95636c of the branch (5000 periods per
-front end, trnoise step 25 ps). Its printed output is kept in
-``doc/noise_run.txt``. The static check holds every branch within 5 % of
-``.noise``, and ``.noise`` within 0.1 % of kT/C. The table gives the ratios.
+``make noise`` was run on a clean clone of commit 9341a61 (5000 periods
+per front end, trnoise step 25 ps). Its printed output is kept in
+``doc/noise_run.txt``. The static check comes first. Every twin matches
+the exact response of its sequence within 8e-6 and ``.noise`` times its
+step factor within 3 %, and ``.noise`` lies within 0.02 % of kT/C. The
+trnoise runs of the same branches are one fresh draw each, so they are
+scores. The table gives each ratio to ``.noise`` times the step factor.
 
-================  ====  =======================
-Branch            Seed  trnoise over ``.noise``
-================  ====  =======================
-Cs, 2 x 300 ohm   11    0.962 (+- 0.021)
-C4, 2 x 563 ohm   12    0.960 (+- 0.023)
-C2, 643 ohm       13    0.957 (+- 0.018)
-================  ====  =======================
+=================  =====  ========  ==============  ========  ==============
+Branch             Seed   Twin      trnoise, as     Monitor   trnoise over
+                                    run                       its monitor
+=================  =====  ========  ==============  ========  ==============
+Cs, 2 x 300 ohm    11     0.9985    0.9852          1.0235    0.963 +- 0.023
+C4, 2 x 563 ohm    12     1.0090    0.9681          0.9691    0.999 +- 0.024
+C2, 643 ohm        13     0.9717    0.9814          0.9932    0.988 +- 0.020
+=================  =====  ========  ==============  ========  ==============
 
 Both front ends are compared in the next table, in kT/Cs per half with
-95 % intervals. The ratio is new over standard.
+95 % intervals. The transient rows are divided by their run's monitor
+factor (0.969 and 0.964) and by the step's loss of section 4. The rows
+"as run" are neither. The ratio is new over standard.
 
 ===============================  ================  ================  =======
 Figure                           New               Standard          Ratio
 ===============================  ================  ================  =======
 sampling phase, analysis         1.533             2.000             0.767
-sampling phase, transient        1.395 +- 0.068    1.843 +- 0.084    0.757
+sampling phase, transient        1.557 +- 0.066    2.025 +- 0.080    0.769
+sampling phase, as run           1.480             1.914             0.773
 p2 share, analysis               0.708             0.617
-p2 share, transient              0.638 +- 0.028    0.578 +- 0.028
+p2 share, transient              0.702 +- 0.033    0.601 +- 0.019
 per sample, ideal OTA            3.068             4.000             0.767
 per sample, analysis             2.620             3.234             0.810
-per sample, transient            2.254 +- 0.112    2.933 +- 0.134    0.769
-output density, transient        2.256 +- 0.170    2.895 +- 0.220    0.779
+per sample, transient            2.580 +- 0.120    3.346 +- 0.144    0.771
+per sample, as run               2.452             3.163             0.775
+output density, transient        2.582 +- 0.190    3.416 +- 0.218    0.756
 equal full scale, analysis       1.533             1.467             1.045
 ===============================  ================  ================  =======
 
-Both ``island`` intervals are within 5 % (4.97 % and 4.57 %). The
-sampling phase agrees with 1.533 and 2 kT/Cs within 10 % for both front
-ends (-9.0 % and -7.9 %). Per sample, the standard front end agrees with
-its analysis (-9.3 %), and the new front end does not (-14.0 %). That case
-is kept as a strict expected failure in ``tests/test_noise.py`` and stands
-as ``miss:noise_new_front_end_transient``. The analysis was not changed.
-
-Every transient figure lies below its analysis. Part of the gap is the
-roll-off of trnoise. A frequency-domain integral of the p2 network (a
-one-off script, not kept) gives the same shares as ``integrating_share()``
-(0.7080 and 0.6171) and 2.7 % and 3.0 % less under the sinc^4 density of
-trnoise, and the sampling branch loses 1.9 % the same way. With these
-losses the analysis would give 2.56 and 3.16 kT/Cs per sample, and the
-transient still lies 12 % and 7 % below. The static check itself reads
-2 % below that estimate. The rest of the gap is not explained, and no run
-with a shorter step was made.
+Both ``island`` intervals are within 5 % (4.7 % and 4.3 %). After the
+corrections, every transient figure agrees with its analysis within 4 %:
+the sampling phase by +1.6 % and +1.3 %, and a whole sample by -1.5 %
+(new) and +3.5 % (standard). The new front end's per-sample figure, 14 %
+low in the run of before, is now within the 10 % of the plan, and its test
+passes. The change came from the switch whose noise follows its
+conductance, which alone raised the figures as run by about 9 %, from the
+monitor (about 3 %) and from the step's loss (about 2 %). The analysis was
+not changed.
 
 The ``sampling`` and ``share`` figures are read 0.4 ns before their
 switches open, so they are the stationary variances of the charge, which
 correlate only about 0.46 with the charge that is trapped. The ``island``
 figure holds the trapped charges themselves.
 
-The seeds are set with ``set rndseed`` in every deck, and they do not fix
-the trnoise sequence. ngspice 45 fills the generator behind trnoise once
-at start-up, seeded from the process number, and neither ``set rndseed``
-(in the deck or in ``.spiceinit``), ``option seed`` nor ``setseed``
-reaches it, while ``sgauss()`` repeats. The runs above are therefore one
-draw each and cannot be repeated exactly. The test of the seed is kept as
-a strict expected failure (``miss:noise_trnoise_seed``).
+The trnoise seeds are set with ``set rndseed`` in every deck, and they do
+not fix the trnoise sequence. ngspice 45 fills the generator behind
+trnoise once at start-up, seeded from the process number, and neither
+``set rndseed`` (in the deck or in ``.spiceinit``), ``option seed`` nor
+``setseed`` reaches it, while ``sgauss()`` repeats. The pool's scale also
+wanders. Two 120 us static runs of the Cs branch, without the monitor,
+read 1.009 and 0.902 of ``.noise`` times the step factor. The trnoise runs
+above are therefore one draw each, cannot be repeated exactly, and gate
+nothing. The test of the seed is kept as a strict expected failure
+(``miss:noise_trnoise_seed``).
 
 6. Tests and what was not run
 =============================
@@ -287,14 +332,19 @@ a strict expected failure (``miss:noise_trnoise_seed``).
 Cs = 1 pF, CF = 2 pF and Cu = Cs/15, fails a missing, zero, negative or
 non-numeric capacitor, holds the agreement limits just inside and just
 past 5 % and 10 %, and fails a missing, short, garbled or non-finite raw
-file. It also holds the recorded run of section 5 to its limits.
-``tests/test_noise_benches.py`` runs the static check of the Cs branch
-(12 us, within 5 % of ``.noise``), repeats a trnoise run with the same
-seed (a strict expected failure), and runs 100 periods of the new front
-end with 2 mV on Cs. Its output must step up by Cs/CF of the input within
-2 %, and its noise must lie between 0.6 and 1.6 times the analysis.
-The two files ran in 52 s on the worktree (39 passed, 2 expected
-failures).
+file. It integrates the variance of a capacitor through one opening edge
+of its switch, holds the step factor to the response of the RC to one
+triangle, reads the monitor's factor from a known variance and fails a
+monitor without noise or without its vector. It also holds the recorded
+run of section 5 to its limits. ``tests/test_noise_benches.py`` runs the
+PWL twin of the Cs branch (the gate, with a fixed seed), the trnoise run
+of the same branch for 12 us (a printed score), repeats a trnoise run with
+the same seed (a strict expected failure), and runs 100 periods of the new
+front end without noise and with 2 mV on Cs, whose output must step up by
+Cs/CF of the input within 2 %. The twin's checking code is held just
+inside and just past each of its limits, and fails missing or garbled
+figures, sequences and raw files. No test that gates CI draws from
+trnoise.
 
 The study was run at tt and 27 C only. It leaves out the OTA's noise,
 reference and supply noise, clock jitter, the switches' charge injection,

@@ -352,8 +352,11 @@ def test_recorded_standard_front_end_against_the_analysis():
     assert study.within(value, noise.summary()["standard"]["bench_ota"], 0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="make noise on b95636c: new front end 2.254 +- 0.112 kT/Cs per sample "
-                                      "against 2.620 by analysis, 14 % low (miss:noise_new_front_end_transient)")
 def test_recorded_new_front_end_against_the_analysis():
     value, _ = recorded("per sample, transient")[0]
     assert study.within(value, noise.summary()["new"]["bench_ota"], 0.10)
+
+
+def test_recorded_run_names_its_monitor():
+    for value, half in recorded("monitor factor"):
+        assert 0.8 < value < 1.2 and half is not None
