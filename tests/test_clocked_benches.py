@@ -212,6 +212,8 @@ def test_registers_start_at_the_first_sample(tmp_path):
     drive, _ = harness.clocked(VDD, [harness.Sample(code=(1, 1, 1, 0, 0, 0, 0), carry=1), harness.Sample()])
     levels = (("d1", "1.8"), ("d2", "1.8"), ("d3", "1.8"), ("d4", "0"), ("d5", "0"), ("d6", "0"),
               ("d7", "0"), ("cup", "1.8"), ("cdn", "0"))
+    # the presence register holds one with either carry
+    levels += (("s", "1.8"),)
     expected = [f"{kind} v(xdut.xr{line}_m)={value}" for line, value in levels for kind in (".nodeset", ".ic")]
     assert harness.registers(path, drive, clocked=True) == expected
 
@@ -219,7 +221,13 @@ def test_registers_start_at_the_first_sample(tmp_path):
     assert harness.registers(path, still) == [f".nodeset v(xdut.xr{line}_m)={value}" for line, value in levels]
 
 
-@pytest.mark.parametrize("instance", ["xrd4", "xrcdn"])
+@pytest.mark.parametrize("carry, level", [(1, "1.8"), (-1, "1.8"), (0, "0")])
+def test_presence_register_follows_either_carry(tmp_path, carry, level):
+    lines = harness.registers(flattened(tmp_path), harness.held(VDD, carry=carry))
+    assert f".nodeset v(xdut.xrs_m)={level}" in lines
+
+
+@pytest.mark.parametrize("instance", ["xrd4", "xrcdn", "xrs"])
 def test_registers_without_a_master_node_fail(tmp_path, instance):
     path = flattened(tmp_path, instance)
     with pytest.raises(harness.BenchError, match=f"no master node {instance}_m"):
@@ -355,6 +363,75 @@ def test_too_few_points_fail():
         settling.settle_time(rows, 15e-9, 25e-9)
 
 
+@pytest.mark.parametrize("factor, inside", [(1.01, True), (0.99, False)])
+def test_band_against_a_packet_just_past(factor, inside):
+    # a 0.1 V step with a bump of 1 mV at 18 ns: 0.1 % of a 1 V packet
+    # holds it just inside or just outside
+    at = START + 18e-9
+    rows = exponential(1e-9, 0.1, (at, 1e-3))
+    settled, _, _ = settling.settle_time(rows, START, STOP, reference=factor)
+    if inside:
+        assert settled < 10e-9
+    else:
+        assert at - START <= settled <= at - START + GRID
+
+
+@pytest.mark.parametrize("reference", [0.0, -1.0, float("nan")])
+def test_band_against_no_packet_fails(reference):
+    with pytest.raises(harness.BenchError, match="no size"):
+        settling.settle_time(exponential(1e-9, 0.4), START, STOP, reference=reference)
+
+
+def test_kick_is_the_largest_move_in_both_directions():
+    # columns: time, vout, vgp, vgn; the differential virtual ground ends at
+    # 0.01 V and moves to 0.05 V and to -0.08 V on the way
+    rows = [[0.0, 0, 0.30, 0.30], [1e-9, 0, 0.35, 0.30], [2e-9, 0, 0.22, 0.30], [3e-9, 0, 0.31, 0.30],
+            [4e-9, 0, 0.31, 0.30]]
+    assert settling.kick(rows, 0.0, 4.5e-9) == pytest.approx(0.09)
+    flipped = [[time, out, minus, plus] for time, out, plus, minus in rows]
+    assert settling.kick(flipped, 0.0, 4.5e-9) == pytest.approx(0.09)
+    with pytest.raises(harness.BenchError, match="no points"):
+        settling.kick(rows, 1.2e-9, 1.3e-9)
+
+
+def test_model_wraps_cover_both_carries():
+    found, missing = settling.wraps()
+    assert {wrap.carry for wrap in found} == {-1, 1}
+    assert len({wrap.name for wrap in found}) == len(found)
+    for wrap in found:
+        # the accumulator wraps, so the count jumps against the carry
+        step = sum(wrap.code) - sum(wrap.before) + loop.CARRY_WEIGHT * wrap.carry
+        assert -loop.OFFSET <= step <= loop.ELEMENTS - loop.OFFSET
+        assert wrap.carry * (sum(wrap.code) - sum(wrap.before)) < 0
+        assert wrap.packet == loop.CARRY_WEIGHT
+        nearest = min(settling.WRAP_INPUTS, key=lambda target: abs(target - wrap.input))
+        assert abs(wrap.input - nearest) <= settling.WRAP_WITHIN
+    # at the top of the sine the accumulator only climbs, at the bottom it only falls
+    assert (2.8, -1) in missing and (-2.8, 1) in missing
+
+
+def test_wrap_runs_after_a_reset_that_sets_its_code():
+    wrap = settling.wraps()[0][0]
+    reset, step = wrap.samples
+    assert reset.reset and reset.code == wrap.before and reset.carry == 0
+    assert step.code == wrap.code and step.carry == wrap.carry
+    assert step.differential == pytest.approx(wrap.input * settling.VOLTS_PER_STEP)
+    assert step.hold == settling.WRAP_HOLD
+
+
+def test_budget_adds_the_wiring_of_the_plan():
+    lines = settling.budget_lines()
+    values = {line.split()[1]: (line.split()[2], float(line.split()[3])) for line in lines[1:]}
+    assert values == {"vgp": ("0", 60e-15), "vgn": ("0", 60e-15), "outp": ("0", 100e-15),
+                      "outn": ("0", 100e-15)}
+
+
+@pytest.mark.parametrize("argv", [["--budgets"], ["--budget", "--budget"], ["extra"]])
+def test_settling_refuses_unknown_arguments(argv, capsys):
+    assert settling.main(argv) == 1
+    assert "unknown arguments" in capsys.readouterr().err
+
+
 # ----------------------------------------------------------------------------
 # DAC1 units
 # ----------------------------------------------------------------------------
@@ -479,6 +556,21 @@ def test_operation_follows_the_model(samples, amplitude, tone):
         count = ones
 
 
+def test_phase_drive_by_hand(tmp_path):
+    # a pulse of 0 to 1.8 V at 20 MHz into 100 fF takes 100 fF x 1.8 V
+    # each rising edge and returns it on the falling one, so a driver on
+    # vdd supplies 100e-15 x 1.8 x 20e6 = 3.6 uA. The 0.1 ns edge on the
+    # bench's 0.1 ns step reads about 3 % high.
+    sources = [f"V{phase} {phase} 0 pulse(0 1.8 1n 0.1n 0.1n 23.8n 50n)" for phase in current.PHASES]
+    loads = [f"C{phase} {phase} 0 {farads:g}" for phase, farads in zip(current.PHASES, (100e-15, 0.0001e-15,
+                                                                                         0.0001e-15))]
+    lines = current.control(50e-9, 550e-9)
+    lines[lines.index(next(line for line in lines if line.startswith("meas tran supply")))] = "let supply = 0"
+    harness.simulate(tmp_path, "drive", harness.deck("phase drive", sources + loads, lines))
+    values = harness.read_values(tmp_path / "supply.txt")
+    assert values["phases"] == pytest.approx(3.6e-6, rel=0.05)
+
+
 def test_operation_carries_both_ways():
     carries = {sample.carry for sample in current.operation(32)}
     assert carries == {-1, 0, 1}
@@ -512,4 +604,5 @@ def test_held_run_pulls_each_master_to_its_level(tmp_path):
     text = path.read_text()
     assert "rpull_d1 xrd1_m vdd 1000" in text
     assert "rpull_cup xrcup_m vss 1000" in text
+    assert "rpull_present xrs_m vss 1000" in text
     assert text.index("rpull_d1") < text.lower().rindex(".ends")

@@ -122,10 +122,12 @@ def test_registers_clock_on_p2(netlist):
     text = netlist.read_text()
     registers = re.findall(r"^(xr\w+) vdd vss (\w+) (\w+) (\w+) (\w+) dffr$", text, re.MULTILINE)
     found = {name: (data, clock, clear) for name, data, clock, clear, _ in registers}
-    assert sorted(found) == sorted([f"xrd{line}" for line in range(1, 8)] + ["xrcup", "xrcdn"])
+    assert sorted(found) == sorted([f"xrd{line}" for line in range(1, 8)] + ["xrcup", "xrcdn", "xrs"])
     assert {clock for _, clock, _ in found.values()} == {"p2"}
-    assert found["xrcup"][2] == found["xrcdn"][2] == "p1"
+    assert found["xrcup"][2] == found["xrcdn"][2] == found["xrs"][2] == "p1"
     assert {found[f"xrd{line}"][2] for line in range(1, 8)} == {"vss"}
+    # the carry's presence, decoded ahead of its register
+    assert found["xrs"][0] == "cp"
 
 
 # ----------------------------------------------------------------------------
@@ -189,10 +191,31 @@ def test_held_output_ignores_code_in_p1(runs):
         assert abs(figures["p1_code_move_mv"] - figures["p1_quiet_move_mv"]) < 0.5, corner
 
 
+def own_step_times(figures):
+    return {name: value for name, value in figures.items()
+            if name.startswith("settle_") and name.endswith("_ns") and not name.endswith("_packet_ns")
+            and name != "settle_ns"}
+
+
 def test_first_sample_after_reset_settles_like_any_other(runs):
     figures = runs["tt"]
     assert figures["settle_first_ns"] == pytest.approx(figures["settle_later_ns"], rel=0.1)
-    assert figures["settle_ns"] == max(figures[f"settle_{name}_ns"] for name in ("first", "wrap", "later"))
+    times = own_step_times(figures)
+    assert {"settle_first_ns", "settle_wrap_ns", "settle_later_ns"} < set(times)
+    assert figures["settle_ns"] == max(times.values())
+
+
+def test_model_wraps_by_hand(runs):
+    # each wrap moves the output by (x - y) steps of 2 Cu (vrefp - vrefn) / CF,
+    # with y the count change plus 8 c, and its largest packet is C4's
+    figures = runs["tt"]
+    found, _ = settling.wraps()
+    for wrap in found:
+        y = sum(wrap.code) - sum(wrap.before) + 8 * wrap.carry
+        hand = (wrap.input - y) * UNIT_MV
+        assert figures[f"step_{wrap.name}_mv"] == pytest.approx(hand, rel=0.02, abs=0.2), wrap.name
+        assert figures[f"packet_{wrap.name}_mv"] == pytest.approx(8 * UNIT_MV, rel=1e-6)
+        assert figures[f"settle_{wrap.name}_packet_ns"] <= figures[f"settle_{wrap.name}_ns"] + 0.05
 
 
 def test_first_sample_after_reset_settles_like_any_other_at_ss_cold(runs):

@@ -41,13 +41,22 @@ def operation(samples=RUN_IN + AVERAGE, amplitude=settling.STABLE_STEPS, tone=TO
     return found
 
 
+# Phases whose sources charge the block's gates. A driver on vdd would
+# supply each rising edge's charge and return none of it.
+PHASES = ("p1", "p1e", "p2")
+
+
 def control(start, stop):
+    delivered = " + ".join(f"(abs(i(v{phase})) - i(v{phase})) / 2" for phase in PHASES)
     return [
         "set numdgt=10",
         f"tran {TRAN_STEP:g} {stop:.9g} 0 {TRAN_STEP:g}",
         f"meas tran supply avg i(vdd) from={start:.9g} to={stop:.9g}",
+        f"let delivered = {delivered}",
+        f"meas tran phases avg delivered from={start:.9g} to={stop:.9g}",
         "let idd = -supply",
         "echo \"idd $&idd\" > supply.txt",
+        "echo \"phases $&phases\" >> supply.txt",
     ]
 
 
@@ -64,9 +73,11 @@ def current(run):
     harness.simulate(run.folder, "current", harness.deck(f"supply current, corner {run.corner}", lines,
                                                          control(start, stop)))
     supply = harness.read_values(run.folder / "supply.txt")
-    if "idd" not in supply:
+    if "idd" not in supply or "phases" not in supply:
         return {}
-    return {"idd_ma": supply["idd"] * 1e3}
+    return {"idd_ma": supply["idd"] * 1e3,
+            "phase_drive_ua": supply["phases"] * 1e6,
+            "idd_with_drive_ma": (supply["idd"] + supply["phases"]) * 1e3}
 
 
 if __name__ == "__main__":

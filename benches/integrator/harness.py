@@ -252,11 +252,12 @@ def registers(path, drive, clocked=False):
     lowered = text.lower()
     lines = []
     pulls = []
-    for line in (*CODE, "cup", "cdn"):
-        node = f"xr{line}_m"
+    present = max(initial(drive["cup"]), initial(drive["cdn"]))
+    masters = [(f"xr{line}_m", initial(drive[line]), line) for line in (*CODE, "cup", "cdn")]
+    masters.append(("xrs_m", present, "present"))
+    for node, level, line in masters:
         if f" {node} " not in lowered:
             raise BenchError(f"{path.name}: no master node {node}")
-        level = initial(drive[line])
         lines.append(f".nodeset v(xdut.{node})={level:g}")
         if clocked:
             lines.append(f".ic v(xdut.{node})={level:g}")

@@ -179,8 +179,6 @@ def integrator():
         parts.append(Part("dffr.sym", f"xrc{carry}", {"vdd": "vdd", "vss": "vss", "d": f"c{carry}",
                                                       "ck": "p2", "r": "p1", "q": f"q{carry}"}))
 
-    # Both directions and the C4 bottoms start from one inverter on each
-    # carry register, the same load as a code register sees.
     parts = sheet.section("Carry enables")
     parts += inverter("IUB", "qup", "qupb", "logic")
     parts += inverter("IDB", "qdn", "qdnb", "logic")
@@ -188,8 +186,19 @@ def integrator():
     parts += inverter("IUP", "enup", "enupb", "carry")
     parts += nor("NDN", "p2b", "qdnb", "endn", "carry")
     parts += inverter("IDN", "endn", "endnb", "carry")
-    parts += nand("NSW", "qupb", "qdnb", "swap", "carry")
-    parts += inverter("ISW", "swap", "swapb", "driver")
+
+    # C4's bottoms move on a line of their own, a register of the carry's
+    # presence and three inverters like a code line, scaled up to C4's eight
+    # units, so that C4's packet of a wrap arrives with DAC1's. The
+    # presence is decoded in p1, ahead of the register.
+    parts = sheet.section("Carry present, registered like a code line")
+    parts += nor("NCP", "cup", "cdn", "cpb", "logic")
+    parts += inverter("ICP", "cpb", "cp", "logic")
+    parts.append(Part("dffr.sym", "xrs", {"vdd": "vdd", "vss": "vss", "d": "cp", "ck": "p2",
+                                          "r": "p1", "q": "qs"}))
+    parts += inverter("IQS", "qs", "qsi", "carry_first")
+    parts += inverter("BQS", "qsi", "qsd", "carry_line")
+    parts += inverter("CQS", "qsd", "qsb", "carry_line")
 
     # Half p drives outp from vgn, half n drives outn from vgp
     parts = sheet.section("Input sampling, bottom plate")
@@ -229,17 +238,18 @@ def integrator():
             parts += switch(f"SD{index}{half}H", bottom, high, registered, inverse, f"unit_{REFERENCE[high]}")
             parts += switch(f"SD{index}{half}L", bottom, low, inverse, registered, f"unit_{REFERENCE[low]}")
 
-    # C4: C4R swings up and C4F down when a carry is present. S1 and S2 route
-    # them straight for +1, S3 and S4 crossed for -1. The bottom switches
-    # are eight unit switches wide, so the C4 packet arrives with the DAC1
-    # packets of a wrap and the two largely cancel on the virtual ground.
+    # C4: C4R swings up and C4F down when a carry is present, like the half
+    # p and half n units of a code line. S1 and S2 route them straight for
+    # +1, S3 and S4 crossed for -1.
     parts = sheet.section("C4 and S1 to S4, signed carry")
-    for name, rest, moved in (("R", "vrefn", "vrefp"), ("F", "vrefp", "vrefn")):
-        top, bottom = f"t4{name.lower()}", f"b4{name.lower()}"
-        parts.append(capacitor(f"XC4{name}", top, bottom, units["C4"], side))
+    for name in ("R", "F"):
+        top = f"t4{name.lower()}"
+        parts.append(capacitor(f"XC4{name}", top, f"b4{name.lower()}", units["C4"], side))
         parts += switch(f"ST4{name}", top, "vcmi", "p1e", "p1eb", "top")
-        parts += switch(f"SB4{name}R", bottom, rest, "swapb", "swap", f"carry_{REFERENCE[rest]}")
-        parts += switch(f"SB4{name}M", bottom, moved, "swap", "swapb", f"carry_{REFERENCE[moved]}")
+    for name, high, low in (("R", "vrefp", "vrefn"), ("F", "vrefn", "vrefp")):
+        bottom = f"b4{name.lower()}"
+        parts += switch(f"SB4{name}H", bottom, high, "qsd", "qsb", f"carry_{REFERENCE[high]}")
+        parts += switch(f"SB4{name}L", bottom, low, "qsb", "qsd", f"carry_{REFERENCE[low]}")
     parts += switch("S1", "t4r", "vgn", "enup", "enupb", "carry")
     parts += switch("S2", "t4f", "vgp", "enup", "enupb", "carry")
     parts += switch("S3", "t4r", "vgp", "endn", "endnb", "carry")

@@ -1,4 +1,4 @@
-* registers.spice   code and carry registers over a two-device flip-flop
+* registers.spice   code, carry and presence registers over a two-device flip-flop
 .subckt integrator vdd vss d1 d2 d3 d4 d5 d6 d7 cup cdn p1 p2
 xrd1  vdd vss d1  p2 vss qd1 dffr
 xrd2  vdd vss d2  p2 vss qd2 dffr
@@ -9,6 +9,7 @@ xrd6  vdd vss d6  p2 vss qd6 dffr
 xrd7  vdd vss d7  p2 vss qd7 dffr
 xrcup vdd vss cup p2 p1  qup dffr
 xrcdn vdd vss cdn p2 p1  qdn dffr
+xrs   vdd vss cp  p2 p1  qs  dffr
 .ends
 
 .subckt dffr vdd vss d ck r q
