@@ -28,8 +28,10 @@ later change of the architecture gets the same review.
 The behavioural model, the noise study and the integrator on its schematic
 were then given, each with the plan and the requirements, to reviewers who
 ran programs of their own beside the project's. Findings 17 and 18 are
-theirs on the model, and 19 and 20 on the noise study. The later findings
-of that review are recorded as the work that covers them lands.
+theirs on the model, 19 and 20 on the noise study, and 21 to 23 on the
+integrator's schematic. A fourth reviewer took the layout plan of the
+plan's section 8, and finding 24 is the first of that review. The later
+findings are recorded as the work that covers them lands.
 
 2. Findings
 ===========
@@ -395,3 +397,71 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        0.964 in the front-end runs, 0.969 to 1.024 in the static runs).
        Two 120 us static runs of the Cs branch before the monitor read
        1.009 and 0.902. ``miss:noise_trnoise_seed`` stands.
+   * - 21
+     - A wrap that the model produces at an input of 0.84 steps (code 7 to
+       0, carry +1) has a net step of -8.43 mV, but its DAC1 and C4
+       packets kick the virtual grounds by about 300 mV differential at
+       ss and 125 C. The residue of the kick does not shrink with the net
+       step, so the wrap needed 21.42 ns to reach 0.1 % of its own step
+       (plan estimate).
+     - medium
+     - The bench measures every wrap that the loop makes, both carries,
+       against its own step and against its largest packet, and the
+       design aligns DAC1's and C4's packets so that the kick shrinks to
+       about one unit.
+     - 6
+     - The settling bench's wrap table and its kick figure.
+     - Covered by the settling bench on commit 86c44e5 (the integrator's
+       datasheet, section 4.1): eight wraps of the model, the worst 18.2 ns
+       against its own step at ss_hot (input 0.86 steps, -7.5 mV), within
+       20 ns. C4's bottoms now move on a registered line of their own, and
+       the seven-unit wrap's kick at ss_hot fell from 283 mV to 111 mV.
+       It does not reach one unit (about 25 mV); the datasheet's section
+       7.1 gives the tries and the cause.
+   * - 22
+     - The bench's ideal p1, p1e and p2 sources charge the block's switch
+       gates and inverters, 16.1 uA at tt and 15.3 uA at ss and 125 C,
+       which vdd does not see (plan estimate).
+     - low
+     - The current bench prints the phase drive as its own figure, and the
+       datasheet gives the current with and without it.
+     - 6
+     - The current bench.
+     - Covered by the current bench on commit 86c44e5: 9.1 to 10.8 uA over
+       the corners, 0.921 mA with the drive at ff_hot against 0.910 mA
+       without. The bench counts the charge of the rising edges only, as a
+       driver on vdd would supply it, and a test holds it to 100 fF at
+       20 MHz within 5 %.
+   * - 23
+     - The wrap at ss and 125 C settles in 18.4 ns on the schematic; with
+       +50 fF on each virtual ground and +100 fF on each output it takes
+       19.3 ns, and with +100 fF and +150 fF 19.97 ns (plan estimate).
+     - high
+     - Before the layout, the wrap kick is made small and a pre-layout form
+       of the settling bench carries the wiring budget (section 8.2), with
+       a stretch row of 16 ns.
+     - 6, 8.2
+     - The stretch row ``settling_budget``, then the binding row on the
+       extracted netlist.
+     - Covered by ``settling_budget`` on commit 86c44e5: 19.3 ns at ss_hot
+       with 60 fF and 100 fF, within 20 ns and over the stretch row's
+       16 ns (missed at ss_hot and tt_hot). The binding row on the
+       extracted netlist waits for the layout.
+   * - 24
+     - The plan spread the units that touch each virtual ground over one
+       interleaved array. Drawn with the array generator of the time and
+       extracted, vgn carried 580 fF, 213 fF of it to vgp, and outp 545 fF;
+       the plan's own budgets already moved the wrap at ss and 125 C from
+       18.0 to 19.37 ns (plan estimate).
+     - high
+     - Only the DAC1 units are interleaved; each half's CF, Cs and C4 sit as
+       a block on their own side with a short met5 spine to the pair;
+       grounded buses separate the halves; the budget covers the whole
+       node, and the array is extracted alone and its values tried on the
+       settling bench before assembly.
+     - 8.1, 8.2
+     - The settling bench with the array's extracted values at ss_hot, the
+       wiring table of the datasheet, and the settling row on the extracted
+       block.
+     - Step 6, layout. Not covered yet; the budget form of finding 23
+       carries the whole-node budget of the fix.

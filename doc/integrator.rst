@@ -84,11 +84,14 @@ the edge that starts the integration, and a code that changes in p1 does
 not reach the virtual grounds, whose DAC1 plates are always connected. The
 carry registers clear asynchronously while p1 is high, so the enables of
 S1 to S4 (p2 and the registered carry) never see the previous carry at the
-p2 edge. C4's bottoms follow the registered carry and return in p1, after
-its tops have left the virtual grounds. Three inverters follow each code
-register and the carry logic is as deep, and the switches to vrefp are
-pfet-heavy and those to vrefn nfet-heavy, so that DAC1 and C4 deliver
-their packets of a wrap together.
+p2 edge. C4's bottoms move on a line of their own, built like a code line.
+The carry's presence (``cup`` or ``cdn``) is decoded in p1 and registered
+on the p2 edge by a tenth flip-flop, which also clears in p1, and three
+inverters follow it, scaled to C4's eight units, to C4's bottom switches.
+The bottoms therefore move with DAC1's and return in p1, after C4's tops
+have left the virtual grounds. The switches to vrefp are pfet-heavy and
+those to vrefn nfet-heavy, so that a bottom plate rises about as fast as it
+falls.
 
 2. OTA
 ======
@@ -232,7 +235,7 @@ sits lowest at ss_cold, at 1.504 V (0.296 V across XPT).
 ``benches/integrator/`` on the integrator's xschem netlist at every corner,
 and the DAC unit bench also over 20 mismatch samples at tt. The table
 gives each row at the seven corners, from ``signoff run
-signoff/integrator.toml`` on a clean clone of commit cc8e5be. The extracted items stay open until the integrator
+signoff/integrator.toml`` on a clean clone of commit 86c44e5. The extracted items stay open until the integrator
 is laid out. A swing of 1.6 V is the end of the bench's range, so there it
 is a lower bound.
 
@@ -241,15 +244,18 @@ is a lower bound.
    :end-before: .. _integrator-sample-table:
 
 Every row is met on the schematic at every corner. The settling row is
-set by the wrap step at ss_hot, 18.0 ns against 20 ns (section 4.1). The
-supply current is 0.905 mA at its worst corner (ff_hot), within the 1.0 mA
-limit and over the plan's budget of 0.75 mA, because the tail was raised
-to 400 uA for the settling. Against the project's goals for the worst
-corner on the schematic (66 dB, 65 degrees, 1.4 Vpp and 0.7 mA), the gain,
-phase margin and swing keep their margins and the current misses its
-goal. The DAC1 rows hold with a wide margin: 0.129 % at the worst of the
-20 samples against 0.25 %, and a systematic error of at most 0.0023 %
-without mismatch against 0.05 %.
+set by a wrap of the behavioural model at ss_hot (input 0.86 steps, a net
+step of -7.5 mV), 18.2 ns against 20 ns (section 4.1). The supply current
+is 0.910 mA at its worst corner (ff_hot), within the 1.0 mA limit with
+9 % to spare, and 0.921 mA with the phase drive (section 4.1). It is over
+the plan's budget of 0.75 mA, because the tail was raised to 400 uA for
+the settling. Against the project's goals for the worst corner on the
+schematic (66 dB, 65 degrees, 1.4 Vpp and 0.7 mA), the gain, phase margin
+and swing keep their margins and the current misses its goal. The DAC1
+rows hold with a wide margin against 0.25 % over the 20 samples, and
+against 0.05 % without mismatch. The stretch row ``settling_budget``, the
+settling bench with the layout plan's wiring budget, misses its 16 ns at
+ss_hot (19.3 ns) and tt_hot (17.4 ns).
 
 4.1 Settling
 ------------
@@ -257,28 +263,117 @@ without mismatch against 0.05 %.
 The settling bench runs the block with its clocks from reset. The first
 sample after reset release takes the largest stable input of the
 behavioural model (2.90 DAC steps, 0.309 V peak differential), a later
-sample takes the wrap (the code falls from seven units to none with a +1
+sample takes a wrap (the code falls from seven units to none with a +1
 carry, a net step of -1 unit), and a third repeats the first step later in
 the run. Each of the three is integrated in a p2 held ten times longer, so
-the bench reads the final value in the same run. The plot gives the run at
-the slowest corner.
+the bench reads the final value in the same run.
+
+The wraps that the loop makes follow. The behavioural model runs a slow
+sine (five periods in 4096 samples) at the largest stable input, and for
+each input of 0, +-0.84 and +-2.8 steps and each carry sign the bench
+takes the model's wrap whose input lies nearest, within half a step. At
++2.8 steps the accumulator only climbs and at -2.8 steps it only falls, so
+those two pairs have no wrap, and the eight wraps of the table remain.
+Each wrap follows one period that sets the code ahead of it, without
+input, and runs with its own code, carry and input in a p2 held three
+times longer. The output is not reset between them, so each wrap starts
+from the level that the steps before it left, -0.20 to -0.37 V
+differential at ss_hot. A hold of
+six times gave the same settling time at ss_hot within 0.02 ns. Each is
+measured against its own step and against its largest charge packet
+(C4's eight units, 426.7 mV at the output), and ``settle_ns`` is the worst
+of every step against its own size. The table gives the wraps at tt and
+ss_hot from ``signoff run signoff/integrator.toml`` on a clean clone of
+commit 86c44e5.
+
+==================  ======  =====  =========  ================  ================  ============
+Wrap                Input,  Carry  Step, mV   Own step, ns      Packet, ns        Kick, mV
+                    steps                     tt / ss_hot       tt / ss_hot       tt / ss_hot
+==================  ======  =====  =========  ================  ================  ============
+up, 0.39            0.39    +1     -32.2      12.6 / 17.3       8.7 / 11.5        159 / 120
+down, 0.42          0.42    -1     75.7       12.2 / 16.8       9.6 / 13.1        155 / 139
+up, 0.86            0.86    +1     -7.5       13.8 / 18.2       7.7 / 9.2         172 / 132
+down, 0.70          0.70    -1     90.6       12.2 / 16.7       9.8 / 13.4        147 / 131
+up, -0.79           -0.79   +1     -95.1      12.2 / 16.8       9.9 / 13.6        124 / 89
+down, -0.81         -0.81   -1     63.6       12.2 / 16.6       9.4 / 12.6        164 / 147
+up, 2.80            2.80    +1     -10.7      13.3 / 15.3       7.7 / 7.1         181 / 147
+down, -2.80         -2.80   -1     10.6       13.3 / 14.8       7.6 / 7.0         196 / 177
+==================  ======  =====  =========  ================  ================  ============
+
+The kick is the largest move of the differential virtual ground from its
+final value in the wrap's p2, and it holds the input's packet on Cs as
+well as the net of DAC1's and C4's packets. The small-step wrap (input
+0.86 steps, -7.5 mV) sets the row at every corner but ss_cold. Against
+its own step it needs 18.2 ns at ss_hot, where the residue of the kick
+must fall to 7.5 uV, while against C4's packet it settles in 9.2 ns.
+
+The plot gives the run at the slowest corner.
 
 .. figure:: figures/integrator_settling.png
 
-   Settling run at the slowest corner, with the error of each step against
-   its final value, written by ``python -m mobstone.integrator.report``
-   from the run of section 4.
+   Settling run at the slowest corner, with the error of each of the first
+   three steps against its final value, written by ``python -m
+   mobstone.integrator.report`` from the run of section 4.
 
-The largest input step settles in 9.6 ns at tt and 11.0 ns at ss_cold,
-and the same step later in the run in 9.6 and 10.7 ns, so the first sample
-after reset settles like any other. The wrap takes longest, 13.1 ns at tt
-and 18.0 ns at ss_hot. Every step is the
-size a hand calculation gives: 154.5 mV for Cs/CF times 0.309 V, and
--53.2 mV for the wrap against 2 Cu (vrefp - vrefn) / CF = 53.4 mV. The
-held output moves by at most 0.06 mV over the p1 in which the code falls
-and the carry rises (``p1_code_move_mv``), no more than over a p1 in which
-nothing changes, where a code that reached DAC1 in p1 would move it by
-seven units, 373 mV.
+The largest input step settles in 9.6 ns at tt and 13.8 ns at ss_hot, and
+the same step later in the run as fast, so the first sample after reset
+settles like any other. Every step is the size a hand calculation gives:
+154.5 mV for Cs/CF times 0.309 V, -53.2 mV for the wrap of seven units
+against 2 Cu (vrefp - vrefn) / CF = 53.4 mV, and each model wrap its input
+less its count change and eight times its carry, in the same units
+(``tests/test_integrator.py``). The held output moves by at most 0.06 mV
+over the p1 in which the code falls and the carry rises
+(``p1_code_move_mv``), where a code that reached DAC1 in p1 would move it
+by seven units, 373 mV.
+
+The settling bench also runs with the layout plan's wiring budget for the
+whole node added as bench capacitors, 60 fF from each virtual ground and
+100 fF from each output to ground (``settling_budget``). The table gives
+both forms at every corner.
+
+===========  ==========  ===========  =========
+Corner       Settling,   With the     Kick, mV
+             ns          budget, ns
+===========  ==========  ===========  =========
+tt           13.8        14.8         196
+tt_cold      11.9        12.8         201
+tt_hot       16.2        17.4         188
+ss_cold      15.1        15.5         186
+ss_hot       18.2        19.3         177
+ff_cold      10.0        11.0         192
+ff_hot       14.2        15.5         194
+===========  ==========  ===========  =========
+
+With the budget the block still settles within the binding 20 ns at every
+corner, but misses the stretch row's 16 ns at ss_hot and tt_hot, so the
+layout has about 0.7 ns at ss_hot to spend beyond its budget.
+
+The wraps depend on what ran before them, because each starts from the
+output level that the earlier steps left. A form of the budget bench that
+ran the model's wraps alone after the first two resets, tried to shorten
+CI, read 18.3 ns at ss_hot against 19.3 ns in the full run, and was not
+kept, so that both forms see the same sequence and differ by the budget
+alone. How the settling of the small-step wrap varies with the output
+level was not measured.
+
+The current bench prints the phase drive beside the supply current, the
+charge that the p1, p1e and p2 sources put into the block's gates on their
+rising edges, as the current a driver on vdd would draw. The table gives
+both. A test holds the measurement to 100 fF driven at 20 MHz within 5 %
+(``tests/test_clocked_benches.py``).
+
+===========  ==========  ============  ============
+Corner       Idd, mA     Phase drive,  Idd with the
+                         uA            drive, mA
+===========  ==========  ============  ============
+tt           0.877       9.8           0.887
+tt_cold      0.865       10.1          0.875
+tt_hot       0.894       9.2           0.903
+ss_cold      0.862       9.1           0.872
+ss_hot       0.889       10.8          0.900
+ff_cold      0.867       10.1          0.877
+ff_hot       0.910       10.7          0.921
+===========  ==========  ============  ============
 
 4.2 DAC1 units
 --------------
@@ -303,10 +398,13 @@ deviations.
    samples, written by ``python -m mobstone.integrator.report`` from the
    run of section 4.
 
-The sigma of a unit (the pair) is 0.051 % and that of a single half
-0.072 %, against 0.053 % and 0.075 % in the plan's budget for a
-capacitor of 33.3 um2. Without
-mismatch the units differ by at most 0.0023 % (ff_cold), and the mean
+The sigma of a unit (the pair) is 0.056 % and that of a single half
+0.079 %, against 0.053 % and 0.075 % in the plan's budget for a
+capacitor of 33.3 um2. The run of commit cc8e5be gave 0.051 % and
+0.072 % with the same units. The carry's new register and line changed
+the block's device count, so every sample now draws other values for the
+same capacitors. Without
+mismatch the units differ by at most 0.0016 % (ff_cold), and the mean
 unit charge at tt, 106.69 fC, lies 0.03 % under 2 Cu (vrefp - vrefn) =
 106.72 fC, the part that the finite loop gain keeps back.
 
@@ -348,12 +446,18 @@ loopgain      ``dc_gain_db`` (probe to output at 1 kHz), ``loop_gain_db``,
               ``unity_mhz``, ``phase_margin_deg``, ``cm_phase_margin_deg``,
               ``ota_unity_mhz``
 swing         ``swing_vpp``, ``gain_at_1vpp_db``
-current       ``idd_ma``, mean over ten periods in operation
-settling      ``settle_ns`` (worst of the three steps), ``settle_first_ns``,
-              ``settle_wrap_ns``, ``settle_later_ns``, the steps, and
+current       ``idd_ma``, mean over ten periods in operation,
+              ``phase_drive_ua`` and ``idd_with_drive_ma``
+settling      ``settle_ns`` (worst of every step against its own size),
+              ``settle_first_ns``, ``settle_wrap_ns``, ``settle_later_ns``,
+              for each model wrap its time against its own step and against
+              its packet, its step, packet, kick and input, ``kick_mv``
+              (worst of the wraps), ``kick_wrap_mv``, and
               ``p1_code_move_mv`` and ``p1_quiet_move_mv``, the move of the
               held output over a p1 in which the code falls and the carry
               rises, and over a p1 in which nothing changes
+settling_     the settling bench with the wiring budget of the layout plan
+budget        (``settling.py --budget``), the same figures
 dacunit       ``unit_error_pct`` (pair), ``half_error_pct`` (single half),
               ``unit_charge_fc``
 oppoint       ``headroom_mv``, and the operating point of every OTA transistor
@@ -459,6 +563,44 @@ gave 52.8 ns, and of half a unit 18.6 ns: the slow tail was the common-mode
 kick of the switched capacitors at the phase edges. At a quarter of a unit
 the ss_cold wrap fell to 16.2 ns, and the ss_hot wrap, now limited by the
 loop's speed, met the row once the tail rose from 340 to 400 uA.
+
+The wrap's kick came next. On the netlist of commit f2fb4c5 the seven-unit
+wrap moved the differential virtual ground by 283 mV at ss_hot (read from
+the settling bench's waveform of that netlist). C4's bottoms then followed
+a NAND of the two carry registers and one inverter, each loaded by far
+more gate than a code line's inverters, so C4's packet arrived about
+0.2 ns after DAC1's and its bottom plate rose slowly. Giving C4 a
+registered line of its own, built like a code line, brought the same step
+to the kick of the table below. The table gives the tries, each with the
+wrap of seven units at ss_hot.
+
+==========================================================  ======  ========
+C4's bottom drive                                           Kick,   Wrap,
+                                                            mV      ns
+==========================================================  ======  ========
+NAND of the carry registers and one inverter (before)       283     18.0
+eight registers and lines like code lines, unit switches    49      17.2
+one register, inverters 2/4 then 8/16, switches 8 units     124     19.5 (1)
+one register, inverters 4/8 then 16/32, switches 12 units   135     17.3 (1)
+one register, inverters 4/8 then 16/32, switches 12 units   111   16.7
+(the committed design, the bench of section 4.1)
+==========================================================  ======  ========
+
+(1) A shorter bench of two wraps, whose seven-unit wrap carries an input
+of 0.86 steps (a net step of -7.5 mV), so its kick holds the input's
+packet too.
+
+The eight copies of a code line matched DAC1 best, but they doubled the
+block's devices and made every clocked bench run 2.4 times as long, so a
+single line scaled to C4 was kept. Its sizes were chosen among six tries
+by the settling of the small-step wrap at ss_hot, which larger bottom
+switches shorten even where the kick grows. The kick does not reach the one
+unit (about 25 mV differential) that the plan aimed at. What is left comes
+from the order in which the two devices of each switch turn. The device
+that carries a plate to vrefn is driven by the line's third inverter on a
+falling line and by its second on a rising one, so the half whose plates
+fall and the half whose plates rise receive their packets one inverter
+apart, in DAC1 as in C4.
 
 7.2 Common mode
 ---------------

@@ -410,10 +410,11 @@ def test_model_wraps_cover_both_carries():
     assert (2.8, -1) in missing and (-2.8, 1) in missing
 
 
-def test_wrap_runs_after_a_reset_that_sets_its_code():
+def test_wrap_runs_after_a_period_that_sets_its_code():
     wrap = settling.wraps()[0][0]
-    reset, step = wrap.samples
-    assert reset.reset and reset.code == wrap.before and reset.carry == 0
+    ahead, step = wrap.samples
+    assert not ahead.reset and ahead.code == wrap.before and ahead.carry == 0
+    assert ahead.differential == 0
     assert step.code == wrap.code and step.carry == wrap.carry
     assert step.differential == pytest.approx(wrap.input * settling.VOLTS_PER_STEP)
     assert step.hold == settling.WRAP_HOLD

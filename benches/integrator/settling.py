@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# settling.py   integrator settling after reset and at a wrap
+# settling.py   integrator settling after reset and at the wraps
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -18,11 +18,13 @@ STABLE_STEPS = 2.90
 VOLTS_PER_STEP = table.volts_per_step_input()
 LARGEST = STABLE_STEPS * VOLTS_PER_STEP
 
-LONG      = 10 * harness.HIGH
-# The wraps' final values come from a shorter hold, which their slow tail
-# has left by far more than 0.1 % of the smallest step.
-WRAP_HOLD = 3 * harness.HIGH
+# Output volts of one DAC step's packet
 VOLTS_PER_PACKET_STEP = table.volts_per_step_integrator()
+
+LONG      = 10 * harness.HIGH
+# A model wrap's final value comes from a p2 held three times longer, which
+# keeps the run short. Six times moved the worst wrap at ss_hot by 0.02 ns.
+WRAP_HOLD = 3 * harness.HIGH
 BAND      = 1e-3
 TRAN_STEP = 0.1e-9
 OPTIONS   = "reltol=1e-4 vntol=1e-7"
@@ -64,8 +66,12 @@ class Wrap:
 
     @property
     def samples(self):
-        """A reset that sets the code ahead of the wrap, then the wrap."""
-        return [harness.Sample(reset=True, code=self.before),
+        """A period that sets the code ahead of the wrap, without input, then the wrap.
+
+        The output is not reset, so each wrap starts from the level that
+        the steps before it left.
+        """
+        return [harness.Sample(code=self.before),
                 harness.Sample(code=self.code, carry=self.carry, differential=self.input * VOLTS_PER_STEP,
                                hold=WRAP_HOLD)]
 
@@ -100,7 +106,7 @@ def wraps(amplitude=STABLE_STEPS, inputs=WRAP_INPUTS, within=WRAP_WITHIN):
             if k in taken:
                 continue
             taken.add(k)
-            packet = max(abs(int(state[k]) - int(state[k - 1])), loop.CARRY_WEIGHT)
+            packet = max(abs(int(state[k]) - int(state[k - 1])), loop.CARRY_WEIGHT * abs(sign))
             found.append(Wrap(f"wrap_{'up' if sign > 0 else 'down'}_{x[k]:+.2f}".replace(".", "p")
                               .replace("+", "").replace("-", "m"),
                               thermometer(state[k - 1]), thermometer(state[k]), sign,
