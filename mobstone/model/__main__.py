@@ -97,7 +97,7 @@ def print_hand(found, seeds, sigma):
         print(f"{name:<52}" + "".join(f"  {value:8.1f}" for value in values))
     print(f"median thermometer floor over {len(seeds)} seeds, and sigma^2 / (8 OSR) of white mismatch: "
           + ", ".join(f"OSR {osr} {np.median(table.floor_dbfs(result, 'thermometer')[:, result.osrs.index(osr)]):.1f}"
-                      f" and {10 * np.log10(sigma ** 2 / (8 * osr) / second.full_scale_power()):.1f}"
+                      f" and {10 * np.log10(sigma ** 2 / (8 * osr) / second.sine_power()):.1f}"
                       for osr in osrs))
     print()
 

@@ -84,7 +84,7 @@ def textbook_noise(osr):
     return 1 / 12 * math.pi ** 4 / (5 * osr ** 5)
 
 
-def full_scale_power():
+def sine_power():
     """Power of a 0 dBFS sine, in steps squared."""
     return loop.FULL_SCALE ** 2 / 2
 
@@ -93,12 +93,12 @@ def textbook_sqnr_db(level_dbfs, osr):
     """Peak SQNR in dB of a second-order loop for a sine at the given level."""
     osr = spectrum.check_osr(osr)
     level_dbfs = check_level(level_dbfs)
-    return level_dbfs + 10 * math.log10(full_scale_power() / textbook_noise(osr))
+    return level_dbfs + 10 * math.log10(sine_power() / textbook_noise(osr))
 
 
 def textbook_floor_dbfs(osr):
     """Floor of the ideal DAC in dBFS by the textbook noise."""
-    return 10 * math.log10(textbook_noise(osr) / full_scale_power())
+    return 10 * math.log10(textbook_noise(osr) / sine_power())
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ def unshaped_floor_dbfs(units, osr, indicator=None):
     if not math.isfinite(share) or share < 0:
         raise ValueError(f"indicator: {indicator!r} is not an in-band power")
     noise = textbook_noise(osr) + code_zero_error(units) ** 2 * share
-    return 10 * math.log10(noise / full_scale_power())
+    return 10 * math.log10(noise / sine_power())
 
 
 def indicator_power(y, osr, tone=table.TONE):
@@ -150,4 +150,4 @@ def indicator_power(y, osr, tone=table.TONE):
     indicator -= indicator.mean(axis=1, keepdims=True)
     powers = spectrum.band_powers(indicator, tone)
     noise = spectrum.noise_power(powers, tone, osr).mean()
-    return float(noise / table.full_scale_power(y.shape[1], tone) * full_scale_power())
+    return float(noise / table.full_scale_power(y.shape[1], tone) * sine_power())
