@@ -590,6 +590,13 @@ one register, inverters 4/8 then 16/32, switches 12 units   111   16.7
 of 0.86 steps (a net step of -7.5 mV), so its kick holds the input's
 packet too.
 
+The tries of the second to fourth rows ran at ss_hot on netlists of this
+step's work that were not committed. The second row used the settling
+bench of commit f2fb4c5, and rows three and four used the two-wrap bench,
+which was written for the comparison and not kept. The first row is the
+netlist and settling bench of commit f2fb4c5, and the last row the run of
+section 4.
+
 The eight copies of a code line matched DAC1 best, but they doubled the
 block's devices and made every clocked bench run 2.4 times as long, so a
 single line scaled to C4 was kept. Its sizes were chosen among six tries
