@@ -8,11 +8,21 @@ PYTHON      := $(VENV)/bin/python
 STAMP       := $(VENV)/.installed
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+BUILT       := build/.built
+SOURCES     := $(shell find mobstone cells benches/sizing -type f -not -name '*.pyc') \
+               signoff/primitives.toml pyproject.toml Makefile
+WORKERS     ?= 2
 
 .PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
-        noise test signoff release clean
+        noise characterise test signoff release clean
 
-all: layouts extract schematics gmid
+all: $(BUILT)
+
+# One build serves the tests and the sign-off, so a target that needs the
+# built cells depends on this stamp rather than on the phony steps
+$(BUILT): $(STAMP) $(SOURCES)
+	$(MAKE) layouts extract schematics gmid
+	@touch $@
 
 $(STAMP): pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
@@ -88,21 +98,29 @@ noise: $(STAMP)
 	$(PYTHON) benches/noise/study.py
 
 # ----------------------------------------------------------------------------
+# Lean benches against their full forms, outside the sign-off
+# ----------------------------------------------------------------------------
+
+characterise: $(BUILT)
+	$(PYTHON) benches/integrator/characterise.py
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-# pytest gives 5 when it collects nothing, which must not pass
-test: all
-	@$(PYTHON) -m pytest -q; status=$$?; \
+# pytest gives 5 when it collects nothing, which must not pass. A file's
+# tests stay on one worker, because its fixtures share simulations.
+test: $(BUILT)
+	@$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: no tests were collected"; fi; \
 	exit $$status
 
-signoff: all
+signoff: $(BUILT)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-release: all
+release: $(BUILT)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config --release || status=1; \
 	done; exit $$status

@@ -378,15 +378,21 @@ ff_hot       0.910       10.7          0.921
 4.2 DAC1 units
 --------------
 
-The DAC unit bench raises each code line alone from the same state and
-lowers it again, and takes the mean of the rise and the negated fall, which
-removes whatever every p2 adds alike. The unit is the pair of capacitors
-that one line switches, and its charge is CF times the differential output
-step. A single half is the unit's capacitance as the simulator draws it,
-read from ngspice after the run, because a half's output step also carries
-the common-mode charge that Cs returns each period. The table gives the
-figures of the 20 mismatch samples at tt, and the histogram their
-deviations.
+At every corner the DAC unit bench raises each code line alone from the
+same state and lowers it again, and takes the mean of the rise and the
+negated fall, which removes whatever every p2 adds alike. The unit is the
+pair of capacitors that one line switches, and its charge is CF times the
+differential output step. A single half is the unit's capacitance as the
+simulator draws it, read from ngspice after the run, because a half's
+output step also carries the common-mode charge that Cs returns each
+period. Each half is found by its bottom net (``b1p`` to ``b7n``), and the
+coupling capacitors of an extracted netlist from that net to its own
+virtual ground are added to it and those to the other virtual ground
+subtracted. The figures of this section come from the run of commit
+86c44e5, in which every sample ran the transient. The sign-off now takes
+the 20 mismatch samples from a small-signal transfer in the held
+integrating phase (section 5.1). The table gives the figures of the 20
+samples at tt, and the histogram their deviations.
 
 .. include:: integrator_tables.rst
    :start-after: .. _integrator-sample-table:
@@ -437,7 +443,7 @@ own header and the netlist under test. It prints ``name = value`` lines
 and exits non-zero, with no figures, when a simulation fails. Every bench
 flattens the integrator's netlist (``probe.flatten``) and moves the gates
 of the OTA's pair and sinks to probe ports, joined to their nets by
-zero-volt sources.
+zero-volt sources. The table lists the benches and their figures.
 
 ============  ==============================================================
 Bench         Figures
@@ -446,8 +452,6 @@ loopgain      ``dc_gain_db`` (probe to output at 1 kHz), ``loop_gain_db``,
               ``unity_mhz``, ``phase_margin_deg``, ``cm_phase_margin_deg``,
               ``ota_unity_mhz``
 swing         ``swing_vpp``, ``gain_at_1vpp_db``
-current       ``idd_ma``, mean over ten periods in operation,
-              ``phase_drive_ua`` and ``idd_with_drive_ma``
 settling      ``settle_ns`` (worst of every step against its own size),
               ``settle_first_ns``, ``settle_wrap_ns``, ``settle_later_ns``,
               for each model wrap its time against its own step and against
@@ -456,12 +460,37 @@ settling      ``settle_ns`` (worst of every step against its own size),
               ``p1_code_move_mv`` and ``p1_quiet_move_mv``, the move of the
               held output over a p1 in which the code falls and the carry
               rises, and over a p1 in which nothing changes
+current       the same transient as settling, which prints ``idd_ma``, the
+              mean over ten ordinary periods appended after the wraps,
+              ``phase_drive_ua`` and ``idd_with_drive_ma``
 settling_     the settling bench with the wiring budget of the layout plan
-budget        (``settling.py --budget``), the same figures
+budget        (``settling.py --budget``), without the appended periods
 dacunit       ``unit_error_pct`` (pair), ``half_error_pct`` (single half),
               ``unit_charge_fc``
-oppoint       ``headroom_mv``, and the operating point of every OTA transistor
+oppoint       ``headroom_mv``, and the operating point of every saturated
+              OTA transistor
 ============  ==============================================================
+
+Every bench finds what it edits or reads by net and terminal, because an
+extracted netlist names its devices afresh and keeps only the names of
+labelled nets. The nets that the benches need beside the ports are listed
+in ``harness.LABELLED`` (the virtual grounds, the CMFB node, the carry
+registers' outputs, the registers' master nodes and the DAC1 bottom
+nets), and the layout labels each in its top cell. The loop-gain probe
+moves every gate on a virtual ground or the CMFB node, the register pulls
+go on the master nodes, and the DAC unit bench takes each half as the MIM
+devices on its bottom net. The operating-point bench maps each OTA
+transistor of the schematic to the transistors of the netlist under test
+(``mobstone.integrator.match``). Nets named alike seed the map, a
+transistor binds to the group of the same model and length whose gate,
+bulk, drain and source agree with the map so far (drain and source either
+way round) and whose total width lies within 1 %, and each binding adds
+its other nets. A device drawn as several fingers is read from every
+finger. ``tests/test_extracted_names.py`` and ``tests/test_dacunit.py``
+run the benches on a copy of the schematic netlist in which every device
+is renamed as Magic names them and every unlabelled net carries a
+generated name (``a_120_n37#``), and expect the same figures. A copy that
+lacks a needed net fails with the net's name.
 
 The loop-gain, swing and operating-point benches hold the integrating
 phase: p2 asserted, p1, p1e and rst deasserted, the code at zero and no
@@ -489,18 +518,30 @@ point needs gmin stepping, which drops the nodesets, so each master node
 there gets a 1 kohm bench resistor to its level. The loop-gain bench fails
 when a carry register is found at one.
 
-The clocked benches (settling, current, dacunit) start in reset with p2
-asserted and release it in the middle of the second p1. Reset sets the
-virtual grounds and the outputs, and the CMFB node gets its DC state from
-the same copy of the common mode through a bench switch that opens 1 ns
-after the start. Code, carry and input change in the middle of the p1
-ahead of their p2 (the input in the p2 before it). The current bench
-feeds the code and carry that the behavioural model produces for a sine at
-the largest stable input (fs/16), sampled and held, so the output follows
-the model's first integrator. The settling bench runs with ``reltol`` 1e-4
-and the DAC unit bench with ``reltol`` 1e-4 and a 1 ns step limit. On an
-earlier netlist of this step its unit steps at tt agreed with a run at
-``reltol`` 1e-5 within 5 ppm.
+The clocked benches (settling and the DAC unit bench at the corners)
+start in reset with p2 asserted and release it in the middle of the first
+or second p1. Reset sets the virtual grounds and the outputs, and the CMFB
+node gets its DC state from the same copy of the common mode through a
+bench switch that opens 1 ns after the start. Code, carry and input change
+in the middle of the p1 ahead of their p2 (the input in the p2 before it).
+After the wraps the settling run resets the block again and feeds the
+code and carry that the behavioural model produces for a sine at the
+largest stable input (fs/16), sampled and held, so the output follows the
+model's first integrator. The supply current is averaged over the last
+ten of these ordinary periods. The phase drive is the charge that each
+phase source puts out while its phase is high, ramp included, over the
+same periods, which is what a driver on vdd would supply. The settling
+run has ``reltol`` 1e-4 and the DAC unit bench ``reltol`` 1e-4 and a 1 ns
+step limit. On an earlier netlist its unit steps at tt agreed with a run
+at ``reltol`` 1e-5 within 5 ppm.
+
+The swing bench sets the output at the centre, at +-0.25 V and +-0.5 V
+and at +-0.8 V, and bisects the interval in which the gain falls through
+54 dB on each side down to 5 mV. The search runs in ngspice's control
+language in one session. It assumes one crossing on each side between
+those points, so a dip below 54 dB that recovers between two of them
+would be missed, where the grid of 50 mV steps that it replaced would see
+a dip wider than its step.
 
 The held operating point of the loop-gain bench agrees with the state at
 the end of a p2 in an idle clocked run after reset within 5 mV on the

@@ -83,9 +83,10 @@ def test_phases_never_overlap():
 
 def test_long_hold_shifts_later_periods():
     normal = harness.timeline([harness.Sample()] * 4)
-    held = harness.timeline([harness.Sample(), harness.Sample(hold=settling.LONG), harness.Sample(), harness.Sample()])
-    shift = settling.LONG - harness.HIGH
-    assert held[1].p2_fall - held[1].start == pytest.approx(settling.LONG, abs=1e-15)
+    long = settling.FULL.long
+    held = harness.timeline([harness.Sample(), harness.Sample(hold=long), harness.Sample(), harness.Sample()])
+    shift = long - harness.HIGH
+    assert held[1].p2_fall - held[1].start == pytest.approx(long, abs=1e-15)
     assert held[1].p1_fall - held[1].p1_rise == pytest.approx(harness.HIGH, abs=1e-15)
     assert [late.start - early.start for late, early in zip(held, normal)] == \
         pytest.approx([0.0, 0.0, shift, shift], abs=1e-15)
@@ -412,12 +413,12 @@ def test_model_wraps_cover_both_carries():
 
 def test_wrap_runs_after_a_period_that_sets_its_code():
     wrap = settling.wraps()[0][0]
-    ahead, step = wrap.samples
+    ahead, step = wrap.samples(settling.LEAN.wrap_hold)
     assert not ahead.reset and ahead.code == wrap.before and ahead.carry == 0
     assert ahead.differential == 0
     assert step.code == wrap.code and step.carry == wrap.carry
     assert step.differential == pytest.approx(wrap.input * settling.VOLTS_PER_STEP)
-    assert step.hold == settling.WRAP_HOLD
+    assert step.hold == settling.LEAN.wrap_hold
 
 
 def test_budget_adds_the_wiring_of_the_plan():
@@ -427,7 +428,7 @@ def test_budget_adds_the_wiring_of_the_plan():
                       "outn": ("0", 100e-15)}
 
 
-@pytest.mark.parametrize("argv", [["--budgets"], ["--budget", "--budget"], ["extra"]])
+@pytest.mark.parametrize("argv", [["--budgets"], ["--budget", "--budget"], ["--budget", "--full"], ["extra"]])
 def test_settling_refuses_unknown_arguments(argv, capsys):
     assert settling.main(argv) == 1
     assert "unknown arguments" in capsys.readouterr().err
@@ -442,32 +443,20 @@ def dac_limit():
     return next(spec["max"] for spec in specs if spec["name"] == "dac_unit")
 
 
-def test_unit_run_raises_each_line_alone():
-    run = dacunit.samples()
-    assert len(run) == dacunit.FIRST + 2 * dacunit.UNITS + 1
-    for index, sample in enumerate(run):
-        raised = dacunit.FIRST <= index < dacunit.FIRST + 2 * dacunit.UNITS and (index - dacunit.FIRST) % 2 == 0
+@pytest.mark.parametrize("resets", sorted(set(dacunit.RESETS.values())))
+def test_unit_run_raises_each_line_alone(resets):
+    run = dacunit.alone(resets)
+    first = resets + 1
+    assert len(run) == first + 2 * dacunit.UNITS
+    assert [sample.reset for sample in run[:resets]] == [True] * resets
+    for index, sample in enumerate(run[resets:], resets):
+        raised = index >= first and (index - first) % 2 == 0
         if raised:
-            line = (index - dacunit.FIRST) // 2
+            line = (index - first) // 2
             assert sample.code == tuple(int(bit == line) for bit in range(dacunit.UNITS))
         else:
             assert sum(sample.code) == 0
         assert sample.carry == 0 and sample.differential == 0.0
-
-
-def test_unit_steps_cancel_what_every_p2_adds():
-    units = [0.050 + 0.001 * line for line in range(dacunit.UNITS)]
-    offset = 0.004
-    held = [0.1]
-    for index in range(1, dacunit.FIRST + 2 * dacunit.UNITS + 1):
-        charge = offset
-        line, rest = divmod(index - dacunit.FIRST, 2)
-        if 0 <= line < dacunit.UNITS:
-            charge += (1 if rest == 0 else -1) * units[line]
-        held.append(held[-1] + charge)
-
-    steps = dacunit.unit_steps(held)
-    assert steps == pytest.approx(units, abs=1e-12)
 
 
 @pytest.mark.parametrize("values", [[0.996, 1.0, 1.001, 1.003], [1.003, 1.001, 1.0, 0.996]])
@@ -509,24 +498,6 @@ def test_unit_error_at_the_limit(factor, past):
     assert (figure > limit) == past
 
 
-@pytest.mark.parametrize("text, fragment", [
-    ("1 p 6.67e-14\n", "no capacitance of unit"),
-    ("1 q 6.67e-14\n", "unreadable line"),
-    ("1 p nan_value\n", "is not a number"),
-    ("1 p -1e-15\n", "capacitance -1e-15"),
-])
-def test_garbled_unit_capacitances_fail(tmp_path, text, fragment):
-    path = tmp_path / "dacunit_units.txt"
-    path.write_text("# unit half capacitance\n" + text)
-    with pytest.raises(harness.BenchError, match=fragment):
-        dacunit.unit_capacitances(path)
-
-
-def test_missing_unit_capacitances_fail(tmp_path):
-    with pytest.raises(harness.BenchError, match="was not written"):
-        dacunit.unit_capacitances(tmp_path / "dacunit_units.txt")
-
-
 # ----------------------------------------------------------------------------
 # Supply current run
 # ----------------------------------------------------------------------------
@@ -539,11 +510,11 @@ def test_volts_per_step_by_hand():
 
 
 @pytest.mark.parametrize("samples, amplitude, tone",
-                         [(current.RUN_IN + current.AVERAGE, settling.STABLE_STEPS, current.TONE),
-                          (32, settling.STABLE_STEPS, current.TONE),
+                         [(settling.RUN_IN + settling.AVERAGE, settling.STABLE_STEPS, settling.TONE),
+                          (32, settling.STABLE_STEPS, settling.TONE),
                           (24, 1.5, 7)])
 def test_operation_follows_the_model(samples, amplitude, tone):
-    found = current.operation(samples, amplitude, tone)
+    found = settling.operation(samples, amplitude, tone)
     x = amplitude * np.sin(2 * math.pi * np.arange(samples) / tone)
     y = loop.simulate(x[np.newaxis, :], "shaping").y[0]
     assert len(found) == samples
@@ -558,22 +529,41 @@ def test_operation_follows_the_model(samples, amplitude, tone):
 
 
 def test_phase_drive_by_hand(tmp_path):
-    # a pulse of 0 to 1.8 V at 20 MHz into 100 fF takes 100 fF x 1.8 V
-    # each rising edge and returns it on the falling one, so a driver on
-    # vdd supplies 100e-15 x 1.8 x 20e6 = 3.6 uA. The 0.1 ns edge on the
-    # bench's 0.1 ns step reads about 3 % high.
-    sources = [f"V{phase} {phase} 0 pulse(0 1.8 1n 0.1n 0.1n 23.8n 50n)" for phase in current.PHASES]
-    loads = [f"C{phase} {phase} 0 {farads:g}" for phase, farads in zip(current.PHASES, (100e-15, 0.0001e-15,
-                                                                                         0.0001e-15))]
-    lines = current.control(50e-9, 550e-9)
-    lines[lines.index(next(line for line in lines if line.startswith("meas tran supply")))] = "let supply = 0"
-    harness.simulate(tmp_path, "drive", harness.deck("phase drive", sources + loads, lines))
-    values = harness.read_values(tmp_path / "supply.txt")
-    assert values["phases"] == pytest.approx(3.6e-6, rel=0.05)
+    # 100 fF on p1 takes 100 fF x 1.8 V at each rising edge, 3.6 uA at
+    # 20 MHz from a driver on vdd. 1 Mohm on p2 draws 1.8 uA over its ramp
+    # (half) and its flat top, 0.1 / 2 + 23.8 ns of each 50 ns, 0.8586 uA.
+    # Integrating the low intervals instead would give nothing.
+    drive, periods = harness.clocked(VDD, [harness.Sample()] * 8)
+    lines = [harness.element(f"V{phase}", phase, "0", drive[phase]) for phase in settling.PHASES]
+    lines += [harness.element("Cp1", "p1", "0", "100f"), harness.element("Rp2", "p2", "0", "1meg"),
+              harness.element("Vdd", "vdd", "0", "1.8"), harness.element("Rdd", "vdd", "0", "1k")]
+    averaged, start, stop = settling.supply_window(periods, average=4)
+    harness.simulate(tmp_path, "drive", harness.deck("phase drive", lines, current.control(start, stop)))
+    figures = settling.supply_figures(tmp_path, averaged, start, stop)
+    assert figures["phase_drive_ua"] == pytest.approx(3.6 + 1.8 * (0.05 + 23.8) / 50, rel=1e-3)
+    assert figures["idd_ma"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_high_intervals_start_at_each_rising_ramp():
+    period = harness.timeline([harness.Sample()] * 2)[1]
+    intervals = {phase: (rise, fall) for phase, rise, fall in settling.high_intervals(period)}
+    assert intervals["p2"] == (period.start, period.p2_fall)
+    assert intervals["p1"] == (period.p1_rise, period.p1_fall)
+    assert intervals["p1e"] == (period.p1_rise, period.p1e_fall)
+    assert set(intervals) == set(settling.PHASES)
+
+
+def test_delivered_charge_needs_points_at_both_edges():
+    rows = [[0.0, -1e-6], [1e-9, -1e-6], [2e-9, -1e-6]]
+    assert settling.delivered(rows, 1, 0.0, 2e-9) == pytest.approx(2e-15)
+    # each point carries the mean current of the step ending at it
+    assert settling.delivered([[0.0, -5e-6], [1e-9, -1e-6], [2e-9, -3e-6]], 1, 0.0, 2e-9) == pytest.approx(4e-15)
+    with pytest.raises(harness.BenchError, match="no time points"):
+        settling.delivered(rows, 1, 0.0, 2.5e-9)
 
 
 def test_operation_carries_both_ways():
-    carries = {sample.carry for sample in current.operation(32)}
+    carries = {sample.carry for sample in settling.operation(32)}
     assert carries == {-1, 0, 1}
 
 
@@ -607,3 +597,128 @@ def test_held_run_pulls_each_master_to_its_level(tmp_path):
     assert "rpull_cup xrcup_m vss 1000" in text
     assert "rpull_present xrs_m vss 1000" in text
     assert text.index("rpull_d1") < text.lower().rindex(".ends")
+
+
+# ----------------------------------------------------------------------------
+# Supply current after the wraps
+# ----------------------------------------------------------------------------
+
+def test_supply_window_covers_ordinary_periods():
+    samples = settling.step_samples(settling.LEAN) + settling.in_operation()
+    periods = harness.timeline(samples)
+    window, start, stop = settling.supply_window(periods)
+    assert stop - start == pytest.approx(settling.AVERAGE * harness.PERIOD, abs=1e-15)
+    assert window == periods[-settling.AVERAGE:]
+    assert all(period.p2_fall - period.start == pytest.approx(harness.HIGH, abs=1e-15) for period in window)
+
+
+def test_supply_follows_a_reset():
+    appended = settling.in_operation()
+    assert [sample.reset for sample in appended[:settling.RESET]] == [True] * settling.RESET
+    assert not any(sample.reset for sample in appended[settling.RESET:])
+    assert len(appended) - settling.RESET == settling.RUN_IN + settling.AVERAGE
+
+
+def supply_files(folder, idd="idd 8.8e-04\n", wave=True):
+    periods = harness.timeline([harness.Sample()] * 3)
+    averaged, start, stop = settling.supply_window(periods, average=2)
+    (folder / "supply.txt").write_text(idd)
+    if wave:
+        # 0.2 uA out of every phase source at every instant
+        times = sorted({start, stop, *(edge for period in averaged
+                                       for _, rise, fall in settling.high_intervals(period) for edge in (rise, fall))})
+        (folder / "supply_wave.txt").write_text("".join(f"{time:.12e} -2e-7 -2e-7 -2e-7\n" for time in times))
+    return averaged, start, stop
+
+
+def test_supply_figures_by_hand(tmp_path):
+    averaged, start, stop = supply_files(tmp_path)
+    figures = settling.supply_figures(tmp_path, averaged, start, stop)
+    # each phase is high for its share of the period, p1e 0.5 ns less
+    high = (3 * harness.HIGH - harness.EARLY) / harness.PERIOD
+    assert figures["idd_ma"] == pytest.approx(0.88)
+    assert figures["phase_drive_ua"] == pytest.approx(0.2 * high)
+    assert figures["idd_with_drive_ma"] == pytest.approx(0.88 + 0.2e-3 * high)
+
+
+@pytest.mark.parametrize("idd, wave, fragment", [("phases 9.8e-06\n", True, "no idd"), ("", True, "no idd"),
+                                                 ("idd 8.8e-04\n", False, "supply_wave.txt was not written")])
+def test_supply_figures_need_both_files(tmp_path, idd, wave, fragment):
+    averaged, start, stop = supply_files(tmp_path, idd, wave)
+    with pytest.raises(harness.BenchError, match=fragment):
+        settling.supply_figures(tmp_path, averaged, start, stop)
+
+
+def test_supply_figures_missing_file_fails(tmp_path):
+    periods = harness.timeline([harness.Sample()] * 3)
+    with pytest.raises(harness.BenchError, match="was not written"):
+        settling.supply_figures(tmp_path, *settling.supply_window(periods, average=2))
+
+
+# ----------------------------------------------------------------------------
+# Runs shared between benches
+# ----------------------------------------------------------------------------
+
+def shared_setting(tmp_path, bench, point="tt", header=".lib models tt\n"):
+    # signoff writes the bench's name into the netlist's first line
+    folder = tmp_path / "spec" / bench / point
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f"* {point}\n{header}")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt integrator\n")
+    return harness.Setting(folder / "header.spice", folder / "cells.spice", folder, point, VDD)
+
+
+def test_shared_run_simulates_once_for_two_benches(tmp_path):
+    calls = []
+
+    def body(run):
+        calls.append(run.folder)
+        return {"settle_ns": 12.5, "idd_ma": 0.88}
+
+    def simulated(run):
+        (run.folder / "settling_wave.txt").write_text("0 0\n")
+        return body(run)
+
+    first = harness.shared(shared_setting(tmp_path, "settling"), "settling", simulated)
+    second = harness.shared(shared_setting(tmp_path, "current"), "settling", simulated)
+    assert first == second == {"settle_ns": 12.5, "idd_ma": 0.88}
+    assert calls == [tmp_path / "spec" / "settling" / "tt"]
+    # the second bench's folder shows the run's files
+    assert (tmp_path / "spec" / "current" / "tt" / "settling_wave.txt").read_text() == "0 0\n"
+
+
+def test_shared_run_keeps_corners_variants_and_headers_apart(tmp_path):
+    calls = []
+
+    def body(run):
+        calls.append(run.folder)
+        return {"settle_ns": float(len(calls))}
+
+    harness.shared(shared_setting(tmp_path, "settling", "tt"), "settling", body)
+    harness.shared(shared_setting(tmp_path, "current", "ss_hot"), "settling", body)
+    harness.shared(shared_setting(tmp_path, "settling_budget", "tt"), "settling--budget", body)
+    # the same point name with another header is another circuit
+    harness.shared(shared_setting(tmp_path, "current", "tt", header=".option seed=2\n"), "settling", body)
+    assert len(calls) == 4
+
+
+def test_shared_run_keeps_no_failed_run(tmp_path):
+    def failing(run):
+        raise harness.BenchError("ngspice failed")
+
+    with pytest.raises(harness.BenchError, match="ngspice failed"):
+        harness.shared(shared_setting(tmp_path, "settling"), "settling", failing)
+    figures = harness.shared(shared_setting(tmp_path, "current"), "settling", lambda run: {"idd_ma": 0.9})
+    assert figures == {"idd_ma": 0.9}
+
+
+def test_run_outside_a_signoff_folder_is_not_shared(tmp_path):
+    calls = []
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    run = harness.Setting(tmp_path / "header.spice", tmp_path / "cells.spice", folder, "tt", VDD)
+    for _ in range(2):
+        harness.shared(run, "settling", lambda setting: calls.append(1) or {})
+    assert len(calls) == 2

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
@@ -134,10 +135,12 @@ def test_registers_clock_on_p2(netlist):
 # Settling, with its clocks, at tt and ss_cold
 # ----------------------------------------------------------------------------
 
-SIM_RUNS = ROOT / "build" / "signoff" / "integrator.sim.settling" / "spec" / "settling"
+STEPS_CONFIG = "tests/cases/integrator/settling_steps.toml"
+SIM_RUNS     = ROOT / "build" / "signoff" / "integrator.steps.sim.settling" / "spec" / "settling"
 
 
 def typical(netlist, folder):
+    """The lean settling run at tt with every wrap, but without the supply periods."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set")
@@ -145,25 +148,24 @@ def typical(netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, str(BENCHES / "settling.py")], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    run_folder = folder / "run"
+    run_folder.mkdir()
+    run = settling.harness.Setting(header, pathlib.Path(netlist), run_folder, "tt", 1.8)
+    return settling.settling(run, dataclasses.replace(settling.LEAN, supply=False))
 
 
 def cold():
+    """The three steps alone at ss_cold, with signoff's header of that corner."""
     if not (ROOT / "build" / "xschem" / "integrator.spice").is_file():
         pytest.fail("build/xschem/integrator.spice is missing: run make schematics")
-    # signoff sim exits 1 when a row is missed, which the settling row is at
-    # ss_cold, so the run is judged by the figures it printed
-    result = subprocess.run(["signoff", "sim", "signoff/integrator.toml", "settling", "--corner", "ss_cold",
-                             "--schematic"], cwd=ROOT, capture_output=True, text=True)
+    # signoff sim exits 1 when a row is missed, which the settling row may be
+    # at ss_cold, so the run is judged by the figures it printed
+    result = subprocess.run(["signoff", "sim", STEPS_CONFIG, "settling", "--corner", "ss_cold", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True)
     log = SIM_RUNS / "ss_cold" / "command.log"
     assert log.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
     figures = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
-    assert "settle_ns" in figures and "p1_code_move_mv" in figures, result.stdout[-2000:]
+    assert "settle_first_ns" in figures and "p1_code_move_mv" in figures, result.stdout[-2000:]
     return figures
 
 

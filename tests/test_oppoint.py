@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from mobstone.integrator import oppoint, schematic, sizing
+from mobstone.integrator import match, oppoint, schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "integrator" / "oppoint.py"
@@ -117,6 +117,230 @@ def test_command_line_fails_on_short_device(tmp_path):
     assert oppoint.main([str(good)]) == 0
     assert oppoint.main([str(short)]) == 1
     assert oppoint.main([str(tmp_path / "absent.txt")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Fingers of one device
+# ----------------------------------------------------------------------------
+
+def finger(name, headroom, current=1e-4, gm=1e-3, vgs=0.8, vdsat=0.15):
+    return oppoint.Point(name, current, gm, vgs, vdsat + headroom, vdsat)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_fingers_sum_current_and_keep_the_worst_headroom(order):
+    fingers = [finger("X3", 0.146, current=1e-4, gm=1e-3, vgs=0.81),
+               finger("X7", 0.149, current=2e-4, gm=3e-3, vgs=0.79)]
+    point = oppoint.merge("XNSA", [(fingers[index], False) for index in order])
+    assert point.name == "XNSA"
+    assert point.id == pytest.approx(3e-4)
+    assert point.gm == pytest.approx(4e-3)
+    assert point.headroom == pytest.approx(0.146)
+    assert point.vgs == pytest.approx(0.81)
+
+
+def test_swapped_finger_is_turned_round():
+    # gate at 0.9 V, drain at 0.8 V and source at 0 V, read from the drain
+    turned = oppoint.merge("XNSA", [(oppoint.Point("X3", 1e-4, 1e-3, 0.1, -0.8, 0.15), True)])
+    assert turned.vgs == pytest.approx(0.9)
+    assert turned.vds == pytest.approx(0.8)
+    assert turned.headroom == pytest.approx(0.65)
+
+
+def test_swapped_finger_with_the_worst_headroom():
+    fingers = [(finger("X3", 0.3), False), (oppoint.Point("X7", 1e-4, 1e-3, 0.8 - 0.2, -0.2, 0.15), True)]
+    point = oppoint.merge("XNSA", fingers)
+    assert point.headroom == pytest.approx(0.05)
+    assert point.vgs == pytest.approx(0.8)
+    assert point.id == pytest.approx(2e-4)
+
+
+def test_device_without_fingers_fails():
+    with pytest.raises(oppoint.OperatingPointError, match="XNSA has no fingers"):
+        oppoint.merge("XNSA", [])
+
+
+def test_devices_from_their_fingers():
+    measured = points(line("X3", 0.2, current=1e-4), line("X7", 0.16, current=2e-4), line("X9", 0.3))
+    found = oppoint.combine(measured, {"XNSA": (("X3", False), ("X7", False)), "XPTA": (("X9", False),)})
+    assert list(found) == ["XNSA", "XPTA"]
+    assert found["XNSA"].id == pytest.approx(3e-4)
+    assert found["XNSA"].headroom == pytest.approx(0.16)
+    assert found["XPTA"].headroom == pytest.approx(0.3)
+
+
+def test_finger_missing_from_the_operating_point_fails():
+    measured = points(line("X3", 0.2), line("X9", 0.3))
+    with pytest.raises(oppoint.OperatingPointError, match="missing from the operating point: X7$"):
+        oppoint.combine(measured, {"XNSA": (("X3", False), ("X7", False)), "XPTA": (("X9", False),)})
+
+
+def test_written_points_read_back():
+    written = [finger("XNSA", 0.146, current=3.90347e-4), oppoint.Point("XPTA", 1.9e-4, 2e-3, 1.17598, 0.294818, 0.147697)]
+    found = oppoint.parse(oppoint.write(written))
+    assert list(found) == ["XNSA", "XPTA"]
+    assert found["XPTA"] == written[1]
+    assert found["XNSA"].headroom == pytest.approx(0.146)
+
+
+# ----------------------------------------------------------------------------
+# Schematic transistors in a renamed netlist
+# ----------------------------------------------------------------------------
+
+# Two sinks on the same gate, told apart only by their widths, each with a
+# diode load that binds once its sink has fixed the drain net
+SINKS = """\
+.subckt cell in vdd vss
+XA da in vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
+XB db in vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 mult=1 m=1
+XLA da da vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+XLB db db vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+.ends
+"""
+
+SINKS_RENAMED = [
+    "X0 a_120_n37# in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1",
+    "X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+    "X2 a_120_n37# a_120_n37# vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1",
+    "X3 a_240_n74# a_240_n74# vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1",
+]
+
+# A mirror whose output device has four fingers and its cascode two, the
+# drain and source of every other finger swapped as an extraction writes them
+MIRROR = """\
+.subckt cell in out bias vss
+XREF in in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 mult=1 m=1
+XOUT mid in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 mult=4 m=4
+XCAS out bias mid vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2 mult=2 m=2
+.ends
+"""
+
+MIRROR_SPLIT = [
+    "X0 in in vss vss sky130_fd_pr__nfet_01v8 w=8 l=2",
+    "X1 a_7# in vss vss sky130_fd_pr__nfet_01v8 w=8 l=2",
+    "X2 vss in a_7# vss sky130_fd_pr__nfet_01v8 w=8 l=2",
+    "X3 out bias a_7# vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+    "X4 a_7# in vss vss sky130_fd_pr__nfet_01v8 w=8 l=2",
+    "X5 a_7# bias out vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+    "X6 out bias a_7# vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+    "X7 vss in a_7# vss sky130_fd_pr__nfet_01v8 w=8 l=2",
+    "X8 a_7# bias out vss sky130_fd_pr__nfet_01v8 w=2 l=1",
+]
+
+
+def extracted(ports, lines):
+    return "\n".join([f".subckt cell {ports}", *lines, ".ends cell"]) + "\n"
+
+
+def bind(reference, lines, targets, ports="in vdd vss"):
+    return match.bind(match.transistors(reference, "cell"), match.transistors(extracted(ports, lines), "cell"),
+                      targets)
+
+
+def bound(found):
+    return {name: binding.names for name, binding in found.items()}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unequal_widths_in_both_orders(reverse):
+    lines = SINKS_RENAMED[::-1] if reverse else SINKS_RENAMED
+    reference = SINKS
+    targets = ["XA", "XB", "XLA", "XLB"]
+    if reverse:
+        body = SINKS.splitlines()
+        reference = "\n".join([body[0], *body[1:-1][::-1], body[-1]]) + "\n"
+        targets = targets[::-1]
+    found = bind(reference, lines, targets)
+    assert bound(found) == {"XA": ["X1"], "XB": ["X0"], "XLA": ["X3"], "XLB": ["X2"]}
+    assert list(found) == targets
+
+
+@pytest.mark.parametrize("width", [2.019, 1.981])
+def test_width_just_inside_the_tolerance_binds(width):
+    lines = [line.replace("w=2 ", f"w={width} ") for line in SINKS_RENAMED]
+    assert bound(bind(SINKS, lines, ["XA", "XB"])) == {"XA": ["X1"], "XB": ["X0"]}
+
+
+@pytest.mark.parametrize("width", [2.03, 1.97])
+def test_width_just_past_the_tolerance_fails(width):
+    lines = [line.replace("w=2 ", f"w={width} ") for line in SINKS_RENAMED]
+    with pytest.raises(match.MatchError) as failure:
+        bind(SINKS, lines, ["XA", "XB", "XLA", "XLB"])
+    message = str(failure.value)
+    assert message.startswith("1 of 4 transistors not bound")
+    assert f"XA (nfet_01v8 L=1 W total 2, d da g in s vss b vss) is unbound: its terminals fit X1 W total {width:g}" \
+        in message
+    assert "XB" not in message
+
+
+def test_split_device_binds_every_finger():
+    found = bind(MIRROR, MIRROR_SPLIT, ["XREF", "XOUT", "XCAS"], ports="in out bias vss")
+    assert found["XREF"].fingers == (("X0", False),)
+    assert found["XOUT"].fingers == (("X1", False), ("X2", True), ("X4", False), ("X7", True))
+    # W spans the nf fingers of a line, as in BSIM4, so XCAS is 4 x 2 wide
+    assert found["XCAS"].fingers == (("X3", False), ("X5", True), ("X6", False), ("X8", True))
+
+
+def test_split_device_short_of_a_finger_fails():
+    lines = [line for line in MIRROR_SPLIT if not line.startswith("X7 ")]
+    with pytest.raises(match.MatchError, match=r"XOUT .* is unbound: its terminals fit X1 X2 X4 W total 24, "
+                                                r"none within 1% of W total 32"):
+        bind(MIRROR, lines, ["XOUT"], ports="in out bias vss")
+
+
+def test_identical_devices_on_unnamed_nets_are_ambiguous():
+    reference = "\n".join(line for line in SINKS.splitlines() if not line.startswith("XL")).replace("W=4", "W=2")
+    lines = [line.replace("w=4", "w=2") for line in SINKS_RENAMED[:2]]
+    with pytest.raises(match.MatchError) as failure:
+        bind(reference + "\n", lines, ["XA", "XB"])
+    message = str(failure.value)
+    assert "2 of 2 transistors not bound" in message
+    assert "XA (nfet_01v8 L=1 W total 2, d da g in s vss b vss) is ambiguous between X0 / X1" in message
+    assert "XB (nfet_01v8 L=1 W total 2, d db g in s vss b vss) is ambiguous between X0 / X1" in message
+
+
+def test_other_model_or_length_is_unbound():
+    lines = [SINKS_RENAMED[0], SINKS_RENAMED[1].replace("l=1", "l=1.01")]
+    with pytest.raises(match.MatchError, match="XA .* is unbound: no free transistor of its model and length"):
+        bind(SINKS, lines, ["XA"])
+    lines = [SINKS_RENAMED[0], SINKS_RENAMED[1].replace("nfet_01v8", "nfet_01v8_lvt")]
+    with pytest.raises(match.MatchError, match="XA .* is unbound"):
+        bind(SINKS, lines, ["XA"])
+
+
+def test_unknown_target_fails():
+    with pytest.raises(match.MatchError, match="not transistors of the reference: XC"):
+        bind(SINKS, SINKS_RENAMED, ["XA", "XC"])
+    with pytest.raises(match.MatchError, match="no transistors to bind"):
+        bind(SINKS, SINKS_RENAMED, [])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X1 a_240_n74# in vss sky130_fd_pr__nfet_01v8 w=2 l=1", "3 terminals"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=two l=1", r"X1: w=two is not a number"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w='2*W' l=1", r"X1: w='2\*W' is not a number"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=0 l=1", "X1: w=0 is not a positive number"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=2", "X1: no l"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 w=3", "X1: w is given twice"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=2", "X1: mult=2 and m=1 disagree"),
+    ("X1 a_240_n74# in vss vss sky130_fd_pr__nfet_01v8 w=2 l", "parameters"),
+])
+def test_garbled_device_line_fails(line, message):
+    lines = [SINKS_RENAMED[0], line, *SINKS_RENAMED[2:]]
+    with pytest.raises(match.MatchError, match=message):
+        bind(SINKS, lines, ["XA"])
+
+
+def test_netlist_without_transistors_fails():
+    with pytest.raises(match.MatchError, match="holds no transistors"):
+        match.transistors(".subckt cell a b\nR1 a b 1k\n.ends\n", "cell")
+
+
+def test_scaled_numbers():
+    text = extracted("in vdd vss", ["X0 d in vss vss sky130_fd_pr__nfet_01v8 w=2.5u l=150n m=2 mult=2"])
+    device = match.transistors(text, "cell")[0]
+    assert device.width == pytest.approx(5e-6)
+    assert device.length == pytest.approx(1.5e-7)
 
 
 # ----------------------------------------------------------------------------

@@ -4,6 +4,9 @@
 
 import cmath
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -40,6 +43,12 @@ RELEASE = 0.5e-9
 PULL    = 1e3
 CODE    = tuple(f"d{index}" for index in range(1, 8))
 LOGIC   = ("p1", "p1e", "p2", *CODE, "cup", "cdn", "rst")
+
+# Inner nets that the benches probe or edit. A layout labels each in its top
+# cell under this name, because extraction renames every unlabelled net.
+MASTERS = tuple(f"xr{line}_m" for line in (*CODE, "cup", "cdn")) + ("xrs_m",)
+BOTTOMS = tuple(f"b{line}{half}" for line in range(1, 8) for half in ("p", "n"))
+LABELLED = ("vgp", "vgn", CMFB, "qup", "qdn", *MASTERS, *BOTTOMS)
 
 # Bench nets of the integrator's ports, the probe ports included
 PORTS = {
@@ -454,6 +463,47 @@ def report(figures):
     for name, value in figures.items():
         if value is not None and math.isfinite(value):
             print(f"{name} = {value:.6g}")
+
+
+def uncommented(path):
+    """Text of a netlist without its comment lines, which name the bench that it was written for."""
+    return "\n".join(line for line in path.read_text().splitlines() if not line.lstrip().startswith("*"))
+
+
+def shared(run, variant, body):
+    """Figures of body(run), simulated once for every bench of a sign-off run that asks for them.
+
+    signoff gives each bench and corner a folder spec/BENCH/POINT, emptied
+    at the start of each run, and runs the benches side by side. Benches
+    that print figures of one transient (settling and the supply current)
+    take a lock on spec/shared/VARIANT_POINT_KEY: the first simulates, the
+    others read its figures. The key covers the netlist and the header but
+    their comments, so no two circuits, corners or samples share. Outside
+    such a folder body runs alone.
+    """
+    spec = run.folder.parent.parent
+    if spec.name != "spec":
+        return body(run)
+    key = hashlib.sha256("\0".join(uncommented(path) for path in (run.netlist, run.header)).encode()).hexdigest()[:16]
+    place = spec / "shared" / f"{variant}_{run.folder.name}_{key}"
+    place.mkdir(parents=True, exist_ok=True)
+    result = place / "figures.json"
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            origin = pathlib.Path((place / "origin").read_text().strip())
+            print(f"note: figures of the run in {origin}", file=sys.stderr)
+            # the run's files, so that each bench's folder holds its waves
+            for path in origin.iterdir():
+                if path.is_file() and not (run.folder / path.name).exists():
+                    (run.folder / path.name).symlink_to(path)
+            return json.loads(result.read_text())
+        figures = body(run)
+        (place / "origin").write_text(f"{run.folder}\n")
+        partial = place / "figures.json.part"
+        partial.write_text(json.dumps(figures))
+        partial.replace(result)
+    return figures
 
 
 def main(body):

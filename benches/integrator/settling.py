@@ -21,26 +21,42 @@ LARGEST = STABLE_STEPS * VOLTS_PER_STEP
 # Output volts of one DAC step's packet
 VOLTS_PER_PACKET_STEP = table.volts_per_step_integrator()
 
-LONG      = 10 * harness.HIGH
-# A model wrap's final value comes from a p2 held three times longer, which
-# keeps the run short. Six times moved the worst wrap at ss_hot by 0.02 ns.
-WRAP_HOLD = 3 * harness.HIGH
-BAND      = 1e-3
-TRAN_STEP = 0.1e-9
-OPTIONS   = "reltol=1e-4 vntol=1e-7"
-ALL_UP    = (1,) * 7
-ALL_DOWN  = (0,) * 7
+BAND     = 1e-3
+OPTIONS  = "reltol=1e-4 vntol=1e-7"
+ALL_UP   = (1,) * 7
+ALL_DOWN = (0,) * 7
 
-# The first long sample is the first after reset, the second the wrap, the
-# third the same input step as the first, later in the run.
-SAMPLES = (
-    harness.Sample(reset=True),
-    harness.Sample(reset=True),
-    harness.Sample(differential=LARGEST, hold=LONG),
-    harness.Sample(code=ALL_UP, differential=LARGEST),
-    harness.Sample(code=ALL_DOWN, carry=1, hold=LONG),
-    harness.Sample(differential=LARGEST, hold=LONG),
-)
+
+@dataclasses.dataclass(frozen=True)
+class Form:
+    """Time step and holds of one settling run, and whether ordinary periods follow for the supply current."""
+    step: float
+    long: float         # p2 of the three steps, whose end gives their final value
+    wrap_hold: float    # p2 of each model wrap
+    supply: bool
+
+
+# make characterise holds the lean form to the full one at tt and ss_hot.
+# Against the full form, a 0.2 ns step with these holds moved every figure
+# by at most 0.07 ns, where 0.5 ns moved the wrap at -2.8 steps by 0.11 ns
+# and ran no faster, because the edges set most of the steps.
+FULL = Form(step=0.1e-9, long=10 * harness.HIGH, wrap_hold=3 * harness.HIGH, supply=False)
+LEAN = Form(step=0.2e-9, long=3 * harness.HIGH, wrap_hold=2 * harness.HIGH, supply=True)
+
+
+def step_samples(form):
+    """The first long sample is the first after reset, the second the wrap, the
+    third the same input step as the first, later in the run."""
+    return [
+        harness.Sample(reset=True),
+        harness.Sample(reset=True),
+        harness.Sample(differential=LARGEST, hold=form.long),
+        harness.Sample(code=ALL_UP, differential=LARGEST),
+        harness.Sample(code=ALL_DOWN, carry=1, hold=form.long),
+        harness.Sample(differential=LARGEST, hold=form.long),
+    ]
+
+
 STEPS = {"first": 2, "wrap": 4, "later": 5}
 # p1 ahead of the wrap, where the code falls and the carry rises
 CODE_CHANGE_PERIOD = 3
@@ -64,8 +80,7 @@ class Wrap:
     input: float        # DAC steps
     packet: float       # largest of DAC1's and C4's packets, DAC steps
 
-    @property
-    def samples(self):
+    def samples(self, hold):
         """A period that sets the code ahead of the wrap, without input, then the wrap.
 
         The output is not reset, so each wrap starts from the level that
@@ -73,7 +88,7 @@ class Wrap:
         """
         return [harness.Sample(code=self.before),
                 harness.Sample(code=self.code, carry=self.carry, differential=self.input * VOLTS_PER_STEP,
-                               hold=WRAP_HOLD)]
+                               hold=hold)]
 
 
 def thermometer(state):
@@ -148,12 +163,12 @@ def settle_time(rows, start, stop, band=BAND, reference=None):
     return settled, step, final
 
 
-def control(stop):
+def control(stop, form):
     return [
         "set numdgt=10",
         "set wr_singlescale",
         f"option {OPTIONS}",
-        f"tran {TRAN_STEP:g} {stop:.9g} 0 {TRAN_STEP:g}",
+        f"tran {form.step:g} {stop:.9g} 0 {form.step:g}",
         "let vout = v(outp) - v(outn)",
         "wrdata settling_wave.txt vout v(vgp) v(vgn) v(outp) v(outn)",
     ]
@@ -178,21 +193,139 @@ def budget_lines():
                                   for net, farads in BUDGET.items()]
 
 
-def settling(run, budget=False):
-    found, _ = wraps()
-    samples = list(SAMPLES)
+# ----------------------------------------------------------------------------
+# Supply current over ordinary periods after the wraps
+# ----------------------------------------------------------------------------
+
+RESET   = 2
+RUN_IN  = 4
+AVERAGE = 10
+TONE    = 16
+
+# Phases whose sources charge the block's gates. A driver on vdd would
+# supply each rising edge's charge and return none of it.
+PHASES = ("p1", "p1e", "p2")
+
+
+def operation(samples=RUN_IN + AVERAGE, amplitude=STABLE_STEPS, tone=TONE):
+    """Samples that follow the behavioural model on a sine at the largest stable input.
+
+    The code and the carry are the model's own for that input, so the
+    integrator output follows the model's first integrator u1.
+    """
+    x = amplitude * np.sin(2 * math.pi * np.arange(samples) / tone)
+    run = loop.simulate(x[np.newaxis, :], "shaping")
+    y, carry = run.y[0].astype(int), run.carry[0].astype(int)
+
+    found = []
+    state = 0
+    for k in range(samples):
+        state = state + y[k] - loop.CARRY_WEIGHT * carry[k]
+        if not 0 <= state <= loop.ELEMENTS:
+            raise harness.BenchError(f"sample {k}: accumulator {state} outside 0..{loop.ELEMENTS}")
+        found.append(harness.Sample(code=thermometer(state), carry=int(carry[k]),
+                                    differential=float(x[k]) * VOLTS_PER_STEP))
+    return found
+
+
+def in_operation():
+    """A reset, then the model's samples. The input of each sample is taken in
+    the p1 ahead of it, so the first sample of operation follows the reset."""
+    return [harness.Sample(reset=True)] * RESET + operation()
+
+
+def supply_window(periods, average=AVERAGE):
+    """The last `average` periods, and the start and stop of their whole periods."""
+    chosen = periods[-average:]
+    return chosen, chosen[0].start, chosen[-1].p1_fall + harness.EDGE + harness.GAP
+
+
+def supply_measures(start, stop):
+    """Control lines that write the mean supply current from start to stop, and the phase sources' currents."""
+    return [
+        f"meas tran supply avg i(vdd) from={start:.9g} to={stop:.9g}",
+        "let idd = -supply",
+        "echo \"idd $&idd\" > supply.txt",
+        "wrdata supply_wave.txt " + " ".join(f"i(v{phase})" for phase in PHASES),
+    ]
+
+
+def high_intervals(period):
+    """(phase, rise, fall) of each phase's high interval in a period, each from the start of its ramp."""
+    return [("p2", period.start, period.p2_fall), ("p1", period.p1_rise, period.p1_fall),
+            ("p1e", period.p1_rise, period.p1e_fall)]
+
+
+def delivered(rows, column, rise, fall):
+    """Charge that a phase source puts out from rise to fall.
+
+    ngspice takes backward-Euler steps after each breakpoint, where an
+    edge's charge moves, and there a point's current is the mean over the
+    step that ends at it. Each point's current times the step before it
+    therefore sums to that charge exactly, where a trapezoidal sum reads a
+    0.1 ns edge into 100 fF 2 % high. The ringing of the trapezoidal steps
+    between breakpoints cancels in pairs.
+    """
+    # printed times are rounded, so points within a picosecond count as the edge
+    inside = [row for row in rows if rise - 1e-12 <= row[0] <= fall + 1e-12]
+    if len(inside) < 2 or abs(inside[0][0] - rise) > 1e-12 or abs(fall - inside[-1][0]) > 1e-12:
+        raise harness.BenchError(f"the run has no time points at {rise:g} s and {fall:g} s")
+    return -sum((later[0] - earlier[0]) * later[column] for earlier, later in zip(inside, inside[1:]))
+
+
+def phase_drive(rows, periods, start, stop):
+    """Mean current that drivers on vdd would supply to the phases.
+
+    A driver takes from vdd whatever its output draws while it is high,
+    ramp included, and returns nothing to vdd, so the charge of each high
+    interval over the window is the drive.
+    """
+    charge = 0.0
+    for period in periods:
+        for phase, rise, fall in high_intervals(period):
+            charge += delivered(rows, 1 + PHASES.index(phase), rise, fall)
+    return charge / (stop - start)
+
+
+def supply_figures(folder, periods, start, stop):
+    """Supply figures of supply.txt and supply_wave.txt; a measure that found nothing is an error."""
+    supply = harness.read_values(folder / "supply.txt")
+    if "idd" not in supply:
+        raise harness.BenchError("supply.txt has no idd")
+    phases = phase_drive(harness.read_wave(folder / "supply_wave.txt"), periods, start, stop)
+    return {"idd_ma": supply["idd"] * 1e3,
+            "phase_drive_ua": phases * 1e6,
+            "idd_with_drive_ma": (supply["idd"] + phases) * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def settling(run, form=LEAN, budget=False, chosen=None):
+    """Figures of one settling run; chosen replaces the model's wraps."""
+    found = wraps()[0] if chosen is None else list(chosen)
+    samples = step_samples(form)
     wrap_periods = {}
     for wrap in found:
-        samples += wrap.samples
+        samples += wrap.samples(form.wrap_hold)
         wrap_periods[wrap] = len(samples) - 1
+    if form.supply:
+        samples += in_operation()
     drive, periods = harness.clocked(run.vdd, samples)
     lines, _ = harness.circuit(run, drive, clocked=True)
     if budget:
         lines += budget_lines()
-    (run.folder / "settling_wave.txt").unlink(missing_ok=True)
+    for name in ("settling_wave.txt", "supply.txt", "supply_wave.txt"):
+        (run.folder / name).unlink(missing_ok=True)
 
-    stop = periods[-1].p1_rise
-    harness.simulate(run.folder, "settling", harness.deck(f"settling, corner {run.corner}", lines, control(stop)))
+    if form.supply:
+        averaged, start, stop = supply_window(periods)
+        commands = control(stop, form) + supply_measures(start, stop)
+    else:
+        stop = periods[-1].p1_rise
+        commands = control(stop, form)
+    harness.simulate(run.folder, "settling", harness.deck(f"settling, corner {run.corner}", lines, commands))
     rows = harness.read_wave(run.folder / "settling_wave.txt")
 
     figures = {}
@@ -226,14 +359,23 @@ def settling(run, budget=False):
         before = harness.value_at_time(rows, 1, period.p1_rise + 1e-9)
         after = harness.value_at_time(rows, 1, period.p1e_fall - 0.2e-9)
         figures[f"p1_{name}_move_mv"] = (after - before) * 1e3
+
+    if form.supply:
+        figures.update(supply_figures(run.folder, averaged, start, stop))
     return figures
 
 
+FORMS = {(): LEAN, ("--full",): FULL, ("--budget",): dataclasses.replace(LEAN, supply=False)}
+
+
 def main(argv):
-    if argv not in ([], ["--budget"]):
-        print(f"error: unknown arguments {' '.join(argv)}; only --budget", file=sys.stderr)
+    key = tuple(argv)
+    if key not in FORMS:
+        print(f"error: unknown arguments {' '.join(argv)}; one of --full or --budget at most", file=sys.stderr)
         return 1
-    return harness.main(lambda run: settling(run, budget=bool(argv)))
+    form, budget = FORMS[key], key == ("--budget",)
+    return harness.main(lambda run: harness.shared(run, f"settling{''.join(key)}",
+                                                   lambda run: settling(run, form, budget)))
 
 
 if __name__ == "__main__":

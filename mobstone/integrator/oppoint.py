@@ -52,21 +52,60 @@ def model_name(name, kind, path):
     return f"@m.{path}{name.lower()}.msky130_fd_pr__{kind}"
 
 
-def control(devices, path):
-    """ngspice control lines that write one line per device after an op.
+def control(devices, path, output=OUTPUT):
+    """ngspice control lines that write one line per device to output after an op.
 
-    devices maps an instance name to nfet_01v8 or pfet_01v8, and path is
-    the hierarchy ahead of it (xdut.xota_ in the flattened integrator).
+    devices maps an instance name to its model without the kit prefix
+    (nfet_01v8), and path is the hierarchy ahead of it (xdut. in the
+    flattened integrator).
     """
-    lines = [f"echo \"# name {' '.join(FIELDS)}\" > {OUTPUT}"]
+    lines = [f"echo \"# name {' '.join(FIELDS)}\" > {output}"]
     for name in sorted(devices):
         vector = model_name(name, devices[name], path)
         values = []
         for field in FIELDS:
             lines.append(f"let op_{field} = {vector}[{field}]")
             values.append(f"$&op_{field}")
-        lines.append(f"echo \"{name} {' '.join(values)}\" >> {OUTPUT}")
+        lines.append(f"echo \"{name} {' '.join(values)}\" >> {output}")
     return lines
+
+
+def merge(name, fingers):
+    """One point from the fingers of a device, each a (point, swapped) pair.
+
+    ngspice gives id, gm and vdsat of a finger whichever way round it sits,
+    but vgs and vds from its own source, so a finger whose drain and source
+    are swapped against the device is turned round first. The device takes
+    the summed id and gm and the voltages of its finger with least headroom.
+    """
+    if not fingers:
+        raise OperatingPointError(f"{name} has no fingers")
+    turned = [Point(point.name, point.id, point.gm, point.vgs - point.vds, -point.vds, point.vdsat)
+              if swapped else point for point, swapped in fingers]
+    worst = min(turned, key=lambda point: (point.headroom, point.name))
+    return Point(name, sum(point.id for point in turned), sum(point.gm for point in turned),
+                 worst.vgs, worst.vds, worst.vdsat)
+
+
+def combine(points, fingers):
+    """Points of devices from the points of their fingers.
+
+    fingers maps a device to its (finger, swapped) pairs, and a finger
+    missing from points raises.
+    """
+    missing = sorted({name for pairs in fingers.values() for name, _ in pairs} - set(points))
+    if missing:
+        raise OperatingPointError(f"missing from the operating point: {' '.join(missing)}")
+    return {device: merge(device, [(points[name], swapped) for name, swapped in pairs])
+            for device, pairs in fingers.items()}
+
+
+def write(points):
+    """Text of an OUTPUT file."""
+    lines = [f"# name {' '.join(FIELDS)}"]
+    for point in points:
+        lines.append(" ".join([point.name, *(f"{getattr(point, field):.10g}" for field in FIELDS)]))
+    return "\n".join(lines) + "\n"
 
 
 def parse(text):

@@ -9,9 +9,9 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
-| `make test` | builds every cell and runs the pytest suites |
+| `make test` | builds every cell and runs the pytest suites on two workers (`WORKERS=N` sets another count) |
 
-`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`). `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. CI runs `.ci/run`, which does all of the above but the model's full table, with an empty home folder.
+`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`), and marks the build with `build/.built`, so that `make test` and `make signoff` build again only when a source has changed. `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. `make characterise` runs the integrator's benches in their full form beside the lean form that the sign-off runs, at tt and ss_hot, and fails when a lean figure moves past its tolerance (section 3); CI does not run it.
 
 The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
@@ -19,7 +19,17 @@ The library's own checks sit in `mobstone/checks/` and run on the built cells. `
 
 `signoff` is the project's sign-off command. It runs the PDK's KLayout DRC deck and Magic's full rules, Magic extraction and netgen LVS, checks the LEF abstracts, and holds every specification row over its corners. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. Items that are not met or not built yet stand in `signoff/pending`, one row each, and are printed by CI.
 
-## 3. Tools
+## 3. CI
+
+CI runs `.ci/run` with an empty home folder. It installs the Debian and Python packages that it uses, builds every cell once with `make`, runs the tests with `make test`, runs `signoff run` on each configuration, prints `signoff/pending` and fails when any step fails. It prints the time of each step.
+
+CI_TIMES_TABLE
+
+The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt on one core.
+
+BENCH_COST_TABLE
+
+## 4. Tools
 
 The project needs the tools in the table, at the versions found on the machine where it was built. The PDK is sky130A under `$PDK_ROOT`.
 
@@ -31,13 +41,13 @@ The project needs the tools in the table, at the versions found on the machine w
 | netgen | 1.5.321 | LVS |
 | ngspice | 45 | simulation |
 | xschem | 3.4.7 | schematics and testbenches |
-| Python | 3.11, with numpy, scipy, pytest | generators, model, tests |
+| Python | 3.11, with numpy, scipy, pytest, pytest-xdist | generators, model, tests |
 | pydsm | 0.15.2, built against Debian's libopenblas-dev | second simulation of the model's ideal loop, and the NTF of its fourth-order variant |
 | matplotlib | from PyPI | the model's SNDR plot and the integrator's figures |
 
 Every package named in the statement of work is served here, so none is replaced. pygmid is not used. Its sweep runs Spectre only, so the gm/ID tables come from the project's own ngspice deck (`benches/sizing/gmid.sp`, filled in by `mobstone.integrator.gmid`), and the sizing code looks them up with numpy interpolation. One table point is held to a direct ngspice operating point of the same device within 1 % in the tests.
 
-## 4. Layout
+## 5. Layout
 
 | Folder | Contents |
 |---|---|
