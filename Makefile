@@ -111,7 +111,7 @@ characterise: $(BUILT)
 # pytest gives 5 when it collects nothing, which must not pass. A file's
 # tests stay on one worker, because its fixtures share simulations.
 test: $(BUILT)
-	@$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile; status=$$?; \
+	@$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile --durations=10; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: no tests were collected"; fi; \
 	exit $$status
 

@@ -152,7 +152,8 @@ def clocked_state(header, netlist, folder):
     drive, periods = harness.clocked(1.8, samples)
     lines, _ = harness.circuit(run, drive, clocked=True)
     nodes = " ".join(f"v({node})" for node in NODES)
-    control = ["set wr_singlescale", f"tran 0.1n {periods[-1].p1_rise:.9g} 0 0.1n", f"wrdata idle.txt {nodes}"]
+    # the lean settling run's step, ample for a steady state within 5 mV
+    control = ["set wr_singlescale", f"tran 0.2n {periods[-1].p1_rise:.9g} 0 0.2n", f"wrdata idle.txt {nodes}"]
     harness.simulate(folder, "idle", harness.deck("idle after reset", lines, control))
     rows = harness.read_wave(folder / "idle.txt")
     time = periods[-1].p2_fall - 0.5e-9
