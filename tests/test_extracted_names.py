@@ -183,7 +183,8 @@ def test_oppoint_same_on_renamed_copy(simulations):
 def test_oppoint_reads_every_finger(simulations):
     same(figures(simulations, "oppoint", "original"), figures(simulations, "oppoint", "split"))
     binding = (simulations[1] / "oppoint" / "split" / "oppoint_binding.txt").read_text()
-    assert re.search(r"^XPT\s+(X\d+~? ){39}X\d+~?$", binding, re.M), binding
+    tail = schematic.read_sizes(sizing.SCHEMATIC)["XPT"]["m"]
+    assert re.search(rf"^XPT\s+(X\d+~? ){{{tail - 1}}}X\d+~?$", binding, re.M), binding
     split = points(simulations, "split")
     for name, point in points(simulations, "original").items():
         # the bench reads each finger to six digits, so sums of forty differ in the last
@@ -228,10 +229,15 @@ def test_bench_fails_without_cmfb_label(header, netlists, tmp_path, script):
 
 
 def test_oppoint_fails_on_a_sink_too_wide(header, netlists, tmp_path):
+    sink = schematic.read_sizes(sizing.SCHEMATIC)["XNSA"]
+    total = sink["w"] * sink["m"]
+    # every finger 1.5 % wider, past the binding's 1 %
+    wider = sink["w"] * 1.015
+
     def widen(text, names):
         pattern = re.compile(rf"^(X\d+ {re.escape(names['xota_folda'])} {harness.CMFB} vss vss "
-                             rf"sky130_fd_pr__nfet_01v8 L=2) W=8 ", re.M)
-        edited, count = pattern.subn(r"\1 W=8.12 ", text)
+                             rf"sky130_fd_pr__nfet_01v8 L=2) W={sink['w']:g} ", re.M)
+        edited, count = pattern.subn(rf"\1 W={wider:g} ", text)
         assert count == 1
         return edited
 
@@ -240,5 +246,5 @@ def test_oppoint_fails_on_a_sink_too_wide(header, netlists, tmp_path):
     assert result.returncode == 1
     assert not figures
     assert "1 of 18 transistors not bound" in result.stderr
-    assert re.search(r"xota_XNSA \(nfet_01v8 L=2 W total 160, .*\) is unbound: its terminals fit X\d+ W total 162\.4, "
-                     r"none within 1% of W total 160", result.stderr), result.stderr
+    assert re.search(rf"xota_XNSA \(nfet_01v8 L=2 W total {total:g}, .*\) is unbound: its terminals fit X\d+ "
+                     rf"W total {total * 1.015:g}, none within 1% of W total {total:g}", result.stderr), result.stderr

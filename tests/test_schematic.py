@@ -95,7 +95,7 @@ def test_command_line(tmp_path):
 # ----------------------------------------------------------------------------
 
 CHANGED = {
-    "XNB0": {"w": 6.5, "l": 1.5, "m": 2},
+    "XNB0": {"w": 6.5, "l": 1.5, "m": 3},
     "XPT":  {"w": 11.25, "l": 2, "m": 70},
     "XCCA": {"w": 6.1, "l": 6.1, "m": 3},
 }
@@ -114,7 +114,7 @@ def test_write_sizes_touches_only_sizes(copy):
     edited = copy.read_text().splitlines()
     assert len(edited) == len(original)
     changed = [line for old, line in zip(original, edited) if old != line]
-    assert sorted(changed) == sorted(["W=6.5", "L=1.5", "mult=2", "W=11.25", "mult=70", "W=6.1", "L=6.1", "MF=3"])
+    assert sorted(changed) == sorted(["W=6.5", "L=1.5", "mult=3", "W=11.25", "mult=70", "W=6.1", "L=6.1", "MF=3"])
 
 
 def test_written_sizes_reach_netlist(copy, tmp_path):

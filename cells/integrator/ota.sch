@@ -187,15 +187,15 @@ C {devices/ipin.sym} 40 150 0 0 {name=p8 lab=ibias}
 C {devices/ipin.sym} 40 180 0 0 {name=p9 lab=p1}
 C {devices/ipin.sym} 40 210 0 0 {name=p10 lab=p2}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=XNB0
-W=8
+W=4
 L=2
 nf=1
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=XNB1
-W=8
+W=4
 L=2
 nf=1
 mult=1
@@ -206,12 +206,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=XPB1
 W=23.5
 L=2
 nf=1
-mult=2
+mult=1
 model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=XNB3
-W=8
+W=4
 L=2
 nf=1
 mult=1
@@ -219,7 +219,7 @@ model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=XPB2
-W=3.05
+W=1.35
 L=1
 nf=1
 mult=1
@@ -230,12 +230,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=XPB3
 W=23.5
 L=2
 nf=1
-mult=2
+mult=1
 model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=XNB4
-W=1.5
+W=0.75
 L=2
 nf=1
 mult=1
@@ -246,7 +246,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=XPT
 W=23.5
 L=2
 nf=1
-mult=40
+mult=42
 model=pfet_01v8
 spiceprefix=""
 }
@@ -254,7 +254,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=XPIP
 W=10
 L=0.5
 nf=1
-mult=18
+mult=19
 model=pfet_01v8
 spiceprefix=""
 }
@@ -262,23 +262,23 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 240 0 0 {name=XPIN
 W=10
 L=0.5
 nf=1
-mult=18
+mult=19
 model=pfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=XNSA
-W=8
+W=4
 L=2
 nf=1
-mult=20
+mult=42
 model=nfet_01v8
 spiceprefix=""
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=XNSB
-W=8
+W=4
 L=2
 nf=1
-mult=20
+mult=42
 model=nfet_01v8
 spiceprefix=""
 }
@@ -318,7 +318,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2100 480 0 0 {name=XPTA
 W=23.5
 L=2
 nf=1
-mult=20
+mult=21
 model=pfet_01v8
 spiceprefix=""
 }
@@ -326,7 +326,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2400 480 0 0 {name=XPTB
 W=23.5
 L=2
 nf=1
-mult=20
+mult=21
 model=pfet_01v8
 spiceprefix=""
 }

@@ -122,13 +122,16 @@ GATES = {
 
 VDD = 1.8
 BIAS = 20e-6
-TAIL = 400e-6
+# The bias branches inside the OTA run at half the input's current, and
+# the 30 uA that this saves goes to the tail and the top sources
+BRANCH_BIAS = 10e-6
+TAIL = 420e-6
 BRANCH = TAIL / 2
 
 # PMOS cascode bias: its diode sets the cascode gate so that the top
 # sources keep about this much across them. NMOS cascode bias: its diode
 # sets the folding node near this voltage at tt.
-TOP_VDS = 0.32
+TOP_VDS = 0.35
 FOLD = 0.33
 # The table has the cascode's source on the rail, while in the circuit it
 # sits on the folding node, so its threshold is raised by about this much.
@@ -175,12 +178,14 @@ def design(tables):
         sizes[name] = {"w": pair.finger, "l": pair.length, "m": fingers}
     notes["pair"] = pair
 
-    # folding sinks and their 20 uA reference, ratio 17
-    sink = Device("nfet_01v8", 2.0, 0.0, TAIL, 7.9, 0.35, ratio=round(TAIL / BIAS))
+    # folding sinks, the input's diode and the bias branches, in fingers of
+    # one size that each carry BRANCH_BIAS
+    sink = Device("nfet_01v8", 2.0, 0.0, TAIL, 7.9, 0.35, ratio=round(TAIL / BRANCH_BIAS))
     finger = grid_up(width_for(sink, tables) / sink.ratio)
     for name in ("XNSA", "XNSB"):
         sizes[name] = {"w": finger, "l": sink.length, "m": sink.ratio}
-    for name in ("XNB0", "XNB1", "XNB3"):
+    sizes["XNB0"] = {"w": finger, "l": sink.length, "m": round(BIAS / BRANCH_BIAS)}
+    for name in ("XNB1", "XNB3"):
         sizes[name] = {"w": finger, "l": sink.length, "m": 1}
     notes["sink"] = sink
 
@@ -199,13 +204,13 @@ def design(tables):
     notes["pcascode"] = pcascode
 
     # top sources, tail and their 20 uA reference, in whole fingers of one size
-    top = Device("pfet_01v8", 2.0, 0.0, BRANCH, 9.2, 0.35, ratio=round(2 * BRANCH / BIAS))
+    top = Device("pfet_01v8", 2.0, 0.0, BRANCH, 9.2, 0.35, ratio=round(BRANCH / BRANCH_BIAS))
     finger = grid_up(width_for(top, tables) / top.ratio)
     for name in ("XPTA", "XPTB"):
         sizes[name] = {"w": finger, "l": top.length, "m": top.ratio}
     sizes["XPT"] = {"w": finger, "l": top.length, "m": 2 * top.ratio}
     for name in ("XPB1", "XPB3"):
-        sizes[name] = {"w": finger, "l": top.length, "m": round(top.ratio * BIAS / BRANCH)}
+        sizes[name] = {"w": finger, "l": top.length, "m": 1}
     notes["top"] = top
 
     # cascode bias diodes, from their voltages at tt
@@ -236,13 +241,13 @@ def design(tables):
 
 
 def diode_width(table, kind, length, gate):
-    """Width (0.5 um steps) at which BIAS flows at this |vgs|, with the drain on the gate."""
+    """Width (0.05 um steps) at which BRANCH_BIAS flows at this |vgs|, with the drain on the gate."""
     drain = min(gmid.DRAINS, key=lambda value: abs(value - gate))
     curve = table.curve(kind, length, drain)
     density = float(numpy.interp(gate, curve["gate"], curve["id"])) / gmid.WIDTH
     if density <= 0:
         raise ValueError(f"{kind} l {length} carries no current at {gate:.3f} V")
-    return max(grid_up(BIAS / density, 0.05), 0.5)
+    return max(grid_up(BRANCH_BIAS / density, 0.05), 0.5)
 
 
 # ----------------------------------------------------------------------------
