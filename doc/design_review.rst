@@ -30,8 +30,13 @@ were then given, each with the plan and the requirements, to reviewers who
 ran programs of their own beside the project's. Findings 17 and 18 are
 theirs on the model, 19 and 20 on the noise study, and 21 to 23 on the
 integrator's schematic. A fourth reviewer took the layout plan of the
-plan's section 8, and finding 24 is the first of that review. The later
-findings are recorded as the work that covers them lands.
+plan's section 8, and findings 24 to 28 are that review's. Section 12 of
+the plan, the CI budget, was rewritten after its elapsed time was measured
+and given, with the statement of work and the whole plan, to one more
+reviewer, who read the benches, the configuration and the sign-off
+command's scheduler and worked the wrap levels and run costs by hand.
+Findings 29 to 35 are that review's. Findings 26 and 27 are recorded when
+the layout work that covers them lands.
 
 2. Findings
 ===========
@@ -417,7 +422,9 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        20 ns. C4's bottoms now move on a registered line of their own, and
        the seven-unit wrap's kick at ss_hot fell from 283 mV to 111 mV.
        It does not reach one unit (about 25 mV); the datasheet's section
-       7.1 gives the tries and the cause.
+       7.1 gives the tries and the cause. With the OTA's tail at 420 uA
+       (commit 61a32ea) the worst wrap takes 17.7 ns at ss_hot and the
+       seven-unit wrap's kick is 110 mV.
    * - 22
      - The bench's ideal p1, p1e and p2 sources charge the block's switch
        gates and inverters, 16.1 uA at tt and 15.3 uA at ss and 125 C,
@@ -429,9 +436,12 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
      - The current bench.
      - Covered by the current bench on commit 86c44e5: 9.1 to 10.8 uA over
        the corners, 0.921 mA with the drive at ff_hot against 0.910 mA
-       without. The bench counts the charge of the rising edges only, as a
-       driver on vdd would supply it, and a test holds it to 100 fF at
-       20 MHz within 5 %.
+       without. That bench counted the positive part of each phase
+       source's current. Since commit 5f1f292 the drive is the charge that
+       each source puts out while its phase is high, ramp included, as a
+       driver on vdd supplies it: 5.7 to 6.3 uA over the corners and
+       0.916 mA with the drive at ff_hot (``signoff run`` on that commit).
+       A test holds it to 100 fF and 1 Mohm at 20 MHz within 0.1 %.
    * - 23
      - The wrap at ss and 125 C settles in 18.4 ns on the schematic; with
        +50 fF on each virtual ground and +100 fF on each output it takes
@@ -445,7 +455,8 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        extracted netlist.
      - Covered by ``settling_budget`` on commit 86c44e5: 19.3 ns at ss_hot
        with 60 fF and 100 fF, within 20 ns and over the stretch row's
-       16 ns (missed at ss_hot and tt_hot). The binding row on the
+       16 ns (missed at ss_hot and tt_hot). On commit 61a32ea, with the
+       tail at 420 uA, 18.7 ns at ss_hot. The binding row on the
        extracted netlist waits for the layout.
    * - 24
      - The plan spread the units that touch each virtual ground over one
@@ -465,3 +476,146 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        block.
      - Step 6, layout. Not covered yet; the budget form of finding 23
        carries the whole-node budget of the fix.
+   * - 25
+     - The DAC unit bench read each capacitor by its schematic name, which
+       Magic's netlist does not have, so the three DAC rows would get no
+       value on the extracted block and no fault planted on them could be
+       caught. A patch to the sizing code stopped the build at its drift
+       check, 2 % of 5.625 um is off the 5 nm grid, and cascode_l_min
+       rebuilt ota.sch but not the GDS (plan estimate).
+     - high
+     - Benches find devices by net and terminal, tested on a netlist of
+       renamed devices; the long DAC unit is one layout-only patch of
+       5.74 um with two fault entries; every fault's build regenerates
+       sheets, netlists and GDS; every probed net is labelled in the top
+       cell.
+     - 8.3, 8.4
+     - The four faults of the block in CI, and the bench tests on renamed
+       netlists.
+     - The benches' part is covered by ``tests/test_extracted_names.py``
+       and ``tests/test_dacunit.py``: the loop-gain, operating-point and
+       DAC unit benches and the register pulls give the same figures on a
+       copy of the schematic netlist with Magic's device names and
+       generated net names, and fail with the net's name when a needed
+       net is missing. The faults and the labels wait for the layout
+       (step 6).
+   * - 28
+     - One schematic corner cost about 150 s on one thread, and an
+       extracted netlist with every finger and unit as a device and 1,552
+       coupling capacitors ran the settling transient in 119 s instead of
+       42 s, so the rows alone would need about 76 of the 80 core-minutes
+       once extracted (plan estimate).
+     - medium
+     - CI is budgeted on 2 cores (45 minutes, measured with ``taskset -c
+       0,1``); current and settling share one clocked transient and the
+       DAC unit bench runs all seven lines in one run, with every row,
+       corner and sample kept.
+     - 12
+     - The elapsed time that ``.ci/run`` prints for each configuration on
+       2 cores.
+     - Covered by the elapsed times that ``.ci/run`` prints. On a clean
+       clone of commit 5f1f292 under ``taskset -c 0,1`` CI took 2,290 s,
+       of which the integrator's sign-off took 1,749 s (1,632 s of rows
+       and 117 s of faults). The extracted block's cost waits for the
+       layout (step 6).
+   * - 29
+     - A short settling form that kept only the wraps within 1 ns of the
+       worst would start each kept up-wrap from another level (-336, -742,
+       -1069 and -1027 mV instead of -336, -293, -241 and -198 mV), the
+       last outside the output range, and a wraps-only form already read
+       18.3 ns against 19.3 ns at ss_hot (plan estimate).
+     - high
+     - Every wrap stays in its order; the run is made cheaper by shorter
+       holds and a larger time step, each held to the full form by
+       ``make characterise`` at tt and ss_hot.
+     - 12
+     - ``make characterise``, and the settling row on every corner in CI.
+     - Covered by ``make characterise`` on clean clones of commits
+       5f1f292 and 61a32ea. The lean settling run keeps all eight wraps
+       in their order, at a 0.2 ns step with holds of three and two
+       times the normal p2, and every step's own settling time lies
+       within 0.06 ns of the full form at tt and ss_hot (at most 0.058 ns
+       on 5f1f292 and 0.046 ns on 61a32ea).
+   * - 30
+     - The DAC unit bench already ran its seven lines in one transient and
+       the current bench took the phase drive from one transient, so
+       dropping wraps alone left 57 to 66 core-minutes on the schematic
+       against the 18 planned, and 170 to 197 once extracted (plan
+       estimate).
+     - high
+     - The cost comes out where it is spent: a larger settling step,
+       shorter holds, the current over ordinary periods appended to that
+       run, a cheaper sound measure of the DAC units' charge, a search for
+       the swing's edges. The budget is runs times cost per run, for every
+       bench.
+     - 12
+     - The cost table in the README and the elapsed times that ``.ci/run``
+       prints on 2 cores.
+     - Covered by the README's cost table, from ``signoff run`` on commit
+       5f1f292: the schematic's sign-off took 43 core-minutes, 31 without
+       the budget form, against about 100 at review and the 18 of the
+       plan, which are not reached. The settling run with the supply
+       periods costs 183 s a run at tt and is most of it.
+   * - 31
+     - ``signoff`` runs the faults after the rows, one core to each planted
+       copy, and ``dac_unit_long_spec`` rebuilds and extracts the layout
+       and runs the DAC unit bench at seven corners in series, about 17.5
+       minutes on one core with the bench of the time (plan estimate).
+     - high
+     - The faults have their own line in the budget, and the lean DAC unit
+       bench serves them too.
+     - 12
+     - The faults' elapsed time in the sign-off report on 2 cores.
+     - The block's faults wait for the layout (step 6). The three faults
+       of today took 117 s of the integrator's sign-off on 2 cores
+       (commit 5f1f292).
+   * - 32
+     - The oscillator was priced at 13.3 core-minutes on the schematic and
+       about 40 once extracted, where the first budget left it 15 minutes
+       of the 60 (plan estimate).
+     - high
+     - The oscillator is priced when its issue is filed, and both blocks
+       together stay within 50 minutes on 2 cores.
+     - 10.3, 12
+     - The elapsed times that ``.ci/run`` prints.
+     - Step 8, oscillator. Not covered yet.
+   * - 33
+     - ``.ci/run`` ran ``make all`` and then ``make test``, whose target
+       depended on the phony ``all``, so the build ran twice, and pytest
+       ran in one process, so the tests took 12 minutes on 2 cores.
+     - low
+     - One build, and the tests on two workers.
+     - 12
+     - The elapsed times that ``.ci/run`` prints.
+     - Covered. ``make`` builds once and marks the build, ``make test``
+       depends on that mark, and pytest runs on two workers with each
+       file on one worker. On a clean clone of commit 5f1f292 under
+       ``taskset -c 0,1`` the build took 46 s and the tests 387 s,
+       against 730 s at review, 22 s over half of that.
+   * - 34
+     - The budget form of the settling bench adds 60 fF and 100 fF to a
+       netlist that would already hold its wiring once extracted, and costs
+       as much as the settling run itself.
+     - low
+     - The stretch row ``settling_budget`` and its bench leave in the change
+       that first judges the extracted block.
+     - 12
+     - That change's configuration.
+     - Step 6, layout. Not covered yet; the row runs on the schematic at
+       the lean settings, without the appended periods.
+   * - 35
+     - Taken from the settling run as it stood, the current would be
+       averaged over 22 periods of 95.6 ns on average, resets included,
+       so each edge's charge would count at about half its rate (plan
+       estimate).
+     - low
+     - The current is measured only over ordinary 20 MHz periods appended
+       to the run, and ``make characterise`` holds it to the separate
+       current run within 0.5 %.
+     - 12
+     - ``make characterise`` at tt and ss_hot.
+     - Covered by ``make characterise`` on clean clones of commits
+       5f1f292 and 61a32ea: the supply current over ten ordinary periods
+       appended to the settling run lies within 0.04 % of the separate
+       current run at tt and ss_hot (0.886397 against 0.886544 mA at tt
+       on 61a32ea).

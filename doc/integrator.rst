@@ -100,11 +100,12 @@ The OTA (``cells/integrator/ota.sch``, symbol ``ota.sym``) is a fully
 differential folded cascode with a PMOS input pair. The pair (pfet_01v8,
 l 0.5 um) sits in its own nwell tied to its common source, so its threshold
 does not rise with the source and the virtual grounds can sit at 0.3 V.
-Each pair device carries 200 uA from a 400 uA tail. NMOS sinks (l 2 um)
-carry 400 uA each, so a fully steered pair leaves the far cascode branch
-with its 200 uA, and NMOS cascodes (l 1 um) fold the signal to the outputs.
+Each pair device carries 210 uA from a 420 uA tail. NMOS sinks (l 2 um)
+carry 420 uA each, so a fully steered pair leaves the far cascode branch
+with its 210 uA, and NMOS cascodes (l 1 um) fold the signal to the outputs.
 The tail was 340 uA in step 4. It was raised to 400 uA for the settling of
-the wrap step at ss_hot (section 7.1).
+the wrap step at ss_hot (section 7.1), and to 420 uA with the current that
+halving the bias branches saved (section 2.1).
 PMOS top sources (l 2 um) and PMOS cascodes (l 1 um, bodies on their own
 sources) load the outputs from above. Every device of the signal path is
 long and wide to keep its saturation voltage small, because the folding
@@ -127,15 +128,22 @@ p1, p2      input      CMFB phases, non-overlapping                   1.8 V logi
 2.1 Bias network
 ----------------
 
-The 20 uA of ``ibias`` is sunk by the diode XNB0 (nfet, 8/2), whose gate
-is the reference of the folding sinks (20 fingers of the same device). Two
-copies of it feed the PMOS diode XPB1 (two fingers of 23.5/2), which sets
-the tail and top sources (40 and 20 fingers of the same), and the PMOS
-diode XPB2, which sets
-the PMOS cascode gate about 0.32 V below the top sources' drains. XPB3
-feeds 20 uA into the NMOS diode XNB4, a narrow l 2 um device whose gate
-voltage puts the folding node near 0.33 V. The bias network draws 80 uA in
-all, with ``ibias``.
+The 20 uA of ``ibias`` is sunk by the diode XNB0 (two fingers of nfet
+4/2), whose gate is the reference of the folding sinks (42 fingers of the
+same device). Two single fingers copy 10 uA each, into the PMOS diode XPB1
+(one finger of 23.5/2), which sets the tail and top sources (42 and 21
+fingers of the same), and into the PMOS diode XPB2, which sets the PMOS
+cascode gate so that the top sources keep about 0.35 V across them at tt.
+XPB3 feeds 10 uA into the NMOS diode XNB4, a narrow l 2 um device whose
+gate voltage puts the folding node near 0.33 V. The bias network draws
+50 uA in all, with ``ibias``.
+
+The branches ran at 20 uA each (80 uA in all) until the work on the wrap's
+settling, when they were halved and the 30 uA went to the tail and top
+sources, where the loop's speed is set. With the larger current the PMOS
+cascodes need more gate drive, and the top sources kept only 98 mV beyond
+their saturation voltage at ff_cold, so their target drop was raised from
+0.32 to 0.35 V (112 mV at ff_cold).
 
 2.2 Common-mode feedback
 ------------------------
@@ -174,11 +182,11 @@ targets are listed in the table.
 ==================  =========  ==========  =========================================
 Group               Length     gm/ID, 1/V  Width from
 ==================  =========  ==========  =========================================
-input pair          0.5 um     10.5        200 uA, fingers of 10 um
-folding sinks       2 um       7.9         400 uA, 20 fingers, ratio to the reference
-NMOS cascodes       1 um       14          200 uA, fingers of 20 um
-PMOS cascodes       1 um       10          200 uA, fingers of 20 um
-tail, top sources   2 um       9.2         200 uA, 20 fingers, tail 40
+input pair          0.5 um     10.5        210 uA, fingers of 10 um
+folding sinks       2 um       7.9         420 uA, 42 fingers of 10 uA each
+NMOS cascodes       1 um       14          210 uA, fingers of 20 um
+PMOS cascodes       1 um       10          210 uA, fingers of 20 um
+tail, top sources   2 um       9.2         210 uA, 21 fingers of 10 uA, tail 42
 ==================  =========  ==========  =========================================
 
 The cascode bias diodes are sized from their gate voltages at tt. The NMOS
@@ -222,7 +230,7 @@ of section 4. Every device must keep
 100 mV beyond its saturation voltage at every corner. ``tests/test_oppoint.py`` holds the
 schematic to it through ``signoff sim`` at each corner, and the row
 ``headroom`` prints the least value in every sign-off run. The tail node
-sits lowest at ss_cold, at 1.504 V (0.296 V across XPT).
+sits lowest at ss_cold, at 1.503 V (0.297 V across XPT).
 
 .. include:: integrator_tables.rst
    :start-after: .. _ota-device-table:
@@ -231,13 +239,13 @@ sits lowest at ss_cold, at 1.504 V (0.296 V across XPT).
 4. Performance on the schematic
 ===============================
 
-``signoff run signoff/integrator.toml`` runs the six command benches of
+``signoff run signoff/integrator.toml`` runs the command benches of
 ``benches/integrator/`` on the integrator's xschem netlist at every corner,
 and the DAC unit bench also over 20 mismatch samples at tt. The table
 gives each row at the seven corners, from ``signoff run
-signoff/integrator.toml`` on a clean clone of commit 86c44e5. The extracted items stay open until the integrator
-is laid out. A swing of 1.6 V is the end of the bench's range, so there it
-is a lower bound.
+signoff/integrator.toml`` in CI on a clean clone of commit 61a32ea. The
+extracted items stay open until the integrator is laid out. A swing of
+1.6 V is the end of the bench's range, so there it is a lower bound.
 
 .. include:: integrator_tables.rst
    :start-after: .. _integrator-corner-table:
@@ -245,17 +253,20 @@ is a lower bound.
 
 Every row is met on the schematic at every corner. The settling row is
 set by a wrap of the behavioural model at ss_hot (input 0.86 steps, a net
-step of -7.5 mV), 18.2 ns against 20 ns (section 4.1). The supply current
-is 0.910 mA at its worst corner (ff_hot), within the 1.0 mA limit with
-9 % to spare, and 0.921 mA with the phase drive (section 4.1). It is over
-the plan's budget of 0.75 mA, because the tail was raised to 400 uA for
-the settling. Against the project's goals for the worst corner on the
+step of -7.5 mV), 17.7 ns against 20 ns (section 4.1). The supply current
+is 0.919 mA at its worst corner (ff_hot), within the 1.0 mA limit with
+8 % to spare, and 0.925 mA with the phase drive (section 4.1). It is over
+the plan's budget of 0.75 mA, because the tail was raised to 400 uA and
+then 420 uA for the settling. Against the project's goals for the worst corner on the
 schematic (66 dB, 65 degrees, 1.4 Vpp and 0.7 mA), the gain, phase margin
 and swing keep their margins and the current misses its goal. The DAC1
 rows hold with a wide margin against 0.25 % over the 20 samples, and
 against 0.05 % without mismatch. The stretch row ``settling_budget``, the
 settling bench with the layout plan's wiring budget, misses its 16 ns at
-ss_hot (19.3 ns) and tt_hot (17.4 ns).
+ss_hot (18.7 ns) and tt_hot (16.8 ns). Before the bias branches were
+halved and the tail raised to 420 uA (commit 5f1f292), the same lean
+benches gave 18.15 ns for the settling row at ss_hot, 0.910 mA for the
+supply current at ff_hot and 19.29 ns for the budget form at ss_hot.
 
 4.1 Settling
 ------------
@@ -265,8 +276,9 @@ sample after reset release takes the largest stable input of the
 behavioural model (2.90 DAC steps, 0.309 V peak differential), a later
 sample takes a wrap (the code falls from seven units to none with a +1
 carry, a net step of -1 unit), and a third repeats the first step later in
-the run. Each of the three is integrated in a p2 held ten times longer, so
-the bench reads the final value in the same run.
+the run. Each of the three is integrated in a p2 held three times longer
+(ten times in the full form of ``make characterise``), so the bench reads
+the final value in the same run.
 
 The wraps that the loop makes follow. The behavioural model runs a slow
 sine (five periods in 4096 samples) at the largest stable input, and for
@@ -275,37 +287,38 @@ takes the model's wrap whose input lies nearest, within half a step. At
 +2.8 steps the accumulator only climbs and at -2.8 steps it only falls, so
 those two pairs have no wrap, and the eight wraps of the table remain.
 Each wrap follows one period that sets the code ahead of it, without
-input, and runs with its own code, carry and input in a p2 held three
-times longer. The output is not reset between them, so each wrap starts
-from the level that the steps before it left, -0.20 to -0.37 V
-differential at ss_hot. A hold of
-six times gave the same settling time at ss_hot within 0.02 ns. Each is
+input, and runs with its own code, carry and input in a p2 held two
+times longer (three in the full form). The output is not reset between
+them, so each wrap starts from the level that the steps before it left,
+-0.20 to -0.37 V differential at ss_hot in the run of commit 86c44e5. In
+that run a hold of six times gave the same settling time at ss_hot within
+0.02 ns. Each is
 measured against its own step and against its largest charge packet
 (C4's eight units, 426.7 mV at the output), and ``settle_ns`` is the worst
 of every step against its own size. The table gives the wraps at tt and
-ss_hot from ``signoff run signoff/integrator.toml`` on a clean clone of
-commit 86c44e5.
+ss_hot from ``signoff run signoff/integrator.toml`` in CI on a clean clone
+of commit 61a32ea.
 
 ==================  ======  =====  =========  ================  ================  ============
 Wrap                Input,  Carry  Step, mV   Own step, ns      Packet, ns        Kick, mV
                     steps                     tt / ss_hot       tt / ss_hot       tt / ss_hot
 ==================  ======  =====  =========  ================  ================  ============
-up, 0.39            0.39    +1     -32.2      12.6 / 17.3       8.7 / 11.5        159 / 120
-down, 0.42          0.42    -1     75.7       12.2 / 16.8       9.6 / 13.1        155 / 139
-up, 0.86            0.86    +1     -7.5       13.8 / 18.2       7.7 / 9.2         172 / 132
-down, 0.70          0.70    -1     90.6       12.2 / 16.7       9.8 / 13.4        147 / 131
-up, -0.79           -0.79   +1     -95.1      12.2 / 16.8       9.9 / 13.6        124 / 89
-down, -0.81         -0.81   -1     63.6       12.2 / 16.6       9.4 / 12.6        164 / 147
-up, 2.80            2.80    +1     -10.7      13.3 / 15.3       7.7 / 7.1         181 / 147
-down, -2.80         -2.80   -1     10.6       13.3 / 14.8       7.6 / 7.0         196 / 177
+up, 0.39            0.39    +1     -32.2      12.2 / 16.8       8.4 / 11.1        156 / 118
+down, 0.42          0.42    -1     75.7       11.7 / 16.1       9.2 / 12.6        152 / 137
+up, 0.86            0.86    +1     -7.5       13.3 / 17.7       7.4 / 8.8         169 / 130
+down, 0.70          0.70    -1     90.6       11.6 / 16.1       9.4 / 12.9        144 / 129
+up, -0.79           -0.79   +1     -95.1      11.7 / 16.2       9.5 / 13.1        121 / 88
+down, -0.81         -0.81   -1     63.6       11.7 / 15.9       9.0 / 12.0        161 / 145
+up, 2.80            2.80    +1     -10.7      12.8 / 14.7       7.4 / 6.4         179 / 145
+down, -2.80         -2.80   -1     10.6       12.6 / 13.7       7.3 / 6.4         193 / 174
 ==================  ======  =====  =========  ================  ================  ============
 
 The kick is the largest move of the differential virtual ground from its
 final value in the wrap's p2, and it holds the input's packet on Cs as
 well as the net of DAC1's and C4's packets. The small-step wrap (input
 0.86 steps, -7.5 mV) sets the row at every corner but ss_cold. Against
-its own step it needs 18.2 ns at ss_hot, where the residue of the kick
-must fall to 7.5 uV, while against C4's packet it settles in 9.2 ns.
+its own step it needs 17.7 ns at ss_hot, where the residue of the kick
+must fall to 7.5 uV, while against C4's packet it settles in 8.8 ns.
 
 The plot gives the run at the slowest corner.
 
@@ -315,7 +328,7 @@ The plot gives the run at the slowest corner.
    three steps against its final value, written by ``python -m
    mobstone.integrator.report`` from the run of section 4.
 
-The largest input step settles in 9.6 ns at tt and 13.8 ns at ss_hot, and
+The largest input step settles in 9.2 ns at tt and 13.3 ns at ss_hot, and
 the same step later in the run as fast, so the first sample after reset
 settles like any other. Every step is the size a hand calculation gives:
 154.5 mV for Cs/CF times 0.309 V, -53.2 mV for the wrap of seven units
@@ -335,18 +348,18 @@ both forms at every corner.
 Corner       Settling,   With the     Kick, mV
              ns          budget, ns
 ===========  ==========  ===========  =========
-tt           13.8        14.8         196
-tt_cold      11.9        12.8         201
-tt_hot       16.2        17.4         188
-ss_cold      15.1        15.5         186
-ss_hot       18.2        19.3         177
-ff_cold      10.0        11.0         192
-ff_hot       14.2        15.5         194
+tt           13.3        14.3         193
+tt_cold      11.5        12.3         198
+tt_hot       15.8        16.8         185
+ss_cold      15.1        15.2         183
+ss_hot       17.7        18.7         174
+ff_cold      9.6         10.5         188
+ff_hot       13.9        15.0         191
 ===========  ==========  ===========  =========
 
 With the budget the block still settles within the binding 20 ns at every
 corner, but misses the stretch row's 16 ns at ss_hot and tt_hot, so the
-layout has about 0.7 ns at ss_hot to spend beyond its budget.
+layout has about 1.3 ns at ss_hot to spend beyond its budget.
 
 The wraps depend on what ran before them, because each starts from the
 output level that the earlier steps left. A form of the budget bench that
@@ -357,22 +370,27 @@ alone. How the settling of the small-step wrap varies with the output
 level was not measured.
 
 The current bench prints the phase drive beside the supply current, the
-charge that the p1, p1e and p2 sources put into the block's gates on their
-rising edges, as the current a driver on vdd would draw. The table gives
-both. A test holds the measurement to 100 fF driven at 20 MHz within 5 %
-(``tests/test_clocked_benches.py``).
+charge that the p1, p1e and p2 sources put out while their phase is high,
+ramp included, as the current a driver on vdd would draw. The run of
+section 4 counted the positive part of each source's current instead,
+which also counts the charge that other nodes couple into a phase line
+while it is low and leaves out what returns while it is high, and read
+9.1 to 10.8 uA. A test holds the present measure to 100 fF and 1 Mohm
+driven at 20 MHz within 0.1 % (``tests/test_clocked_benches.py``). The
+table gives both currents from the run of section 4, with the supply
+current over ten ordinary periods appended to the settling run.
 
 ===========  ==========  ============  ============
 Corner       Idd, mA     Phase drive,  Idd with the
                          uA            drive, mA
 ===========  ==========  ============  ============
-tt           0.877       9.8           0.887
-tt_cold      0.865       10.1          0.875
-tt_hot       0.894       9.2           0.903
-ss_cold      0.862       9.1           0.872
-ss_hot       0.889       10.8          0.900
-ff_cold      0.867       10.1          0.877
-ff_hot       0.910       10.7          0.921
+tt           0.886       6.0           0.892
+tt_cold      0.874       5.8           0.879
+tt_hot       0.903       6.2           0.909
+ss_cold      0.872       5.7           0.877
+ss_hot       0.899       6.0           0.905
+ff_cold      0.876       6.0           0.882
+ff_hot       0.919       6.3           0.925
 ===========  ==========  ============  ============
 
 4.2 DAC1 units
@@ -388,11 +406,10 @@ output step also carries the common-mode charge that Cs returns each
 period. Each half is found by its bottom net (``b1p`` to ``b7n``), and the
 coupling capacitors of an extracted netlist from that net to its own
 virtual ground are added to it and those to the other virtual ground
-subtracted. The figures of this section come from the run of commit
-86c44e5, in which every sample ran the transient. The sign-off now takes
-the 20 mismatch samples from a small-signal transfer in the held
-integrating phase (section 5.1). The table gives the figures of the 20
-samples at tt, and the histogram their deviations.
+subtracted. The sign-off takes the 20 mismatch samples from a
+small-signal transfer in the held integrating phase instead (section
+5.1). The table gives the figures of the 20 samples at tt from the run of
+section 4, and the histogram their deviations.
 
 .. include:: integrator_tables.rst
    :start-after: .. _integrator-sample-table:
@@ -409,10 +426,10 @@ The sigma of a unit (the pair) is 0.056 % and that of a single half
 capacitor of 33.3 um2. The run of commit cc8e5be gave 0.051 % and
 0.072 % with the same units. The carry's new register and line changed
 the block's device count, so every sample now draws other values for the
-same capacitors. Without
-mismatch the units differ by at most 0.0016 % (ff_cold), and the mean
-unit charge at tt, 106.69 fC, lies 0.03 % under 2 Cu (vrefp - vrefn) =
-106.72 fC, the part that the finite loop gain keeps back.
+same capacitors. Without mismatch the units differ by at most 0.0021 %
+(ff_cold), and the mean unit charge at tt, 106.69 fC, lies 0.03 % under
+2 Cu (vrefp - vrefn) = 106.72 fC, the part that the finite loop gain
+keeps back.
 
 4.3 Loop gain and figure of merit
 ---------------------------------
@@ -463,7 +480,7 @@ settling      ``settle_ns`` (worst of every step against its own size),
 current       the same transient as settling, which prints ``idd_ma``, the
               mean over ten ordinary periods appended after the wraps,
               ``phase_drive_ua`` and ``idd_with_drive_ma``
-settling_     the settling bench with the wiring budget of the layout plan
+settling\_    the settling bench with the wiring budget of the layout plan
 budget        (``settling.py --budget``), without the appended periods
 dacunit       ``unit_error_pct`` (pair), ``half_error_pct`` (single half),
               ``unit_charge_fc``
@@ -552,6 +569,52 @@ plate of the unit to the output at 1 kHz times vrefp - vrefn
 (``tests/test_dacunit.py``), and its mean unit charge lies within 0.2 % of
 2 Cu (vrefp - vrefn) = 106.7 fC.
 
+5.1 Lean forms
+--------------
+
+The sign-off runs every bench in a lean form, and ``make characterise``
+runs the full form of the same bench beside it at tt and ss_hot (and over
+the 20 samples for the DAC unit bench) and fails when a lean figure moves
+past its tolerance. The forms differ as follows.
+
+============  ================================================  ================================================
+Bench         Full form (``make characterise``)                 Lean form (sign-off)
+============  ================================================  ================================================
+settling      0.1 ns step, the three steps held 10 times and    0.2 ns step, holds of 3 and 2 times, ten
+              the wraps 3 times the normal p2                   ordinary periods after the wraps for the current
+current       a run of its own from reset, 0.1 ns step          the periods appended to the settling run
+dacunit       a transient for every run                         a small-signal transfer for the samples, a
+                                                                transient with one reset period fewer at the
+                                                                corners
+swing         33 levels from -0.8 to +0.8 V                     7 levels and a bisection of each 54 dB edge
+============  ================================================  ================================================
+
+A 0.5 ns step moved the wrap at -2.8 steps by 0.11 ns at tt and ran no
+faster than 0.2 ns in runs side by side, because the edges set most of the
+time steps. The small-signal DAC measure puts half a volt of AC in
+opposite phase on vrefp and vrefn with the integrating phase held, sets the
+code one-hot on each line in turn and all zero, and takes each unit's step
+as 0.8 V times the difference of the two transfers at 1 kHz. On the first
+sample its signed steps agree with the transient within 1e-4
+(``tests/test_dacunit.py``). A chain of toggles that measured each unit
+against its neighbour was tried for the corners and dropped, because the
+integrator's leak of about 7e-5 of the output a period left it 0.01 % off
+the full form on a sample.
+
+The table gives the worst difference of each tolerance, from ``make
+characterise`` on a clean clone of commit 61a32ea. Every one of the 55
+figures lies within its tolerance.
+
+========  =============================================  ====  ======================  ============  ========  ========  =======================
+Bench     Figures                                        Runs  Worst figure            Point         Lean      Full      Difference
+========  =============================================  ====  ======================  ============  ========  ========  =======================
+settling  settle_ns and every step against its own size  2     settle_wrap_up_0p39_ns  ss_hot        16.8277   16.8737   0.046 ns (limit 0.1)
+current   idd_ma, idd_with_drive_ma                      2     idd_with_drive_ma       tt            0.892423  0.892712  0.03237 % (limit 0.5)
+dacunit   unit_error_pct                                 22    unit_error_pct          tt_sample_11  0.152829  0.147727  0.005102 % (limit 0.01)
+swing     gain_at_1vpp_db                                2     gain_at_1vpp_db         ss_hot        68.4172   68.4168   0.0004 dB (limit 0.1)
+swing     swing_vpp                                      2     swing_vpp               ss_hot        1.39922   1.39922   0 V (limit 0.01)
+========  =============================================  ====  ======================  ============  ========  ========  =======================
+
 6. Planted fault
 ================
 
@@ -576,8 +639,10 @@ constant of about 11 ns, while the virtual grounds' common mode sat about
 
 The changes that were tried are listed in the table, each measured with
 the settling bench at ss_cold and ss_hot on the netlist of the moment.
-Only the last netlist is committed, and the other figures are those of
-the runs on the way.
+The rows up to the tail of 400 uA are the runs on the way to commit
+cc8e5be, and only that row's netlist was committed. The last row is the
+committed design and the run of section 4, whose lean bench reads the
+wrap within 0.1 ns of the full one (section 5.1).
 
 ==========================================================  ===========  ==========
 Netlist                                                     wrap,        wrap,
@@ -591,7 +656,8 @@ switches to vrefp low-threshold                             29.1         21.5
 three inverters a code line, slave NOR pfets doubled        28.5         20.9
 Cs bottoms to vcmo in p2                                    28.8         21.5
 switched CMFB capacitors at a quarter of a unit             16.2         20.7
-OTA tail at 400 uA (the committed design)                   14.3         18.0
+OTA tail at 400 uA (commit cc8e5be)                         14.3         18.0
+bias branches at 10 uA, OTA tail at 420 uA (committed)      12.9         16.1
 ==========================================================  ===========  ==========
 
 Bench-only experiments found the cause. An ideal common-mode path in
@@ -623,20 +689,30 @@ NAND of the carry registers and one inverter (before)       283     18.0
 eight registers and lines like code lines, unit switches    49      17.2
 one register, inverters 2/4 then 8/16, switches 8 units     124     19.5 (1)
 one register, inverters 4/8 then 16/32, switches 12 units   135     17.3 (1)
-one register, inverters 4/8 then 16/32, switches 12 units   111   16.7
-(the committed design, the bench of section 4.1)
+one register, inverters 4/8 then 16/32, switches 12 units   111     16.7
+(commit 86c44e5 and its sign-off run)
+as commit 87d894c, code lines' complement through a         134     16.8 (2)
+held-on transmission gate from the first inverter (2/4)
+as commit 86c44e5, OTA tail at 420 uA (the committed         110     16.1
+design, the run of section 4)
 ==========================================================  ======  ========
 
 (1) A shorter bench of two wraps, whose seven-unit wrap carries an input
 of 0.86 steps (a net step of -7.5 mV), so its kick holds the input's
 packet too.
 
+(2) The three steps of the lean settling bench alone
+(``tests/cases/integrator/settling_steps.toml`` on commit 87d894c), on a
+netlist that was not committed. Without the change the lean sign-off of
+commit 5f1f292 gave 112 mV and 16.7 ns for the same wrap.
+
 The tries of the second to fourth rows ran at ss_hot on netlists of this
 step's work that were not committed. The second row used the settling
 bench of commit f2fb4c5, and rows three and four used the two-wrap bench,
 which was written for the comparison and not kept. The first row is the
-netlist and settling bench of commit f2fb4c5, and the last row the run of
-section 4.
+netlist and settling bench of commit f2fb4c5, the fifth the run of commit
+86c44e5 and the last the run of section 4. The tail's 420 uA moved the
+kick little and the settling by 0.6 ns.
 
 The eight copies of a code line matched DAC1 best, but they doubled the
 block's devices and made every clocked bench run 2.4 times as long, so a
@@ -649,6 +725,17 @@ that carries a plate to vrefn is driven by the line's third inverter on a
 falling line and by its second on a rising one, so the half whose plates
 fall and the half whose plates rise receive their packets one inverter
 apart, in DAC1 as in C4.
+
+The last row drove each code line's complement through a held-on
+transmission gate from the first inverter, so that both gates of every
+DAC1 switch turn together. Both code nodes then crossed mid-supply within
+1 ps of each other at tt, yet the plates of the two halves still crossed
+23 ps apart (the half n plate first), because a plate that falls to vrefn
+through the nfet-heavy switch and one that rises to vrefp through the
+pfet-heavy switch move at different rates. C4's plates moved with the
+slower DAC1 half, and the kick at tt grew from 150 to 172 mV. A kick of
+one unit asks for the plates of both halves and of C4 to cross within a
+few picoseconds at every corner, which the line drive alone does not give.
 
 7.2 Common mode
 ---------------

@@ -23,11 +23,33 @@ The library's own checks sit in `mobstone/checks/` and run on the built cells. `
 
 CI runs `.ci/run` with an empty home folder. It installs the Debian and Python packages that it uses, builds every cell once with `make`, runs the tests with `make test`, runs `signoff run` on each configuration, prints `signoff/pending` and fails when any step fails. It prints the time of each step.
 
-CI_TIMES_TABLE
+The table gives the time of each step on clean clones of commit 61a32ea, once under `taskset -c 0,1` and once on all eight cores of the same machine. In the first run the other six cores were busy with `make characterise` during the tests and the first minutes of the integrator's sign-off, so it reads somewhat high. The tests run on two workers in both. An earlier run on 2 cores of commit 5f1f292 took 2,290 s, with the tests at 387 s.
+
+| Step | 2 cores, s | 8 cores, s |
+|---|---|---|
+| install | 107 | 119 |
+| build | 53 | 49 |
+| tests | 474 | 409 |
+| integrator sign-off | 1,948 | 571 |
+| primitives sign-off | 44 | 20 |
+| total | 2,626 (43.8 min) | 1,168 (19.5 min) |
+
+CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). The 2-core run ends 1.2 minutes inside it, so a change that adds simulation must first take as much out of the benches.
 
 The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt on one core.
 
-BENCH_COST_TABLE
+| Bench | Runs | Seconds a run at tt | Core-seconds, all runs |
+|---|---|---|---|
+| settling, with the supply periods | 7 | 183 | 1,271 |
+| current (reads the settling run's figures) | 7 | 2 | 10 |
+| settling_budget (stretch row, no supply periods) | 7 | 109 | 732 |
+| dacunit, transient at the corners | 7 | 39 | 286 |
+| dacunit, small-signal over the samples | 20 | 3 to 7 | 91 |
+| swing | 7 | 8 (up to 23 at other corners) | 115 |
+| loopgain | 7 | 5 | 40 |
+| oppoint | 7 | 2 | 20 |
+
+The figures come from `signoff run signoff/integrator.toml -j 6` on commit 5f1f292, each run's time read from its folder. The sign-off of the schematic took 2,565 core-seconds (43 core-minutes), of which the budget form took 12 core-minutes. Without it the rows cost 31 core-minutes, against the 18 that the architecture's budget sets and about 100 measured at review before the benches were made lean (settling 232 to 276 s a run at tt, the current 111 s, swing 60 s and the DAC unit bench about 50 s). The settling run is most of it. Its cost is set by its 38 periods of about 415 time points each at the 0.2 ns step, of which the edges set about 165. When the current bench starts while the settling run of its corner is still going, it waits for that run and holds its core meanwhile (142 s at ff_hot in this run, left out of the totals above).
 
 ## 4. Tools
 
