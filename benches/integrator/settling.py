@@ -37,9 +37,9 @@ class Form:
 
 
 # make characterise holds the lean form to the full one at tt and ss_hot.
-# Against the full form, a 0.2 ns step with these holds moved every figure
-# by at most 0.07 ns, where 0.5 ns moved the wrap at -2.8 steps by 0.11 ns
-# and ran no faster, because the edges set most of the steps.
+# There a 0.2 ns step with these holds moved every figure by at most
+# 0.06 ns, where 0.5 ns moved the wrap at -2.8 steps by 0.11 ns and ran no
+# faster, because the edges set most of the steps.
 FULL = Form(step=0.1e-9, long=10 * harness.HIGH, wrap_hold=3 * harness.HIGH, supply=False)
 LEAN = Form(step=0.2e-9, long=3 * harness.HIGH, wrap_hold=2 * harness.HIGH, supply=True)
 
@@ -202,8 +202,7 @@ RUN_IN  = 4
 AVERAGE = 10
 TONE    = 16
 
-# Phases whose sources charge the block's gates. A driver on vdd would
-# supply each rising edge's charge and return none of it.
+# Phases whose sources charge the block's gates
 PHASES = ("p1", "p1e", "p2")
 
 
