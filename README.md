@@ -34,7 +34,7 @@ The table gives the time of each step on clean clones of commit 61a32ea, once un
 | primitives sign-off | 44 | 20 |
 | total | 2,626 (43.8 min) | 1,168 (19.5 min) |
 
-CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). The 2-core run ends 1.2 minutes inside it, so a change that adds simulation must first take as much out of the benches.
+CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). The 2-core run above ends 1.2 minutes inside it. A later 2-core run of commit 83323a9, with the other cores idle but at a time when one fixed ngspice deck ran 1.4 to 1.7 times slower than earlier on the same machine, took 2,842 s (47.4 min: tests 573 s, integrator sign-off 2,079 s), over the budget. The budget therefore holds only on a host of the earlier speed, and a change that adds simulation must first take more than it adds out of the benches.
 
 The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt on one core.
 
