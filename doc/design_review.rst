@@ -34,7 +34,8 @@ plan's section 8, and findings 24 to 28 are that review's. Section 12 of
 the plan, the CI budget, was rewritten after its elapsed time was measured
 and given, with the statement of work and the whole plan, to one more
 reviewer, who read the benches, the configuration and the sign-off
-command's scheduler and worked the wrap levels and run costs by hand.
+command's scheduler, and whose wrap levels and run costs are hand
+calculations.
 Findings 29 to 35 are that review's. Findings 26 and 27 are recorded when
 the layout work that covers them lands.
 

@@ -591,7 +591,9 @@ swing         33 levels from -0.8 to +0.8 V                     7 levels and a b
 
 A 0.5 ns step moved the wrap at -2.8 steps by 0.11 ns at tt and ran no
 faster than 0.2 ns in runs side by side, because the edges set most of the
-time steps. The small-signal DAC measure puts half a volt of AC in
+time steps (``settling.settling`` with each form, called on the netlist
+and tt and ss_hot headers of ``signoff sim`` runs at commit 1d11cec,
+against that commit's full bench). The small-signal DAC measure puts half a volt of AC in
 opposite phase on vrefp and vrefn with the integrating phase held, sets the
 code one-hot on each line in turn and all zero, and takes each unit's step
 as 0.8 V times the difference of the two transfers at 1 kHz. On the first
@@ -728,8 +730,9 @@ apart, in DAC1 as in C4.
 
 The last row drove each code line's complement through a held-on
 transmission gate from the first inverter, so that both gates of every
-DAC1 switch turn together. Both code nodes then crossed mid-supply within
-1 ps of each other at tt, yet the plates of the two halves still crossed
+DAC1 switch turn together. In the steps form's deck at tt, rerun with a
+0.02 ns step and the line and plate nodes written out, both code nodes
+then crossed mid-supply within 1 ps of each other, yet the plates of the two halves still crossed
 23 ps apart (the half n plate first), because a plate that falls to vrefn
 through the nfet-heavy switch and one that rises to vrefp through the
 pfet-heavy switch move at different rates. C4's plates moved with the
