@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import os
 import pathlib
 import sys
 
@@ -29,14 +28,14 @@ def load_bench(folder, name):
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     """Deck header of the typical corner from the kit's combined models."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"{library} is missing")
+    from mobstone import kit
+
+    try:
+        text = kit.header("tt", 27)
+    except kit.KitError as error:
+        pytest.fail(str(error))
     path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    path.write_text(text)
     return path
 
 

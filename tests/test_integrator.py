@@ -4,7 +4,6 @@
 
 import concurrent.futures
 import dataclasses
-import os
 import pathlib
 import re
 import shutil
@@ -13,6 +12,7 @@ import sys
 
 import pytest
 
+from mobstone import kit
 from mobstone.integrator import probe, schematic, sheets, sizing
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
@@ -141,13 +141,9 @@ SIM_RUNS     = ROOT / "build" / "signoff" / "integrator.steps.sim.settling" / "s
 
 def typical(netlist, folder):
     """The lean settling run at tt with every wrap, but without the supply periods."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    header.write_text(kit.header("tt", 27))
     run_folder = folder / "run"
     run_folder.mkdir()
     run = settling.harness.Setting(header, pathlib.Path(netlist), run_folder, "tt", 1.8)

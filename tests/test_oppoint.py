@@ -9,6 +9,7 @@ import sys
 
 import pytest
 
+from mobstone import kit
 from mobstone.integrator import match, oppoint, schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -349,20 +350,17 @@ def test_scaled_numbers():
 
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
     folder = tmp_path_factory.mktemp("oppoint")
-    library = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    models = "\n".join(kit.section("tt"))
     header = folder / "header.spice"
-    header.write_text(f"* header, tt 27 C\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    header.write_text(kit.header("tt", 27))
     netlist = schematic.netlist(SHEET, folder / "xschem")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
     result = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    return folder, library, result.stdout, oppoint.parse((folder / "run" / oppoint.OUTPUT).read_text())
+    return folder, models, result.stdout, oppoint.parse((folder / "run" / oppoint.OUTPUT).read_text())
 
 
 def test_bench_prints_the_worst_headroom(typical_run):
@@ -376,12 +374,12 @@ def test_sink_against_a_direct_operating_point(typical_run):
     # XNSA alone, at the gate and drain voltages that the bench found:
     # the same current and gm to 1 % shows that the bench reads the sink
     # with its 17 fingers and its terminals in order.
-    folder, library, _, found = typical_run
+    folder, models, _, found = typical_run
     sink = found["XNSA"]
     size = schematic.read_sizes(sizing.SCHEMATIC)["XNSA"]
     deck = folder / "sink.sp"
     deck.write_text(
-        f"* XNSA alone\n.lib {library} tt\n.option num_threads=1\n.temp 27\n"
+        f"* XNSA alone\n{models}\n.option num_threads=1\n.temp 27\n"
         f"Xs d g 0 0 sky130_fd_pr__nfet_01v8 w={size['w']} l={size['l']} mult={size['m']} m={size['m']}\n"
         f"Vd d 0 {sink.vds}\nVg g 0 {sink.vgs}\n"
         f".control\nop\nprint @m.xs.msky130_fd_pr__nfet_01v8[id] @m.xs.msky130_fd_pr__nfet_01v8[gm]\n"

@@ -2,17 +2,16 @@
 # test_sizing.py   gm/ID tables, capacitor units and OTA sizes
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import subprocess
 
 import numpy as np
 import pytest
 
+from mobstone import kit
 from mobstone.integrator import gmid, schematic, sizing
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / gmid.LIBRARY
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +29,8 @@ def direct_point(folder, device, length, drain, gate):
         lines = (f"Vdd vdd 0 1.8\nXdut d g vdd vdd sky130_fd_pr__{device} w=10 l={length}\n"
                  f"Vd d vdd {-drain}\nVg g vdd {-gate}")
     deck = folder / "point.sp"
-    deck.write_text(f"* point\n.lib {LIBRARY} tt\n.option num_threads=1\n.temp 27\n{lines}\n"
+    models = "\n".join(kit.section("tt"))
+    deck.write_text(f"* point\n{models}\n.option num_threads=1\n.temp 27\n{lines}\n"
                     f".control\nop\nprint {name}[id] {name}[gm]\n.endc\n.end\n")
     out = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True).stdout
     values = {}

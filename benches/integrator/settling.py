@@ -22,7 +22,7 @@ LARGEST = STABLE_STEPS * VOLTS_PER_STEP
 VOLTS_PER_PACKET_STEP = table.volts_per_step_integrator()
 
 BAND     = 1e-3
-OPTIONS  = "reltol=1e-4 vntol=1e-7"
+VNTOL    = 1e-7
 ALL_UP   = (1,) * 7
 ALL_DOWN = (0,) * 7
 
@@ -34,14 +34,17 @@ class Form:
     long: float         # p2 of the three steps, whose end gives their final value
     wrap_hold: float    # p2 of each model wrap
     supply: bool
+    reltol: float
 
 
 # make characterise holds the lean form to the full one at tt and ss_hot.
-# There a 0.2 ns step with these holds moved every figure by at most
-# 0.06 ns, where 0.5 ns moved the wrap at -2.8 steps by 0.11 ns and ran no
-# faster, because the edges set most of the steps.
-FULL = Form(step=0.1e-9, long=10 * harness.HIGH, wrap_hold=3 * harness.HIGH, supply=False)
-LEAN = Form(step=0.2e-9, long=3 * harness.HIGH, wrap_hold=2 * harness.HIGH, supply=True)
+# Trial runs side by side (lean_trial.py, doc/integrator.rst section 5.1)
+# took the largest step at which most time points lie: a 0.3 ns step at
+# reltol 2e-4 moved every figure by at most 0.035 ns from 0.2 ns at 1e-4
+# and ran 1.5 times faster. Looser tolerances moved the wraps whose error
+# crosses the band at a shallow angle by 0.4 ns or more.
+FULL = Form(step=0.1e-9, long=10 * harness.HIGH, wrap_hold=3 * harness.HIGH, supply=False, reltol=1e-4)
+LEAN = Form(step=0.3e-9, long=3 * harness.HIGH, wrap_hold=2 * harness.HIGH, supply=True, reltol=2e-4)
 
 
 def step_samples(form):
@@ -167,7 +170,7 @@ def control(stop, form):
     return [
         "set numdgt=10",
         "set wr_singlescale",
-        f"option {OPTIONS}",
+        f"option reltol={form.reltol:g} vntol={VNTOL:g}",
         f"tran {form.step:g} {stop:.9g} 0 {form.step:g}",
         "let vout = v(outp) - v(outn)",
         "wrdata settling_wave.txt vout v(vgp) v(vgn) v(outp) v(outn)",

@@ -1,11 +1,12 @@
 * gmid.sp   drain current, gm, gds and vdsat of nfet_01v8 and pfet_01v8
 * ----------------------------------------------------------------------------
-* mobstone.integrator.gmid fills in the library and corner, the temperature,
+* mobstone.integrator.gmid fills in the model section of the corner (the
+* lines of its .lib section in the kit's combined library), the temperature,
 * one instance and drain source for each length and drain voltage, the
 * values saved and the file written. Every device is 10 um wide with its
 * source and body on its rail, so a pfet's voltages count down from vdd.
 
-.lib @LIB@
+@MODELS@
 .option num_threads=1
 .temp @TEMP@
 

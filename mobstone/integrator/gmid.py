@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
@@ -11,9 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from mobstone import kit
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "sizing" / "gmid.sp"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICES = ("nfet_01v8", "pfet_01v8")
 LENGTHS = (0.5, 1.0, 2.0)
 DRAINS = (0.2, 0.35, 0.6, 0.9, 1.2)
@@ -42,10 +42,8 @@ def deck(corner, out):
     """The sweep deck of one corner, filled in from the template, and its output columns."""
     if corner not in CORNERS:
         raise ValueError(f"corner: {corner!r} is not one of {', '.join(CORNERS)}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
     process, temperature = CORNERS[corner]
+    models = "\n".join(kit.section(process))
 
     lines, saves, columns = [], [], []
     for device in DEVICES:
@@ -63,7 +61,7 @@ def deck(corner, out):
                     columns.append(vector(device, length, drain, value))
 
     text = DECK.read_text()
-    for key, value in (("@LIB@", f"{root}/{LIBRARY} {process}"), ("@TEMP@", str(temperature)),
+    for key, value in (("@MODELS@", models), ("@TEMP@", str(temperature)),
                        ("@DEVICES@", "\n".join(lines)), ("@SAVES@", "\n".join(saves)),
                        ("@OUT@", str(out)), ("@COLUMNS@", " ".join(columns))):
         text = text.replace(key, value)
@@ -154,7 +152,7 @@ def main(argv=None):
     try:
         for path in build(options.out, options.corners):
             print(f"wrote {path}")
-    except (RuntimeError, ValueError) as error:
+    except (RuntimeError, ValueError, kit.KitError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,1 @@
+* one.spice   an included file for tests/test_kit.py
