@@ -580,8 +580,9 @@ past its tolerance. The forms differ as follows.
 ============  ================================================  ================================================
 Bench         Full form (``make characterise``)                 Lean form (sign-off)
 ============  ================================================  ================================================
-settling      0.1 ns step, the three steps held 10 times and    0.2 ns step, holds of 3 and 2 times, ten
-              the wraps 3 times the normal p2                   ordinary periods after the wraps for the current
+settling      0.1 ns step at reltol 1e-4, the three steps held  0.3 ns step at reltol 2e-4, holds of 3 and 2
+              10 times and the wraps 3 times the normal p2      times, ten ordinary periods after the wraps for
+                                                                the current
 current       a run of its own from reset, 0.1 ns step          the periods appended to the settling run
 dacunit       a transient for every run                         a small-signal transfer for the samples, a
                                                                 transient with one reset period fewer at the
@@ -589,11 +590,36 @@ dacunit       a transient for every run                         a small-signal t
 swing         33 levels from -0.8 to +0.8 V                     7 levels and a bisection of each 54 dB edge
 ============  ================================================  ================================================
 
-A 0.5 ns step moved the wrap at -2.8 steps by 0.11 ns at tt and ran no
-faster than 0.2 ns in runs side by side, because the edges set most of the
-time steps (``settling.settling`` with each form, called on the netlist
-and tt and ss_hot headers of ``signoff sim`` runs at commit 1d11cec,
-against that commit's full bench). The small-signal DAC measure puts half a volt of AC in
+The settling run's step and tolerance were chosen by trial runs of
+``settling.settling`` with the form changed, eight side by side on the
+netlist of commit 5991596 with the tt and ss_hot headers of ``signoff
+sim`` (``benches/integrator/lean_trial.py`` runs one such form). The table
+gives each trial's time and the largest move of any settling figure
+against the 0.2 ns step at ``reltol`` 1e-4, the lean form until then.
+Most time points lay at the largest step, five a nanosecond through the
+whole run, so a larger step pays where the tolerance lets it.
+
+=======  ======  ===================  ===========================================
+Step,    reltol  Seconds, tt / ss_hot Largest move, ns, tt / ss_hot
+ns
+=======  ======  ===================  ===========================================
+0.2      1e-4    243 / 241            0 / 0 (the reference)
+0.2      3e-4    213 / 202            0.049 / 0.41 (wrap down at -2.80)
+0.2      1e-3    186 / 181            0.19 / 0.46 (wrap up at 2.80)
+0.3      1e-4    177 / 185            0.022 / 0.062
+0.3      2e-4    157 / 159            0.028 / 0.036 (the lean form)
+0.4      1e-4    169 / 172            0.053 / 0.051
+=======  ======  ===================  ===========================================
+
+The wraps whose error crosses the band at a shallow angle move first when
+the tolerance is loosened, by 0.4 ns and more. A shorter supply window
+(one reset, two periods to run in and four averaged, seven periods instead
+of sixteen) ran about a quarter faster but read the supply current 0.40 %
+low at tt and 0.42 % low at ss_hot, because the current of a period rises
+by about 3 % when a wrap falls in it and four periods hold a different
+share of wraps. The supply periods were kept as they are.
+
+The small-signal DAC measure puts half a volt of AC in
 opposite phase on vrefp and vrefn with the integrating phase held, sets the
 code one-hot on each line in turn and all zero, and takes each unit's step
 as 0.8 V times the difference of the two transfers at 1 kHz. On the first
@@ -604,18 +630,19 @@ integrator's leak of about 7e-5 of the output a period left it 0.01 % off
 the full form on a sample.
 
 The table gives the worst difference of each tolerance, from ``make
-characterise`` on a clean clone of commit 61a32ea. Every one of the 55
-figures lies within its tolerance.
+characterise`` in the working tree of commit 42ee1c9 with its benches as
+committed. Every one of the 55 figures lies within its tolerance. The
+settling figure nearest its tolerance is again a shallow wrap.
 
-========  =============================================  ====  ======================  ============  ========  ========  =======================
-Bench     Figures                                        Runs  Worst figure            Point         Lean      Full      Difference
-========  =============================================  ====  ======================  ============  ========  ========  =======================
-settling  settle_ns and every step against its own size  2     settle_wrap_up_0p39_ns  ss_hot        16.8277   16.8737   0.046 ns (limit 0.1)
-current   idd_ma, idd_with_drive_ma                      2     idd_with_drive_ma       tt            0.892423  0.892712  0.03237 % (limit 0.5)
-dacunit   unit_error_pct                                 22    unit_error_pct          tt_sample_11  0.152829  0.147727  0.005102 % (limit 0.01)
-swing     gain_at_1vpp_db                                2     gain_at_1vpp_db         ss_hot        68.4172   68.4168   0.0004 dB (limit 0.1)
-swing     swing_vpp                                      2     swing_vpp               ss_hot        1.39922   1.39922   0 V (limit 0.01)
-========  =============================================  ====  ======================  ============  ========  ========  =======================
+========  =============================================  ====  =========================  ============  ========  ========  =======================
+Bench     Figures                                        Runs  Worst figure               Point         Lean      Full      Difference
+========  =============================================  ====  =========================  ============  ========  ========  =======================
+settling  settle_ns and every step against its own size  2     settle_wrap_down_m2p80_ns  ss_hot        13.7087   13.6288   0.0799 ns (limit 0.1)
+current   idd_ma, idd_with_drive_ma                      2     idd_with_drive_ma          tt            0.892534  0.892712  0.01994 % (limit 0.5)
+dacunit   unit_error_pct                                 22    unit_error_pct             tt_sample_11  0.152829  0.147727  0.005102 % (limit 0.01)
+swing     gain_at_1vpp_db                                2     gain_at_1vpp_db            ss_hot        68.4172   68.4168   0.0004 dB (limit 0.1)
+swing     swing_vpp                                      2     swing_vpp                  ss_hot        1.39922   1.39922   0 V (limit 0.01)
+========  =============================================  ====  =========================  ============  ========  ========  =======================
 
 6. Planted fault
 ================
