@@ -9,7 +9,8 @@ Layout primitives, SKY130
 1. MOS finger device
 ====================
 
-The finger device draws one nfet_01v8 or pfet_01v8 as a row of gate fingers
+The finger device draws one nfet_01v8 or pfet_01v8, or one of their lvt
+flavours (section 10), as a row of gate fingers
 that share their source and drain strips. Strips alternate source and drain,
 starting with a source, so an even finger count ends on a source. Every
 strip is contacted over its full width with licon and mcon and carried up
@@ -36,11 +37,14 @@ the parameter, the value and the limit, and no cell is drawn.
 ============  ==========================  ==================================
 Parameter     Values                      Limit
 ============  ==========================  ==================================
-``device``    nfet_01v8, pfet_01v8        no other device
+``device``    nfet_01v8, pfet_01v8,       no other device
+              nfet_01v8_lvt,
+              pfet_01v8_lvt
 ``w``         width per finger, um        0.42 (difftap.2) to 26.15 with
                                           the tap (section 3.2), to 100
                                           with body none
-``l``         gate length, um             0.15 (poly.1a) to 100
+``l``         gate length, um             0.15 (poly.1a) to 100, from
+                                          0.35 for pfet_01v8_lvt (poly.1b)
 ``fingers``   whole number                1 to 200
 ``gate``      bottom, top                 side of the gate track
 ``body``      tap, none                   none leaves the body, and its
@@ -86,7 +90,7 @@ Cell                      Device     w, um  l, um  Fingers  Size, um
 
 Each cell passes DRC, LVS against its hand-written schematic in
 ``cells/primitives/``, extraction, the LEF check and the originality check
-in ``signoff run signoff/primitives.toml`` (section 10). The sizes are the
+in ``signoff run signoff/primitives.toml`` (section 11). The sizes are the
 cell bounding boxes of that build. Both 20 um cells carry a tap strip on
 each side.
 
@@ -99,7 +103,7 @@ kit device of the asked size (``m`` set to the finger count), in saturation
 (\|vgs\| = \|vds\| = 0.9 V) and in the linear region (\|vgs\| = vdd,
 \|vds\| = 0.1 V), and prints the ratio of the drain currents. The rows hold
 each ratio between 0.99 and 1.01 at tt, ss_hot and ff_cold. In the run of
-section 10 every ratio was 1.000 at every corner. A swapped w and l halves or
+section 11 every ratio was 1.000 at every corner. A swapped w and l halves or
 doubles the ratio, so the bench catches it.
 
 1.5 Device report
@@ -376,14 +380,19 @@ placement check judges matching.
 ==============
 
 The switch is an nfet and a pfet in parallel between A and Z, each with its
-own width per finger and a common length and finger count. The nfet row
+own device, width per finger and length, and a common finger count. The nfet row
 sits over a p-tap strip (VSS) and the pfet row under an n-tap strip (VDD)
 in its nwell. Their A and Z strips are joined beside the rows. The ports
 are A Z EN ENB VDD VSS, with EN on the nfet gate and ENB on the pfet gate.
 
 The generator is ``mobstone.primitives.switch.switch(layout, ...)`` with
-parameters ``wn``, ``wp``, ``l`` and ``fingers``. Each width is limited by
-the reach of its one tap (section 3.2).
+parameters ``wn``, ``wp``, ``l``, ``fingers``, ``lp``, ``nmos`` and ``pmos``.
+The nfet takes the length ``l`` and the pfet ``lp``, which defaults to
+``l``. ``nmos`` is nfet_01v8 (the default) or nfet_01v8_lvt, and ``pmos``
+is pfet_01v8 (the default) or pfet_01v8_lvt. Each width is limited by the
+reach of its one tap (section 3.2). A switch of standard devices and one
+length keeps the name ``switch_wn1p0_wp2p0_l0p15_f1``. Other lengths and
+flavours are named as in section 10.3.
 
 6.1 Signed-off sizes
 --------------------
@@ -535,7 +544,7 @@ capacitance per unit to the hand value, the area coefficient times
 worst deviation of the 4x4 and 6x6 arrays at most 0.1 % and each ratio
 within 1 % at tt, ss_hot and ff_cold. The 3x3 array holds one group, so it
 has no deviation to judge. For the 4x4 array the ratio is that of group C,
-which is one unit. The table gives the figures of the run of section 10.
+which is one unit. The table gives the figures of the run of section 11.
 
 ==============================  =======  =======  =======
 Figure                          tt       ss_hot   ff_cold
@@ -607,7 +616,118 @@ width 8 um and a 1:1 mirror. The tables of sections 1 to 6 list them. This
 fixed list gates CI. Random legal draws are a score taken outside CI, and
 none of their cells is signed off.
 
-10. Sign-off record
+10. Low-threshold devices
+=========================
+
+The primitives also draw sky130_fd_pr__nfet_01v8_lvt and
+sky130_fd_pr__pfet_01v8_lvt. Every transistor primitive (MOS device,
+mirror, pair and switch) takes them as its ``device``, and the switch as its
+``nmos`` and ``pmos``. The rows, taps, wells and wiring are those of the
+standard devices, and an lvtn marker (GDS 125/44) is added over the gates.
+Magic reads a gate under lvtn as nfetlvt or pfetlvt and extracts it as
+sky130_fd_pr__nfet_01v8_lvt or sky130_fd_pr__pfet_01v8_lvt, the names of the
+hand-written schematics. A cell of standard devices has no lvtn, and its
+drawing is the same as before the lvt devices were added, which a test
+holds by a hash of the shapes of every earlier catalogue cell.
+
+10.1 Marker
+-----------
+
+The marker of an nfet is one rectangle over the diffusion of all its rows,
+grown by 0.18 um. The marker of a pfet is its nwell rectangle, so that every
+marker edge in the nwell lies on the nwell edge. The nwell already encloses
+each pfet gate by 0.18 um. The rules that the marker must meet are listed in
+the table, with the names of the SKY130 rule manual.
+
+=========  ======================================  =========  ======================
+Rule       Description                             Value      Checked by
+=========  ======================================  =========  ======================
+lvtn.1a    lvtn width                              0.38 um    KLayout deck, own test
+lvtn.2     lvtn spacing                            0.38 um    KLayout deck, own test
+lvtn.3a    lvtn to a gate outside it               0.18 um    Magic, own test
+lvtn.3b    lvtn to a pfet outside it, along the    0.235 um   Magic, own test
+           source and drain
+lvtn.4b    lvtn enclosure of gate                  0.18 um    own test
+lvtn.10    nwell enclosure of lvtn, coincident     0.38 um    own test
+           edges exempt
+lvtn.13    lvtn area                               0.265 um2  own test
+poly.1b    gate length of a pfet under lvtn        0.35 um    Magic, generator
+=========  ======================================  =========  ======================
+
+``tests/test_lvt.py`` draws lvt MOS devices, mirrors, pairs and switches,
+including switches with one lvt device beside a standard one, and holds
+each marker to every rule of the table.
+
+10.2 Sizes
+----------
+
+The legal sizes are the bin edges of the kit's models
+(``libs.ref/sky130_fd_pr/spice/sky130_fd_pr__*_01v8_lvt__*.pm3.spice``), as
+listed in the table. The combined library that the benches read has the
+same minimums, and like that of the standard devices it stops at a length
+of 20.2 um.
+
+=================  ===============  ===============
+Device             w, um            l, um
+=================  ===============  ===============
+nfet_01v8_lvt      0.42 to 100      0.15 to 100
+pfet_01v8_lvt      0.42 to 100      0.35 to 100
+=================  ===============  ===============
+
+No nfet_01v8_lvt is modelled under 0.42 um wide, and ngspice stops on such
+a size with "could not find a valid modelname". A size outside the table
+raises ``ValueError`` before anything is drawn, for example
+``w: 0.415 um is below the minimum of 0.42 um`` or, in the switch,
+``lp: 0.345 um is below the minimum of 0.35 um``.
+
+10.3 Names
+----------
+
+An lvt cell carries ``_lvt`` after its kind, as in ``nfet_lvt_w1p0_l0p5_f2``,
+``nmirror_lvt_1to4_w1p0_l0p5_u2_d1`` and ``npair_lvt_abba_w1p0_l0p5_f2_d1``.
+A switch of two lvt devices is ``switch_lvt_...``, and one with a single lvt
+device ``switch_nlvt_...`` or ``switch_plvt_...``. A switch whose lengths
+differ names both, as in ``switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1``.
+
+10.4 Signed-off cells
+---------------------
+
+The lvt cells of the table are built and signed off with their benches. The
+two nfets exchange w and l, and the two switches exchange their widths.
+Both switches have the integrator's lengths, 0.15 um for the nfet and
+0.35 um for the pfet. A switch's w and l are given for the nfet, then the
+pfet.
+
+===========================================  =============  ============  ============  =======  =============
+Cell                                         Devices        w, um         l, um         Fingers  Size, um
+===========================================  =============  ============  ============  =======  =============
+``nfet_lvt_w1p0_l0p5_f2``                    nfet_01v8_lvt  1.0           0.5           2        2.66 x 3.905
+``nfet_lvt_w0p5_l1p0_f4``                    nfet_01v8_lvt  0.5           1.0           4        6.22 x 3.405
+``pfet_lvt_w2p0_l0p35_f8``                   pfet_01v8_lvt  2.0           0.35          8        6.25 x 4.96
+``switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1``  both lvt       1.0 / 2.0     0.15 / 0.35   1        2.90 x 9.245
+``switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1``  both lvt       2.0 / 1.0     0.15 / 0.35   1        2.90 x 9.245
+===========================================  =============  ============  ============  =======  =============
+
+The MOS and switch benches hold each lvt cell beside kit lvt devices of the
+asked sizes, with the rows of sections 1.4 and 6.1. Every ratio read 1.000
+at tt, ss_hot and ff_cold. At tt the lvt nfet of 1.0 um by 0.5 um with two
+fingers carries 68.7 uA in saturation, against 33.6 uA for the standard
+cell of the same size, so a cell extracted with the wrong flavour reads
+near 2 or 0.5 and fails its bench.
+
+10.5 Checks
+-----------
+
+The device report (section 1.5) accepts the transistor models of the
+library only, and refuses any other model line with its place in the file.
+Where a catalogue entry finds no device of its model but one of the other
+flavour of the same polarity, the problem names the model found instead.
+The placement check (section 8) reads the flavour of every finger from the
+lvtn over its gate. A gate partly under lvtn, or a cell whose fingers are
+not all of one flavour, fails, and a built cell must have the flavour of its
+catalogue device.
+
+11. Sign-off record
 ===================
 
 ``signoff run signoff/primitives.toml``, run by ``.ci/run`` on a clean clone

@@ -83,6 +83,18 @@ PRIMITIVES = [
     Entry("nmirror_1to1_w2p0_l1p0_u2_d1", MIRROR,
           {"device": "nfet_01v8", "w": 2.0, "l": 1.0, "ratio": (1, 1), "unit": 2, "dummies": 1}),
 
+    # lvt devices: w and l exchanged between the first two nfets, and the
+    # switches of the integrator's kind at both width orders
+    Entry("nfet_lvt_w1p0_l0p5_f2", MOS, {"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "fingers": 2}),
+    Entry("nfet_lvt_w0p5_l1p0_f4", MOS, {"device": "nfet_01v8_lvt", "w": 0.5, "l": 1.0, "fingers": 4}),
+    Entry("pfet_lvt_w2p0_l0p35_f8", MOS, {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "fingers": 8}),
+    Entry("switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1", SWITCH,
+          {"wn": 1.0, "wp": 2.0, "l": 0.15, "lp": 0.35, "fingers": 1,
+           "nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt"}),
+    Entry("switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1", SWITCH,
+          {"wn": 2.0, "wp": 1.0, "l": 0.15, "lp": 0.35, "fingers": 1,
+           "nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt"}),
+
     # cap_mim_m3_1 arrays
     Entry("mim3x3_w5p0_l5p0_g9_r1", MIM,
           {"w": 5.0, "l": 5.0, "rows": 3, "columns": 3, "groups": [(9, "T", "B")], "ring": 1, "dummy": "D"}),

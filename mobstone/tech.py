@@ -41,6 +41,7 @@ LAYERS = {
     "met5.label": (72, 5),
     "met5.pin": (72, 16),
     "capm":     (89, 44),
+    "lvtn":     (125, 44),
     "boundary": (235, 4),
 }
 
@@ -61,6 +62,7 @@ RULES = {
     "nwell.1":    0.84,    # nwell width
     "nwell.2a":   1.27,    # nwell spacing
     "poly.1a":    0.15,    # poly width and gate length
+    "poly.1b":    0.35,    # gate length of a pfet under lvtn
     "poly.2":     0.21,    # poly spacing
     "poly.4":     0.075,   # field poly to diff
     "poly.5":     0.055,   # field poly to tap
@@ -130,6 +132,13 @@ RULES = {
     "capm.4":     0.14,    # capm enclosure of via3
     "capm.8":     0.10,    # via2 contact spacing to capm, Magic
     "capm.11":    1.34,    # capm spacing to other met3, Magic
+    "lvtn.1a":    0.38,    # lvtn width
+    "lvtn.2":     0.38,    # lvtn spacing
+    "lvtn.3a":    0.18,    # lvtn to a gate outside it
+    "lvtn.3b":    0.235,   # lvtn to a pfet outside it, along source and drain
+    "lvtn.4b":    0.18,    # lvtn enclosure of gate
+    "lvtn.10":    0.38,    # nwell enclosure of lvtn, coincident edges exempt
+    "lvtn.13":    0.265,   # lvtn area, um2
     "LU.2":       15.0,    # n-diff to p-tap
     "LU.3":       15.0,    # p-diff to n-tap
 }
@@ -168,12 +177,18 @@ ENCLOSURE = {
 # Devices
 # ----------------------------------------------------------------------------
 
+# The lvt limits are the bin edges of the kit's models (libs.ref/sky130_fd_pr/
+# spice/sky130_fd_pr__*_01v8_lvt__*.pm3.spice). No nfet_01v8_lvt is modelled
+# under 0.42 um wide and no pfet_01v8_lvt under 0.35 um long, the values of
+# difftap.2 and poly.1b.
 DEVICES = {
     "nfet_01v8": {
         "model":   "sky130_fd_pr__nfet_01v8",
         "implant": "nsdm",
         "well":    None,
         "tap":     "psdm",
+        "marker":  None,
+        "flavour": None,
         "w_min":   "difftap.2",
         "l_min":   "poly.1a",
         "w_max":   100.0,
@@ -184,8 +199,34 @@ DEVICES = {
         "implant": "psdm",
         "well":    "nwell",
         "tap":     "nsdm",
+        "marker":  None,
+        "flavour": None,
         "w_min":   "difftap.2",
         "l_min":   "poly.1a",
+        "w_max":   100.0,
+        "l_max":   100.0,
+    },
+    "nfet_01v8_lvt": {
+        "model":   "sky130_fd_pr__nfet_01v8_lvt",
+        "implant": "nsdm",
+        "well":    None,
+        "tap":     "psdm",
+        "marker":  "lvtn",
+        "flavour": "lvt",
+        "w_min":   "difftap.2",
+        "l_min":   "poly.1a",
+        "w_max":   100.0,
+        "l_max":   100.0,
+    },
+    "pfet_01v8_lvt": {
+        "model":   "sky130_fd_pr__pfet_01v8_lvt",
+        "implant": "psdm",
+        "well":    "nwell",
+        "tap":     "nsdm",
+        "marker":  "lvtn",
+        "flavour": "lvt",
+        "w_min":   "difftap.2",
+        "l_min":   "poly.1b",
         "w_max":   100.0,
         "l_max":   100.0,
     },

@@ -100,3 +100,21 @@ def test_schematic_ports_follow_lef(entry):
     ports = list(itertools.takewhile(lambda token: "=" not in token and token.lower() != "params:",
                                      matches[0][2:]))
     assert ports == pins
+
+
+def schematic_models(path):
+    """Models named by the instance lines of a hand-written schematic."""
+    models = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() == "x" and len(fields) > 2:
+            models.update(field.lower() for field in fields if field.lower().startswith("sky130_fd_pr__"))
+    return models
+
+
+@pytest.mark.parametrize("entry", ENTRIES)
+def test_schematic_models_follow_catalogue(entry):
+    path = SCHEMATICS / f"{entry.name}.spice"
+    assert path.is_file(), f"{path.relative_to(ROOT)} is missing"
+    wanted = {"sky130_fd_pr__" + item[0] for item in entry.expected()}
+    assert schematic_models(path) == wanted

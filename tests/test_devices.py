@@ -31,7 +31,8 @@ def asked(name):
 # Extracted cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["nfet_w1p0_l0p5_f2", "nfet_w0p5_l1p0_f4", "pfet_w2p0_l0p15_f8"])
+@pytest.mark.parametrize("name", ["nfet_w1p0_l0p5_f2", "nfet_w0p5_l1p0_f4", "pfet_w2p0_l0p15_f8",
+                                  "nfet_lvt_w1p0_l0p5_f2", "nfet_lvt_w0p5_l1p0_f4", "pfet_lvt_w2p0_l0p35_f8"])
 def test_cell_matches_catalogue(name):
     found = extracted(name)
     wanted = asked(name)
@@ -43,10 +44,12 @@ def test_cell_matches_catalogue(name):
     assert devices.compare(found, **wanted) == []
 
 
-# The two nfet cells have w and l exchanged and different finger counts
+# The two nfet cells of each flavour have w and l exchanged and different finger counts
 @pytest.mark.parametrize("name, other", [
     ("nfet_w1p0_l0p5_f2", "nfet_w0p5_l1p0_f4"),
     ("nfet_w0p5_l1p0_f4", "nfet_w1p0_l0p5_f2"),
+    ("nfet_lvt_w1p0_l0p5_f2", "nfet_lvt_w0p5_l1p0_f4"),
+    ("nfet_lvt_w0p5_l1p0_f4", "nfet_lvt_w1p0_l0p5_f2"),
 ])
 def test_swapped_cell_is_caught(name, other):
     found = extracted(name)
@@ -58,6 +61,73 @@ def test_swapped_cell_is_caught(name, other):
 
     assert devices.compare(found, **{**own, "w": swapped["w"], "l": swapped["l"]}) != []
     assert devices.compare(found, **{**own, "fingers": swapped["fingers"]}) != []
+
+
+# An lvt cell held against the standard entry of its size, and the reverse
+@pytest.mark.parametrize("name, device, found_instead", [
+    ("nfet_lvt_w1p0_l0p5_f2", "nfet_01v8",     "sky130_fd_pr__nfet_01v8_lvt"),
+    ("nfet_w1p0_l0p5_f2",     "nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"),
+    ("pfet_lvt_w2p0_l0p35_f8", "pfet_01v8",    "sky130_fd_pr__pfet_01v8_lvt"),
+])
+def test_flavour_swap_is_caught(name, device, found_instead):
+    found = extracted(name)
+    own = asked(name)
+    problems = devices.compare(found, **{**own, "device": device}, net="D")
+    assert problems == [f"0 sky130_fd_pr__{device} devices on D, exactly one expected; {found_instead} found instead"]
+
+    expected = [(device, own["w"], own["l"], own["fingers"], "D")]
+    unclaimed = devices.mismatches(found, expected)[1:]
+    assert len(unclaimed) == 1 and unclaimed[0].startswith(f"{found_instead} gate G")
+
+
+# The report keeps each device's w and l columns, whichever is the larger
+@pytest.mark.parametrize("name, w, l", [
+    ("nfet_lvt_w1p0_l0p5_f2", "1.000", "0.500"),
+    ("nfet_lvt_w0p5_l1p0_f4", "0.500", "1.000"),
+])
+def test_lvt_report_columns(name, w, l):
+    extracted(name)
+    rows = [row.split() for row in devices.report(EXTRACTED / f"{name}.spice").splitlines()]
+    assert rows[0][:2] == ["model", "gate"]
+    assert [(row[0], row[-3], row[-2]) for row in rows[1:]] == [("sky130_fd_pr__nfet_01v8_lvt", w, l)]
+
+
+def test_lvt_written_w_and_l_both_orders():
+    found = devices.read(CASES / "lvt_w_and_l.spice")
+    assert sorted((item.model, item.terminals, item.w, item.l, item.fingers) for item in found) == [
+        ("sky130_fd_pr__nfet_01v8_lvt", ("D", "S"), 0.5, 1.0, 2),
+        ("sky130_fd_pr__nfet_01v8_lvt", ("D", "T"), 1.0, 0.5, 1),
+        ("sky130_fd_pr__pfet_01v8_lvt", ("D", "S"), 0.42, 0.35, 1),
+    ]
+    table = devices.table(found).splitlines()[1:]
+    assert [row.split()[-3:] for row in table] == [["0.500", "1.000", "2"], ["1.000", "0.500", "1"],
+                                                    ["0.420", "0.350", "1"]]
+    assert devices.compare(found, "nfet_01v8_lvt", 0.5, 1.0, 2, "S") == []
+    assert devices.compare(found, "nfet_01v8_lvt", 1.0, 0.5, 2, "S") == [
+        "w 0.5 um, catalogue 1 um", "l 1 um, catalogue 0.5 um"]
+    assert devices.compare(found, "nfet_01v8_lvt", 0.5, 1.0, 1, "T") == [
+        "w 1 um, catalogue 0.5 um", "l 0.5 um, catalogue 1 um"]
+
+
+def test_unknown_device_name_is_refused():
+    with pytest.raises(ValueError, match="device: 'nokit_fet' is not one of cap_mim_m3_1, nfet_01v8, "):
+        devices.compare(MEASURED, "nokit_fet", 1.0, 0.5, 2)
+    with pytest.raises(ValueError, match="device: 'nokit_fet'"):
+        devices.mismatches(MEASURED, [("nokit_fet", 1.0, 0.5, 2)])
+    assert devices.model_name("sky130_fd_pr__nfet_01v8_lvt") == "sky130_fd_pr__nfet_01v8_lvt"
+    assert devices.model_name("pfet_01v8_lvt") == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+@pytest.mark.parametrize("name, fragment", [
+    ("unknown_model.spice", "X0: model sky130_fd_pr__nokit_fet is not a sky130_fd_pr__ nfet, pfet or cap_mim_m3_1"),
+    ("other_flavour.spice", "X1: model sky130_fd_pr__nfet_01v8_hvt is not a transistor of the library"),
+])
+def test_model_outside_library_is_refused(name, fragment):
+    path = CASES / name
+    with pytest.raises(ValueError) as error:
+        devices.read(path)
+    assert f"{path}:" in str(error.value)
+    assert fragment in str(error.value)
 
 
 def test_total_width_by_hand():
@@ -84,7 +154,7 @@ def test_check_command(capsys):
 
 MATCHED = (catalogue.names(catalogue.MIRROR) + catalogue.names(catalogue.PAIR)
            + catalogue.names(catalogue.SWITCH))
-SWITCH_WIDTHS = {"nfet_01v8": "wn", "pfet_01v8": "wp"}
+SWITCH_WIDTHS = {"nfet_01v8": "wn", "pfet_01v8": "wp", "nfet_01v8_lvt": "wn", "pfet_01v8_lvt": "wp"}
 
 
 def problems_by_net(found, expected):
@@ -145,6 +215,8 @@ def test_pair_w_and_l_swap_is_caught(name, other):
 @pytest.mark.parametrize("name, other", [
     ("switch_wn1p0_wp2p0_l0p15_f1", "switch_wn2p0_wp1p0_l0p15_f1"),
     ("switch_wn2p0_wp1p0_l0p15_f1", "switch_wn1p0_wp2p0_l0p15_f1"),
+    ("switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1", "switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1"),
+    ("switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1", "switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1"),
 ])
 def test_switch_width_swap_is_caught(name, other):
     found = extracted(name)
@@ -156,6 +228,15 @@ def test_switch_width_swap_is_caught(name, other):
         width_name = SWITCH_WIDTHS[device]
         problems = devices.compare(found, device, w, l, fingers, net)
         assert problems == [f"w {own[width_name]:g} um, catalogue {swapped[width_name]:g} um"], device
+
+
+# The lvt switch's nfet and pfet differ in length as well as width
+def test_lvt_switch_lengths():
+    found = extracted("switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1")
+    assert sorted((item.model, item.w, item.l) for item in found) == [
+        ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15), ("sky130_fd_pr__pfet_01v8_lvt", 2.0, 0.35)]
+    assert devices.compare(found, "pfet_01v8_lvt", 2.0, 0.15, 1, "A") == ["l 0.35 um, catalogue 0.15 um"]
+    assert devices.compare(found, "nfet_01v8_lvt", 1.0, 0.35, 1, "A") == ["l 0.15 um, catalogue 0.35 um"]
 
 
 def test_cross_pair_dummies():

@@ -42,6 +42,33 @@ def test_every_length_draws(kind):
     assert failed == []
 
 
+LVT_ROWS = {
+    "nfet lvt":    (mos.mos,           {"fingers": 2, "device": "nfet_01v8_lvt"}, "l"),
+    "pfet lvt":    (mos.mos,           {"fingers": 2, "device": "pfet_01v8_lvt"}, "l"),
+    "mirror lvt":  (mirror.mirror,     {"ratio": (1, 4), "unit": 2, "device": "pfet_01v8_lvt"}, "l"),
+    "pair lvt":    (diffpair.diffpair, {"style": "cross", "device": "nfet_01v8_lvt"}, "l"),
+    "switch lvt":  (switch.switch,     {"fingers": 2, "l": 0.15, "nmos": "nfet_01v8_lvt",
+                                        "pmos": "pfet_01v8_lvt"}, "lp"),
+    "switch nlvt": (switch.switch,     {"fingers": 2, "lp": 0.35, "nmos": "nfet_01v8_lvt"}, "l"),
+}
+
+
+@pytest.mark.parametrize("kind", LVT_ROWS)
+def test_every_lvt_length_draws(kind):
+    function, others, parameter = LVT_ROWS[kind]
+    device = others.get("device") or (others["pmos"] if parameter == "lp" else others["nmos"])
+    low = tech.rule(tech.DEVICES[device]["l_min"])
+    lengths = grid_values(low, SWEEP_MAX)
+    assert lengths[0] == low and lengths[-1] == SWEEP_MAX
+    failed = []
+    for length in lengths:
+        try:
+            function(draw.new_layout(), **others, **{parameter: length})
+        except ValueError as error:
+            failed.append(f"{parameter} {length}: {error}")
+    assert failed == []
+
+
 def test_every_ring_width_draws():
     widths = grid_values(guardring.RING_MIN, SWEEP_MAX)
     assert widths[0] == 0.29 and widths[1] == 0.295

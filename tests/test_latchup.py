@@ -93,9 +93,10 @@ def test_past_widest_names_the_rule(kind):
 
 
 def test_cross_pair_of_width_eight_is_clean():
-    for device in tech.DEVICES:
+    for device, info in tech.DEVICES.items():
         layout = draw.new_layout()
-        cell = diffpair.diffpair(layout, device=device, w=8.0, l=0.15, fingers=6, style="cross", dummies=0)
+        l = max(0.15, tech.rule(info["l_min"]))
+        cell = diffpair.diffpair(layout, device=device, w=8.0, l=l, fingers=6, style="cross", dummies=0)
         assert max(latchup.measure(layout, cell).values()) <= REACH
 
 

@@ -28,9 +28,12 @@ def limit_cases():
     for device, info in tech.DEVICES.items():
         w_min = tech.rule(info["w_min"])
         l_min = tech.rule(info["l_min"])
+
+        # a device whose shortest gate is over the default length is held there
+        shortest = {} if l_min <= 0.15 else {"l": l_min}
         cases += [
-            (device, "w", w_min,         grid_steps(w_min, -1),         w_min,         {}),
-            (device, "w", info["w_max"], grid_steps(info["w_max"], 1),  info["w_max"], UNTIED),
+            (device, "w", w_min,         grid_steps(w_min, -1),         w_min,         shortest),
+            (device, "w", info["w_max"], grid_steps(info["w_max"], 1),  info["w_max"], {**UNTIED, **shortest}),
             (device, "l", l_min,         grid_steps(l_min, -1),         l_min,         {}),
             (device, "l", info["l_max"], grid_steps(info["l_max"], 1),  info["l_max"], {}),
         ]
@@ -106,6 +109,10 @@ NAMES = [
     ({"device": "pfet_01v8", "w": 2.0, "l": 0.15, "fingers": 8},   "pfet_w2p0_l0p15_f8"),
     ({"w": 1.005},                                                 "nfet_w1p005_l0p15_f1"),
     ({"w": 1, "l": 0.5},                                           "nfet_w1p0_l0p5_f1"),
+    ({"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "fingers": 2}, "nfet_lvt_w1p0_l0p5_f2"),
+    ({"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "fingers": 8}, "pfet_lvt_w2p0_l0p35_f8"),
+    ({"device": "pfet_01v8_lvt", "l": 0.35, "gate": "top", "body": "none"},
+     "pfet_lvt_w1p0_l0p35_f1_top_untied"),
 ]
 
 

@@ -11,7 +11,7 @@ import pytest
 
 from mobstone import catalogue, draw, tech
 from mobstone.checks import placement
-from mobstone.primitives import guardring, mirror, pattern, row
+from mobstone.primitives import diffpair, guardring, mirror, pattern, row
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "placement"
@@ -207,6 +207,99 @@ def test_garbled_file_fails():
 def test_unknown_cell_fails(tmp_path):
     layout, cell = draw_entry(MATCHED[0])
     expect_fail(save(layout, cell, tmp_path), "nmirror_absent", "no cell nmirror_absent")
+
+
+# ----------------------------------------------------------------------------
+# Threshold flavour
+# ----------------------------------------------------------------------------
+
+LVT_CELLS = {
+    "nmirror": (mirror.mirror,     {"device": "nfet_01v8_lvt", "ratio": (1, 4), "unit": 2}),
+    "pmirror": (mirror.mirror,     {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.35, "ratio": (2, 3), "unit": 2}),
+    "npair":   (diffpair.diffpair, {"device": "nfet_01v8_lvt", "style": "cross", "w": 0.5, "l": 1.0}),
+    "ppair":   (diffpair.diffpair, {"device": "pfet_01v8_lvt", "fingers": 4, "body": "source"}),
+}
+
+
+def draw_lvt(kind):
+    function, parameters = LVT_CELLS[kind]
+    layout = draw.new_layout()
+    return layout, function(layout, **parameters), parameters["device"]
+
+
+@pytest.mark.parametrize("kind", LVT_CELLS)
+def test_lvt_cell_passes(tmp_path, kind):
+    layout, cell, device = draw_lvt(kind)
+    claimed = cell.property("pattern")
+    found = placement.check(save(layout, cell, tmp_path), cell.name, claimed, device=device)
+    assert found.flavour == "lvt"
+    assert {finger.flavour for finger in found.fingers} == {"lvt"}
+    assert found.summary().endswith(f"pattern {claimed}, lvt")
+
+
+# An lvt cell held against its standard device, and a standard cell against the lvt one
+@pytest.mark.parametrize("name, device, drawn", [
+    ("nmirror_lvt_1to4_w1p0_l0p5_u2_d1", "nfet_01v8", "lvt"),
+    ("nmirror_1to4_w1p0_l0p5_u2_d1",     "nfet_01v8_lvt", "standard"),
+    ("ppair_lvt_abba_w1p0_l0p5_f4_d1_sourcebody", "pfet_01v8", "lvt"),
+    ("ppair_abba_w2p0_l0p5_f4_d1_sourcebody",     "pfet_01v8_lvt", "standard"),
+])
+def test_wrong_flavour_fails(tmp_path, name, device, drawn):
+    if name in catalogue.CELLS:
+        layout, cell = draw_entry(name)
+    else:
+        layout, cell, _ = draw_lvt({"n": "nmirror", "p": "ppair"}[name[0]])
+    assert cell.name == name
+    wanted = tech.DEVICES[device]["flavour"] or "standard"
+    with pytest.raises(placement.PlacementError) as error:
+        placement.check(save(layout, cell, tmp_path), name, cell.property("pattern"), device=device)
+    assert str(error.value) == f"fingers drawn {drawn}, {device} is {wanted}"
+
+
+def test_unknown_device_fails(tmp_path):
+    layout, cell, _ = draw_lvt("nmirror")
+    with pytest.raises(placement.PlacementError) as error:
+        placement.check(save(layout, cell, tmp_path), cell.name, device="nokit_fet")
+    assert str(error.value).startswith("device 'nokit_fet' is not one of nfet_01v8, ")
+
+
+def lvtn_layer(layout):
+    return layout.layer(*tech.LAYERS["lvtn"])
+
+
+def gate_boxes(layout, cell):
+    gates = kdb.Region(cell.shapes(layout.layer(*tech.LAYERS["diff"]))) & kdb.Region(
+        cell.shapes(layout.layer(*tech.LAYERS["poly"])))
+    return sorted((item.bbox() for item in gates.each()), key=lambda box: box.left)
+
+
+def test_finger_partly_under_lvtn_fails(tmp_path):
+    layout, cell = draw_fingers("row_partial", "ABBA")
+    first = gate_boxes(layout, cell)[0]
+    cell.shapes(lvtn_layer(layout)).insert(kdb.Box(first.left - 1000, first.bottom - 1000,
+                                                   first.center().x, first.top + 1000))
+    expect_fail(save(layout, cell, tmp_path), cell.name, ("row 1 finger 1 (x ", "its gate is partly under lvtn"))
+
+
+# One device under the marker and the other not, in both orders
+@pytest.mark.parametrize("marked, listed", [
+    ("A", "lvt: A; standard: B"),
+    ("B", "lvt: B; standard: A"),
+])
+def test_mixed_flavours_fail(tmp_path, marked, listed):
+    fingers = "AABB"
+    layout, cell = draw_fingers("row_mixed", fingers)
+    for box, label in zip(gate_boxes(layout, cell), fingers):
+        if label == marked:
+            cell.shapes(lvtn_layer(layout)).insert(box.enlarged(180, 180))
+    error = expect_fail(save(layout, cell, tmp_path), cell.name, "fingers of more than one threshold flavour")
+    assert f"({listed})" in str(error)
+
+
+def test_built_lvt_flavour_follows_catalogue():
+    for name in MATCHED:
+        assert placement.generator_device(name) == catalogue.CELLS[name].parameters["device"]
+    assert placement.generator_device("nmirror_absent") is None
 
 
 # ----------------------------------------------------------------------------

@@ -91,6 +91,45 @@ V6l    d6l  0  {vdd - 0.1}
 VR6s   r6s  0  {vdd - 0.9}
 VR6l   r6l  0  {vdd - 0.1}
 
+* ----------------------------------------------------------------------------
+* nfet_01v8_lvt w 1.0 l 0.5 f 2
+* ----------------------------------------------------------------------------
+
+X7s    d7s  gsat 0 0  nfet_lvt_w1p0_l0p5_f2
+X7l    d7l  glin 0 0  nfet_lvt_w1p0_l0p5_f2
+XR7s   r7s  gsat 0 0  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5 m=2
+XR7l   r7l  glin 0 0  sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5 m=2
+V7s    d7s  0  0.9
+V7l    d7l  0  0.1
+VR7s   r7s  0  0.9
+VR7l   r7l  0  0.1
+
+* ----------------------------------------------------------------------------
+* nfet_01v8_lvt w 0.5 l 1.0 f 4
+* ----------------------------------------------------------------------------
+
+X8s    d8s  gsat 0 0  nfet_lvt_w0p5_l1p0_f4
+X8l    d8l  glin 0 0  nfet_lvt_w0p5_l1p0_f4
+XR8s   r8s  gsat 0 0  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.0 m=4
+XR8l   r8l  glin 0 0  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.0 m=4
+V8s    d8s  0  0.9
+V8l    d8l  0  0.1
+VR8s   r8s  0  0.9
+VR8l   r8l  0  0.1
+
+* ----------------------------------------------------------------------------
+* pfet_01v8_lvt w 2.0 l 0.35 f 8, source on vdd
+* ----------------------------------------------------------------------------
+
+X9s    d9s  gpsat vdd vdd  pfet_lvt_w2p0_l0p35_f8
+X9l    d9l  gplin vdd vdd  pfet_lvt_w2p0_l0p35_f8
+XR9s   r9s  gpsat vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 m=8
+XR9l   r9l  gplin vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 m=8
+V9s    d9s  0  {vdd - 0.9}
+V9l    d9l  0  {vdd - 0.1}
+VR9s   r9s  0  {vdd - 0.9}
+VR9l   r9l  0  {vdd - 0.1}
+
 .control
 op
 let sat1 = i(V1s) / i(VR1s)
@@ -105,6 +144,12 @@ let sat5 = i(V5s) / i(VR5s)
 let lin5 = i(V5l) / i(VR5l)
 let sat6 = i(V6s) / i(VR6s)
 let lin6 = i(V6l) / i(VR6l)
+let sat7 = i(V7s) / i(VR7s)
+let lin7 = i(V7l) / i(VR7l)
+let sat8 = i(V8s) / i(VR8s)
+let lin8 = i(V8l) / i(VR8l)
+let sat9 = i(V9s) / i(VR9s)
+let lin9 = i(V9l) / i(VR9l)
 echo "nfet_w1p0_l0p5_f2_sat_ratio = $&sat1"
 echo "nfet_w1p0_l0p5_f2_lin_ratio = $&lin1"
 echo "nfet_w0p5_l1p0_f4_sat_ratio = $&sat2"
@@ -117,6 +162,12 @@ echo "nfet_w20p0_l0p15_f1_sat_ratio = $&sat5"
 echo "nfet_w20p0_l0p15_f1_lin_ratio = $&lin5"
 echo "pfet_w20p0_l0p15_f1_sat_ratio = $&sat6"
 echo "pfet_w20p0_l0p15_f1_lin_ratio = $&lin6"
+echo "nfet_lvt_w1p0_l0p5_f2_sat_ratio = $&sat7"
+echo "nfet_lvt_w1p0_l0p5_f2_lin_ratio = $&lin7"
+echo "nfet_lvt_w0p5_l1p0_f4_sat_ratio = $&sat8"
+echo "nfet_lvt_w0p5_l1p0_f4_lin_ratio = $&lin8"
+echo "pfet_lvt_w2p0_l0p35_f8_sat_ratio = $&sat9"
+echo "pfet_lvt_w2p0_l0p35_f8_lin_ratio = $&lin9"
 .endc
 
 .end

@@ -44,6 +44,22 @@ XR4lp  low  enb r4l vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
 XR4hn  high en  r4h 0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XR4hp  high enb r4h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
 
+* lvt switches, nfet at 0.15 um and pfet at 0.35 um
+
+X5l    low  z5l  en enb vdd 0  switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1
+X5h    high z5h  en enb vdd 0  switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1
+XR5ln  low  en  r5l 0   sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 m=1
+XR5lp  low  enb r5l vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 m=1
+XR5hn  high en  r5h 0   sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 m=1
+XR5hp  high enb r5h vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 m=1
+
+X6l    low  z6l  en enb vdd 0  switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1
+X6h    high z6h  en enb vdd 0  switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1
+XR6ln  low  en  r6l 0   sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=1
+XR6lp  low  enb r6l vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 m=1
+XR6hn  high en  r6h 0   sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 m=1
+XR6hp  high enb r6h vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 m=1
+
 V1l  z1l  lowz  0
 V1h  z1h  highz 0
 VR1l r1l  lowz  0
@@ -60,6 +76,14 @@ V4l  z4l  lowz  0
 V4h  z4h  highz 0
 VR4l r4l  lowz  0
 VR4h r4h  highz 0
+V5l  z5l  lowz  0
+V5h  z5h  highz 0
+VR5l r5l  lowz  0
+VR5h r5h  highz 0
+V6l  z6l  lowz  0
+V6h  z6h  highz 0
+VR6l r6l  lowz  0
+VR6h r6h  highz 0
 
 .control
 op
@@ -71,6 +95,10 @@ let low3 = i(V3l) / i(VR3l)
 let high3 = i(V3h) / i(VR3h)
 let low4 = i(V4l) / i(VR4l)
 let high4 = i(V4h) / i(VR4h)
+let low5 = i(V5l) / i(VR5l)
+let high5 = i(V5h) / i(VR5h)
+let low6 = i(V6l) / i(VR6l)
+let high6 = i(V6h) / i(VR6h)
 echo "switch_wn1p0_wp2p0_l0p15_f1_low_ratio = $&low1"
 echo "switch_wn1p0_wp2p0_l0p15_f1_high_ratio = $&high1"
 echo "switch_wn2p0_wp1p0_l0p15_f1_low_ratio = $&low2"
@@ -79,6 +107,10 @@ echo "switch_wn4p0_wp8p0_l0p15_f4_low_ratio = $&low3"
 echo "switch_wn4p0_wp8p0_l0p15_f4_high_ratio = $&high3"
 echo "switch_wn0p42_wp0p42_l0p15_f1_low_ratio = $&low4"
 echo "switch_wn0p42_wp0p42_l0p15_f1_high_ratio = $&high4"
+echo "switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1_low_ratio = $&low5"
+echo "switch_lvt_wn1p0_wp2p0_ln0p15_lp0p35_f1_high_ratio = $&high5"
+echo "switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1_low_ratio = $&low6"
+echo "switch_lvt_wn2p0_wp1p0_ln0p15_lp0p35_f1_high_ratio = $&high6"
 .endc
 
 .end

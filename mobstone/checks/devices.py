@@ -8,13 +8,17 @@ import pathlib
 import re
 import sys
 
-from mobstone import catalogue
+from mobstone import catalogue, tech
 
 PREFIX = "sky130_fd_pr__"
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_1", re.IGNORECASE)
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
 TOLERANCE = 0.01
+
+# models of the library, each transistor with its well
+TRANSISTORS = {info["model"]: info["well"] for info in tech.DEVICES.values()}
+KNOWN = {name[len(PREFIX):] for name in TRANSISTORS} | {"cap_mim_m3_1"}
 
 SCALE = {
     "t":   1e12,
@@ -124,6 +128,9 @@ def instance(fields, where):
 
     model = nets.pop() if nets else "(none)"
     if TRANSISTOR.fullmatch(model):
+        if model.lower() not in TRANSISTORS:
+            known = ", ".join(sorted(TRANSISTORS))
+            raise ValueError(f"{where}: {name}: model {model} is not a transistor of the library ({known})")
         if len(nets) != 4:
             raise ValueError(f"{where}: {name}: {len(nets)} terminals, drain, gate, source and bulk expected")
     elif CAPACITOR.fullmatch(model):
@@ -259,10 +266,22 @@ def is_dummy(device):
 
 
 def model_name(device):
-    model = device.lower()
-    if not model.startswith(PREFIX):
-        model = PREFIX + model
-    return model
+    """Model of a catalogue device name, with or without the kit's prefix."""
+    model = device.lower() if isinstance(device, str) else ""
+    if model.startswith(PREFIX):
+        model = model[len(PREFIX):]
+    if model not in KNOWN:
+        raise ValueError(f"device: {device!r} is not one of {', '.join(sorted(KNOWN))}")
+    return PREFIX + model
+
+
+def flavour_hint(devices, model, net):
+    """Devices of the other threshold flavours where the entry found none, as a note, else empty."""
+    if model not in TRANSISTORS:
+        return ""
+    others = sorted(other for other, well in TRANSISTORS.items()
+                    if well == TRANSISTORS[model] and other != model and claimed(devices, other, net))
+    return f"; {' and '.join(others)} found instead" if others else ""
 
 
 def claimed(devices, device, net=None):
@@ -291,14 +310,15 @@ def compare(devices, device, w, l, fingers, net=None):
     matching = claimed(devices, device, net)
     if net == DUMMY:
         if not matching:
-            return [f"no shorted {model} dummies, {fingers} expected"]
+            return [f"no shorted {model} dummies, {fingers} expected{flavour_hint(devices, model, net)}"]
         first = matching[0]
         if any((item.w, item.l) != (first.w, first.l) for item in matching):
             return [f"{model} dummies of more than one size"]
         matching = [dataclasses.replace(first, fingers=sum(item.fingers for item in matching))]
     if len(matching) != 1:
         where = f" on {net}" if net else ""
-        return [f"{len(matching)} {model} devices{where}, exactly one expected"]
+        hint = flavour_hint(devices, model, net) if not matching else ""
+        return [f"{len(matching)} {model} devices{where}, exactly one expected{hint}"]
 
     found = matching[0]
     problems = []

@@ -20,6 +20,8 @@ LIMIT = tech.GRID
 TOLERANCE = 1e-9
 
 CONDUCTORS = ("licon", "li1", "mcon", "met1", "via", "met2")
+MARKERS = {info["marker"]: info["flavour"] for info in tech.DEVICES.values() if info["marker"]}
+STANDARD = "standard"
 PIN_LAYERS = {"met1": "met1.pin", "met2": "met2.pin"}
 
 STEP = tech.to_dbu(tech.GRID)
@@ -37,6 +39,7 @@ class Finger:
     index: int
     box: kdb.Box
     device: str = ""
+    flavour: str = STANDARD
 
     def where(self, scale):
         return f"row {self.row} finger {self.index} (x {um(self.box.center().x * scale)} um)"
@@ -47,6 +50,7 @@ class Placement:
     fingers: list
     centroids: dict
     pattern: str
+    flavour: str = STANDARD
 
     @property
     def dx(self):
@@ -58,8 +62,9 @@ class Placement:
 
     def summary(self):
         a, b = self.centroids["A"], self.centroids["B"]
+        flavour = "" if self.flavour == STANDARD else f", {self.flavour}"
         return (f"A at {point(a)} um, B at {point(b)} um, "
-                f"offset {point((self.dx, self.dy))} um, pattern {self.pattern}")
+                f"offset {point((self.dx, self.dy))} um, pattern {self.pattern}{flavour}")
 
 
 def um(value):
@@ -146,6 +151,47 @@ def crosses(diff, finger):
 
 
 # ----------------------------------------------------------------------------
+# Threshold flavour
+# ----------------------------------------------------------------------------
+
+def flavour_of(markers, finger, scale):
+    """Flavour of a finger from the marker regions over its gate; a gate partly covered fails."""
+    found = STANDARD
+    for marker, region in markers.items():
+        inside = region & kdb.Region(finger.box)
+        if inside.is_empty():
+            continue
+        if inside.area() != finger.box.area():
+            raise PlacementError(f"{finger.where(scale)}: its gate is partly under {marker}")
+        if found != STANDARD:
+            raise PlacementError(f"{finger.where(scale)}: its gate is under more than one threshold marker")
+        found = MARKERS[marker]
+    return found
+
+
+def one_flavour(fingers):
+    """The flavour shared by every finger, dummies included; mixed flavours fail."""
+    flavours = {}
+    for finger in fingers:
+        flavours.setdefault(finger.flavour, []).append(finger.device)
+    if len(flavours) > 1:
+        listed = "; ".join(f"{flavour}: {''.join(sorted(set(devices)))}"
+                           for flavour, devices in sorted(flavours.items()))
+        raise PlacementError(f"fingers of more than one threshold flavour ({listed})")
+    return next(iter(flavours))
+
+
+def flavour_faults(placement, device):
+    """Faults where the drawn flavour is not that of the catalogue device."""
+    if device not in tech.DEVICES:
+        return [f"device {device!r} is not one of {', '.join(sorted(tech.DEVICES))}"]
+    wanted = tech.DEVICES[device]["flavour"] or STANDARD
+    if placement.flavour != wanted:
+        return [f"fingers drawn {placement.flavour}, {device} is {wanted}"]
+    return []
+
+
+# ----------------------------------------------------------------------------
 # Nets
 # ----------------------------------------------------------------------------
 
@@ -218,6 +264,7 @@ def measure(path, cell_name):
     strips = diff - shapes(layout, cell, "poly")
     l2n, deep_strips = extract(layout, cell)
 
+    markers = {marker: shapes(layout, cell, marker) for marker in MARKERS}
     fingers = [finger for row in rows for finger in row]
     for finger in fingers:
         where = finger.where(scale)
@@ -226,6 +273,8 @@ def measure(path, cell_name):
         nets = [strip_net(l2n, deep_strips, where, side, probe_point(strips, finger, side, scale))
                 for side in ("left", "right")]
         finger.device = device_of(*nets, where)
+        finger.flavour = flavour_of(markers, finger, scale)
+    flavour = one_flavour(fingers)
 
     centroids = {}
     for device in DEVICES:
@@ -235,18 +284,21 @@ def measure(path, cell_name):
         centroids[device] = centroid(boxes, scale)
 
     drawn = "/".join("".join(finger.device for finger in row) for row in rows)
-    return Placement(fingers, centroids, drawn)
+    return Placement(fingers, centroids, drawn, flavour)
 
 
-def check(path, cell_name, pattern=None, limit=LIMIT):
-    """Raise PlacementError unless the centroids of A and B meet within `limit` (um)
-    and, where a generator pattern is given, the drawn pattern equals it."""
+def check(path, cell_name, pattern=None, limit=LIMIT, device=None):
+    """Raise PlacementError unless the centroids of A and B meet within `limit` (um),
+    where a generator pattern is given the drawn pattern equals it, and where a
+    device is given the fingers have its threshold flavour."""
     placement = measure(path, cell_name)
     faults = []
     if not within_limit(placement.dx, placement.dy, limit):
         faults.append(f"{placement.summary()}; offset more than {limit} um")
     if pattern is not None and placement.pattern != pattern:
         faults.append(f"drawn pattern {placement.pattern} differs from generator pattern {pattern}")
+    if device is not None:
+        faults += flavour_faults(placement, device)
     if faults:
         raise PlacementError("; ".join(faults), placement)
     return placement
@@ -277,6 +329,20 @@ def generator_pattern(cell_name):
     return pattern
 
 
+def generator_device(cell_name):
+    """Device of a catalogue cell, the generator's default where the entry names none."""
+    import inspect
+
+    from mobstone import catalogue
+
+    entry = catalogue.CELLS.get(cell_name)
+    if entry is None:
+        return None
+    if "device" in entry.parameters:
+        return entry.parameters["device"]
+    return inspect.signature(entry.function()).parameters["device"].default
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the matching placement of mirrors and pairs.")
     parser.add_argument("layouts", nargs="*", help="GDS files, each holding a cell of its own name")
@@ -298,7 +364,7 @@ def main(argv=None):
     def measure(path, cell_name):
         pattern = generator_pattern(cell_name)
         note = "" if pattern else ", no generator pattern to compare"
-        return check(path, cell_name, pattern).summary() + note
+        return check(path, cell_name, pattern, device=generator_device(cell_name)).summary() + note
 
     return gdsfile.report(jobs, measure, PlacementError, "cells checked")
 

@@ -14,8 +14,8 @@ GATES = {"A": "GA", "B": "GB"}
 
 
 def name(device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", dummies=1, body="tap", **_):
-    prefix = device.split("_")[0][0]
-    text = f"{prefix}pair_{style}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}_d{dummies}"
+    prefix = device.split("_")[0][0] + "pair" + params.flavour_tag(device)
+    text = f"{prefix}_{style}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}_d{dummies}"
     return text + ("_sourcebody" if body == "source" else "")
 
 
@@ -93,7 +93,8 @@ def diffpair(layout, device="nfet_01v8", w=1.0, l=0.5, fingers=2, style="abba", 
     row.finish(cell, drawn, {tie: row.tap_middles(drawn[0], drawn[-1], sides)})
 
     bottom, top = row.body_taps(cell, device, drawn[0], drawn[-1], sides, "B" if body == "tap" else None)
-    row.draw_well(cell, device, drawn[0].x1, bottom, drawn[0].x2, top)
+    well = row.draw_well(cell, device, drawn[0].x1, bottom, drawn[0].x2, top)
+    row.draw_marker(cell, device, drawn, well)
 
     row.label_tracks(cell, drawn, ("DA", "DB", "GA", "GB", "S"))
 

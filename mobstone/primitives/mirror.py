@@ -10,8 +10,8 @@ DUMMIES_MAX = 4
 
 
 def name(device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummies=1, **_):
-    prefix = device.split("_")[0][0]
-    return (f"{prefix}mirror_{ratio[0]}to{ratio[1]}_w{draw.fmt(w)}_l{draw.fmt(l)}"
+    prefix = device.split("_")[0][0] + "mirror" + params.flavour_tag(device)
+    return (f"{prefix}_{ratio[0]}to{ratio[1]}_w{draw.fmt(w)}_l{draw.fmt(l)}"
             f"_u{unit}_d{dummies}")
 
 
@@ -76,7 +76,8 @@ def mirror(layout, device="nfet_01v8", w=1.0, l=0.5, ratio=(1, 1), unit=4, dummi
     drawn = row.draw_row(cell, device, w, l, gates, strips)
     row.finish(cell, [drawn], {"B": row.tap_middles(drawn, drawn, sides)})
     bottom, top = row.body_taps(cell, device, drawn, drawn, sides)
-    row.draw_well(cell, device, drawn.x1, bottom, drawn.x2, top)
+    well = row.draw_well(cell, device, drawn.x1, bottom, drawn.x2, top)
+    row.draw_marker(cell, device, [drawn], well)
 
     row.label_tracks(cell, [drawn], ("DA", "DB", "G", "S"))
     full = "X" * dummies + "".join(fingers) + "X" * dummies

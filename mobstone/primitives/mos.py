@@ -12,7 +12,7 @@ BODIES = ("tap", "none")
 
 
 def name(device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", body="tap", **_):
-    prefix = device.split("_")[0]
+    prefix = device.split("_")[0] + params.flavour_tag(device)
     text = f"{prefix}_w{draw.fmt(w)}_l{draw.fmt(l)}_f{fingers}"
     if gate != "bottom":
         text += f"_{gate}"
@@ -34,7 +34,7 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
     body "tap" a contacted tap strip (in an nwell for the pfet) lies beyond
     the source and drain tracks, and a second one beyond the gate track
     where the width needs it for latch-up. With "none" the level above ties
-    the body.
+    the body. An lvt device is drawn under its lvtn marker.
     """
     info, w, l, fingers = params.mos(device, w, l, fingers)
     params.choice("gate", gate, GATE_SIDES)
@@ -51,7 +51,8 @@ def mos(layout, device="nfet_01v8", w=1.0, l=0.15, fingers=1, gate="bottom", bod
     row.finish(cell, [drawn], {"B": row.tap_middles(drawn, drawn, sides)})
 
     bottom, top = row.body_taps(cell, device, drawn, drawn, sides)
-    row.draw_well(cell, device, drawn.x1, bottom, drawn.x2, top)
+    well = row.draw_well(cell, device, drawn.x1, bottom, drawn.x2, top)
+    row.draw_marker(cell, device, [drawn], well)
 
     row.label_tracks(cell, [drawn], ("D", "S", "G"))
 

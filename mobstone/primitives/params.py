@@ -7,11 +7,18 @@ import numbers
 from mobstone import tech
 
 
-def device(value):
-    if not isinstance(value, str) or value not in tech.DEVICES:
-        known = ", ".join(sorted(tech.DEVICES))
-        raise ValueError(f"device: {value!r} is not one of {known}")
+def device(value, name="device", well="any"):
+    """Table entry of a device; `well` narrows the choice to the nfets (None) or pfets ("nwell")."""
+    known = sorted(key for key, info in tech.DEVICES.items() if well == "any" or info["well"] == well)
+    if not isinstance(value, str) or value not in known:
+        raise ValueError(f"{name}: {value!r} is not one of {', '.join(known)}")
     return tech.DEVICES[value]
+
+
+def flavour_tag(device_name):
+    """Flavour part of a cell name: empty for the standard devices, _lvt for the lvt ones."""
+    flavour = tech.DEVICES.get(device_name, {}).get("flavour")
+    return f"_{flavour}" if flavour else ""
 
 
 def length(name, value, minimum, maximum=None):
@@ -44,10 +51,14 @@ def choice(name, value, options):
     return value
 
 
-def mos(device_name, w, l, fingers, width_name="w"):
-    """Shared check of a finger device: returns the device's table entry, w, l and fingers."""
-    info = device(device_name)
-    w = length(width_name, w, tech.rule(info["w_min"]), info["w_max"])
-    l = length("l", l, tech.rule(info["l_min"]), info["l_max"])
+def mos(device_name, w, l, fingers, names=("device", "w", "l"), well="any"):
+    """Shared check of a finger device: returns the device's table entry, w, l and fingers.
+
+    `names` are the parameter names that errors give for the device, the
+    width and the length, and `well` narrows the device as `device` does.
+    """
+    info = device(device_name, names[0], well)
+    w = length(names[1], w, tech.rule(info["w_min"]), info["w_max"])
+    l = length(names[2], l, tech.rule(info["l_min"]), info["l_max"])
     fingers = count("fingers", fingers, 1, tech.FINGERS_MAX)
     return info, w, l, fingers

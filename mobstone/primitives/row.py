@@ -357,3 +357,29 @@ def draw_well(cell, device, x1, y1, x2, y2):
         return None
     grow = max(R("difftap.8"), R("difftap.10"))
     return draw.rect(cell, "nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+
+
+# ----------------------------------------------------------------------------
+# Threshold marker
+# ----------------------------------------------------------------------------
+
+def draw_marker(cell, device, rows, well=None):
+    """Threshold marker (lvtn) over the gates of `rows`, for a device that has one.
+
+    An nfet's marker encloses the diffusion of all its rows by lvtn.4b. A
+    pfet's marker is its nwell box `well`, because lvtn.10 wants the nwell
+    to enclose lvtn by 0.38 um unless their edges coincide, and the nwell
+    already encloses every gate by lvtn.4b. Returns the marker box, or None.
+    """
+    marker = tech.DEVICES[device]["marker"]
+    if marker is None:
+        return None
+    if tech.DEVICES[device]["well"]:
+        if well is None:
+            raise ValueError(f"{device}: its {marker} follows the nwell, and no nwell was drawn")
+        cell.shapes(draw.layer(cell.layout(), marker)).insert(well)
+        return well
+    grow = R("lvtn.4b")
+    return draw.rect(cell, marker,
+                     min(item.diff[0] for item in rows) - grow, min(item.diff[1] for item in rows) - grow,
+                     max(item.diff[2] for item in rows) + grow, max(item.diff[3] for item in rows) + grow)

@@ -1,6 +1,6 @@
 # mobstone-cells
 
-mobstone-cells is a Python library of SKY130 layout primitives drawn on `klayout.db`, and the blocks built from them: the first integrator of a sigma-delta modulator whose DAC mismatch is shaped like quantization noise, and the Pierce crystal oscillator that clocks it. Every primitive draws its own devices (nfet_01v8, pfet_01v8, cap_mim_m3_1 and taps), and the integrator's schematic also uses nfet_01v8_lvt and pfet_01v8_lvt switches, which the primitives do not draw yet. The PDK's PCells and cells are not used.
+mobstone-cells is a Python library of SKY130 layout primitives drawn on `klayout.db`, and the blocks built from them: the first integrator of a sigma-delta modulator whose DAC mismatch is shaped like quantization noise, and the Pierce crystal oscillator that clocks it. Every primitive draws its own devices (nfet_01v8, pfet_01v8, their lvt flavours nfet_01v8_lvt and pfet_01v8_lvt, cap_mim_m3_1 and taps). The PDK's PCells and cells are not used.
 
 ## 1. Set-up
 
