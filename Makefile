@@ -10,18 +10,18 @@ CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 BUILT       := build/.built
 SOURCES     := $(shell find mobstone cells benches/sizing -type f -not -name '*.pyc') \
-               signoff/primitives.toml pyproject.toml Makefile
+               signoff/primitives.toml signoff/integrator.toml pyproject.toml Makefile
 WORKERS     ?= 2
 
 .PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
-        noise characterise test signoff release clean
+        noise characterise ota-extracted test signoff release clean
 
 all: $(BUILT)
 
 # One build serves the tests and the sign-off, so a target that needs the
 # built cells depends on this stamp rather than on the phony steps
 $(BUILT): $(STAMP) $(SOURCES)
-	$(MAKE) layouts extract schematics gmid
+	$(MAKE) layouts schematics gmid extract
 	@touch $@
 
 $(STAMP): pyproject.toml
@@ -31,14 +31,16 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Layouts, LEF and extracted netlists
+# Layouts, LEF and extracted netlists (the OTA's after its schematic)
 # ----------------------------------------------------------------------------
 
 layouts: $(STAMP)
 	$(PYTHON) -m mobstone.build --out build
+	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
 
-extract: layouts
+extract: layouts schematics
 	signoff extract signoff/primitives.toml
+	signoff extract signoff/integrator.toml ota
 
 # ----------------------------------------------------------------------------
 # Schematics of the front end, netlisted by xschem in batch mode
@@ -73,6 +75,7 @@ ringcheck: layouts
 placement: layouts
 	$(PYTHON) -m mobstone.checks.placement --built build/gds
 	$(PYTHON) -m mobstone.checks.mimplace --built build/gds
+	$(PYTHON) -m mobstone.checks.placement --ota build/gds/ota.gds
 
 devices: extract
 	$(PYTHON) -m mobstone.checks.devices --check
@@ -103,6 +106,15 @@ noise: $(STAMP)
 
 characterise: $(BUILT)
 	$(PYTHON) benches/integrator/characterise.py
+
+# The integrator's schematic with the OTA's extracted netlist in place of
+# its schematic subcircuit. signoff sim exits 1 when a row is missed, which
+# is a result here, and 2 when it cannot run.
+ota-extracted: $(BUILT)
+	$(PYTHON) -m mobstone.integrator.substitute build/xschem/integrator.spice build/extracted/ota.spice \
+	    --cell ota --out build/substituted/integrator.spice
+	@signoff sim benches/integrator/ota_extracted.toml loopgain swing settling --corner tt,ss_hot,ff_cold \
+	    --schematic --samples 0 --out build/ota_extracted; status=$$?; test $$status -le 1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

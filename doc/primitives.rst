@@ -605,6 +605,50 @@ fault ``mirror_sorted_fingers`` wires the mirror's strips in sorted order
 order. The finger counts and the ratio rows are unchanged, and the
 placement check must fail.
 
+8.1 Blocks of several devices
+-----------------------------
+
+A block drawn by the finger-row engine holds several devices in
+interdigitated rows, each device with its own drain, gate and source nets.
+``python -m mobstone.checks.placement --ota GDS`` (the last step of
+``make placement``) flattens a copy of the top cell and traces every net from
+the diffusion strips and the poly through licon, li1, mcon, met1 and the vias
+and metals up to met5. A via3 over capm reaches the MIM top plate and any
+other via3 reaches met3. Each net is named by every pin or label text that
+lies on it (li1 and met1 to met5), at any level of the hierarchy, so a block
+whose tracks are joined and named only in the cell above it is still read.
+
+The fingers of a block are taken from its own cell, which must be placed
+exactly once below the top cell. A finger whose two strips share a net or a
+name is a dummy. Any other finger belongs to the device whose source and
+drain lie on its two strips and whose gate lies on its poly. An unlabelled
+strip or gate, a finger that fits no device and a device without fingers
+fail the block, with the row and finger named. The centroid of each device
+is the area-weighted mean of its gates. The offset of a group is the spread
+of its members' centroids in x and in y, and both must be at most one grid
+step (5 nm). The summary names the worst group, the one of largest offset.
+
+The groups of the OTA are listed in the table with the offsets that the
+check reads from ``build/gds/ota.gds``. The nets of each device are those of
+the device tables in ``mobstone.integrator.ota_layout`` (SINKS and SOURCES),
+and the finger arrangement is read from the wiring alone. Every internal net
+of the OTA is named by a met3 label text on its channel column.
+
+===============  ===============================  ============================  ==============
+Block            Devices                          Sharing a centroid            Offset, um
+===============  ===============================  ============================  ==============
+``ota_sinks``    XNSA XNSB XNB0 XNB1 XNB3         XNSA, XNSB                    0.000, 0.000
+``ota_sources``  XPT XPTA XPTB XPB1 XPB3          XPTA, XPTB                    0.000, 0.000
+``ota_pair``     XPIP XPIN, cross pair            A, B (pair check above)       0.000, 0.000
+===============  ===============================  ============================  ==============
+
+The pair cell that ``ota_pair`` places is held by the pair check of this
+section, with its own DA, DB and S pins and the flavour of pfet_01v8. A test
+block of three rows (ABBA, CDDC and a diode E, l 0.5 um) passes. Moving one
+finger of A by 2 grid steps moves its centroid by 5 nm and passes, and by
+4 steps fails. Two groups moved by unequal amounts, in both orders, must
+name the larger as the worst.
+
 9. Edge set
 ===========
 

@@ -34,6 +34,8 @@ VREFN   = 0.5
 IBIAS   = 20e-6
 LOAD    = 0.5e-12
 L_LOOP  = 1e9
+# DC resistance of the held common-mode copy, ohm
+R_HOLD  = 100e3
 # Clocked runs start in reset, which sets the virtual grounds and outputs.
 # The CMFB node alone needs a DC path at the operating point. It gets one
 # through a bench switch that opens right after the start, because an
@@ -218,7 +220,13 @@ def network(clocked=False):
             ".model dcloop sw vt=0.5 vh=0 ron=1 roff=1e15",
         ]
     else:
-        lines.append(element("Lcm", "cmhold", "cmfb", f"{L_LOOP:g}"))
+        # The copy follows v(ibias), so an ideal hold could sink the bias
+        # current through the CMFB switches of p1 and keep ibias and cmfb
+        # below ground, a second operating point that ngspice reached at
+        # ss_hot with the OTA's extracted netlist. The resistor leaves the
+        # copy no current to hold it with.
+        lines += [element("Lcm", "cmhold", "cmloop", f"{L_LOOP:g}"),
+                  element("Rcm", "cmloop", "cmfb", f"{R_HOLD:g}")]
     return lines
 
 

@@ -97,8 +97,10 @@ def shapes(layout, cell, name):
 
 def finger_rows(layout, cell):
     """Gate rectangles grouped into rows by their vertical overlap, bottom row first."""
-    scale = layout.dbu
-    gates = shapes(layout, cell, "diff") & shapes(layout, cell, "poly")
+    return rows_of(shapes(layout, cell, "diff") & shapes(layout, cell, "poly"), layout.dbu)
+
+
+def rows_of(gates, scale):
     if gates.is_empty():
         raise PlacementError("no gate fingers (poly over diff)")
 
@@ -305,6 +307,275 @@ def check(path, cell_name, pattern=None, limit=LIMIT, device=None):
 
 
 # ----------------------------------------------------------------------------
+# Blocks of several devices
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Terminals:
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclasses.dataclass(frozen=True)
+class BlockSpec:
+    cell: str
+    devices: dict
+    groups: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Net:
+    cluster: int
+    names: frozenset
+
+    @property
+    def label(self):
+        return "/".join(sorted(self.names)) or "an unlabelled net"
+
+
+@dataclasses.dataclass
+class Group:
+    devices: tuple
+    centroids: dict
+
+    @property
+    def name(self):
+        return "/".join(self.devices)
+
+    @property
+    def offset(self):
+        """Spread of the members' centroids in x and in y, in um."""
+        xs = [self.centroids[device][0] for device in self.devices]
+        ys = [self.centroids[device][1] for device in self.devices]
+        return max(xs) - min(xs), max(ys) - min(ys)
+
+    @property
+    def size(self):
+        return max(self.offset)
+
+    def summary(self):
+        placed = ", ".join(f"{device} at {point(self.centroids[device])} um" for device in self.devices)
+        return f"{placed}, offset {point(self.offset)} um"
+
+
+@dataclasses.dataclass
+class BlockPlacement:
+    cell: str
+    fingers: list
+    centroids: dict
+    groups: list
+
+    @property
+    def worst(self):
+        return max(self.groups, key=lambda group: group.size)
+
+    def counts(self):
+        found = {}
+        for finger in self.fingers:
+            found[finger.device] = found.get(finger.device, 0) + 1
+        return found
+
+    def summary(self):
+        return "; ".join(group.summary() for group in self.groups) + f"; worst {self.worst.name}"
+
+
+# Every metal level and the MIM top plate, because a block's nets may be
+# joined and named only in the cell above it
+WIRING = ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+TEXT_LAYERS = {metal: [name for name in (metal + ".pin", metal + ".label") if name in tech.LAYERS]
+               for metal in tech.METALS}
+
+
+def placements(top):
+    """{cell index: [transformation into top]} of every cell placed below top."""
+    found = {}
+
+    def walk(cell, into):
+        for instance in cell.each_inst():
+            child = instance.cell
+            for member in instance.cell_inst.each_cplx_trans():
+                placed = into * member
+                found.setdefault(child.cell_index(), []).append(placed)
+                walk(child, placed)
+
+    walk(top, kdb.ICplxTrans())
+    return found
+
+
+class Wiring:
+    """Nets of a flattened copy of a cell, each with the texts that sit on it."""
+
+    def __init__(self, path, top_name):
+        self.path = path
+        self.layout, self.top = load(path, top_name)
+        self.scale = self.layout.dbu
+        self.placed = placements(self.top)
+
+        # Keep the subcells, because each block's fingers are read from its own cell.
+        self.top.flatten(False)
+        self.diff = shapes(self.layout, self.top, "diff")
+        self.strips = self.diff - shapes(self.layout, self.top, "poly")
+
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
+        layers = {name: l2n.make_layer(index(self.layout, name), name)
+                  for name in ("diff", "poly", "capm") + WIRING}
+        strips = layers["diff"] - layers["poly"]
+        l2n.register(strips, "strips")
+
+        # A via3 on the capm lands on the top plate, elsewhere on met3, so
+        # the plates of a MIM array are never joined through it.
+        on_plate = layers["via3"] & layers["capm"]
+        off_plate = layers["via3"] - layers["capm"]
+        l2n.register(on_plate, "via3_plate")
+        l2n.register(off_plate, "via3_met3")
+
+        chain = [strips] + [off_plate if name == "via3" else layers[name] for name in WIRING]
+        for layer in chain + [layers["poly"], layers["capm"], on_plate]:
+            l2n.connect(layer)
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(lower, upper)
+        l2n.connect(layers["poly"], layers["licon"])
+        l2n.connect(layers["capm"], on_plate)
+        l2n.connect(on_plate, layers["met4"])
+        l2n.extract_netlist()
+        self.l2n, self.layers, self.deep_strips = l2n, layers, strips
+
+        # texts at every level, each on the net of the metal under it
+        self.names = {}
+        for metal, text_layers in TEXT_LAYERS.items():
+            for name in text_layers:
+                for shape in self.top.shapes(index(self.layout, name)).each(kdb.Shapes.STexts):
+                    net = l2n.probe_net(layers[metal], kdb.Point(shape.text.x, shape.text.y))
+                    if net is not None:
+                        self.names.setdefault(net.cluster_id, set()).add(shape.text.string)
+
+    def net(self, layer, probe, where, what):
+        found = self.l2n.probe_net(layer, probe)
+        if found is None:
+            raise PlacementError(f"{where}: no net found on its {what}")
+        return Net(found.cluster_id, frozenset(self.names.get(found.cluster_id, ())))
+
+    def block_rows(self, cell_name):
+        """Finger rows of one placed block, in the coordinates of the top cell."""
+        cell = self.layout.cell(cell_name)
+        if cell is None:
+            raise PlacementError(f"{self.path}: no cell {cell_name}")
+        if cell.cell_index() == self.top.cell_index():
+            into = [kdb.ICplxTrans()]
+        else:
+            into = self.placed.get(cell.cell_index(), [])
+        if len(into) != 1:
+            where = "is not placed" if not into else f"is placed {len(into)} times"
+            raise PlacementError(f"{self.path}: {cell_name} {where} in {self.top.name}, once expected")
+        gates = shapes(self.layout, cell, "diff") & shapes(self.layout, cell, "poly")
+        return rows_of(gates.transformed(into[0]), self.scale)
+
+
+def joins(terminals, source, drain):
+    return terminals.source in source.names and terminals.drain in drain.names
+
+
+def fitting(devices, left, right, gate, where):
+    """Device of a finger from the names of its strips and its gate."""
+    if left.cluster == right.cluster or left.names & right.names:
+        return DUMMY
+    for side, net in (("left", left), ("right", right)):
+        if not net.names:
+            raise PlacementError(f"{where}: its {side} strip is on an unlabelled net")
+    if not gate.names:
+        raise PlacementError(f"{where}: its gate is on an unlabelled net")
+
+    fits = [device for device, terminals in devices.items()
+            if terminals.gate in gate.names and (joins(terminals, left, right) or joins(terminals, right, left))]
+    if len(fits) == 1:
+        return fits[0]
+    if fits:
+        raise PlacementError(f"{where}: fits {', '.join(fits)}, one device expected")
+    raise PlacementError(f"{where}: strips on {left.label} and {right.label}, gate on {gate.label}, "
+                         "which fit no device")
+
+
+def measure_block(wiring, spec):
+    """Device of every finger of a block, each device's centroid and each group's offset."""
+    if not spec.groups:
+        raise PlacementError(f"{spec.cell}: no groups to compare")
+    for members in spec.groups:
+        unknown = [device for device in members if device not in spec.devices]
+        if unknown:
+            raise PlacementError(f"{spec.cell}: group member {', '.join(unknown)} is not a device of the block")
+
+    rows = wiring.block_rows(spec.cell)
+    scale = wiring.scale
+    fingers = [finger for row in rows for finger in row]
+    for finger in fingers:
+        where = finger.where(scale)
+        if not crosses(wiring.diff, finger):
+            raise PlacementError(f"{where}: its poly does not cross the diffusion")
+        strips = [wiring.net(wiring.deep_strips, probe_point(wiring.strips, finger, side, scale), where,
+                             f"{side} strip") for side in ("left", "right")]
+        gate = wiring.net(wiring.layers["poly"], finger.box.center(), where, "gate")
+        finger.device = fitting(spec.devices, *strips, gate, where)
+
+    centroids = {}
+    for device in spec.devices:
+        boxes = [finger.box for finger in fingers if finger.device == device]
+        if not boxes:
+            raise PlacementError(f"device {device} has no fingers")
+        centroids[device] = centroid(boxes, scale)
+
+    groups = [Group(tuple(members), {device: centroids[device] for device in members}) for members in spec.groups]
+    return BlockPlacement(spec.cell, fingers, centroids, groups)
+
+
+def check_block(wiring, spec, limit=LIMIT):
+    """Raise PlacementError unless every group's centroids meet within `limit` (um)."""
+    placement = measure_block(wiring, spec)
+    far = [group for group in placement.groups if not within_limit(*group.offset, limit)]
+    if far:
+        faults = [f"{group.summary()}, more than {limit} um" for group in far]
+        raise PlacementError("; ".join(faults) + f"; worst {placement.worst.name}", placement)
+    return placement
+
+
+# ----------------------------------------------------------------------------
+# OTA
+# ----------------------------------------------------------------------------
+
+OTA = "ota"
+OTA_PAIR = "ota_pair"
+OTA_PAIR_DEVICE = "pfet_01v8"
+
+# block cell: (device table of ota_layout, groups that share a centroid)
+OTA_BLOCKS = {
+    "ota_sinks":   ("SINKS",   (("XNSA", "XNSB"),)),
+    "ota_sources": ("SOURCES", (("XPTA", "XPTB"),)),
+}
+
+
+def ota_specs():
+    """Blocks of the OTA with the drain, gate and source net of each device."""
+    from mobstone.integrator import ota_layout
+
+    specs = []
+    for cell, (table, groups) in OTA_BLOCKS.items():
+        group = getattr(ota_layout, table)
+        devices = {name: Terminals(drain, gate, group["source"]) for name, drain, gate in group["devices"]}
+        specs.append(BlockSpec(cell, devices, groups))
+    return specs
+
+
+def ota_pair_cell(path, holder=OTA_PAIR):
+    """Name of the pair cell that the OTA's pair block places."""
+    layout, cell = load(path, holder)
+    found = [layout.cell(child).name for child in cell.each_child_cell()
+             if not shapes(layout, layout.cell(child), "poly").is_empty()]
+    if len(found) != 1:
+        raise PlacementError(f"{path}: {holder} holds {len(found)} cells with gates, one pair expected")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -349,6 +620,8 @@ def main(argv=None):
     parser.add_argument("--built", metavar="FOLDER",
                         help="check every mirror and pair of the catalogue in FOLDER/CELL.gds")
     parser.add_argument("--cell", help="cell of the GDS files given (default: the file's name)")
+    parser.add_argument("--ota", metavar="GDS",
+                        help=f"check the input pair and the mirror groups of the {OTA} cell in GDS")
     options = parser.parse_args(argv)
 
     jobs = [(path, options.cell or pathlib.Path(path).name.split(".")[0]) for path in options.layouts]
@@ -356,12 +629,25 @@ def main(argv=None):
         from mobstone import catalogue
         for name in catalogue.names(catalogue.MIRROR) + catalogue.names(catalogue.PAIR):
             jobs.append((str(pathlib.Path(options.built) / f"{name}.gds"), name))
+    blocks = {}
+    if options.ota:
+        blocks = {spec.cell: spec for spec in ota_specs()}
+        jobs += [(options.ota, name) for name in (OTA_PAIR, *blocks)]
     if not jobs:
         parser.print_usage(sys.stderr)
         print("placement: no layouts given", file=sys.stderr)
         return 1
 
+    traced = {}
+
     def measure(path, cell_name):
+        if path == options.ota and cell_name == OTA_PAIR:
+            pair = ota_pair_cell(path)
+            return f"{pair}, " + check(path, pair, device=OTA_PAIR_DEVICE).summary()
+        if path == options.ota:
+            if path not in traced:
+                traced[path] = Wiring(path, OTA)
+            return check_block(traced[path], blocks[cell_name]).summary()
         pattern = generator_pattern(cell_name)
         note = "" if pattern else ", no generator pattern to compare"
         return check(path, cell_name, pattern, device=generator_device(cell_name)).summary() + note
