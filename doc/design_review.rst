@@ -500,6 +500,30 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        generated net names, and fail with the net's name when a needed
        net is missing. The faults and the labels wait for the layout
        (step 6).
+   * - 26
+     - ota.sch holds the CMFB sense capacitors, which the plan drew in the
+       array, so the ``ota`` cell would have been four units short, and the
+       array generator refuses outp as both a top and a bottom net. The
+       array, switch and logic regions had no schematics, forty switches
+       are nfet_01v8_lvt at 0.15 um beside pfet_01v8_lvt at 0.35 um, which
+       the switch primitive could not draw, and the locked pending list
+       has no drc or lvs row for the integrator, so a region listed before
+       it is clean fails CI (plan estimate).
+     - high
+     - The sense capacitors stay in the OTA region; each region gets its
+       sheet from the same parts list; the transistor primitives draw lvt
+       devices with separate n and p lengths in the switch; a region is
+       listed only in the change in which it is clean.
+     - 8.1
+     - Each region's drc and lvs in CI.
+     - The lvt part is covered by ``signoff run signoff/primitives.toml``
+       (three lvt devices and two lvt switches, one at 0.15 and 0.35 um,
+       DRC, LVS and bench each) and ``tests/test_lvt.py``. The OTA region
+       holds XCCA and XCCB (two units each) and XCSA and XCSB, is a cell of
+       ``signoff/integrator.toml`` since it is DRC and LVS clean with pins
+       and sizes, and its drc, lvs and pex items passed in CI on a clean
+       clone of commit 7759aed. The region sheets and the array, switch and
+       logic regions wait for the next layout steps.
    * - 28
      - One schematic corner cost about 150 s on one thread, and an
        extracted netlist with every finger and unit as a device and 1,552

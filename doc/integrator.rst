@@ -160,6 +160,219 @@ runs showed that their kick at each phase edge set a slow tail on the
 settling at ss_cold (section 7.1). At a quarter unit the output common
 mode still settles to the same DC level, only over more periods.
 
+2.3 Layout
+----------
+
+The OTA's layout is the cell ``ota``, written to ``build/gds/ota.gds`` by
+``python -m mobstone.integrator.ota_layout`` (part of ``make layouts``). It
+is drawn from the library's finger rows, cross pair, guard ring and MIM
+array, and every size is read from ``ota.sch``, so a change in the sizing
+code reaches the layout. Two stacks of device blocks stand either side of
+a met3 routing channel. Every gate, strip and tap track of a block runs on
+met2 to its net's column in the channel, and the nets of both stacks are
+joined on met4 below them. Each block is surrounded by a p-tap guard ring
+on vss. The cell measures 152.89 x 214.97 um.
+
+.. figure:: figures/ota_layout.png
+
+   The OTA region, drawn by ``python -m mobstone.integrator.ota_layout
+   --plot``. Sinks, NMOS and PMOS cascodes and the CMFB block stand right
+   of the channel, with the switched capacitors beside the CMFB block. The
+   tail and top sources, the pair and the sense capacitors stand left of
+   it.
+
+The blocks are listed in the table.
+
+=================  ================================  ==========================================
+Block              Devices                           Arrangement
+=================  ================================  ==========================================
+``ota_sinks``      XNSA, XNSB, XNB0, XNB1, XNB3      four rows at one pitch, XNSA and XNSB on
+                                                     one centroid, nfet 4/2
+``ota_sources``    XPT, XPTA, XPTB, XPB1, XPB3       four rows at one pitch in one nwell on
+                                                     vdd, XPTA and XPTB on one centroid,
+                                                     pfet 23.5/2
+``ota_ncascodes``  XNCA, XNCB                        one row each
+``ota_pcascodes``  XPCA, XPCB                        one row each, in an nwell of its own tied
+                                                     to its source
+``ota_pair``       XPIP, XPIN                        cross pair, 20 fingers of 9.5 um a side,
+                                                     in its own nwell on ``tail``
+``ota_cmfb``       XS1 to XS8, XNI1, XPI1, XNI2,     switch and inverter rows that share their
+                   XPI2, XNB4, XPB2                  strips, no dummies
+capacitors         XCCA, XCCB                        2 x 2 array of 5.625 um units
+capacitors         XCSA, XCSB                        one 2.74 um unit each, right of
+                                                     ``ota_cmfb``, mirrored about a vss shield
+=================  ================================  ==========================================
+
+Every row of the first four blocks has a tap strip on each side, shared
+with its neighbour where both have the same body, and one dummy finger at
+each end whose gate and strips sit on the net of the row's end strip.
+
+In ``ota_sinks`` and ``ota_sources`` the fingers are drawn in pairs around
+their drain strips. The pairs of every row form a mirror image about one
+vertical centre line, and each row is offset by whole finger pitches to
+bring its centre onto that line, so every device's pairs are centred on it
+in x. The rows of a block are drawn at one pitch, with room for the largest
+number of tracks in any row, and the pairs of the two matched devices are
+shared out over the rows so that their mean heights are equal. The sharing
+is searched from the finger counts, which gives the narrowest block. A
+device of odd finger count keeps one finger at a row end, where its drain
+ends the row and the dummy is shorted to that drain. XPTA and XPTB each
+have one such finger, at the left end of two rows of equal length, and the
+sharing accounts for their heights. XPT lies at the same height as XPTA
+and XPTB and 1.249 um from them in x, because of those two fingers. XNB0
+lies on the sinks' centre line. The cross pair needs an even count a side, so
+the schematic's 19 fingers of 10 um are drawn as 20 of 9.5 um. LVS merges
+parallel fingers and compares the total width. The array generator gives
+every group a bottom net of its own, so the sense units are drawn with
+bottom nets ``cmfba`` and ``cmfbb``, which the channel joins on ``cmfb``.
+Neither the sense array nor the switched units have a dummy ring.
+
+The switched capacitors are drawn as two single-unit MIM arrays and placed
+right of ``ota_cmfb``, in the widest gap between the tracks that leave the
+block, with XCSB the mirror image of XCSA about a vss shield. The tracks of
+sta, sba, stb and sbb in the nfet and pfet switch rows run out of the block
+on met2 to five met3 risers, in the order sta, sba, shield, sbb, stb, so
+none of the four nets has a column in the channel. Each riser joins its
+net's tracks in both switch rows. The top plate is reached from the outer
+riser through via3 and via4 below the unit, and the bottom joiner lies on
+the inner riser. In each of the two rows that carry sba and sbb, a vss
+track runs between their tracks from the block to the shield. The shield
+is tied to the bottom side of the block's guard ring and, on met4 above the
+units, to their dummy joiners. The capacitors and risers of the two halves
+are mirror images, but the tracks of stb and sbb are longer than those of
+sta and sba, because both halves lie right of the block.
+
+Every port is labelled on its met3 column with a pin-purpose label
+(70/16). Every internal net of the blocks and arrays (``cmfb``, ``folda``,
+``foldb``, ``tail``, ``pb1``, ``pb2``, ``pca``, ``pcb``, ``nb4`` and the
+CMFB block's own nodes) is named by a text on the label purpose of met3
+(70/5) at the foot of its column or riser. Magic takes such a text as the net's name
+without making it a port, whereas a pin-purpose text would be a pin that
+the schematic lacks. The extracted netlist therefore names every internal
+net as the schematic does and keeps the ten ports of the schematic.
+
+``signoff run signoff/integrator.toml --only drc,lvs,pex`` passes the cell
+with no DRC error in the kit's KLayout deck or Magic's full rules and LVS
+clean with pins and sizes, and so does the sign-off run in CI. The table
+gives the wiring capacitance that ``signoff extract signoff/integrator.toml
+ota`` writes to ``build/extracted/ota.spice`` for the nodes that the
+settling depends on, each the sum of its coupling capacitors, for the
+layout of the commit that added this table. The layout plan budgets the
+whole node that the integrating phase loads, 60 fF for each virtual ground
+and 100 fF for each output (mobstone-cells architecture, section 8.2). The
+pair's gates take 32 to 33 fF of the 60 fF before the array's wiring is
+added, and the outputs already exceed their 100 fF on the OTA's own wiring.
+The plan sets no budget for the folding nodes, cmfb and the CMFB plates.
+The cell's area is 32,867 um2.
+
+=========  ==========  ===============================================
+Net        Wiring, fF  Largest parts, fF
+=========  ==========  ===============================================
+inp        32.7        tail 16.2, inn 7.3, folda 6.9
+inn        32.0        tail 15.9, inp 7.3, foldb 6.9
+folda      196.1       foldb 57.3, vss 43.2, tail 27.2, nb4 25.5
+foldb      199.1       folda 57.3, vss 40.9, tail 24.8, cmfb 21.0
+outp       123.8       pcb 30.6, vss 24.6, outn 18.8, pb2 17.8
+outn       125.2       pca 30.8, outp 18.8, vss 17.9, pb2 17.8
+cmfb       226.2       vss 151.0, ibias 21.6, foldb 21.0, folda 12.5
+sta        9.9         vss 5.4, vcmo 1.5, outp 1.4, sba 0.5, stb 0.4
+stb        13.4        vss 8.6, outn 1.7, vcmo 1.6, sbb 0.5, sta 0.4
+sba        12.9        vss 8.6, ibias 1.5, cmfb 1.4, sta 0.5, sbb 0.4
+sbb        14.1        vss 10.1, ibias 1.6, cmfb 0.7, stb 0.5, sba 0.4
+=========  ==========  ===============================================
+
+2.4 Extracted OTA in the integrator
+-----------------------------------
+
+``make ota-extracted`` puts the OTA's extracted netlist (``signoff extract
+signoff/integrator.toml ota``, with its coupling capacitors) in place of
+the OTA's subcircuit in the integrator's schematic netlist
+(``python -m mobstone.integrator.substitute``) and runs the loop-gain,
+swing and settling benches on it at tt, ss_hot and ff_cold. It is no
+sign-off row, and the rest of the block is still the schematic. A test
+holds that the substituted netlist keeps the OTA's ten ports in order,
+every device of the extraction, and the schematic's total width at each
+device and length once the dummies are left out.
+
+The first table gives the figures of ``make ota-extracted`` in the
+working tree of commit 7759aed, with the OTA's first layout, beside those
+of the schematic from ``signoff run signoff/integrator.toml`` in CI on a
+clean clone of commit 42ee1c9.
+
+==================  ================  ================  ================
+Figure              tt                ss_hot            ff_cold
+                    schematic /       schematic /       schematic /
+                    extracted OTA     extracted OTA     extracted OTA
+==================  ================  ================  ================
+DC gain, dB         75.39 / 75.37     73.83 / 73.82     75.28 / 75.24
+loop unity, MHz     110.4 / 103.2     88.3 / 83.0       136.1 / 126.2
+phase margin, deg   79.4 / 77.7       82.6 / 80.7       75.6 / 74.2
+CM phase margin,    92.2 / 96.8       90.2 / 94.5       96.2 / 101.3
+deg
+swing, Vpp          1.600 / 1.600     1.399 / 1.405     1.600 / 1.600
+gain at 1 Vpp, dB   73.79 / 73.77     68.42 / 68.48     74.45 / 74.41
+first step, ns      9.21 / 9.14       13.29 / 13.34     5.90 / 5.67
+settle_ns, ns       13.31 / 14.70     17.75 / 24.12     9.53 / 10.12
+==================  ================  ================  ================
+
+The OTA's own wiring costs about 7 % of the loop's unity frequency and
+leaves the first input step as it was, but the wraps that raise the carry
+settle later (at ss_hot the wrap at 0.86 steps takes 24.1 ns, the one at
+2.80 steps 19.6 ns against 14.7 ns) while those that lower it settle
+slightly sooner. The worst wrap at ss_hot then misses the settling row's
+20 ns. The same benches were run at ss_hot with some of the coupling
+capacitors removed from that extracted netlist. All removed gave 17.4 ns;
+only those on sta, stb, sba and sbb (the plates of the switched CMFB
+capacitors XCSA and XCSB) 19.5 ns; only those on cmfb 21.9 ns; those on
+folda and foldb, or on outp and outn, about 24 ns. Averaging every
+coupling with its mirror image between the halves gave 23.4 ns. Each of
+the four plate nodes carried 24 to 27 fF of wiring against the 15 fF of its
+quarter-unit capacitor, and every phase edge moves that charge onto cmfb,
+the common-mode kick that section 7.1 traces. The layout of section 2.3
+therefore places XCSA and XCSB beside the switches, which took the four
+nodes to 9.9 to 14.1 fF and their couplings across the halves from about
+8 fF to 0.4 fF.
+
+The second table gives the figures of ``make ota-extracted`` with that
+layout, in the working tree of the commit that added it.
+
+==================  ================  ================  ================
+Figure              tt                ss_hot            ff_cold
+==================  ================  ================  ================
+loop unity, MHz     104.0             83.6              127.3
+phase margin, deg   77.4              80.5              73.8
+first step, ns      9.18              14.45             5.19
+settle_ns, ns       25.56             31.27             21.66
+==================  ================  ================  ================
+
+These runs settle far later, and the cause is the extraction's booking of
+junction area, not the new wiring. Magic gives the whole diffusion area
+and perimeter of a net to one device of that net. The net pca is the drain
+of XPTA, whose strips lie in the nwell on vdd, and the source of XPCA,
+whose strips lie in XPCA's own nwell tied to pca, so it has a real junction
+to vdd on the first part only. In the first layout the extraction booked
+all of pca's 139.6 um2 and 1017 um of perimeter on a dummy of XPCA's row,
+where the junction is shorted, and in the second on a device of the XPTA
+rows, where all of it becomes a junction to vdd. pcb kept its booking on
+its shorted side, so the halves differ by that junction. With only pca's
+booking put back as in the first extraction, the second layout settles in
+19.6 ns at ss_hot, and with every coupling averaged between the halves
+but the booking left as extracted it still takes 31.2 ns. The true
+junction lies between the two bookings and is the same on both halves.
+Changing the order in which the instances are drawn did not move Magic's
+choice. Until the extraction books each part of a net's diffusion on a
+device in its own well, the settling figures of an extracted OTA depend
+on a choice that the layout does not control. The extracted block will
+face the same question on every net that spans two wells (pca, pcb and
+tail).
+
+The swing bench at first found a second operating point at ss_hot with
+the extracted OTA, in which ibias and cmfb sat below ground and the bias
+current flowed through the p1 switches of the CMFB into the bench's held
+copy of the common mode. The copy now reaches cmfb through 100 kohm, which
+leaves it no current to hold that state with and moved the schematic's
+figures by less than 1e-5 relative (``tests/test_held_bias.py``).
+
 3. Sizing
 =========
 

@@ -2,6 +2,7 @@
 # test_ota_layout.py   OTA region: ports, fingers and sizes
 # ----------------------------------------------------------------------------
 
+import ast
 import copy
 
 import klayout.db as kdb
@@ -293,3 +294,117 @@ def test_matched_rows_at_one_pitch(drawn):
         bottoms = sorted({box.bottom for box in diffusion})
         assert len(bottoms) == 4, block
         assert len({high - low for low, high in zip(bottoms, bottoms[1:])}) == 1, (block, bottoms)
+
+
+# ----------------------------------------------------------------------------
+# Switched capacitors beside the CMFB block
+# ----------------------------------------------------------------------------
+
+def placed(cell, name):
+    return next(instance.dbbox() for instance in cell.each_inst() if instance.cell.name == name)
+
+
+def switched_plates(cell, sizes):
+    side = (sizes["XCSA"]["w"], sizes["XCSA"]["l"])
+    plates = [polygon.bbox().to_dtype(tech.DBU) for polygon in region(cell, "capm").each()]
+    return sorted((box for box in plates if (round(box.width(), 4), round(box.height(), 4)) == side),
+                  key=lambda box: box.left)
+
+
+def risers(cell):
+    return ast.literal_eval(cell.property("risers"))
+
+
+def test_switched_capacitors_beside_cmfb_block(drawn, sizes):
+    _, cell = drawn
+    block = placed(cell, "ota_cmfb")
+    plates = switched_plates(cell, sizes)
+    assert len(plates) == 2
+    for box in plates:
+        assert box.left > block.right
+        assert block.bottom < box.bottom and box.top < block.top
+
+
+def test_switched_risers_mirrored_about_shield(drawn):
+    _, cell = drawn
+    found = risers(cell)
+    (_, top_a, bottom_a), (_, top_b, bottom_b) = ota_layout.SWITCHED["groups"]
+    assert found[top_a] < found[bottom_a] < found["vss"] < found[bottom_b] < found[top_b]
+    assert found[top_a] + found[top_b] == pytest.approx(2 * found["vss"], abs=1e-6)
+    assert found[bottom_a] + found[bottom_b] == pytest.approx(2 * found["vss"], abs=1e-6)
+
+
+def test_switched_nets_named_on_short_risers(drawn):
+    _, cell = drawn
+    block = placed(cell, "ota_cmfb")
+    found = risers(cell)
+    metal = region(cell, "met3")
+    for net in ota_layout.LOCAL:
+        points = [point for text, layer, point in texts(cell) if text == net]
+        assert len(points) == 1, net
+        assert points[0].x * tech.DBU == pytest.approx(found[net], abs=1e-6)
+        riser = metal.interacting(kdb.Region(kdb.Box(points[0], points[0]).enlarged(1, 1)))
+        assert riser.count() == 1, net
+        frame = riser.bbox().to_dtype(tech.DBU)
+        assert frame.left > block.right, net
+        assert frame.height() < block.height(), net
+
+
+def test_shield_spans_bottom_plate_risers(drawn):
+    _, cell = drawn
+    found = risers(cell)
+    metal = region(cell, "met3")
+
+    def column(x):
+        point = kdb.Point(draw.nm(x), 0)
+        spots = [polygon.bbox() for polygon in metal.each()
+                 if polygon.bbox().left <= point.x <= polygon.bbox().right and polygon.bbox().width() < 1000]
+        return max(spots, key=lambda box: box.height())
+
+    shield = column(found["vss"])
+    for net in (group[2] for group in ota_layout.SWITCHED["groups"]):
+        riser = column(found[net])
+        assert shield.bottom <= riser.bottom and riser.top <= shield.top, net
+
+
+def test_switched_capacitors_mirrored(drawn, sizes):
+    _, cell = drawn
+    plates = switched_plates(cell, sizes)
+    middle = risers(cell)["vss"]
+    assert plates[0].center().y == pytest.approx(plates[1].center().y, abs=1e-6)
+    assert plates[0].center().x + plates[1].center().x == pytest.approx(2 * middle, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2.74, 3.0), (3.0, 2.74)])
+def test_switched_capacitors_of_unequal_width_fail(sizes, first, second):
+    changed = copy.deepcopy(sizes)
+    changed["XCSA"]["w"], changed["XCSB"]["w"] = first, second
+    with pytest.raises(ValueError, match="differ in width"):
+        build(changed)
+
+
+def test_switched_capacitors_too_tall_fail(sizes):
+    changed = copy.deepcopy(sizes)
+    changed["XCSA"]["l"] = changed["XCSB"]["l"] = 8.0
+    with pytest.raises(ValueError, match="widest gap"):
+        build(changed)
+
+
+@pytest.mark.parametrize("spans, floor", [
+    ([(0.0, 0.3), (5.0, 5.3), (6.0, 6.3)], 0.3),
+    ([(0.0, 0.3), (1.0, 1.3), (6.0, 6.3)], 1.3),
+    ([(6.0, 6.3), (0.0, 0.3), (1.0, 1.3)], 1.3),
+])
+def test_widest_gap_picks_the_widest(spans, floor):
+    assert ota_layout.widest_gap(spans, 4.0) == pytest.approx(floor)
+
+
+def test_widest_gap_just_too_small_fails():
+    assert ota_layout.widest_gap([(0.0, 0.3), (4.3, 4.6)], 4.0) == pytest.approx(0.3)
+    with pytest.raises(ValueError, match="widest gap is 3.99"):
+        ota_layout.widest_gap([(0.0, 0.3), (4.29, 4.6)], 4.0)
+
+
+def test_widest_gap_without_spans_fails():
+    with pytest.raises(ValueError, match="fewer than two"):
+        ota_layout.widest_gap([(0.0, 0.3)], 1.0)

@@ -302,6 +302,24 @@ def test_labelled_ota_fingers_follow_schematic(labelled_gds, sizes):
         assert found.worst.offset == pytest.approx(LABELLED_OFFSETS[spec.cell], abs=NM), found.summary()
 
 
+def test_switched_capacitors_mirror_each_other(ota_gds, sizes):
+    layout = kdb.Layout()
+    layout.read(str(ota_gds))
+    top = layout.cell(ota_layout.NAME)
+    side = round(sizes["XCSA"]["w"], 4)
+    found = []
+    for instance in top.each_inst():
+        plates = kdb.Region(instance.cell.begin_shapes_rec(layout.layer(*tech.LAYERS["capm"])))
+        if plates.count() == 1 and round(plates.bbox().width() * tech.DBU, 4) == side:
+            found.append((instance.dbbox(), instance.trans.is_mirror(), instance.cell.name))
+    assert len(found) == 2, found
+    (left, left_mirrored, left_cell), (right, right_mirrored, right_cell) = sorted(found, key=lambda item: item[0].left)
+    assert (left_mirrored, right_mirrored) == (False, True)
+    assert left.bottom == pytest.approx(right.bottom, abs=NM) and left.top == pytest.approx(right.top, abs=NM)
+    assert left.width() == pytest.approx(right.width(), abs=NM)
+    assert left_cell.split("$")[0] == right_cell.split("$")[0]
+
+
 def run_check(*arguments):
     return subprocess.run([sys.executable, "-m", "mobstone.checks.placement", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -38,6 +38,11 @@ CHANNEL_GAP = 1.5
 EXTENSION_START = 0.3
 ARRAY_GAP = 4.0
 ARRAY_STACK_GAP = 4.0
+RISER = 0.4
+RISER_CLEAR = 0.5
+SHIELD_GAP = 1.5
+SWITCHED_CLEAR = 0.5
+FEED_DROP = 1.0
 FEED = 0.4
 FEED_PITCH = 1.8
 FEED_CLEAR = 2.0
@@ -85,6 +90,12 @@ PAIR_PORTS = {"DA": "folda", "DB": "foldb", "GA": "inp", "GB": "inn", "S": "tail
 SENSE = {"groups": [("XCCA", "outp", "cmfba"), ("XCCB", "outn", "cmfbb")], "dummy": "vss"}
 SWITCHED = {"groups": [("XCSA", "sta", "sba"), ("XCSB", "stb", "sbb")], "dummy": "vss"}
 JOINED = {"cmfba": "cmfb", "cmfbb": "cmfb"}
+
+# The switched capacitors sit beside the CMFB block, one a side of a vss
+# shield, and their plates are wired to the switch strips there rather than
+# through the channel, because every phase edge moves the charge on these
+# nodes onto cmfb.
+LOCAL = ("sta", "sba", "stb", "sbb")
 
 
 @dataclasses.dataclass
@@ -551,7 +562,7 @@ def net_order(blocks, arrays=()):
     """Nets of the blocks' tracks and the arrays' ports, ports of the OTA first."""
     found = []
     for block in blocks:
-        found += [item.net for item in block.tracks]
+        found += [item.net for item in block.tracks if item.net not in LOCAL]
     for ports in arrays:
         found += [JOINED.get(net, net) for net in ports]
     return [net for net in PORTS if net in found] + [net for net in row.order(found) if net not in PORTS]
@@ -567,8 +578,138 @@ def via3(cell, x, y):
     draw.rect(cell, "via3", x - half, y - half, x + half, y + half)
 
 
+def switched_pair(top, block, dx, dy, frame, cells):
+    """Switched capacitors beside `block`, mirrored about a vss shield, wired on risers at its right.
+
+    Risers run left to right as the a top plate, the a bottom plate, the
+    shield, the b bottom plate and the b top plate. Each capacitor's bottom
+    joiner faces the shield and its top joiner lies over the outer riser.
+    """
+    a_cell, b_cell = cells
+    width = a_cell.bbox().width() * tech.DBU
+    if abs(width - b_cell.bbox().width() * tech.DBU) > 1e-9:
+        raise ValueError("layout: the two switched capacitors differ in width")
+    a_top, a_bottom = pin_boxes(a_cell, "met5"), pin_boxes(a_cell, "met3")
+    b_top, b_bottom = pin_boxes(b_cell, "met5"), pin_boxes(b_cell, "met3")
+    top_a, bottom_a = SWITCHED["groups"][0][1:]
+    top_b, bottom_b = SWITCHED["groups"][1][1:]
+    dummy = SWITCHED["dummy"]
+
+    def centre(box):
+        return snap((box.left + box.right) / 2 * tech.DBU)
+
+    # riser places, the a half mirrored into the b half about the shield
+    right = frame.right * tech.DBU
+    middle = snap(right + RISER_CLEAR + RISER / 2 + width - centre(a_top[top_a]) + SHIELD_GAP)
+    a_left = snap(middle - SHIELD_GAP - width)
+    riser_x = {top_a: snap(a_left + centre(a_top[top_a])), bottom_a: snap(a_left + centre(a_bottom[bottom_a])),
+               dummy: middle}
+    riser_x[top_b] = snap(2 * middle - riser_x[top_a])
+    riser_x[bottom_b] = snap(2 * middle - riser_x[bottom_a])
+    if riser_x[bottom_a] + RISER / 2 + R("met3.2") > middle - RISER / 2 + 1e-9:
+        raise ValueError("layout: the bottom joiner of the switched capacitor is too close to the shield")
+
+    # tracks of the switch rows out to their risers
+    reach = {net: [] for net in riser_x}
+    for item in block.tracks:
+        if item.net not in LOCAL:
+            continue
+        x = riser_x[item.net]
+        draw.rect(top, "met2", item.x2 + dx - row.TRACK, item.y1 + dy, x + RISER / 2, item.y2 + dy)
+        via2(top, x, item.middle + dy)
+        reach[item.net].append(item.middle + dy)
+
+    # shield tracks between the bottom-plate tracks of each row, and the
+    # guard ring's bottom side carried over to the shield riser
+    for low, high in shield_places(block):
+        draw.rect(top, "met2", right + R("met2.2"), low + dy, middle + RISER / 2, high + dy)
+        via2(top, middle, snap((low + high) / 2 + dy))
+        reach[dummy].append(snap((low + high) / 2 + dy))
+    ring = block.tracks[-1]
+    draw.rect(top, "met2", ring.x2 + dx - row.TRACK, ring.y1 + dy, middle + RISER / 2, ring.y2 + dy)
+    via2(top, middle, ring.middle + dy)
+    reach[dummy].append(ring.middle + dy)
+
+    # capacitors, the b one mirrored, in the widest gap between the tracks
+    # that leave the block
+    spans = [(item.y1 + dy, item.y2 + dy) for item in block.tracks if item.net in LOCAL]
+    spans += [(low + dy, high + dy) for low, high in shield_places(block)]
+    base = snap(widest_gap(spans, a_cell.bbox().height() * tech.DBU + 2 * SWITCHED_CLEAR) + SWITCHED_CLEAR)
+    a_dy = snap(base - a_cell.bbox().bottom * tech.DBU)
+    a_dx = snap(a_left - a_cell.bbox().left * tech.DBU)
+    b_dx = snap(2 * middle - a_left + b_cell.bbox().left * tech.DBU)
+    top.insert(kdb.CellInstArray(a_cell.cell_index(), kdb.Trans(draw.nm(a_dx), draw.nm(a_dy))))
+    top.insert(kdb.CellInstArray(b_cell.cell_index(), kdb.Trans(kdb.Trans.M90, draw.nm(b_dx), draw.nm(a_dy))))
+
+    feed_y = snap(base - FEED_DROP)
+    cover = R("via4.1") / 2 + R("met5.3")
+    pad = R("via4.1") / 2 + R("via4.4")
+    # top plates down to their risers below the units
+    for net, box in ((top_a, a_top[top_a]), (top_b, b_top[top_b])):
+        x = riser_x[net]
+        half = snap((box.right - box.left) / 2 * tech.DBU)
+        draw.rect(top, "met5", x - half, feed_y - cover, x + half, box.bottom * tech.DBU + a_dy + 0.1)
+        draw.rect(top, "via4", x - R("via4.1") / 2, feed_y - R("via4.1") / 2, x + R("via4.1") / 2,
+                  feed_y + R("via4.1") / 2)
+        draw.rect(top, "met4", x - pad, feed_y - pad, x + pad, feed_y + pad)
+        via3(top, x, feed_y)
+        reach[net].append(feed_y)
+    for net in (bottom_a, bottom_b):
+        reach[net].append(snap(base + a_bottom[bottom_a].bottom * tech.DBU + 0.1))
+
+    # dummy joiners over to the shield on met4, above the bottom joiners
+    joiner_top = snap(base + a_bottom[dummy].top * tech.DBU)
+    link_y = snap(joiner_top + R("met4.2") + pad)
+    for x in (snap(a_left + centre(a_bottom[dummy])), snap(2 * middle - a_left - centre(a_bottom[dummy]))):
+        draw.rect(top, "met3", x - RISER / 2, joiner_top - 0.1, x + RISER / 2, link_y + RISER / 2)
+        via3(top, x, link_y)
+        draw.rect(top, "met4", min(x, middle) - RISER / 2, link_y - RISER / 2, max(x, middle) + RISER / 2,
+                  link_y + RISER / 2)
+    via3(top, middle, link_y)
+    reach[dummy].append(link_y)
+
+    # the shield riser reaches past both bottom-plate risers
+    reach[dummy] += reach[bottom_a] + reach[bottom_b]
+
+    # risers, each named at its foot
+    for net, heights in reach.items():
+        x = riser_x[net]
+        draw.rect(top, "met3", x - RISER / 2, min(heights) - 0.2, x + RISER / 2, max(heights) + 0.2)
+        if net != dummy:
+            where = kdb.Point(draw.nm(x), draw.nm(snap(min(heights))))
+            top.shapes(draw.layer(top.layout(), "met3.label")).insert(kdb.Text(net, kdb.Trans(where)))
+    return riser_x
+
+
+def widest_gap(spans, need):
+    """Bottom of the widest gap between the (y1, y2) spans, which must be at least `need` high."""
+    ordered = sorted(spans)
+    gaps = [(upper[0] - lower[1], lower[1]) for lower, upper in zip(ordered, ordered[1:])]
+    if not gaps:
+        raise ValueError("layout: fewer than two CMFB tracks leave the block")
+    room, floor = max(gaps)
+    if room < need - 1e-9:
+        raise ValueError(f"layout: the switched capacitors need {need:.2f} um between the CMFB tracks, "
+                         f"and the widest gap is {room:.2f} um")
+    return floor
+
+
+def shield_places(block):
+    """(y1, y2) of a free track place between each row's a and b bottom-plate tracks."""
+    places = []
+    for index, item in enumerate(block.tracks):
+        if item.net != SWITCHED["groups"][0][2]:
+            continue
+        other = next((later for later in block.tracks[index + 1:] if later.net == SWITCHED["groups"][1][2]), None)
+        if other is None:
+            raise ValueError(f"layout: no {SWITCHED['groups'][1][2]} track above {item.net}")
+        places.append((snap(item.y2 + (other.y1 - item.y2 - row.TRACK) / 2),
+                       snap(item.y2 + (other.y1 - item.y2 + row.TRACK) / 2)))
+    return places
+
+
 def ota(layout, sizes=None):
-    """The OTA region: two stacks of device blocks either side of a met3 channel, capacitors above the left one."""
+    """The OTA region: two stacks of device blocks either side of a met3 channel, sense capacitors on the left."""
     sizes = read_sizes() if sizes is None else sizes
     top = layout.create_cell(NAME)
 
@@ -585,10 +726,10 @@ def ota(layout, sizes=None):
     blocks = right_stack + left_stack
     sense, sense_report = array_cell(layout, SENSE, sizes, *array_shape(
         sum(sizes[name]["m"] for name, _, _ in SENSE["groups"])))
-    switched, switched_report = array_cell(layout, SWITCHED, sizes, *array_shape(
-        sum(sizes[name]["m"] for name, _, _ in SWITCHED["groups"])))
-    arrays = [(switched, pin_boxes(switched, "met5"), pin_boxes(switched, "met3")),
-              (sense, pin_boxes(sense, "met5"), pin_boxes(sense, "met3"))]
+    switched = [array_cell(layout, {"groups": [group], "dummy": SWITCHED["dummy"]}, sizes, 1, 1)
+                for group in SWITCHED["groups"]]
+    switched_report = switched[0][1] | switched[1][1]
+    arrays = [(sense, pin_boxes(sense, "met5"), pin_boxes(sense, "met3"))]
 
     # one channel for each stack, nets of both joined below the stacks
     nets = {"left": net_order(left_stack),
@@ -613,7 +754,7 @@ def ota(layout, sizes=None):
 
     # device blocks, bottom up, each track carried to its column; the left
     # stack is mirrored so that its tracks open towards the channel
-    heights = []
+    heights, local = [], []
     for stack, mirrored in ((right_stack, False), (left_stack, True)):
         y = 0.0
         for block in stack:
@@ -627,7 +768,12 @@ def ota(layout, sizes=None):
                 move = kdb.Trans(draw.nm(dx), draw.nm(dy))
             top.insert(kdb.CellInstArray(block.cell.cell_index(), move))
             side = "left" if mirrored else "right"
+            if any(item.net in LOCAL for item in block.tracks):
+                placed = frame.moved(kdb.Vector(draw.nm(dx), draw.nm(dy)))
+                local.append((block, dx, dy, placed))
             for item in block.tracks:
+                if item.net in LOCAL:
+                    continue
                 x = column_x[side, item.net]
                 if mirrored:
                     draw.rect(top, "met2", dx - item.x1 - row.TRACK, item.y1 + dy, x + EXTENSION_START, item.y2 + dy)
@@ -669,6 +815,10 @@ def ota(layout, sizes=None):
             reach["right", net].append(feed_y)
         y = snap(dy + frame.top * tech.DBU + ARRAY_STACK_GAP)
 
+    if len(local) != 1:
+        raise ValueError(f"layout: the nets {', '.join(LOCAL)} must lie in exactly one block")
+    risers = switched_pair(top, *local[0], [cell for cell, _ in switched])
+
     # channel columns, each net named once on its column
     labelled = set()
     for (side, net), heights in sorted(reach.items(), key=lambda item: item[0][0] == "left"):
@@ -698,6 +848,8 @@ def ota(layout, sizes=None):
     top.set_property("ports", " ".join(PORTS))
     top.set_property("fingers", repr(fingers))
     top.set_property("units", repr(sense_report | switched_report))
+    shift = top.bbox().left * tech.DBU
+    top.set_property("risers", repr({net: snap(x - shift) for net, x in risers.items()}))
     return draw.to_origin(top)
 
 

@@ -11,9 +11,9 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
 | `make test` | builds every cell and runs the pytest suites on two workers (`WORKERS=N` sets another count) |
 
-`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`), and marks the build with `build/.built`, so that `make test` and `make signoff` build again only when a source has changed. `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. `make characterise` runs the integrator's benches in their full form beside the lean form that the sign-off runs, at tt and ss_hot, and fails when a lean figure moves past its tolerance (section 3); CI does not run it.
+`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`), and marks the build with `build/.built`, so that `make test` and `make signoff` build again only when a source has changed. `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. `make characterise` runs the integrator's benches in their full form beside the lean form that the sign-off runs, at tt and ss_hot, and fails when a lean figure moves past its tolerance (section 3); CI does not run it. `make ota-extracted` runs the integrator's loop-gain, swing and settling benches at tt, ss_hot and ff_cold with the OTA's extracted netlist in place of its schematic, outside the sign-off.
 
-The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs to its device through the drawn wiring and holds the two centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
+The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs, and of the OTA's pair, sinks and top sources, to its device through the drawn wiring and holds the matched devices' centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
 ## 2. Sign-off
 
@@ -23,33 +23,32 @@ The library's own checks sit in `mobstone/checks/` and run on the built cells. `
 
 CI runs `.ci/run` with an empty home folder. It installs the Debian and Python packages that it uses, builds every cell once with `make`, runs the tests with `make test`, runs `signoff run` on each configuration, prints `signoff/pending` and fails when any step fails. It prints the time of each step.
 
-The table gives the time of each step on clean clones of commit 61a32ea, once under `taskset -c 0,1` and once on all eight cores of the same machine. In the first run the other six cores were busy with `make characterise` during the tests and the first minutes of the integrator's sign-off, so it reads somewhat high. The tests run on two workers in both. An earlier run on 2 cores of commit 5f1f292 took 2,290 s, with the tests at 387 s.
+The table gives the time of each step on clean clones under `taskset -c 0,1`, with an empty home folder. Other work ran on the remaining six cores of the machine during both runs (layout drawing, DRC, LVS and extraction in the first, three ngspice runs of the extracted OTA's settling bench and DRC in the second), and one fixed ngspice deck has run up to 1.7 times slower on this machine from one time to another, so these times read high and vary. Commit 7759aed adds the OTA's layout, whose DRC, LVS and extraction took 36 s of its integrator sign-off, and about 270 tests.
 
-| Step | 2 cores, s | 8 cores, s |
+| Step | 42ee1c9, s | 7759aed, s |
 |---|---|---|
-| install | 107 | 119 |
-| build | 53 | 49 |
-| tests | 474 | 409 |
-| integrator sign-off | 1,948 | 571 |
-| primitives sign-off | 44 | 20 |
-| total | 2,626 (43.8 min) | 1,168 (19.5 min) |
+| install | 86 | 108 |
+| build | 20 | 35 |
+| tests | 301 | 393 |
+| integrator sign-off | 1,282 | 1,705 |
+| primitives sign-off | 44 | 45 |
+| total | 1,733 (28.9 min) | 2,286 (38.1 min) |
 
-CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). The 2-core run above ends 1.2 minutes inside it. A later 2-core run of commit 83323a9, with the other cores idle but at a time when one fixed ngspice deck ran 1.4 to 1.7 times slower than earlier on the same machine, took 2,842 s (47.4 min: tests 573 s, integrator sign-off 2,079 s), over the budget. The budget therefore holds only on a host of the earlier speed, and a change that adds simulation must first take more than it adds out of the benches.
+CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). Both runs end within it. Earlier 2-core runs of the same benches before the changes below took 2,626 s (61a32ea) and 2,842 s (83323a9). The tests' share was 474 and 573 s in those runs. Commit 42ee1c9 brought it to 301 s because the tests' own decks no longer load the models with `.lib`, which made ngspice read the files of every section of the kit's library (about 9 s a run), and because the settling bench runs faster.
 
-The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt on one core.
+The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt, read from the run folders of the 2-core CI run of commit 42ee1c9 above (two runs side by side on two cores, so each run's time is its core time), beside the same figures from `signoff run signoff/integrator.toml -j 6` on commit 5f1f292 with the settling bench's earlier 0.2 ns step.
 
-| Bench | Runs | Seconds a run at tt | Core-seconds, all runs |
+| Bench | Runs | Seconds a run at tt, 5f1f292 / 42ee1c9 | Core-seconds, all runs, 5f1f292 / 42ee1c9 |
 |---|---|---|---|
-| settling, with the supply periods | 7 | 183 | 1,271 |
-| current (reads the settling run's figures) | 7 | 2 | 10 |
-| settling_budget (stretch row, no supply periods) | 7 | 109 | 732 |
-| dacunit, transient at the corners | 7 | 39 | 286 |
-| dacunit, small-signal over the samples | 20 | 3 to 7 | 91 |
-| swing | 7 | 8 (up to 23 at other corners) | 115 |
-| loopgain | 7 | 5 | 40 |
-| oppoint | 7 | 2 | 20 |
+| settling, with the supply periods | 7 | 183 / 126 | 1,271 / 1,038 |
+| current (reads the settling run's figures) | 7 | 2 / 2 | 10 / 14 |
+| settling_budget (stretch row, no supply periods) | 7 | 109 / 80 | 732 / 658 |
+| dacunit, transient at the corners and small-signal over the samples | 27 | 39 and 3 to 7 / 60 and 3 to 9 | 377 / 417 |
+| swing | 7 | 8 / 13 | 115 / 137 |
+| loopgain | 7 | 5 / 4 | 40 / 48 |
+| oppoint | 7 | 2 / 3 | 20 / 23 |
 
-The figures come from `signoff run signoff/integrator.toml -j 6` on commit 5f1f292, each run's time read from its folder. The sign-off of the schematic took 2,565 core-seconds (43 core-minutes), of which the budget form took 12 core-minutes. Without it the rows cost 31 core-minutes, against the 18 that the architecture's budget sets and about 100 measured at review before the benches were made lean (settling 232 to 276 s a run at tt, the current 111 s, swing 60 s and the DAC unit bench about 50 s). The settling run is most of it. Its cost is set by its 38 periods of about 415 time points each at the 0.2 ns step, of which the edges set about 165. When the current bench starts while the settling run of its corner is still going, it waits for that run and holds its core meanwhile (142 s at ff_hot in this run, left out of the totals above).
+Without the budget form the rows cost 1,678 core-seconds (28 core-minutes) in the run of 42ee1c9, against 31 core-minutes on 5f1f292, the 18 that the architecture's budget sets, and about 100 measured at review before the benches were made lean. The 18 core-minutes are not reached. Three changes were tried and measured: the lean forms of commit 5f1f292 (shorter holds, the supply periods appended, the small-signal DAC measure, the swing search), the settling run's step and tolerance (the integrator's datasheet, section 5.1: a 0.3 ns step at reltol 2e-4 ran 1.5 times faster, and looser settings moved the shallow wraps by 0.4 ns and more), and a shorter supply window, which read the current 0.4 % low and was not kept. A chain of DAC toggles was dropped earlier for its 0.01 % error. What remains is mostly the settling run at seven corners, which keeps every wrap in its order, and the DAC unit transient at seven corners. When the current bench starts while the settling run of its corner is still going, it waits for that run and holds its core meanwhile, which the table leaves out.
 
 ## 4. Tools
 
