@@ -52,22 +52,27 @@ def ports(lines, name):
     return [port.lower() for port in lines[first].split()[2:] if "=" not in port]
 
 
+def kit_devices(lines, name):
+    """(fields, lower-case parameters, model) of each kit device of a subcircuit."""
+    first, last = block(lines, name)
+    for line in lines[first + 1:last]:
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            continue
+        models = [field.lower() for field in fields[1:] if "=" not in field and field.startswith("sky130_fd_pr__")]
+        if models:
+            values = {match.group(1).lower(): match.group(2) for match in map(KEY.match, fields) if match}
+            yield fields, values, models[-1]
+
+
 def units(lines, name):
     """Units of each kit device in a subcircuit, m times nf.
 
     xschem writes a MIM capacitor's count twice, as MF and m, and only m
     multiplies in the kit's model.
     """
-    first, last = block(lines, name)
     found = collections.Counter()
-    for line in lines[first + 1:last]:
-        fields = line.split()
-        if not fields or not fields[0][0] in "xX":
-            continue
-        values = {match.group(1).lower(): match.group(2) for match in map(KEY.match, fields) if match}
-        models = [field for field in fields[1:] if "=" not in field and field.startswith("sky130_fd_pr__")]
-        if not models:
-            continue
+    for fields, values, model in kit_devices(lines, name):
         count = 1
         for key in ("m", "mult", "nf"):
             if key == "mult" and "m" in values:
@@ -77,7 +82,7 @@ def units(lines, name):
                     count *= int(float(values[key]))
                 except ValueError:
                     raise SubstituteError(f"{fields[0]}: {key}={values[key]} is no count") from None
-        found[models[-1].lower()] += count
+        found[model] += count
     return found
 
 
@@ -87,22 +92,16 @@ def widths(lines, name, active=False):
     With active, a device whose drain and source are one net (a dummy)
     is left out, as LVS leaves it out.
     """
-    first, last = block(lines, name)
     found = collections.Counter()
-    for line in lines[first + 1:last]:
-        fields = line.split()
-        if not fields or not fields[0][0] in "xX":
-            continue
-        values = {match.group(1).lower(): match.group(2) for match in map(KEY.match, fields) if match}
-        models = [field for field in fields[1:] if "=" not in field and "fet_" in field]
-        if not models or (active and fields[1] == fields[3]):
+    for fields, values, model in kit_devices(lines, name):
+        if "fet_" not in model or (active and fields[1] == fields[3]):
             continue
         try:
             width, length = float(values["w"]), float(values["l"])
             multiple = int(float(values.get("m", values.get("mult", "1"))))
         except (KeyError, ValueError):
             raise SubstituteError(f"{fields[0]}: no readable w, l and m") from None
-        found[models[-1].lower(), round(length, 4)] += width * multiple
+        found[model, round(length, 4)] += width * multiple
     return found
 
 
