@@ -105,6 +105,16 @@ PRIMITIVES = [
           {"w": 6.0, "l": 4.0, "rows": 6, "columns": 6,
            "groups": [(2, "T", "BA"), (4, "T", "BB"), (8, "T", "BC"), (16, "T", "BD"), (6, "T", "BE")],
            "ring": 1, "dummy": "D"}),
+
+    # narrow arrays at odd widths, where the strap rule sets the column pitch
+    Entry("mim6x2_w1p105_l2p935_g3_4_5_r1", MIM,
+          {"w": 1.105, "l": 2.935, "rows": 6, "columns": 2,
+           "groups": [(3, "TA", "BA"), (4, "TB", "BB"), (5, "TC", "BC")], "ring": 1, "dummy": "D"}),
+    Entry("mim2x3_w1p025_l3p0_g6_r1", MIM,
+          {"w": 1.025, "l": 3.0, "rows": 2, "columns": 3, "groups": [(6, "T", "B")], "ring": 1, "dummy": "D"}),
+    Entry("mim3x3_w1p165_l3p5_g2_3_4_r1", MIM,
+          {"w": 1.165, "l": 3.5, "rows": 3, "columns": 3,
+           "groups": [(2, "TA", "BA"), (3, "TB", "BB"), (4, "TC", "BC")], "ring": 1, "dummy": "D"}),
 ]
 
 CELLS = {entry.name: entry for entry in PRIMITIVES}

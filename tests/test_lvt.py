@@ -79,10 +79,16 @@ def test_every_recorded_cell_is_in_the_catalogue():
     assert sorted(set(RECORDED) - set(catalogue.names())) == []
 
 
-def test_new_cells_are_the_lvt_ones():
+# The narrow MIM arrays of odd width joined the edge set after the hashes
+# were written; the straps' mend left every recorded array unchanged.
+NARROW_MIM = ("mim6x2_w1p105_l2p935_g3_4_5_r1", "mim2x3_w1p025_l3p0_g6_r1", "mim3x3_w1p165_l3p5_g2_3_4_r1")
+
+
+def test_new_cells_are_the_lvt_ones_and_the_narrow_arrays():
     new = sorted(set(catalogue.names()) - set(RECORDED))
-    assert new == sorted(name for name in catalogue.names() if "_lvt_" in name)
-    assert len(new) == 5
+    lvt = [name for name in catalogue.names() if "_lvt_" in name]
+    assert new == sorted(lvt + list(NARROW_MIM))
+    assert len(lvt) == 5
 
 
 @pytest.mark.parametrize("name", sorted(RECORDED))

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import tomllib
 
+import klayout.db as kdb
 import pytest
 
 from mobstone import catalogue, draw, tech
@@ -13,6 +15,9 @@ from mobstone.primitives import mimarray
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 CASES = ROOT / "tests" / "cases" / "devices"
+SIGNOFF = ROOT / "signoff" / "primitives.toml"
+SCHEMATICS = ROOT / "cells" / "primitives"
+DRAW = ROOT / "tests" / "cases" / "mimarray" / "random_draw_20261226.toml"
 
 W_MIN = tech.rule("capm.1")
 ONE = [(1, "T", "B")]
@@ -192,6 +197,7 @@ def test_cell_reports_its_assignment():
 
 ARRAYS = catalogue.names(catalogue.MIM)
 EXCHANGED = ("mim4x4_w4p0_l6p0_g7_8_1_r1", "mim6x6_w6p0_l4p0_g2_4_8_16_6_r1_sharedtop")
+NARROW = ("mim6x2_w1p105_l2p935_g3_4_5_r1", "mim2x3_w1p025_l3p0_g6_r1", "mim3x3_w1p165_l3p5_g2_3_4_r1")
 
 
 def extracted(name):
@@ -201,8 +207,9 @@ def extracted(name):
     return devices.read(path)
 
 
-def test_catalogue_has_three_arrays():
-    assert len(ARRAYS) == 3
+def test_catalogue_has_three_arrays_and_the_narrow_ones():
+    assert sorted(set(ARRAYS) - set(NARROW)) == sorted(("mim3x3_w5p0_l5p0_g9_r1",) + EXCHANGED)
+    assert all(name in ARRAYS for name in NARROW)
     first, second = (catalogue.CELLS[name].parameters for name in EXCHANGED)
     assert (first["w"], first["l"]) == (second["l"], second["w"])
 
@@ -252,3 +259,174 @@ def test_garbled_unit_line_is_refused(name, wrong):
     with pytest.raises(ValueError) as error:
         devices.read(path)
     assert str(error.value).startswith(f"{path}:3: {wrong}")
+
+
+# ----------------------------------------------------------------------------
+# Strap places within their columns
+# ----------------------------------------------------------------------------
+
+STRAP_PITCH = tech.to_dbu(mimarray.STRAP + tech.rule("met5.2"))
+PAD = tech.to_dbu(mimarray.PAD)
+STRIP = {"rows": 1, "columns": 6, "groups": [(6, "T", "B")], "l": 3.0, "ring": 1}
+
+
+def boxes(cell, name):
+    found = []
+    iterator = cell.begin_shapes_rec(draw.layer(cell.layout(), name))
+    while not iterator.at_end():
+        found.append(iterator.shape().bbox().transformed(iterator.trans()))
+        iterator.next()
+    return found
+
+
+def unit_places(cell):
+    """Plate of every unit, with its strap, pad and via4 centres from the plate's left edge, in half nm.
+
+    A plate is the met3 that holds a capm. Its strap, pad and via4 cuts are
+    those centred over the plate and below the next row's plates.
+    """
+    capms = boxes(cell, "capm")
+    plates = sorted({plate for plate in boxes(cell, "met3") if any(capm.inside(plate) for capm in capms)},
+                    key=lambda plate: (plate.bottom, plate.left))
+    if not plates:
+        raise ValueError(f"{cell.name}: no met3 plate holds a capm")
+    bottoms = sorted({plate.bottom for plate in plates})
+    straps = [item for item in boxes(cell, "met5") if item.width() == tech.to_dbu(mimarray.STRAP)]
+    pads = [item for item in boxes(cell, "met4") if item.width() == PAD and item.height() == PAD]
+    cuts = boxes(cell, "via4")
+
+    places = {}
+    for plate in plates:
+        above = [bottom for bottom in bottoms if bottom > plate.bottom]
+        ceiling = above[0] if above else cell.bbox().top + 1
+
+        def over(items):
+            return sorted(item.left + item.right - 2 * plate.left for item in items
+                          if plate.left <= item.center().x <= plate.right and plate.bottom <= item.bottom < ceiling)
+
+        found = {"strap": over(straps), "pad": over(pads), "via4": over(cuts)}
+        for kind, number in (("strap", 1), ("pad", 1), ("via4", 2)):
+            if len(found[kind]) != number:
+                raise ValueError(f"{cell.name}: {len(found[kind])} {kind} over the plate at "
+                                 f"({plate.left}, {plate.bottom}) nm, {number} expected")
+        places[(plate.left, plate.bottom)] = found
+    return places
+
+
+def pitch(places):
+    lefts = sorted({left for left, _ in places})
+    return {right - left for left, right in zip(lefts, lefts[1:])}
+
+
+def moved(places):
+    """Units whose strap, pad or via4 differ from the first unit's."""
+    first = next(iter(places.values()))
+    return sorted(place for place, found in places.items() if found != first)
+
+
+def test_straps_keep_their_place_at_every_narrow_width():
+    widths = [step(W_MIN, index) for index in range(round((2.0 - W_MIN) / tech.GRID) + 1)]
+    set_by_strap = []
+    wrong = {}
+    for w in widths:
+        _, cell = draw_array(**STRIP, w=w)
+        places = unit_places(cell)
+        assert len(places) == 3 * 8, w
+        if pitch(places) == {STRAP_PITCH}:
+            set_by_strap.append(w)
+        if moved(places):
+            wrong[w] = moved(places)
+    assert wrong == {}
+    assert widths[0] == W_MIN and widths[-1] == 2.0
+    assert set_by_strap[0] == W_MIN and step(set_by_strap[-1], 1) in widths
+
+
+def test_strap_offset_by_hand():
+    # 1.105 um is 221 grid steps, so the capm's midpoint lies on 2.5 nm and
+    # every strap takes the same side of it
+    _, cell = draw_array(**STRIP, w=1.105)
+    offsets = {tuple(found["strap"]) for found in unit_places(cell).values()}
+    expected = 2 * tech.to_dbu(draw.snap(mimarray.TAB + 1.105 / 2))
+    assert offsets == {(expected,)}
+    assert abs(expected - 2 * tech.to_dbu(mimarray.TAB) - tech.to_dbu(1.105)) == tech.to_dbu(tech.GRID)
+
+
+def test_moved_strap_is_caught():
+    layout, cell = draw_array(**STRIP, w=1.0)
+    places = unit_places(cell)
+    assert moved(places) == []
+    last = max(places)
+    met5 = cell.shapes(draw.layer(layout, "met5"))
+    strap = next(shape for shape in met5.each()
+                 if shape.bbox().width() == tech.to_dbu(mimarray.STRAP) and shape.bbox().left > last[0]
+                 and shape.bbox().bottom >= last[1])
+    strap.transform(kdb.Trans(tech.to_dbu(tech.GRID), 0))
+    assert moved(unit_places(cell)) == [last]
+
+
+def test_missing_strap_is_refused():
+    layout, cell = draw_array(**STRIP, w=1.0)
+    cell.shapes(draw.layer(layout, "met5")).clear()
+    with pytest.raises(ValueError, match="0 strap over the plate"):
+        unit_places(cell)
+
+
+def test_unit_places_refuse_a_cell_without_plates():
+    layout = draw.new_layout()
+    cell = layout.create_cell("empty")
+    draw.rect(cell, "met5", 0.0, 0.0, 1.6, 5.0)
+    with pytest.raises(ValueError, match="no met3 plate holds a capm"):
+        unit_places(cell)
+
+
+# ----------------------------------------------------------------------------
+# The random draw that broke m5.2
+# ----------------------------------------------------------------------------
+
+def random_draw():
+    """Name and parameters of the written case; a missing or garbled file fails."""
+    shown = DRAW.relative_to(ROOT)
+    if not DRAW.is_file():
+        pytest.fail(f"{shown} is missing")
+    try:
+        with DRAW.open("rb") as stream:
+            case = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        pytest.fail(f"{shown} is not valid TOML: {error}")
+    if not isinstance(case.get("name"), str) or not isinstance(case.get("parameters"), dict):
+        pytest.fail(f"{shown} has no name and [parameters]")
+    parameters = dict(case["parameters"])
+    parameters["groups"] = [tuple(group) for group in parameters.get("groups", [])]
+    return case["name"], parameters
+
+
+def test_random_draw_is_an_edge_cell():
+    name, parameters = random_draw()
+    assert mimarray.name(**parameters) == name
+    entry = catalogue.CELLS[name]
+    assert {**entry.parameters, "groups": [tuple(group) for group in entry.parameters["groups"]]} == parameters
+    with SIGNOFF.open("rb") as stream:
+        config = tomllib.load(stream)
+    assert name in config["library"]["cells"]
+    assert [cell.get("bench") for cell in config["cell"] if cell["name"] == name] == ["mim"]
+    assert (SCHEMATICS / f"{name}.spice").is_file()
+
+
+def test_random_draw_keeps_its_straps_in_place():
+    _, parameters = random_draw()
+    layout = draw.new_layout()
+    cell = mimarray.mimarray(layout, **parameters)
+    places = unit_places(cell)
+    assert len(places) == (parameters["rows"] + 2) * (parameters["columns"] + 2)
+    assert pitch(places) == {STRAP_PITCH}
+    assert moved(places) == []
+
+
+@pytest.mark.parametrize("name", NARROW)
+def test_narrow_edge_cells_keep_their_straps_in_place(name):
+    layout = draw.new_layout()
+    cell = catalogue.CELLS[name].build(layout)
+    places = unit_places(cell)
+    assert pitch(places) == {STRAP_PITCH}
+    assert catalogue.CELLS[name].parameters["w"] / tech.GRID % 2 == pytest.approx(1)
+    assert moved(places) == []

@@ -320,6 +320,12 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     buses_height = len(channel_buses) * BUS + (len(channel_buses) - 1) * BUS_SPACE
     pitch_y = snap(max(unit.channel_bottom + buses_height + BUS_CLEAR, plate_h + gap))
 
+    # The strap's place in its column is snapped once. Snapping each capm's
+    # midpoint instead rounds a width of odd grid steps differently from
+    # column to column, and where the strap rule sets the pitch that leaves
+    # neighbouring straps 5 nm inside met5.2.
+    strap_offset = snap(TAB + w / 2)
+
     total_rows = rows + 2 * ring
     total_columns = columns + 2 * ring
     array_right = snap((total_columns - 1) * pitch_x + plate_w)
@@ -358,7 +364,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             draw.rect(cell, "capm", cap_left, cap_bottom, cap_right, cap_top)
 
             # top contact along the capm's top edge, via4 above the plate
-            centre_x = snap((cap_left + cap_right) / 2)
+            centre_x = snap(x0 + strap_offset)
             inset = R("capm.4")
             draw.cut_array(cell, "via3", max(centre_x - CLUSTER / 2, cap_left + inset), y0 + unit.cluster_bottom,
                            min(centre_x + CLUSTER / 2, cap_right - inset), y0 + unit.cluster_top)
@@ -398,7 +404,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     # channel buses, real tops to the left, dummies to the right; the real
     # ones stop at the last strap, away from the bottom buses' exits
     reach = R("via4.1") / 2 + R("via4.4")
-    last_strap = snap((total_columns - 1) * pitch_x + TAB + w / 2)
+    last_strap = snap((total_columns - 1) * pitch_x + strap_offset)
     for row in range(total_rows):
         for index, net in enumerate(channel_buses):
             y = bus_y(row, index)
