@@ -37,7 +37,9 @@ reviewer, who read the benches, the configuration and the sign-off
 command's scheduler, and whose wrap levels and run costs are hand
 calculations.
 Findings 29 to 35 are that review's. Findings 26 and 27 are recorded when
-the layout work that covers them lands.
+the layout work that covers them lands. Finding 36 came from a random legal
+draw of the MIM array generator's parameters (seed 20261226, 64 draws)
+taken at a later review and judged by the sign-off's DRC.
 
 2. Findings
 ===========
@@ -644,3 +646,29 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        appended to the settling run lies within 0.04 % of the separate
        current run at tt and ss_hot (0.886397 against 0.886544 mA at tt
        on 61a32ea).
+   * - 36
+     - A random legal draw at review, seed 20261226, gave
+       ``mimarray(w=1.105, l=2.935, rows=6, columns=2, groups=((3, "TA",
+       "BA"), (4, "TB", "BB"), (5, "TC", "BC")), ring=1)``, whose last
+       column's straps sat 1.595 um from their neighbours, 8 m5.2 errors.
+       Each strap was centred on its capm's own snapped midpoint, which
+       at an odd width lies on 2.5 nm and rounded differently from column
+       to column, and where the strap rule sets the pitch (3.2 um) no
+       slack is left. A 1 x 6 core at l 3.0 um failed met5.2 at 17 widths
+       from 1.005 to 1.195 um.
+     - medium
+     - The strap's offset in its column is snapped once for the array and
+       added to every column's origin. The drawn cell and two more narrow
+       arrays of odd width join the edge set.
+     - 13
+     - ``tests/test_mimarray.py`` (strap, pad and via4 at one offset in
+       every column at every width from 1.0 to 2.0 um, and the written
+       case ``tests/cases/mimarray/random_draw_20261226.toml``), and DRC
+       of the three narrow arrays in ``signoff run
+       signoff/primitives.toml``.
+     - The construction test passes at all 201 widths, and a probe of the
+       generator's met5 over the same sweep found no met5.2 error (17
+       widths before). ``signoff run signoff/primitives.toml`` failed DRC
+       on all three narrow arrays with the generator of 488df98 and ended
+       SIGNOFF PASS on 6123cc3, with the arrays' bench rows (hand value
+       and deviation, primitives section 7.4).

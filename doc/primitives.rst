@@ -560,6 +560,31 @@ In the extracted netlists of that run, the wiring capacitance that Magic wrote b
 bottom net and its own top net is 0.34 to 0.39 fF per unit, about 0.7 % of
 a unit.
 
+The three narrow arrays of section 7.6 are on the same bench. Their units
+hold 3.9 to 4.8 um2 of capm, and the wiring between a unit's plates is
+0.26 to 0.27 fF, about as in the large arrays, so against the area alone a
+narrow unit reads 3 to 5 % high. Their hand rows hold the ratio between
+0.99 and 1.06, which still catches a missing unit of the 2x3 array (17 %)
+or a capacitance taken twice. A unit's random sigma in the models,
+sw_mm_cmim over the root of its area, is 0.24 % for the 6x2 array's unit
+and 0.21 % for the 3x3's, against 0.09 % for the large units, whose bound
+of 0.1 % is about one sigma. The narrow arrays' deviation rows are bounded
+the same way, at 0.2 %. At 0.1 % the 6x2 array would fail at ff_cold: its
+group C (five units) carries 0.270 fF of wiring a unit against 0.257 fF for
+group B, because each group's buses run the whole row whatever its unit
+count. The figures below are of ``signoff run signoff/primitives.toml`` on
+commit 6123cc3.
+
+====================================  =======  =======  =======
+Figure                                tt       ss_hot   ff_cold
+====================================  =======  =======  =======
+6x2 narrow worst deviation, %         0.0841   0.0685   0.1046
+3x3 narrow worst deviation, %         0.0507   0.0415   0.0627
+6x2 narrow unit against hand value    1.0340   1.0275   1.0426
+2x3 narrow unit against hand value    1.0376   1.0303   1.0474
+3x3 narrow unit against hand value    1.0281   1.0229   1.0350
+====================================  =======  =======  =======
+
 7.5 Placement and units from the layout
 ---------------------------------------
 
@@ -581,6 +606,56 @@ The device report (section 1.5) reads the MIM lines of the extracted
 netlist and reports w, l and the unit count of every group, with the top
 and bottom plate in the terminals column. Its tests hold the 4x4 and 6x6
 arrays against their own sizes and against each other's, in both orders.
+
+7.6 Strap place at odd widths
+-----------------------------
+
+Each unit's strap, via4 pad and neck are placed at one offset from the
+left edge of the unit's plate, the tab plus half the capm width, snapped to
+the grid once for the whole array. At a width of an odd number of grid
+steps the strap therefore lies 2.5 nm to one side of the capm's midpoint,
+the same side in every column. Up to a width of 1.195 um the column pitch
+is set by the strap rule, the met5 width plus met5.2 (3.2 um), so
+neighbouring straps stand exactly 1.6 um apart.
+
+The generator first snapped each capm's midpoint on its own. At an odd
+width that midpoint lies on 2.5 nm, and the rounding went up in some
+columns and down in others. ``mim6x2_w1p105_l2p935_g3_4_5_r1`` was drawn
+with the straps of its last column 1.595 um from their neighbours, which
+KLayout reported as 8 m5.2 errors, one a row. On a core of one row and six
+columns with a dummy ring, l 3.0 um, the generator's met5 broke met5.2 at
+17 of the widths from 1.000 to 1.995 um: 1.005, 1.015, 1.025, 1.035,
+1.065, 1.075, 1.085 and every odd step from 1.105 to 1.195 um. Above
+1.195 um the plate sets the pitch, and the straps moved by 5 nm between
+columns at 44 more odd widths without a spacing error. With the offset
+snapped once, the same sweep has no met5.2 error and no strap that moves.
+The sweep was a probe run outside the repository, a KLayout space check of
+the generator's merged met5 at 1.6 um on both generators; the project keeps
+no spacing check of its own.
+
+The three arrays of the next table belong to the edge set (section 9).
+Their widths are odd numbers of grid steps at which the strap rule sets
+the pitch. The first is the cell above, whose parameters are kept in
+``tests/cases/mimarray/random_draw_20261226.toml``. Built with the
+generator of commit 488df98, before the change, ``signoff run
+signoff/primitives.toml`` failed DRC on each of them: KLayout found 8, 5
+and 8 m5.2 errors in the 6x2, 3x3 and 2x3 arrays and Magic 104, 64 and 96
+met5.2 errors. On commit 6123cc3, with the change, the same run ended
+SIGNOFF PASS. The GDS of the three arrays of section 7.3 and of the OTA
+built on both commits differ in no shape (an XOR of every layer).
+
+=========================================  ======  ======  ==================  ==========  =============
+Cell                                       w, um   l, um   Groups              Top nets    Size, um
+=========================================  ======  ======  ==================  ==========  =============
+``mim6x2_w1p105_l2p935_g3_4_5_r1``         1.105   2.935   A 3, B 4, C 5       TA, TB, TC  25.21 x 101.72
+``mim2x3_w1p025_l3p0_g6_r1``               1.025   3.0     A 6                 T           20.53 x 39.28
+``mim3x3_w1p165_l3p5_g2_3_4_r1``           1.165   3.5     A 2, B 3, C 4       TA, TB, TC  28.47 x 66.40
+=========================================  ======  ======  ==================  ==========  =============
+
+``tests/test_mimarray.py`` draws that core at every width from 1.0 to
+2.0 um in 5 nm steps and requires every unit's strap, via4 pad and two
+via4 cuts at the same offset from its plate's left edge. The test judges
+the construction only. Spacing is judged by the DRC of ``signoff``.
 
 8. Placement check
 ==================
@@ -652,13 +727,14 @@ name the larger as the worst.
 9. Edge set
 ===========
 
-Beside the three sizes of each primitive, an edge set of eleven cells is
+Beside the three sizes of each primitive, an edge set of fourteen cells is
 built and signed off in the same way: the minimum of every primitive, a
 length (1.005 um) and a ring width (0.745 um) of an odd number of grid
 steps, the widest single-finger nfet and pfet up to 20 um, a cross pair of
-width 8 um and a 1:1 mirror. The tables of sections 1 to 6 list them. This
-fixed list gates CI. Random legal draws are a score taken outside CI, and
-none of their cells is signed off.
+width 8 um, a 1:1 mirror and three narrow MIM arrays of odd width. The
+tables of sections 1 to 7 list them. This fixed list gates CI. Random legal
+draws are a score taken outside CI. A drawn cell that fails a check joins
+the edge set, as the first MIM array of section 7.6 did.
 
 10. Low-threshold devices
 =========================
