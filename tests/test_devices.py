@@ -9,6 +9,7 @@ import pytest
 
 from mobstone import catalogue
 from mobstone.checks import devices
+from mobstone.primitives import mimarray
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -375,3 +376,27 @@ def test_capacitor_value_limit(value, passes):
     else:
         with pytest.raises(ValueError, match="here: C0: value 0 is not positive"):
             devices.passive(fields, "here")
+
+
+# ----------------------------------------------------------------------------
+# MIM arrays with free core places
+# ----------------------------------------------------------------------------
+
+FREE = {"w": 4.0, "l": 4.0, "rows": 3, "columns": 3, "groups": [(4, "T", "B")], "ring": 1, "dummy": "D"}
+
+
+def test_free_places_count_as_dummies():
+    found = devices.read(CASES / "mim_free_places.spice")
+    assert mimarray.expected(**FREE) == [("cap_mim_m3_1", 4.0, 4.0, 4, "B"), ("cap_mim_m3_1", 4.0, 4.0, 21, "dummy")]
+    assert devices.mismatches(found, mimarray.expected(**FREE)) == []
+
+
+# The array with one free place filled against the drawn one, and the other way round
+@pytest.mark.parametrize("case, units, problems", [
+    ("mim_free_places",       5, {"B": ["4 fingers, catalogue 5"], "dummy": ["21 fingers, catalogue 20"]}),
+    ("mim_free_place_filled", 4, {"B": ["5 fingers, catalogue 4"], "dummy": ["20 fingers, catalogue 21"]}),
+])
+def test_free_place_drawn_as_unit_is_caught(case, units, problems):
+    found = devices.read(CASES / f"{case}.spice")
+    expected = mimarray.expected(**{**FREE, "groups": [(units, "T", "B")]})
+    assert problems_by_net(found, expected) == problems

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from mobstone import catalogue, draw, tech
-from mobstone.checks import devices
+from mobstone.checks import devices, mimplace
 from mobstone.primitives import mimarray
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -66,8 +66,6 @@ LIMITS = {
     "ring":          ({"ring": 0},                    {"ring": -1},                        "ring: ", ("0",)),
     "ring-max":      ({"ring": mimarray.RING_MAX},    {"ring": mimarray.RING_MAX + 1},     "ring: ", (str(mimarray.RING_MAX),)),
     "empty-group":   ({"groups": [(1, "T", "B")]},    {"groups": [(0, "T", "B")]},         "groups[0] count: ", ("1",)),
-    "short-of-core": ({"rows": 2, "groups": [(2, "T", "B")]}, {"rows": 2, "groups": [(1, "T", "B")]},
-                      "groups: ", ("1 units", "2 units")),
     "past-core":     ({"rows": 2, "groups": [(2, "T", "B")]}, {"rows": 2, "groups": [(3, "T", "B")]},
                       "groups[0] count: ", ("3", "maximum of 2")),
 }
@@ -110,6 +108,13 @@ def test_length_limit_grows_with_the_groups():
     ({"w": 1.002},                          "w: ",                "grid"),
     ({"rows": 0},                           "rows: ",             "minimum of 1"),
     ({"columns": mimarray.CORE_MAX + 1},    "columns: ",          f"maximum of {mimarray.CORE_MAX}"),
+    ({"columns": 2, "groups": [(1, "T", "B"), (2, "U", "C")]}, "groups: ", "3 units do not fit the core of 2"),
+    ({"buses": "some"},                     "buses: ",            "not one of own, every"),
+    ({"halves": {"X": "p"}},                "halves: ",           "no top or bottom net"),
+    ({"halves": {"T": ""}},                 "halves: ",           "not a half name"),
+    ({"halves": [("T", "p")]},              "halves: ",           "not a mapping"),
+    ({"bus_space": 0.2},                    "bus_space: ",        "minimum"),
+    ({"row_space": 0.1},                    "row_space: ",        "minimum"),
 ])
 def test_bad_parameter_raises(parameters, start, fragment):
     refused(parameters, start, fragment)
@@ -189,6 +194,119 @@ def test_cell_reports_its_assignment():
     assert cell.property("pattern") == "XXXXXX/XABABX/XACBBX/XBBAAX/XBABAX/XXXXXX"
     assert cell.property("offsets") == "A:+0.071429,+0.071429 B:+0.000000,+0.000000 C:-0.500000,-0.500000"
     assert cell.property("ports") == "TA BA TB BB TC BC D"
+
+
+# ----------------------------------------------------------------------------
+# Free places, own buses and halves
+# ----------------------------------------------------------------------------
+
+SINGLES = [(1, f"T{index}", f"B{index}") for index in range(5)]
+HALVES = {"TA": "p", "BA": "p", "TB": "n", "BB": "n"}
+
+
+def test_free_places_are_the_outermost():
+    grid, offsets = mimarray.assign(3, 3, [4])
+    assert cells_of(grid, None) == [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)]
+    assert offsets == [pytest.approx((0.0, 0.0))]
+
+
+def test_lone_odd_unit_sits_beside_a_dummy():
+    grid, offsets = mimarray.assign(2, 2, [3])
+    assert len(cells_of(grid, None)) == 1
+    assert max(abs(value) for value in offsets[0]) == pytest.approx(1 / 6)
+
+
+def test_free_places_drawn_as_dummies():
+    _, cell = draw_array(rows=3, columns=3, groups=[(4, "T", "B")])
+    assert cell.property("pattern") == "XXXXX/XXAXX/XAXAX/XXAXX/XXXXX"
+
+
+def buses(cell, name, height):
+    """Horizontal bars of one height on a layer, bottom up."""
+    found = [shape.box for shape in cell.shapes(draw.layer(cell.layout(), name)).each()
+             if shape.box.height() == tech.to_dbu(height) and shape.box.width() > 2 * shape.box.height()]
+    return sorted(found, key=lambda box: (box.bottom, box.left))
+
+
+def test_own_buses_run_under_their_rows_only():
+    # one group a row, so each core row carries its bus between the two
+    # dummies and each ring row the dummies alone
+    own_layout, own = draw_array(rows=5, columns=1, groups=SINGLES, l=L_ONE, buses="own")
+    assert len(buses(own, "met1", mimarray.ROW_BUS)) == 5 * 3 + 2 * 2
+    every_layout, every = draw_array(rows=5, columns=1, groups=SINGLES, l=L_FIVE, buses="every")
+    assert len(buses(every, "met1", mimarray.ROW_BUS)) == 7 * 7
+
+
+def test_own_channels_hold_their_rows_tops_only():
+    own_layout, own = draw_array(rows=5, columns=1, groups=SINGLES, l=L_ONE, buses="own")
+    assert len(buses(own, "met4", mimarray.BUS)) == 5 * 3 + 2 * 2
+    every_layout, every = draw_array(rows=5, columns=1, groups=SINGLES, l=L_FIVE, buses="every")
+    assert len(buses(every, "met4", mimarray.BUS)) == 7 * 7
+
+
+def test_own_buses_set_the_length_limit():
+    refused({"rows": 5, "groups": SINGLES, "l": step(L_ONE, -1), "buses": "own"},
+            "l: ", str(L_ONE), "3 bottom-plate buses", "fullest row")
+    refused({"rows": 5, "groups": SINGLES, "l": L_ONE, "buses": "every"},
+            "l: ", str(L_FIVE), "7 bottom-plate buses")
+
+
+# three single units in a 2 by 2 core: one row holds two groups and the other one
+@pytest.mark.parametrize("groups", [[(1, "TA", "BA"), (1, "TB", "BB"), (1, "TC", "BC")],
+                                    [(1, "TC", "BC"), (1, "TB", "BB"), (1, "TA", "BA")]])
+def test_fullest_row_sets_the_length_limit(groups):
+    grid, _ = mimarray.assign(2, 2, [1, 1, 1])
+    assert sorted(len({index for index in row if index is not None}) for row in grid) == [1, 2]
+    four = lowest_l(4)
+    draw_array(rows=2, columns=2, groups=groups, l=four)
+    refused({"rows": 2, "columns": 2, "groups": groups, "l": step(four, -1)}, "l: ", "4 bottom-plate buses")
+
+
+def test_default_buses_keep_a_full_core_as_before():
+    default_layout, default = draw_array(rows=4, columns=4, groups=FOUR, w=4.0, l=6.0)
+    every_layout, every = draw_array(rows=4, columns=4, groups=FOUR, w=4.0, l=6.0, buses="every")
+    for name in ("met1", "met4", "met5", "met3"):
+        layer = draw.layer(default.layout(), name)
+        assert (kdb.Region(default.begin_shapes_rec(layer)) ^ kdb.Region(every.begin_shapes_rec(layer))).is_empty()
+
+
+def test_halves_keep_their_order_and_take_separators():
+    assert mimarray.by_half(["TA", "TB", "TC"], {"TA": "p", "TB": "n", "TC": "p"}) == ["TA", "TC", "TB"]
+    assert mimarray.separated(["TA", "TC", "TB"], {"TA": "p", "TB": "n", "TC": "p"}, "D") == ["TA", "TC", "D", "TB"]
+    assert mimarray.separated(["TA", "TB"], {}, "D") == ["TA", "TB"]
+    assert mimarray.separated(["TA", "TB"], {"TA": "p"}, "D") == ["TA", "TB"]
+
+
+def joiner_nets(cell, metal, side):
+    """Nets of the joiners on `metal` left (side -1) or right (+1) of the units, left to right."""
+    layout = cell.layout()
+    l2n = mimplace.extract(layout, cell)[0]
+    region = l2n.layer_by_name(metal)
+    capm = kdb.Region(cell.begin_shapes_rec(draw.layer(layout, "capm")))
+    edge = capm.bbox().left if side < 0 else capm.bbox().right
+    found = []
+    for polygon in kdb.Region(cell.begin_shapes_rec(draw.layer(layout, metal))).merged().each():
+        box = polygon.bbox()
+        if box.height() > box.width() and (box.right < edge if side < 0 else box.left > edge):
+            found.append((box.left, l2n.probe_net(region, box.center()).name))
+    return [net for _, net in sorted(found)]
+
+
+def test_halves_are_separated_by_dummy_joiners():
+    groups = [(1, "TA", "BA"), (1, "TB", "BB")]
+    layout, cell = draw_array(columns=2, groups=groups, ring=0, halves=HALVES)
+    assert joiner_nets(cell, "met5", -1) == ["TA", "D", "TB"]
+    assert joiner_nets(cell, "met3", +1) == ["D", "BA", "D", "BB"]
+
+
+def test_halves_are_separated_in_the_channel_and_under_the_row():
+    groups = [(1, "TA", "BA"), (1, "TB", "BB")]
+    apart_layout, apart = draw_array(columns=2, groups=groups, ring=0, halves=HALVES, l=lowest_l(5))
+    together_layout, together = draw_array(columns=2, groups=groups, ring=0, l=lowest_l(5))
+    assert len(buses(apart, "met4", mimarray.BUS)) == 5
+    assert len(buses(together, "met4", mimarray.BUS)) == 4
+    assert len(buses(apart, "met1", mimarray.ROW_BUS)) == 5
+    assert len(buses(together, "met1", mimarray.ROW_BUS)) == 4
 
 
 # ----------------------------------------------------------------------------

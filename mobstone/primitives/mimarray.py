@@ -19,6 +19,7 @@ RING_MAX = 4
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWYZ"
 DUMMY = "X"
+BUSES = ("own", "every")
 
 # ----------------------------------------------------------------------------
 # Unit geometry, um
@@ -69,7 +70,8 @@ BOTTOM_JOINER_SPACE = R("met3.2")
 class Unit:
     """Heights within a unit's pitch, from the bottom edge of its plate."""
 
-    def __init__(self, l):
+    def __init__(self, l, row_space=ROW_BUS_SPACE):
+        self.row_space = row_space
         self.cap_bottom = ENCLOSE
         self.cap_top = snap(ENCLOSE + l)
         self.plate_top = snap(l + 2 * ENCLOSE)
@@ -87,7 +89,7 @@ class Unit:
         self.row_bus_top = snap(self.pad_bottom - BUS_MARGIN)
 
     def row_bus(self, index):
-        return snap(self.first_row_bus + index * (ROW_BUS + ROW_BUS_SPACE))
+        return snap(self.first_row_bus + index * (ROW_BUS + self.row_space))
 
     def room(self, buses):
         """True where `buses` row buses and their islands fit under the plate."""
@@ -132,12 +134,29 @@ def check_groups(groups, cells, dummy):
             if net == dummy:
                 raise ValueError(f"{where} {role}: {net} is the dummy net")
     total = sum(count for count, _, _ in checked)
-    if total != cells:
-        raise ValueError(f"groups: {total} units do not fill the core of {cells} units")
+    if total > cells:
+        raise ValueError(f"groups: {total} units do not fit the core of {cells} units")
     return checked
 
 
-def check(w, l, rows, columns, groups, ring, dummy):
+def check_halves(halves, groups):
+    """Half of each named net, every name a net of the groups."""
+    if halves is None:
+        return {}
+    if not isinstance(halves, dict):
+        raise ValueError(f"halves: {halves!r} is not a mapping of net to half")
+    nets = {net for _, top, bottom in groups for net in (top, bottom)}
+    checked = {}
+    for net, half in halves.items():
+        if net not in nets:
+            raise ValueError(f"halves: {net!r} is no top or bottom net of the groups")
+        if not isinstance(half, str) or not half:
+            raise ValueError(f"halves: {half!r} of {net} is not a half name")
+        checked[net] = half
+    return checked
+
+
+def check(w, l, rows, columns, groups, ring, dummy, halves=None):
     w = params.length("w", w, R("capm.1"), UNIT_MAX)
     l = params.length("l", l, R("capm.1"), UNIT_MAX)
     rows = params.count("rows", rows, 1, CORE_MAX)
@@ -145,17 +164,21 @@ def check(w, l, rows, columns, groups, ring, dummy):
     ring = params.count("ring", ring, 0, RING_MAX)
     dummy = net_name("dummy", dummy)
     groups = check_groups(groups, rows * columns, dummy)
+    halves = check_halves(halves, groups)
+    return w, l, rows, columns, groups, ring, dummy, halves
 
-    # the row buses of the bottom plates, and the islands that reach them,
-    # run under each row's plates, clear of the top contact
-    buses = len(groups) + 2
-    if not Unit(l).room(buses):
-        lowest = l
-        while not Unit(lowest).room(buses):
-            lowest = snap(lowest + tech.GRID)
-        raise ValueError(f"l: {l} um is below the minimum of {lowest} um for the {buses} bottom-plate "
-                         "buses that run under each row")
-    return w, l, rows, columns, groups, ring, dummy
+
+def check_room(l, buses, fullest, row_space=ROW_BUS_SPACE):
+    """The row buses of the bottom plates, and the islands that reach them,
+    run under a row's plates, clear of the top contact."""
+    if Unit(l, row_space).room(buses):
+        return
+    lowest = l
+    while not Unit(lowest, row_space).room(buses):
+        lowest = snap(lowest + tech.GRID)
+    under = "the fullest row" if fullest else "each row"
+    raise ValueError(f"l: {l} um is below the minimum of {lowest} um for the {buses} bottom-plate "
+                     f"buses that run under {under}")
 
 
 # ----------------------------------------------------------------------------
@@ -172,7 +195,10 @@ def assign(rows, columns, counts):
     smallest groups first, so its centroid lies as close to the centre as
     its count allows. The pairs left over are spread over the groups in
     order of distance from the centre, so every group reaches from the
-    middle to the edge. Offsets are (columns, rows) in unit pitches.
+    middle to the edge. Places that no group needs are left as dummies
+    (None), the outermost pairs first. Where no centre unit takes the last
+    odd group's single unit, it sits nearest the centre beside a dummy.
+    Offsets are (columns, rows) in unit pitches.
     """
     centre = ((rows - 1) / 2, (columns - 1) / 2)
 
@@ -204,10 +230,15 @@ def assign(rows, columns, counts):
         grid[other[0]][other[1]] = second
         left[first] -= 1
         left[second] -= 1
+    if len(odd) % 2:
+        place, _ = pairs.pop(0)
+        grid[place[0]][place[1]] = odd[-1]
+        left[odd[-1]] -= 1
 
-    # the remaining pairs, each group's share spread evenly along the list
+    # the remaining pairs, each group's share spread evenly along the
+    # innermost of them
     share = [count // 2 for count in left]
-    total = len(pairs)
+    total = sum(share)
     slots = []
     for index, number in enumerate(share):
         for item in range(number):
@@ -229,7 +260,8 @@ def pattern_text(grid, ring):
     columns = len(grid[0]) + 2 * ring
     lines = [DUMMY * columns] * ring
     for row in grid:
-        lines.append(DUMMY * ring + "".join(LETTERS[index] for index in row) + DUMMY * ring)
+        lines.append(DUMMY * ring + "".join(DUMMY if index is None else LETTERS[index] for index in row)
+                     + DUMMY * ring)
     lines += [DUMMY * columns] * ring
     return "/".join(lines)
 
@@ -248,7 +280,7 @@ def name(w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, **_):
 
 def expected(w=5.0, l=5.0, groups=((9, "T", "B"),), ring=1, rows=3, columns=3, dummy="D", **_):
     found = [(DEVICE, w, l, count, bottom) for count, _, bottom in groups]
-    dummies = (rows + 2 * ring) * (columns + 2 * ring) - rows * columns
+    dummies = (rows + 2 * ring) * (columns + 2 * ring) - sum(group[0] for group in groups)
     if dummies:
         found.append((DEVICE, w, l, dummies, "dummy"))
     return found
@@ -279,7 +311,27 @@ def down_to_bus(cell, x, y):
     cut(cell, "via", x, y)
 
 
-def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D"):
+def by_half(nets, halves):
+    """Nets in order, those of one half together, halves in order of first appearance."""
+    order = []
+    for net in nets:
+        if halves.get(net) not in order:
+            order.append(halves.get(net))
+    return sorted(nets, key=lambda net: order.index(halves.get(net)))
+
+
+def separated(nets, halves, dummy):
+    """`nets` with `dummy` between any two neighbours of different halves."""
+    found = []
+    for net in nets:
+        if found and found[-1] in halves and net in halves and halves[found[-1]] != halves[net]:
+            found.append(dummy)
+        found.append(net)
+    return found
+
+
+def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D", halves=None, buses=None,
+             bus_space=None, row_space=None):
     """Array of cap_mim_m3_1 units in groups, with a ring of dummy units.
 
     Each group is (count, top net, bottom net). The units of every group
@@ -299,25 +351,63 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     dummy) and "offsets" (each group's centroid offset from the core
     centre, columns and rows, in unit pitches) report the assignment.
     """
-    w, l, rows, columns, groups, ring, dummy = check(w, l, rows, columns, groups, ring, dummy)
+    w, l, rows, columns, groups, ring, dummy, halves = check(w, l, rows, columns, groups, ring, dummy, halves)
     grid, offsets = assign(rows, columns, [count for count, _, _ in groups])
 
     tops = []
     for _, top, _ in groups:
         if top not in tops:
             tops.append(top)
+    tops = by_half(tops, halves)
+
     # Magic couples the outermost row buses to the top-plate metal beside
     # the row, so both are on the dummy net.
-    bottoms = [dummy] + [bottom for _, _, bottom in groups] + [dummy]
+    held = [sorted({index for index in line if index is not None}) for line in grid]
+    if buses is None:
+        buses = "every" if sum(count for count, _, _ in groups) == rows * columns and not halves else "own"
+    if buses not in BUSES:
+        raise ValueError(f"buses: {buses!r} is not one of {', '.join(BUSES)}")
+    full = buses == "every"
+    every = [bottom for _, _, bottom in groups]
+    row_nets = []
+    for row in range(rows + 2 * ring):
+        core_row = row - ring
+        if full:
+            nets = by_half(every, halves)
+        elif 0 <= core_row < rows:
+            nets = by_half([groups[index][2] for index in held[core_row]], halves)
+        else:
+            nets = []
+        row_nets.append([dummy] + separated(nets, halves, dummy) + [dummy])
+    row_space = ROW_BUS_SPACE if row_space is None else params.length("row_space", row_space, ROW_BUS_SPACE,
+                                                                        UNIT_MAX)
+    check_room(l, max(len(nets) for nets in row_nets), not full, row_space)
+    bottoms = [dummy] + separated(by_half(every, halves), halves, dummy) + [dummy]
 
     # pitch
     plate_w = snap(TAB + w + ENCLOSE)
-    unit = Unit(l)
+    unit = Unit(l, row_space)
     plate_h = unit.plate_top
     gap = R("capm.2b")
     pitch_x = snap(max(plate_w + gap, STRAP + R("met5.2")))
-    channel_buses = [dummy] + tops + [dummy]
-    buses_height = len(channel_buses) * BUS + (len(channel_buses) - 1) * BUS_SPACE
+    channel_buses = [dummy] + separated(tops, halves, dummy) + [dummy]
+    channel_nets = []
+    for row in range(rows + 2 * ring):
+        core_row = row - ring
+        if full:
+            nets = channel_buses
+        elif 0 <= core_row < rows:
+            held_tops = []
+            for index in held[core_row]:
+                if groups[index][1] not in held_tops:
+                    held_tops.append(groups[index][1])
+            nets = [dummy] + separated(by_half(held_tops, halves), halves, dummy) + [dummy]
+        else:
+            nets = [dummy, dummy]
+        channel_nets.append(nets)
+    space = BUS_SPACE if bus_space is None else params.length("bus_space", bus_space, BUS_SPACE, UNIT_MAX)
+    most = max(len(nets) for nets in channel_nets)
+    buses_height = most * BUS + (most - 1) * space
     pitch_y = snap(max(unit.channel_bottom + buses_height + BUS_CLEAR, plate_h + gap))
 
     # The strap's place in its column is snapped once. Snapping each capm's
@@ -340,11 +430,14 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     def bus_y(row, index):
         """Channel bus heights above row `row`, bottom up."""
         base = row * pitch_y + unit.channel_bottom
-        return snap(base + index * (BUS + BUS_SPACE) + BUS / 2)
+        return snap(base + index * (BUS + space) + BUS / 2)
 
     def row_bus_y(row, index):
         """Row bus heights under row `row`, bottom up."""
         return snap(row * pitch_y + unit.row_bus(index))
+
+    def own_bus(row, net):
+        return row_bus_y(row, row_nets[row].index(net))
 
     # units
     for row in range(total_rows):
@@ -374,13 +467,14 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             draw.rect(cell, "met4", centre_x - NECK / 2, y0 + unit.pad_top, centre_x + NECK / 2, strap_via)
             draw.rect(cell, "met4", centre_x - PAD / 2, strap_via - PAD / 2, centre_x + PAD / 2, strap_via + PAD / 2)
             cut(cell, "via4", centre_x, strap_via)
-            cut(cell, "via4", centre_x, bus_y(row, channel_buses.index(top_net)))
+            landing = channel_nets[row].index(top_net)
+            cut(cell, "via4", centre_x, bus_y(row, landing))
             reach = R("via4.1") / 2 + R("met5.3")
-            highest = bus_y(row, len(channel_buses) - 2)
+            highest = bus_y(row, len(channel_buses) - 2 if full else landing)
             draw.rect(cell, "met5", centre_x - STRAP / 2, strap_via - reach, centre_x + STRAP / 2, highest + reach)
 
             # bottom plate down to its row bus
-            down_to_bus(cell, snap(x0 + VIA2_X), row_bus_y(row, bottoms.index(bottom_net)))
+            down_to_bus(cell, snap(x0 + VIA2_X), own_bus(row, bottom_net))
 
     # shields over the row buses between plates, on the dummy net
     dummy_index = 0
@@ -393,38 +487,60 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             draw.rect(cell, "met2", left, low, right, high)
             cut(cell, "via", snap((left + right) / 2), row_bus_y(row, dummy_index))
 
-    # joiner places: tops on met5 to the left, bottoms on met3 to the right
+    # joiner places: tops on met5 to the left, bottoms on met3 to the right;
+    # the separators between halves are dummy joiners of their own
     joiner_pitch = JOINER + R("met5.2")
-    joiner_x = {top: snap(-JOINER_CLEAR - JOINER / 2 - index * joiner_pitch)
-                for index, top in enumerate(reversed(tops))}
+    joiner_x, top_separators = {}, []
+    for index, top in enumerate(reversed(channel_buses[1:-1])):
+        x = snap(-JOINER_CLEAR - JOINER / 2 - index * joiner_pitch)
+        if top == dummy:
+            top_separators.append(x)
+        else:
+            joiner_x[top] = x
     bottom_left = snap(array_right + gap)
-    bottom_x = {net: snap(bottom_left + BOTTOM_JOINER / 2 + index * (BOTTOM_JOINER + BOTTOM_JOINER_SPACE))
-                for index, net in enumerate(bottoms[:-1])}
+    bottom_x, bottom_separators = {}, []
+    for index, net in enumerate(bottoms[:-1]):
+        x = snap(bottom_left + BOTTOM_JOINER / 2 + index * (BOTTOM_JOINER + BOTTOM_JOINER_SPACE))
+        if net == dummy and index:
+            bottom_separators.append(x)
+        else:
+            bottom_x[net] = x
 
     # channel buses, real tops to the left, dummies to the right; the real
     # ones stop at the last strap, away from the bottom buses' exits
     reach = R("via4.1") / 2 + R("via4.4")
     last_strap = snap((total_columns - 1) * pitch_x + strap_offset)
+    landings = {}
     for row in range(total_rows):
-        for index, net in enumerate(channel_buses):
+        for index, net in enumerate(channel_nets[row]):
             y = bus_y(row, index)
             if net == dummy:
                 x = bottom_x[dummy]
-                draw.rect(cell, "met4", 0.0, y - BUS / 2, x + BOTTOM_JOINER / 2, y + BUS / 2)
+                start = 0.0
+                if top_separators and index == len(channel_nets[row]) - 1:
+                    start = min(top_separators) - reach
+                    for separator in top_separators:
+                        cut(cell, "via4", separator, y)
+                draw.rect(cell, "met4", start, y - BUS / 2, x + BOTTOM_JOINER / 2, y + BUS / 2)
                 cut(cell, "via3", x, y)
             else:
                 x = joiner_x[net]
                 draw.rect(cell, "met4", x - reach, y - BUS / 2, last_strap + reach, y + BUS / 2)
                 cut(cell, "via4", x, y)
+                landings.setdefault(net, []).append(y)
 
     # row buses, from under the first plate to the right, shielded where they
     # leave the array
     for row in range(total_rows):
-        for index, net in enumerate(bottoms):
+        for index, net in enumerate(row_nets[row]):
             y = row_bus_y(row, index)
             x = bottom_x[net]
-            draw.rect(cell, "met1", ISLAND_LEFT, y - ROW_BUS / 2, x + ISLAND / 2, y + ROW_BUS / 2)
             down_to_bus(cell, x, y)
+            if bottom_separators and index == len(row_nets[row]) - 1:
+                for separator in bottom_separators:
+                    down_to_bus(cell, separator, y)
+                x = max(bottom_separators)
+            draw.rect(cell, "met1", ISLAND_LEFT, y - ROW_BUS / 2, x + ISLAND / 2, y + ROW_BUS / 2)
         low = snap(row * pitch_y - SHIELD_OVER)
         high = snap(row * pitch_y + plate_h + SHIELD_OVER)
         draw.rect(cell, "met2", array_right - SHIELD_UNDER, low, bottom_x[dummy] + ISLAND / 2, high)
@@ -436,14 +552,24 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     shortest = R("met5.4") / JOINER
     high_joiner = max(high_bus + margin, snap(low_bus - margin + math.ceil(shortest / tech.GRID) * tech.GRID))
     for top, x in joiner_x.items():
+        if not full:
+            low_bus = min(landings[top])
+            high_joiner = max(max(landings[top]) + margin,
+                              snap(low_bus - margin + math.ceil(shortest / tech.GRID) * tech.GRID))
         box = draw.rect(cell, "met5", x - JOINER / 2, low_bus - margin, x + JOINER / 2, high_joiner)
         draw.label(cell, "met5", top, box)
+    for x in top_separators:
+        outer = [bus_y(row, len(channel_nets[row]) - 1) for row in (0, total_rows - 1)]
+        draw.rect(cell, "met5", x - JOINER / 2, outer[0] - margin, x + JOINER / 2,
+                  max(outer[1] + margin, snap(outer[0] - margin + math.ceil(shortest / tech.GRID) * tech.GRID)))
     low_row = snap(row_bus_y(0, 0) - ISLAND / 2)
-    high_row = max(row_bus_y(total_rows - 1, len(bottoms) - 1) + ISLAND / 2,
-                   bus_y(total_rows - 1, len(channel_buses) - 1) + BUS / 2)
+    high_row = max(row_bus_y(total_rows - 1, max(len(nets) for nets in row_nets) - 1) + ISLAND / 2,
+                   bus_y(total_rows - 1, len(channel_nets[-1]) - 1) + BUS / 2)
     for net, x in bottom_x.items():
         box = draw.rect(cell, "met3", x - BOTTOM_JOINER / 2, low_row, x + BOTTOM_JOINER / 2, high_row)
         draw.label(cell, "met3", net, box)
+    for x in bottom_separators:
+        draw.rect(cell, "met3", x - BOTTOM_JOINER / 2, low_row, x + BOTTOM_JOINER / 2, high_row)
 
     cell.set_property("pattern", pattern_text(grid, ring))
     cell.set_property("offsets", " ".join(f"{LETTERS[index]}:{dx:+.6f},{dy:+.6f}"
