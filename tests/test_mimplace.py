@@ -34,7 +34,9 @@ def test_built_arrays_pass(capsys):
     if not BUILT.is_dir():
         pytest.fail("build/gds is missing, run `make` to build the layouts")
     assert mimplace.main(["--built", str(BUILT)]) == 0, capsys.readouterr().out
-    assert capsys.readouterr().out.splitlines()[-1] == "3 arrays checked, 0 failed"
+    count = len(catalogue.names(catalogue.MIM))
+    assert count == 6
+    assert capsys.readouterr().out.splitlines()[-1] == f"{count} arrays checked, 0 failed"
 
 
 def test_offsets_by_hand(tmp_path):
