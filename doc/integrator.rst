@@ -1008,7 +1008,26 @@ the sense capacitors.
 7.3 Layout
 ----------
 
-The sampling switches, the Cs bottom switches to vcmo and the switches to
-vrefp are nfet_01v8_lvt and pfet_01v8_lvt. The primitives of the library
-draw nfet_01v8 and pfet_01v8 only, so the layout of step 6 needs
-low-threshold fingers first.
+The block is laid out as four regions, each a cell that is signed off on
+its own before the block is assembled. Each region has its own sheet,
+written by ``python -m mobstone.integrator.sheets`` from the parts list of
+the flat sheet, and ``integrator.sch`` holds the three region symbols and
+the OTA. The regions are listed in the table.
+
+=====================  ====================  =====  =====================================================
+Region                 Cell                  Ports  Contents
+=====================  ====================  =====  =====================================================
+capacitor array        integrator_caps       27     Cs, CF, the DAC1 units and C4 of both halves, 20 devices
+switches               integrator_switches   62     every CMOS switch of the front end, 50 switches
+OTA                    ota                   10     the OTA of section 2 with its CMFB capacitors
+logic                  integrator_logic      39     ten dffr registers and 78 gate transistors
+=====================  ====================  =====  =====================================================
+
+The benches and the operating-point check flatten the region subcircuits
+without adding their instance names, so the flattened block keeps every
+device and net name of the flat sheet. ``tests/test_regions.py`` holds the
+flattened block equal, line for line, to the flat sheet of commit bbc0950
+(460 devices), and the flattener refuses two regions whose inner nets
+share a name rather than short them. The sampling switches, the Cs bottom
+switches to vcmo and the switches to vrefp take the lvt devices of the
+primitives (primitives section 10).

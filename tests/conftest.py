@@ -53,9 +53,9 @@ def magic_renamed(text, top, keep, parasitics=()):
     """
     import random
 
-    from mobstone.integrator import probe
+    from mobstone.integrator import probe, sheets
 
-    flat = probe.flatten(text, top)
+    flat = probe.flatten(text, top, sheets.SUBCKTS)
     lines = flat.splitlines()
     header = next(line for line in lines if line.lower().startswith(".subckt"))
     ports = header.split()[2:]

@@ -41,7 +41,7 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def flat(netlist):
-    text = probe.flatten(netlist.read_text(), "integrator")
+    text = probe.flatten(netlist.read_text(), "integrator", sheets.SUBCKTS)
     lines = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
     return {fields[0]: fields for fields in lines}
 
@@ -71,7 +71,8 @@ def test_edited_sheet_is_caught(tmp_path):
         shutil.copy(path, tmp_path)
     for path in FOLDER.glob("*.sch"):
         shutil.copy(path, tmp_path)
-    edited = tmp_path / "integrator.sch"
+    edited = tmp_path / "integrator_caps.sch"
+    assert "MF=30" in edited.read_text()
     edited.write_text(edited.read_text().replace("MF=30", "MF=29", 1))
     assert sheets.main(["--check", "--out", str(tmp_path)]) == 1
     (tmp_path / "dffr.sym").unlink()

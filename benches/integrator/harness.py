@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from mobstone.integrator import probe  # noqa: E402
+from mobstone.integrator import probe, sheets  # noqa: E402
 
 SUBCKT  = "integrator"
 OTA     = "xota"
@@ -132,7 +132,7 @@ def probed_netlist(run):
     """Write the flattened integrator with the OTA's pair and sink gates on probe ports."""
     text = run.netlist.read_text()
     try:
-        flat = probe.flatten(text, SUBCKT)
+        flat = probe.flatten(text, SUBCKT, sheets.SUBCKTS)
         edited, moved = probe.move_gates(flat, SUBCKT, MOVED, EXPOSED)
         ports = probe.subckt_ports(edited, SUBCKT)
     except probe.NetlistError as error:

@@ -7,7 +7,7 @@ import dataclasses
 import math
 import re
 
-from mobstone.integrator import probe
+from mobstone.integrator import probe, sheets
 
 WIDTH_TOLERANCE  = 0.01
 LENGTH_TOLERANCE = 1e-6
@@ -103,7 +103,7 @@ def read(tokens):
 def transistors(text, top):
     """Kit transistors of .subckt top, flattened, in netlist order."""
     try:
-        flat = probe.flatten(text, top)
+        flat = probe.flatten(text, top, sheets.SUBCKTS)
         found = probe.statements(flat.splitlines())
         devices = [read(tokens) for tokens in found
                    if tokens[0].text.lower().startswith("x") and probe.transistor(tokens) is not None]

@@ -280,8 +280,9 @@ def joined(path, name):
 class Flattener:
     """Leaf lines of a hierarchy and the owners of their net and instance names."""
 
-    def __init__(self, defined):
+    def __init__(self, defined, transparent=()):
         self.defined = defined
+        self.transparent = {name.lower() for name in transparent}
         self.lines = []
         self.nets = {}
         self.instances = {}
@@ -294,23 +295,25 @@ class Flattener:
             kind = "net" if names is self.nets else "instance"
             raise NetlistError(f"flattened {kind} {name} ({origin}) collides with {owner[1]}")
 
-    def net(self, token, path, binding):
+    # A name's owner is its place in the hierarchy (scope), which differs
+    # from the path that names it inside a transparent instance.
+    def net(self, token, path, binding, scope):
         key = token.text.lower()
         if key in binding:
             return binding[key]
         if key == GROUND:
             return token.text
         name = joined(path, token.text)
-        self.claim(self.nets, name, (path.lower(), key), f"{token.text} in {path or 'the top'}")
+        self.claim(self.nets, name, (scope.lower(), key), f"{token.text} in {scope or 'the top'}")
         return name
 
-    def leaf(self, tokens, name, nodes, rest, path, binding):
-        self.claim(self.instances, name, (path.lower(), tokens[0].text.lower()),
-                   f"{tokens[0].text} in {path or 'the top'}")
-        fields = [name] + [self.net(node, path, binding) for node in nodes] + [token.text for token in rest]
+    def leaf(self, tokens, name, nodes, rest, path, binding, scope):
+        self.claim(self.instances, name, (scope.lower(), tokens[0].text.lower()),
+                   f"{tokens[0].text} in {scope or 'the top'}")
+        fields = [name] + [self.net(node, path, binding, scope) for node in nodes] + [token.text for token in rest]
         self.lines.append(" ".join(fields))
 
-    def expand(self, cell, path, binding, stack):
+    def expand(self, cell, path, binding, stack, scope=""):
         for tokens in cell.body:
             name = tokens[0].text
             letter = name[0].lower()
@@ -334,7 +337,8 @@ class Flattener:
                     transistor(tokens)
                     if len(fields) < 3 or not parameters_are_well_formed(tokens[len(fields):]):
                         raise NetlistError(f"{where(tokens)}: expected nodes, model, then name=value parameters")
-                    self.leaf(tokens, joined(path, name), fields[1:-1], tokens[len(fields) - 1:], path, binding)
+                    self.leaf(tokens, joined(path, name), fields[1:-1], tokens[len(fields) - 1:], path, binding,
+                              scope)
                     continue
 
                 if len(fields) < len(tokens):
@@ -347,8 +351,9 @@ class Flattener:
                 if child.name.lower() in (entry.lower() for entry in stack):
                     chain = " -> ".join([*stack, child.name])
                     raise NetlistError(f"{where(tokens)}: recursive instance of .subckt {child.name} ({chain})")
-                inner = {port.lower(): self.net(node, path, binding) for port, node in zip(child.ports, nodes)}
-                self.expand(child, joined(path, name), inner, [*stack, child.name])
+                inner = {port.lower(): self.net(node, path, binding, scope) for port, node in zip(child.ports, nodes)}
+                inside = path if child.name.lower() in self.transparent else joined(path, name)
+                self.expand(child, inside, inner, [*stack, child.name], joined(scope, name))
                 continue
 
             # Two-terminal elements
@@ -360,14 +365,14 @@ class Flattener:
                     raise NetlistError(f"{where(tokens)}: parameters are not all name=value")
                 if path:
                     name = "_".join(part for part in (name[0], path, name[1:]) if part)
-                self.leaf(tokens, name, nodes, tokens[3:], path, binding)
+                self.leaf(tokens, name, nodes, tokens[3:], path, binding, scope)
                 continue
 
             raise NetlistError(f"{where(tokens)}: element {name[0]} of {name} inside .subckt {cell.name} "
                                f"is not supported, only X, R, C and L")
 
 
-def flatten(text, top):
+def flatten(text, top, transparent=()):
     """Text of .subckt top with every instance of a .subckt of the text expanded.
 
     A child is copied under the name of the instance that calls it (its
@@ -376,7 +381,9 @@ def flatten(text, top):
     (R1 becomes R_xa_xb_1). Ports take the nets of the instance line, ground
     (0) is global, and every other net becomes path_net (xa_xb_n1). Leaves are
     X lines of sky130_fd_pr__ models, and R, C and L lines, written one
-    statement a line in depth-first order.
+    statement a line in depth-first order. An instance of a .subckt named in
+    transparent adds nothing to the path, so its devices and inner nets keep
+    the names they would have in one flat sheet.
     """
     found = statements(text.splitlines())
     defined = definitions(found)
@@ -384,7 +391,7 @@ def flatten(text, top):
     if root is None:
         raise NetlistError(f"no .subckt {top} in the netlist")
 
-    flattener = Flattener(defined)
+    flattener = Flattener(defined, transparent)
     for port in root.ports:
         flattener.claim(flattener.nets, port, ("", port.lower()), f"port {port} of {root.name}")
     flattener.expand(root, "", {}, [root.name])

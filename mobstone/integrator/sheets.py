@@ -35,6 +35,7 @@ class Part:
     name: str
     pins: dict
     properties: dict = dataclasses.field(default_factory=dict)
+    region: str = ""
 
 
 @dataclasses.dataclass
@@ -45,6 +46,7 @@ class Sheet:
     outputs: tuple
     supplies: tuple = ("vdd", "vss")
     order: tuple = ()
+    inouts: tuple = ()
     sections: list = dataclasses.field(default_factory=list)
 
     def section(self, title):
@@ -53,7 +55,7 @@ class Sheet:
 
     @property
     def ports(self):
-        return self.order or self.supplies + self.inputs + self.outputs
+        return self.order or self.supplies + self.inputs + self.outputs + self.inouts
 
 
 # ----------------------------------------------------------------------------
@@ -76,38 +78,44 @@ def switch(name, a, b, enable, disable, size):
     else:
         n_kind, p_kind = "nfet_01v8", "pfet_01v8"
         n_length = p_length = sizing.SWITCH_LENGTH
-    return [transistor(n_kind, f"X{name}N", a, enable, b, n_width, n_length),
-            transistor(p_kind, f"X{name}P", b, disable, a, p_width, p_length)]
+    return in_region("switches", [transistor(n_kind, f"X{name}N", a, enable, b, n_width, n_length),
+                                  transistor(p_kind, f"X{name}P", b, disable, a, p_width, p_length)])
+
+
+def in_region(region, parts):
+    for part in parts:
+        part.region = region
+    return parts
 
 
 def inverter(name, a, y, size):
     n_width, p_width = sizing.GATES[size]
-    return [transistor("nfet_01v8", f"X{name}N", y, a, "vss", n_width),
-            transistor("pfet_01v8", f"X{name}P", y, a, "vdd", p_width)]
+    return in_region("logic", [transistor("nfet_01v8", f"X{name}N", y, a, "vss", n_width),
+                               transistor("pfet_01v8", f"X{name}P", y, a, "vdd", p_width)])
 
 
 def nand(name, a, b, y, size):
     n_width, p_width = sizing.GATES[size]
     middle = f"{name.lower()}_m"
-    return [transistor("nfet_01v8", f"X{name}NA", y, a, middle, n_width),
-            transistor("nfet_01v8", f"X{name}NB", middle, b, "vss", n_width),
-            transistor("pfet_01v8", f"X{name}PA", y, a, "vdd", p_width),
-            transistor("pfet_01v8", f"X{name}PB", y, b, "vdd", p_width)]
+    return in_region("logic", [transistor("nfet_01v8", f"X{name}NA", y, a, middle, n_width),
+                               transistor("nfet_01v8", f"X{name}NB", middle, b, "vss", n_width),
+                               transistor("pfet_01v8", f"X{name}PA", y, a, "vdd", p_width),
+                               transistor("pfet_01v8", f"X{name}PB", y, b, "vdd", p_width)])
 
 
 def nor(name, a, b, y, size):
     n_width, p_width = sizing.GATES[size]
     middle = f"{name.lower()}_m"
-    return [transistor("nfet_01v8", f"X{name}NA", y, a, "vss", n_width),
-            transistor("nfet_01v8", f"X{name}NB", y, b, "vss", n_width),
-            transistor("pfet_01v8", f"X{name}PA", middle, a, "vdd", p_width),
-            transistor("pfet_01v8", f"X{name}PB", y, b, middle, p_width)]
+    return in_region("logic", [transistor("nfet_01v8", f"X{name}NA", y, a, "vss", n_width),
+                               transistor("nfet_01v8", f"X{name}NB", y, b, "vss", n_width),
+                               transistor("pfet_01v8", f"X{name}PA", middle, a, "vdd", p_width),
+                               transistor("pfet_01v8", f"X{name}PB", y, b, middle, p_width)])
 
 
 def capacitor(name, top, bottom, units, side):
     return Part("sky130_fd_pr/cap_mim_m3_1.sym", name, {"c0": top, "c1": bottom},
                 {"W": f"{side:g}", "L": f"{side:g}", "MF": str(units),
-                 "model": "cap_mim_m3_1", "spiceprefix": '""'})
+                 "model": "cap_mim_m3_1", "spiceprefix": '""'}, "caps")
 
 
 def gate_switch(name, a, b, enable, disable):
@@ -151,7 +159,8 @@ def flip_flop():
 # Integrator
 # ----------------------------------------------------------------------------
 
-def integrator():
+def flat_integrator():
+    """Every part of the integrator in one sheet, each tagged with its region."""
     sheet = Sheet("integrator", "first integrator with DAC1, C4 and registers",
                   inputs=("inp", "inn", "vcmi", "vcmo", "vrefp", "vrefn", "ibias",
                           "p1", "p1e", "p2") + CODE + ("cup", "cdn", "rst"),
@@ -164,7 +173,7 @@ def integrator():
     parts = sheet.section("OTA")
     parts.append(Part("ota.sym", "xota", {"vdd": "vdd", "vss": "vss", "inp": "vgp", "inn": "vgn",
                                           "outp": "outp", "outn": "outn", "vcmo": "vcmo",
-                                          "ibias": "ibias", "p1": "p1", "p2": "p2"}))
+                                          "ibias": "ibias", "p1": "p1", "p2": "p2"}, region="ota"))
 
     parts = sheet.section("Phase complements")
     for phase in ("p1", "p1e", "p2", "rst"):
@@ -173,11 +182,11 @@ def integrator():
     parts = sheet.section("Registers of the code and the carry, rising edge of p2")
     for line in CODE:
         parts.append(Part("dffr.sym", f"xr{line}", {"vdd": "vdd", "vss": "vss", "d": line, "ck": "p2",
-                                                    "r": "vss", "q": f"q{line}"}))
+                                                    "r": "vss", "q": f"q{line}"}, region="logic"))
     # Carry registers clear in p1, so the p2 enables never carry an old carry
     for carry in ("up", "dn"):
         parts.append(Part("dffr.sym", f"xrc{carry}", {"vdd": "vdd", "vss": "vss", "d": f"c{carry}",
-                                                      "ck": "p2", "r": "p1", "q": f"q{carry}"}))
+                                                      "ck": "p2", "r": "p1", "q": f"q{carry}"}, region="logic"))
 
     parts = sheet.section("Carry enables")
     parts += inverter("IUB", "qup", "qupb", "logic")
@@ -195,7 +204,7 @@ def integrator():
     parts += nor("NCP", "cup", "cdn", "cpb", "logic")
     parts += inverter("ICP", "cpb", "cp", "logic")
     parts.append(Part("dffr.sym", "xrs", {"vdd": "vdd", "vss": "vss", "d": "cp", "ck": "p2",
-                                          "r": "p1", "q": "qs"}))
+                                          "r": "p1", "q": "qs"}, region="logic"))
     parts += inverter("IQS", "qs", "qsi", "carry_first")
     parts += inverter("BQS", "qsi", "qsd", "carry_line")
     parts += inverter("CQS", "qsd", "qsb", "carry_line")
@@ -257,7 +266,95 @@ def integrator():
     return sheet
 
 
-SHEETS = (flip_flop, integrator)
+# ----------------------------------------------------------------------------
+# Regions of the layout, each a sheet of its own
+# ----------------------------------------------------------------------------
+
+BOTTOMS = tuple(f"b{line}{half}" for half in ("p", "n") for line in range(1, UNITS + 1))
+CONTROLS = (("p1b", "p1eb", "p2b", "rstb") + tuple(f"q{line}d" for line in CODE)
+            + tuple(f"q{line}b" for line in CODE) + ("qsd", "qsb", "enup", "enupb", "endn", "endnb"))
+ANALOG = ("vgn", "vgp", "outp", "outn", "tsp", "tsn", "bsp", "bsn", "t4r", "t4f", "b4r", "b4f") + BOTTOMS
+LOGIC_INPUTS = ("p1", "p1e", "p2", "rst") + CODE + ("cup", "cdn")
+
+
+@dataclasses.dataclass(frozen=True)
+class Region:
+    cell: str
+    instance: str
+    about: str
+    supplies: tuple
+    inputs: tuple
+    outputs: tuple
+    inouts: tuple
+
+    @property
+    def ports(self):
+        return self.supplies + self.inputs + self.outputs + self.inouts
+
+
+REGIONS = {
+    "caps":     Region("integrator_caps", "xcaps", "capacitor array of the integrator",
+                       ("vss",), (), (), ANALOG),
+    "switches": Region("integrator_switches", "xswitches", "switches of the integrator",
+                       ("vdd", "vss"), ("inp", "inn", "vcmi", "vcmo", "vrefp", "vrefn", "p1", "p1e", "p2", "rst")
+                       + CONTROLS, (), ANALOG),
+    "logic":    Region("integrator_logic", "xlogic", "registers and gates of the integrator",
+                       ("vdd", "vss"), LOGIC_INPUTS, CONTROLS, ()),
+}
+SUBCKTS = tuple(region.cell for region in REGIONS.values())
+
+
+def interface(flat, region):
+    """Nets of a region's parts that the top sheet or another region also uses."""
+    inside, outside = set(), set(flat.ports)
+    for _, parts in flat.sections:
+        for part in parts:
+            (inside if part.region == region else outside).update(part.pins.values())
+    return inside & outside
+
+
+def region_sheet(region, flat=None):
+    flat = flat or flat_integrator()
+    spec = REGIONS[region]
+    found = interface(flat, region)
+    if found - set(spec.ports) or set(spec.ports) - found - set(spec.supplies):
+        raise ValueError(f"{spec.cell}: ports {sorted(spec.ports)} differ from the nets it shares, {sorted(found)}")
+    sheet = Sheet(spec.cell, spec.about, inputs=spec.inputs, outputs=spec.outputs, supplies=spec.supplies,
+                  inouts=spec.inouts)
+    for title, parts in flat.sections:
+        mine = [part for part in parts if part.region == region]
+        if mine:
+            sheet.section(title).extend(mine)
+    return sheet
+
+
+def integrator():
+    """The integrator's top sheet: the OTA and the three regions of the layout."""
+    flat = flat_integrator()
+    sheet = Sheet(flat.name, flat.about, inputs=flat.inputs, outputs=flat.outputs, order=flat.order)
+    parts = sheet.section("Regions")
+    for region in ("caps", "switches"):
+        spec = REGIONS[region]
+        parts.append(Part(f"{spec.cell}.sym", spec.instance, {port: port for port in spec.ports}))
+    parts.extend(part for _, found in flat.sections for part in found if part.region == "ota")
+    spec = REGIONS["logic"]
+    parts.append(Part(f"{spec.cell}.sym", spec.instance, {port: port for port in spec.ports}))
+    return sheet
+
+
+def caps_sheet():
+    return region_sheet("caps")
+
+
+def switches_sheet():
+    return region_sheet("switches")
+
+
+def logic_sheet():
+    return region_sheet("logic")
+
+
+SHEETS = (flip_flop, caps_sheet, switches_sheet, logic_sheet, integrator)
 
 
 # ----------------------------------------------------------------------------
@@ -308,7 +405,7 @@ def schematic_text(sheet, folder, generated=None):
     lines += ["G {}", "K {}", "V {}", "S {}", "E {}"]
 
     kinds = [("ipin", port) for port in sheet.inputs] + [("opin", port) for port in sheet.outputs]
-    kinds = [("iopin", port) for port in sheet.supplies] + kinds
+    kinds = [("iopin", port) for port in sheet.supplies] + kinds + [("iopin", port) for port in sheet.inouts]
     lines.append(f"T {{Ports}} 0 -130 0 0 0.5 0.5 {{}}")
     for index, (kind, port) in enumerate(kinds, start=1):
         lines.append(f"C {{devices/{kind}.sym}} 40 {index * 30:g} 0 0 {{name=p{index} lab={port}}}")
@@ -338,7 +435,7 @@ def schematic_text(sheet, folder, generated=None):
 
 def symbol_text(sheet):
     left = sheet.inputs
-    right = sheet.outputs
+    right = sheet.outputs + sheet.inouts
     height = 40 * max(len(left), len(right), 1) + 40
     width = 120
     lines = banner(f"{sheet.name}.sym", sheet.about)
@@ -349,11 +446,13 @@ def symbol_text(sheet):
               f"L 4 {-width} {height // 2} {width} {height // 2} {{}}",
               f"L 4 {-width} {-height // 2} {-width} {height // 2} {{}}"]
 
-    pins = [("vdd", 0, -height // 2 - 20, "inout"), ("vss", 0, height // 2 + 20, "inout")]
+    supply_places = {"vdd": (0, -height // 2 - 20), "vss": (0, height // 2 + 20)}
+    pins = [(port, *supply_places[port], "inout") for port in sheet.supplies]
     for index, port in enumerate(left):
         pins.append((port, -width - 20, -height // 2 + 40 + 40 * index, "in"))
     for index, port in enumerate(right):
-        pins.append((port, width + 20, -height // 2 + 40 + 40 * index, "out"))
+        direction = "out" if port in sheet.outputs else "inout"
+        pins.append((port, width + 20, -height // 2 + 40 + 40 * index, direction))
     order = {port: index for index, port in enumerate(sheet.ports)}
     pins.sort(key=lambda pin: order[pin[0]])
     for port, x, y, direction in pins:
