@@ -31,12 +31,13 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Layouts, LEF and extracted netlists (the OTA's after its schematic)
+# Layouts, LEF and extracted netlists (the regions' after their schematics)
 # ----------------------------------------------------------------------------
 
 layouts: $(STAMP)
 	$(PYTHON) -m mobstone.build --out build
 	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
+	$(PYTHON) -m mobstone.integrator.caps_layout --out build/gds
 
 extract: layouts schematics
 	signoff extract signoff/primitives.toml

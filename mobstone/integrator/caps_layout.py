@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------------------
+# caps_layout.py   layout of the integrator's capacitor array region
+# ----------------------------------------------------------------------------
+
+import argparse
+import ast
+import pathlib
+import sys
+
+import klayout.db as kdb
+
+from mobstone import draw, tech
+from mobstone.integrator import sizing
+from mobstone.primitives import mimarray
+
+snap = draw.snap
+
+NAME = "integrator_caps"
+DUMMY = "vss"
+LINES = 7
+PORTS = ("vss", "vgn", "vgp", "outp", "outn", "tsp", "tsn", "bsp", "bsn", "t4r", "t4f", "b4r", "b4f",
+         *(f"b{line}p" for line in range(1, LINES + 1)), *(f"b{line}n" for line in range(1, LINES + 1)))
+
+# ----------------------------------------------------------------------------
+# Halves
+# ----------------------------------------------------------------------------
+
+# Half p sits left of the DAC1 core and half n right of it, mirrored. Each
+# half's capacitors stand in arrays of their own, from the core outward,
+# as (instance, units, top, bottom, rows, columns).
+HALVES = {
+    "p": {"virtual": "vgn",
+          "arrays": [("XCFP", "CF", "vgn", "outp", 6, 5), ("XCSP", "Cs", "tsp", "bsp", 5, 3),
+                     ("XC4R", "C4", "t4r", "b4r", 4, 2)]},
+    "n": {"virtual": "vgp",
+          "arrays": [("XCFN", "CF", "vgp", "outn", 6, 5), ("XCSN", "Cs", "tsn", "bsn", 5, 3),
+                     ("XC4F", "C4", "t4f", "b4f", 4, 2)]},
+}
+RING = 1
+
+# ----------------------------------------------------------------------------
+# Geometry, um
+# ----------------------------------------------------------------------------
+
+# The wide bus spaces keep each top and bottom bus's coupling to its
+# dummy neighbours low. The DAC1 rows keep the generator's spaces, because
+# nine bottom buses run under each of them.
+BUS_SPACE = 2.0
+ROW_SPACE = 1.5
+ARRAY_GAP = 2.0
+STUB = 2.0
+TIE = 1.0
+TIE_CLEAR = 1.0
+SEPARATOR = mimarray.BOTTOM_JOINER
+SEPARATOR_SPACE = mimarray.BOTTOM_JOINER_SPACE
+
+
+# ----------------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------------
+
+def unit_side():
+    return sizing.unit_capacitor()[0]
+
+
+def side_groups(half):
+    """(instance, units, top, bottom) and core shape of each array of the half, from the core outward."""
+    return [((name, sizing.UNITS[kind], top, bottom), rows, columns)
+            for name, kind, top, bottom, rows, columns in HALVES[half]["arrays"]]
+
+
+def dac_groups(half):
+    virtual = HALVES[half]["virtual"]
+    return [(f"XC{line}{half.upper()}", 1, virtual, f"b{line}{half}") for line in range(1, LINES + 1)]
+
+
+def array(layout, groups, rows, columns, wide):
+    side = unit_side()
+    spaces = {"bus_space": BUS_SPACE, "row_space": ROW_SPACE} if wide else {}
+    return mimarray.mimarray(layout, side, side, rows, columns, [group[1:] for group in groups], RING, DUMMY,
+                             buses="own", **spaces)
+
+
+def pin_boxes(cell, metal):
+    """{net: box} of the labels that the generator drew on `metal`, in um."""
+    layer = draw.layer(cell.layout(), metal + ".pin")
+    boxes = [shape.box for shape in cell.shapes(layer).each() if shape.is_box()]
+    found = {}
+    for shape in cell.shapes(layer).each():
+        if shape.is_text():
+            where = kdb.Point(shape.text.x, shape.text.y)
+            box = next(item for item in boxes if item.contains(where))
+            found[shape.text.string] = (box.left * tech.DBU, box.bottom * tech.DBU,
+                                        box.right * tech.DBU, box.top * tech.DBU)
+    return found
+
+
+class Placed:
+    """A generator cell moved by `dx`, or where `mirrored` reflected so that its left edge lands on `dx`."""
+
+    def __init__(self, cell, dx, mirrored):
+        self.cell = cell
+        self.dx = snap(dx)
+        self.mirrored = mirrored
+        self.width = cell.bbox().width() * tech.DBU
+        self.height = cell.bbox().height() * tech.DBU
+
+    def x(self, value):
+        return round(self.dx - value, 4) if self.mirrored else round(self.dx + value, 4)
+
+    def box(self, box):
+        left, bottom, right, top = box
+        left, right = sorted((self.x(left), self.x(right)))
+        return left, bottom, right, top
+
+    def pins(self, metal):
+        return {net: self.box(box) for net, box in pin_boxes(self.cell, metal).items()}
+
+    def insert(self, top):
+        if self.mirrored:
+            move = kdb.Trans(kdb.Trans.M90, draw.nm(self.dx), 0)
+        else:
+            move = kdb.Trans(draw.nm(self.dx), 0)
+        top.insert(kdb.CellInstArray(self.cell.cell_index(), move))
+
+    def left(self):
+        return self.x(self.width) if self.mirrored else self.dx
+
+    def right(self):
+        return self.dx if self.mirrored else self.x(self.width)
+
+    def units(self, groups):
+        """Centre of every unit of every group, um, from the generator's pattern."""
+        pattern = self.cell.property("pattern").split("/")
+        letters = {mimarray.LETTERS[index]: group[0] for index, group in enumerate(groups)}
+        capm = [shape.box for shape in self.cell.shapes(draw.layer(self.cell.layout(), "capm")).each()]
+        xs = sorted({(box.left + box.right) / 2 for box in capm})
+        ys = sorted({(box.bottom + box.top) / 2 for box in capm})
+        if len(xs) != len(pattern[0]) or len(ys) != len(pattern):
+            raise ValueError(f"layout: {self.cell.name} has {len(xs)} x {len(ys)} plates, its pattern "
+                             f"{len(pattern[0])} x {len(pattern)}")
+        found = {}
+        for row, line in enumerate(pattern):
+            for column, letter in enumerate(line):
+                if letter in letters:
+                    found.setdefault(letters[letter], []).append(
+                        (self.x(xs[column] * tech.DBU), ys[row] * tech.DBU))
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Region
+# ----------------------------------------------------------------------------
+
+def stub(top, metal, box, bottom, net):
+    """`metal` from the foot of a joiner down to the region's edge, named there."""
+    left, low, right, _ = box
+    draw.label(top, metal, net, draw.rect(top, metal, left, bottom, right, snap(low + 0.1)))
+
+
+def caps(layout):
+    """The capacitor array region: the DAC1 core between the two halves' arrays."""
+    top = layout.create_cell(NAME)
+    placed = {half: [] for half in HALVES}
+
+    # the DAC1 rows either side of a vss separator at x = 0, half n's row
+    # mirrored so that each unit is point-symmetric with its line's unit of
+    # half p
+    for half in HALVES:
+        groups = dac_groups(half)
+        cell = array(layout, groups, 1, LINES, False)
+        width = cell.bbox().width() * tech.DBU
+        edge = snap(SEPARATOR / 2 + SEPARATOR_SPACE)
+        dac = Placed(cell, -edge - width, False) if half == "p" else Placed(cell, edge + width, True)
+        placed[half].append((dac, groups))
+
+    # Each half's arrays stand outward from its DAC1 row, reflected on side
+    # p so that their top joiners face the core. The feedback array shares
+    # the DAC1 row's virtual-ground joiner, which becomes the half's spine.
+    for half in HALVES:
+        mirrored = half == "p"
+        outer = placed[half][0][0]
+        for index, (group, rows, columns) in enumerate(side_groups(half)):
+            cell = array(layout, [group], rows, columns, True)
+            if index == 0:
+                spine = outer.pins("met5")[group[2]]
+                own = pin_boxes(cell, "met5")[group[2]]
+                dx = spine[0] + own[2] if mirrored else spine[0] - own[0]
+            elif mirrored:
+                dx = outer.left() - ARRAY_GAP
+            else:
+                dx = outer.right() + ARRAY_GAP
+            item = Placed(cell, dx, mirrored)
+            placed[half].append((item, [group]))
+            outer = item
+
+    for items in placed.values():
+        for item, _ in items:
+            item.insert(top)
+    bottom = -STUB
+
+    # top and bottom joiners down to the edge, each port named at its foot
+    named = set()
+    for half, items in placed.items():
+        virtual = HALVES[half]["virtual"]
+        feet = [item.pins("met5")[virtual] for item, _ in items[:2]]
+        spine = feet[0]
+        draw.rect(top, "met5", spine[0], 0.0, spine[2], snap(max(foot[1] for foot in feet) + 0.1))
+        draw.label(top, "met5", virtual, draw.rect(top, "met5", spine[0], bottom, spine[2], 0.0))
+        named.add(virtual)
+        for item, _ in items:
+            for metal in ("met5", "met3"):
+                for net, box in item.pins(metal).items():
+                    if net not in named and net != DUMMY:
+                        stub(top, metal, box, bottom, net)
+                        named.add(net)
+
+    # separator and dummy joiners tied on met3 above the region
+    tie_y = snap(max(item.height for items in placed.values() for item, _ in items) + TIE_CLEAR)
+    dummies = [(-SEPARATOR / 2, SEPARATOR / 2)]
+    for items in placed.values():
+        for item, _ in items:
+            left, _, right, _ = item.pins("met3")[DUMMY]
+            dummies.append((left, right))
+    for left, right in dummies:
+        draw.rect(top, "met3", left, 0.0, right, tie_y + TIE / 2)
+    draw.rect(top, "met3", min(left for left, _ in dummies), tie_y - TIE / 2,
+              max(right for _, right in dummies), tie_y + TIE / 2)
+    draw.label(top, "met3", DUMMY, draw.rect(top, "met3", -SEPARATOR / 2, bottom, SEPARATOR / 2, 0.0))
+
+    # group centroids for the placement check, from the region's left edge
+    frame = top.bbox()
+    shift_x, shift_y = frame.left * tech.DBU, frame.bottom * tech.DBU
+    report, units = {}, {}
+    for items in placed.values():
+        for item, groups in items:
+            for name, places in item.units(groups).items():
+                count = next(group[1] for group in groups if group[0] == name)
+                if len(places) != count:
+                    raise ValueError(f"layout: {name} has {len(places)} units placed, {count} asked")
+                report[name] = [round(sum(x for x, _ in places) / count - shift_x, 4),
+                                round(sum(y for _, y in places) / count - shift_y, 4)]
+                units[name] = count
+    top.set_property("ports", " ".join(PORTS))
+    top.set_property("centroids", repr(report))
+    top.set_property("units", repr(units))
+    return draw.to_origin(top)
+
+
+def report(cell):
+    """Centroid (x, y) of every group, um, and its unit count, as drawn."""
+    return ast.literal_eval(cell.property("centroids")), ast.literal_eval(cell.property("units"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the capacitor array region's GDS.")
+    parser.add_argument("--out", default="build/gds", help="folder of the GDS")
+    options = parser.parse_args(argv)
+    layout = draw.new_layout()
+    cell = caps(layout)
+    out = pathlib.Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{NAME}.gds"
+    layout.write(str(path))
+    frame = cell.dbbox()
+    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
+    for child in cell.each_child_cell():
+        child_cell = layout.cell(child)
+        print(f"  {child_cell.name:40s} {child_cell.property('pattern')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
