@@ -42,6 +42,7 @@ layouts: $(STAMP)
 extract: layouts schematics
 	signoff extract signoff/primitives.toml
 	signoff extract signoff/integrator.toml ota
+	signoff extract signoff/integrator.toml integrator_caps
 
 # ----------------------------------------------------------------------------
 # Schematics of the front end, netlisted by xschem in batch mode
@@ -76,6 +77,7 @@ ringcheck: layouts
 placement: layouts
 	$(PYTHON) -m mobstone.checks.placement --built build/gds
 	$(PYTHON) -m mobstone.checks.mimplace --built build/gds
+	$(PYTHON) -m mobstone.checks.mimplace --region build/gds/integrator_caps.gds
 	$(PYTHON) -m mobstone.checks.placement --ota build/gds/ota.gds
 
 devices: extract

@@ -8,6 +8,7 @@ import pytest
 
 from mobstone import catalogue, draw, tech
 from mobstone.checks import mimplace
+from mobstone.integrator import caps_layout
 from mobstone.primitives import mimarray
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -108,6 +109,127 @@ def test_wrong_count_fails(tmp_path):
     groups = [(6, "TA", "BA"), (8, "TB", "BB"), (1, "TC", "BC")]
     with pytest.raises(mimplace.MimPlacementError, match="group A has 7 units drawn, 6 asked"):
         mimplace.measure(path, name, groups, "D")
+
+
+# ----------------------------------------------------------------------------
+# Free core places
+# ----------------------------------------------------------------------------
+
+LONE = {"w": 4.0, "l": 4.0, "rows": 2, "columns": 2, "groups": [(1, "T", "B")], "ring": 1, "dummy": "D"}
+
+
+def test_free_places_are_measured_from_the_core_centre(tmp_path):
+    # the lone unit sits half a pitch off the core centre, which only the
+    # ring places, because the unit alone spans no core
+    path, name, pattern, offsets = save(tmp_path, **LONE)
+    assert offsets["A"] == pytest.approx((-0.5, -0.5))
+    found = mimplace.check(path, name, LONE["groups"], "D", pattern, offsets, ring=1)
+    assert found.pattern == "XXXX/XAXX/XXXX/XXXX"
+    with pytest.raises(mimplace.MimPlacementError, match="group A centroid offset"):
+        mimplace.check(path, name, LONE["groups"], "D", pattern, offsets)
+
+
+def test_ring_past_the_grid_fails(tmp_path):
+    path, name, _, _ = save(tmp_path, **LONE)
+    with pytest.raises(mimplace.MimPlacementError, match="leaves no core"):
+        mimplace.measure(path, name, LONE["groups"], "D", ring=2)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor array region
+# ----------------------------------------------------------------------------
+
+REGION = BUILT / f"{caps_layout.NAME}.gds"
+
+
+def region_file(folder):
+    layout = draw.new_layout()
+    cell = caps_layout.caps(layout)
+    path = folder / f"{cell.name}.gds"
+    layout.write(str(path))
+    return path, caps_layout.report(cell)
+
+
+def swap_in_first_row(monkeypatch, columns):
+    """Draw the first array of `columns` columns with its first two core units exchanged."""
+    real = mimarray.assign
+    done = []
+
+    def moved(rows, width, counts):
+        grid, offsets = real(rows, width, counts)
+        if width == columns and not done:
+            done.append(True)
+            grid = [list(line) for line in grid]
+            grid[0][0], grid[0][1] = grid[0][1], grid[0][0]
+        return grid, offsets
+
+    monkeypatch.setattr(mimarray, "assign", moved)
+
+
+def test_built_region_passes(capsys):
+    if not REGION.is_file():
+        pytest.fail("build/gds/integrator_caps.gds is missing, run `make` to build the layouts")
+    assert mimplace.main(["--region", str(REGION)]) == 0, capsys.readouterr().out
+    assert capsys.readouterr().out.splitlines()[-1] == "1 regions checked, 0 failed"
+
+
+def test_region_groups_sit_on_their_centroids(tmp_path):
+    path, (centroids, counts) = region_file(tmp_path)
+    assert len(counts) == 20
+    assert sum(counts.values()) == 120
+    summary = mimplace.region(path, caps_layout.NAME, centroids, counts)
+    assert summary.startswith("20 groups on their reported centroids")
+
+
+def test_region_moved_dac_unit_fails(tmp_path, monkeypatch):
+    # two DAC1 units of half p exchanged, against the report of a clean drawing
+    centroids, counts = mimplace.region_report()
+    swap_in_first_row(monkeypatch, caps_layout.LINES)
+    path, _ = region_file(tmp_path)
+    with pytest.raises(mimplace.MimPlacementError) as error:
+        mimplace.region(path, caps_layout.NAME, centroids, counts)
+    assert "XC6P centroid" in str(error.value)
+    assert "does not mirror" in str(error.value)
+
+
+def test_region_halves_must_mirror(tmp_path, monkeypatch):
+    # the drawing's own report follows the moved units, so only the mirror fails
+    swap_in_first_row(monkeypatch, caps_layout.LINES)
+    path, (centroids, counts) = region_file(tmp_path)
+    with pytest.raises(mimplace.MimPlacementError, match="XC6P at .* does not mirror XC6N") as error:
+        mimplace.region(path, caps_layout.NAME, centroids, counts)
+    assert "centroid" not in str(error.value)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.9e-3, True), (1.1e-3, False)])
+def test_region_tolerance(tmp_path, shift, passes):
+    path, (centroids, counts) = region_file(tmp_path)
+    x, y = centroids["XCSN"]
+    centroids = {**centroids, "XCSN": (x, y + shift)}
+    if passes:
+        mimplace.region(path, caps_layout.NAME, centroids, counts)
+    else:
+        with pytest.raises(mimplace.MimPlacementError, match="XCSN centroid"):
+            mimplace.region(path, caps_layout.NAME, centroids, counts)
+
+
+def test_region_count_fails(tmp_path):
+    path, (centroids, counts) = region_file(tmp_path)
+    with pytest.raises(mimplace.MimPlacementError, match="XCFP has 30 units drawn, 29 reported"):
+        mimplace.region(path, caps_layout.NAME, centroids, {**counts, "XCFP": 29})
+
+
+def test_region_missing_and_garbled_files_fail(tmp_path, capsys):
+    assert mimplace.main(["--region", str(tmp_path / "absent.gds")]) == 1
+    assert "no such file" in capsys.readouterr().out
+    assert mimplace.main(["--region", str(GARBLED)]) == 1
+    assert "not a readable layout" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [[], ["--built", "build/gds", "--region", "x.gds"]])
+def test_one_target_is_asked(argv):
+    with pytest.raises(SystemExit):
+        mimplace.main(argv)
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ from mobstone.checks import gdsfile
 DUMMY = "X"
 LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWYZ"
 TOLERANCE = 2e-6
+REGION_TOLERANCE = 1e-3
 CONDUCTORS = ("met1", "via", "met2", "via2", "met3", "met4", "via4", "met5")
 PIN_LAYERS = ("met1", "met2", "met3", "met4", "met5")
 
@@ -101,15 +102,8 @@ def grid_of(values, where):
     return places, (steps.pop() if steps else 1.0)
 
 
-def measure(path, cell_name, groups, dummy):
-    """Group of every drawn unit, the drawn pattern and each group's centroid offset.
-
-    `groups` lists (count, top, bottom) as the generator was given them. A
-    unit belongs to the group whose bottom net its bottom plate reaches,
-    and its top plate must reach that group's top net. A unit with both
-    plates on `dummy` is a dummy. Offsets are from the centre of the core
-    (the units that are not dummies), in unit pitches of x and y.
-    """
+def plates(path, cell_name):
+    """(x, y, top net, bottom net) of every drawn unit, um."""
     layout, cell = load(path, cell_name)
     cell.flatten(True)
     scale = layout.dbu
@@ -117,23 +111,38 @@ def measure(path, cell_name, groups, dummy):
     if capm.is_empty():
         raise MimPlacementError("no capm units")
     l2n, capm_layer, met3_layer = extract(layout, cell)
+    found = []
+    for polygon in capm.each():
+        box = polygon.bbox()
+        x, y = (box.left + box.right) / 2 * scale, (box.bottom + box.top) / 2 * scale
+        where = f"({x:.3f}, {y:.3f}) um"
+        probe = box.center()
+        found.append((x, y, net_name(l2n, capm_layer, probe, "top", where),
+                      net_name(l2n, met3_layer, probe, "bottom", where)))
+    return found
+
+
+def measure(path, cell_name, groups, dummy, ring=None):
+    """Group of every drawn unit, the drawn pattern and each group's centroid offset.
+
+    `groups` lists (count, top, bottom) as the generator was given them. A
+    unit belongs to the group whose bottom net its bottom plate reaches,
+    and its top plate must reach that group's top net. A unit with both
+    plates on `dummy` is a dummy. Offsets are from the centre of the core,
+    in unit pitches of x and y. The core is the grid less `ring` units at
+    each edge, or without a ring given the units that are not dummies.
+    """
 
     by_bottom = {bottom: index for index, (_, _, bottom) in enumerate(groups)}
     units = []
-    for polygon in capm.each():
-        box = polygon.bbox()
-        centre = box.center()
-        where = f"({centre.x * scale:.3f}, {centre.y * scale:.3f}) um"
-        probe = kdb.Point(centre.x, centre.y)
-        top = net_name(l2n, capm_layer, probe, "top", where)
-        bottom = net_name(l2n, met3_layer, probe, "bottom", where)
+    for x, y, top, bottom in plates(path, cell_name):
         if top == bottom == dummy:
             label = DUMMY
         elif bottom in by_bottom and groups[by_bottom[bottom]][1] == top:
             label = LETTERS[by_bottom[bottom]]
         else:
-            raise MimPlacementError(f"unit at {where}: top {top} and bottom {bottom} fit no group")
-        units.append((centre.x * scale, centre.y * scale, label))
+            raise MimPlacementError(f"unit at ({x:.3f}, {y:.3f}) um: top {top} and bottom {bottom} fit no group")
+        units.append((x, y, label))
 
     xs, pitch_x = grid_of([x for x, _, _ in units], "x")
     ys, pitch_y = grid_of([y for _, y, _ in units], "y")
@@ -145,8 +154,14 @@ def measure(path, cell_name, groups, dummy):
     core = [(x, y) for x, y, label in units if label != DUMMY]
     if not core:
         raise MimPlacementError("every unit is a dummy")
-    centre_x = (min(x for x, _ in core) + max(x for x, _ in core)) / 2
-    centre_y = (min(y for _, y in core) + max(y for _, y in core)) / 2
+    if ring is None:
+        centre_x = (min(x for x, _ in core) + max(x for x, _ in core)) / 2
+        centre_y = (min(y for _, y in core) + max(y for _, y in core)) / 2
+    else:
+        if 2 * ring >= min(len(xs), len(ys)):
+            raise MimPlacementError(f"a ring of {ring} leaves no core in a grid of {len(xs)} x {len(ys)}")
+        centre_x = (xs[ring] + xs[-1 - ring]) / 2
+        centre_y = (ys[ring] + ys[-1 - ring]) / 2
 
     offsets = {}
     for index, (count, _, _) in enumerate(groups):
@@ -176,9 +191,9 @@ def parse_offsets(text):
     return found
 
 
-def check(path, cell_name, groups, dummy, pattern, offsets):
+def check(path, cell_name, groups, dummy, pattern, offsets, ring=None):
     """Raise MimPlacementError unless the drawn pattern and offsets equal the generator's report."""
-    placement = measure(path, cell_name, groups, dummy)
+    placement = measure(path, cell_name, groups, dummy, ring)
     faults = []
     if placement.pattern != pattern:
         faults.append(f"drawn pattern {placement.pattern} differs from generator pattern {pattern}")
@@ -196,6 +211,78 @@ def check(path, cell_name, groups, dummy, pattern, offsets):
 
 
 # ----------------------------------------------------------------------------
+# Capacitor array region of the integrator
+# ----------------------------------------------------------------------------
+
+def region_groups():
+    """{(top, bottom): instance}, the mirrored instance pairs and the dummy net of the region."""
+    from mobstone.integrator import caps_layout
+
+    nets, halves = {}, {}
+    for half in caps_layout.HALVES:
+        members = [group for group, _, _ in caps_layout.side_groups(half)] + caps_layout.dac_groups(half)
+        halves[half] = [name for name, _, _, _ in members]
+        nets.update({(top, bottom): name for name, _, top, bottom in members})
+    return nets, list(zip(halves["p"], halves["n"])), caps_layout.DUMMY
+
+
+def region_report():
+    """Centroids and unit counts of a freshly drawn region."""
+    from mobstone import draw
+    from mobstone.integrator import caps_layout
+
+    layout = draw.new_layout()
+    return caps_layout.report(caps_layout.caps(layout))
+
+
+def region(path, cell_name, centroids, counts):
+    """Raise MimPlacementError unless every group of the region sits where the drawing reports it.
+
+    Every unit is traced to its instance by its two plates. Each
+    instance's unit count and centroid (um, within REGION_TOLERANCE) must
+    equal the drawing's report, and each instance of half p must mirror
+    its half-n instance about the vertical axis through the middle of the
+    units, at the same height.
+    """
+    nets, pairs, dummy = region_groups()
+    units = plates(path, cell_name)
+    found = {}
+    for x, y, top, bottom in units:
+        if top == bottom == dummy:
+            continue
+        name = nets.get((top, bottom))
+        if name is None:
+            raise MimPlacementError(f"unit at ({x:.3f}, {y:.3f}) um: top {top} and bottom {bottom} fit no group")
+        found.setdefault(name, []).append((x, y))
+    axis = (min(x for x, _, _, _ in units) + max(x for x, _, _, _ in units)) / 2
+
+    faults = []
+    drawn = {}
+    for name, count in counts.items():
+        places = found.get(name, [])
+        if len(places) != count:
+            faults.append(f"{name} has {len(places)} units drawn, {count} reported")
+            continue
+        drawn[name] = (sum(x for x, _ in places) / count, sum(y for _, y in places) / count)
+        want_x, want_y = centroids[name]
+        if abs(drawn[name][0] - want_x) > REGION_TOLERANCE or abs(drawn[name][1] - want_y) > REGION_TOLERANCE:
+            faults.append(f"{name} centroid ({drawn[name][0]:.3f}, {drawn[name][1]:.3f}) um, "
+                          f"drawing reports ({want_x:.3f}, {want_y:.3f})")
+    for name in sorted(set(found) - set(counts)):
+        faults.append(f"{name} is drawn and not reported")
+    for left, right in pairs:
+        if left not in drawn or right not in drawn:
+            continue
+        (left_x, left_y), (right_x, right_y) = drawn[left], drawn[right]
+        if abs(left_x + right_x - 2 * axis) > REGION_TOLERANCE or abs(left_y - right_y) > REGION_TOLERANCE:
+            faults.append(f"{left} at ({left_x:.3f}, {left_y:.3f}) um does not mirror {right} at "
+                          f"({right_x:.3f}, {right_y:.3f}) um about x = {axis:.3f} um")
+    if faults:
+        raise MimPlacementError("; ".join(faults))
+    return f"{len(drawn)} groups on their reported centroids, halves mirrored about x = {axis:.3f} um"
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -209,15 +296,27 @@ def generator_report(cell_name):
     layout = draw.new_layout()
     cell = entry.build(layout)
     parameters = entry.parameters
-    return (parameters["groups"], parameters.get("dummy", "D"),
-            cell.property("pattern"), parse_offsets(cell.property("offsets")))
+    return (parameters["groups"], parameters.get("dummy", "D"), cell.property("pattern"),
+            parse_offsets(cell.property("offsets")), parameters.get("ring", 1))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the group centroids of MIM arrays from their wiring.")
-    parser.add_argument("--built", metavar="FOLDER", required=True,
+    parser.add_argument("--built", metavar="FOLDER",
                         help="check every MIM array of the catalogue in FOLDER/CELL.gds")
+    parser.add_argument("--region", metavar="GDS", help="check the integrator's capacitor array region")
     options = parser.parse_args(argv)
+    if bool(options.built) == bool(options.region):
+        parser.error("give exactly one of --built and --region")
+
+    if options.region:
+        from mobstone.integrator import caps_layout
+        centroids, counts = region_report()
+
+        def judge(path, name):
+            return region(path, name, centroids, counts)
+
+        return gdsfile.report([(options.region, caps_layout.NAME)], judge, MimPlacementError, "regions checked")
 
     from mobstone import catalogue
     names = catalogue.names(catalogue.MIM)
@@ -225,8 +324,8 @@ def main(argv=None):
         print("mimplace: the catalogue holds no MIM array", file=sys.stderr)
         return 1
     def measure(path, name):
-        groups, dummy, pattern, offsets = generator_report(name)
-        return check(path, name, groups, dummy, pattern, offsets).summary()
+        groups, dummy, pattern, offsets, ring = generator_report(name)
+        return check(path, name, groups, dummy, pattern, offsets, ring).summary()
 
     jobs = [(pathlib.Path(options.built) / f"{name}.gds", name) for name in names]
     return gdsfile.report(jobs, measure, MimPlacementError, "arrays checked")
