@@ -43,8 +43,8 @@ RING = 1
 # ----------------------------------------------------------------------------
 
 # The wide bus spaces keep each top and bottom bus's coupling to its
-# dummy neighbours low. The DAC1 rows keep the generator's spaces, because
-# nine bottom buses run under each of them.
+# dummy neighbours low. The DAC1 rows keep the generator's row-bus space,
+# because nine bottom buses run under each of them.
 BUS_SPACE = 2.0
 ROW_SPACE = 1.5
 ARRAY_GAP = 2.0
@@ -76,9 +76,9 @@ def dac_groups(half):
 
 def array(layout, groups, rows, columns, wide):
     side = unit_side()
-    spaces = {"bus_space": BUS_SPACE, "row_space": ROW_SPACE} if wide else {}
+    spaces = {"row_space": ROW_SPACE} if wide else {}
     return mimarray.mimarray(layout, side, side, rows, columns, [group[1:] for group in groups], RING, DUMMY,
-                             buses="own", **spaces)
+                             buses="own", bus_space=BUS_SPACE, **spaces)
 
 
 def pin_boxes(cell, metal):
