@@ -115,6 +115,7 @@ def test_length_limit_grows_with_the_groups():
     ({"halves": [("T", "p")]},              "halves: ",           "not a mapping"),
     ({"bus_space": 0.2},                    "bus_space: ",        "minimum"),
     ({"row_space": 0.1},                    "row_space: ",        "minimum"),
+    ({"shields": "no"},                     "shields: ",          "not True or False"),
 ])
 def test_bad_parameter_raises(parameters, start, fragment):
     refused(parameters, start, fragment)
@@ -268,6 +269,21 @@ def test_default_buses_keep_a_full_core_as_before():
     for name in ("met1", "met4", "met5", "met3"):
         layer = draw.layer(default.layout(), name)
         assert (kdb.Region(default.begin_shapes_rec(layer)) ^ kdb.Region(every.begin_shapes_rec(layer))).is_empty()
+
+
+def test_gaps_left_open_without_shields():
+    # a 3 by 3 core in a ring of one has four gaps a row in five rows, and
+    # each row keeps the shield where its buses leave the array
+    shielded_layout, shielded = draw_array(rows=3, columns=3, groups=[(9, "T", "B")])
+    open_layout, opened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], shields=False)
+    tall = tech.to_dbu(mimarray.Unit(4.0).plate_top + 2 * mimarray.SHIELD_OVER)
+
+    def shields_of(cell):
+        return [shape.box for shape in cell.shapes(draw.layer(cell.layout(), "met2")).each()
+                if shape.box.height() == tall]
+
+    assert len(shields_of(shielded)) == 5 * 4 + 5
+    assert len(shields_of(opened)) == 5
 
 
 def test_halves_keep_their_order_and_take_separators():

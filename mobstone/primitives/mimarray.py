@@ -330,8 +330,8 @@ def separated(nets, halves, dummy):
     return found
 
 
-def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D", halves=None, buses=None,
-             bus_space=None, row_space=None):
+def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D",
+             halves=None, buses=None, bus_space=None, row_space=None, shields=True):
     """Array of cap_mim_m3_1 units in groups, with a ring of dummy units.
 
     Each group is (count, top net, bottom net). The units of every group
@@ -345,7 +345,19 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     shielded in the gaps between plates by met2 on the dummy net. Top buses
     are joined on met5 at the left of the array and bottom buses on met3 at
     the right, so top and bottom wiring never cross. Both plates of every
-    dummy sit on `dummy`.
+    dummy sit on `dummy`, and so do the core places that no group needs.
+
+    With `buses` "own" the channel above a row and the set under it carry
+    only the buses of the groups that row holds, and each strap stops at
+    its own bus. With "every" each row carries every group's buses. The
+    default is "every" for a full core with no halves named, which draws
+    the arrays signed off before the choice existed, and "own" otherwise.
+    `halves` maps nets to the half of the circuit they belong to, and a
+    bus or joiner on `dummy` is drawn between any two neighbouring buses or
+    joiners of different halves. `bus_space` and `row_space` widen the
+    spaces between channel buses and between row buses. Without `shields`
+    the gaps between plates are left open, which suits an array of one
+    group, whose row buses carry only its own bottom net and the dummy net.
 
     The cell properties "pattern" (rows bottom first, a letter a group, X a
     dummy) and "offsets" (each group's centroid offset from the core
@@ -368,6 +380,8 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     if buses not in BUSES:
         raise ValueError(f"buses: {buses!r} is not one of {', '.join(BUSES)}")
     full = buses == "every"
+    if not isinstance(shields, bool):
+        raise ValueError(f"shields: {shields!r} is not True or False")
     every = [bottom for _, _, bottom in groups]
     row_nets = []
     for row in range(rows + 2 * ring):
@@ -478,7 +492,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
 
     # shields over the row buses between plates, on the dummy net
     dummy_index = 0
-    for row in range(total_rows):
+    for row in range(total_rows if shields else 0):
         low = snap(row * pitch_y - SHIELD_OVER)
         high = snap(row * pitch_y + plate_h + SHIELD_OVER)
         for column in range(total_columns - 1):
