@@ -46,7 +46,8 @@ RING = 1
 # dummy neighbours low. The DAC1 rows keep the generator's row-bus space,
 # because nine bottom buses run under each of them, and its met2 shields,
 # because their buses belong to fourteen nets. The arrays of one group
-# leave the gaps between plates open, which takes 23 fF off each output.
+# leave the gaps between plates open, which took each output from 165.2 to
+# 126.1 fF in signoff's extraction of commits 7fee9c9 and 74c99e9.
 BUS_SPACE = 2.0
 ROW_SPACE = 1.5
 ARRAY_GAP = 2.0
