@@ -115,7 +115,9 @@ def test_length_limit_grows_with_the_groups():
     ({"halves": [("T", "p")]},              "halves: ",           "not a mapping"),
     ({"bus_space": 0.2},                    "bus_space: ",        "minimum"),
     ({"row_space": 0.1},                    "row_space: ",        "minimum"),
-    ({"shields": "no"},                     "shields: ",          "not True or False"),
+    ({"screens": "no"},                     "screens: ",          "not True or False"),
+    ({"columns": 2, "groups": [(1, "T", "B"), (1, "U", "C")], "screens": False}, "screens: ", "one group"),
+    ({"screens": False, "buses": "every"},  "screens: ",          "its own buses"),
 ])
 def test_bad_parameter_raises(parameters, start, fragment):
     refused(parameters, start, fragment)
@@ -271,11 +273,11 @@ def test_default_buses_keep_a_full_core_as_before():
         assert (kdb.Region(default.begin_shapes_rec(layer)) ^ kdb.Region(every.begin_shapes_rec(layer))).is_empty()
 
 
-def test_gaps_left_open_without_shields():
+def test_gaps_left_open_without_screens():
     # a 3 by 3 core in a ring of one has four gaps a row in five rows, and
     # each row keeps the shield where its buses leave the array
     shielded_layout, shielded = draw_array(rows=3, columns=3, groups=[(9, "T", "B")])
-    open_layout, opened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], shields=False)
+    open_layout, opened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], buses="own", screens=False)
     tall = tech.to_dbu(mimarray.Unit(4.0).plate_top + 2 * mimarray.SHIELD_OVER)
 
     def shields_of(cell):
@@ -284,6 +286,25 @@ def test_gaps_left_open_without_shields():
 
     assert len(shields_of(shielded)) == 5 * 4 + 5
     assert len(shields_of(opened)) == 5
+
+
+def test_channel_without_screens_starts_with_the_top_bus():
+    # three core rows with the top bus at the foot of the channel under one
+    # dummy bus, and the two ring rows with their two dummy buses
+    screened_layout, screened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], buses="own")
+    open_layout, opened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], buses="own", screens=False)
+    assert len(buses(screened, "met4", mimarray.BUS)) == 3 * 3 + 2 * 2
+    assert len(buses(opened, "met4", mimarray.BUS)) == 3 * 2 + 2 * 2
+    lowest = []
+    for cell in (screened, opened):
+        layout = cell.layout()
+        l2n = mimplace.extract(layout, cell)[0]
+        region = l2n.layer_by_name("met4")
+        first = buses(cell, "met4", mimarray.BUS)
+        row_two = sorted({box.bottom for box in first})[2]
+        bus = next(box for box in first if box.bottom == row_two)
+        lowest.append(l2n.probe_net(region, bus.center()).name)
+    assert lowest == ["D", "T"]
 
 
 def test_halves_keep_their_order_and_take_separators():

@@ -46,8 +46,9 @@ RING = 1
 # dummy neighbours low. The DAC1 rows keep the generator's row-bus space,
 # because nine bottom buses run under each of them, and its met2 shields,
 # because their buses belong to fourteen nets. The arrays of one group
-# leave the gaps between plates open, which took each output from 165.2 to
-# 126.1 fF in signoff's extraction of commits 7fee9c9 and 74c99e9.
+# are drawn without screens. In signoff's extraction that took each
+# virtual-ground node (vgn, tsp and t4r) from 178.2 to 143.6 fF and each
+# output from 165.2 to 119.6 fF against the screened arrays of 7fee9c9.
 BUS_SPACE = 2.0
 ROW_SPACE = 1.5
 ARRAY_GAP = 2.0
@@ -79,7 +80,7 @@ def dac_groups(half):
 
 def array(layout, groups, rows, columns, wide):
     side = unit_side()
-    spaces = {"row_space": ROW_SPACE, "shields": False} if wide else {}
+    spaces = {"row_space": ROW_SPACE, "screens": False} if wide else {}
     return mimarray.mimarray(layout, side, side, rows, columns, [group[1:] for group in groups], RING, DUMMY,
                              buses="own", bus_space=BUS_SPACE, **spaces)
 

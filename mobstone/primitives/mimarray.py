@@ -331,7 +331,7 @@ def separated(nets, halves, dummy):
 
 
 def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D",
-             halves=None, buses=None, bus_space=None, row_space=None, shields=True):
+             halves=None, buses=None, bus_space=None, row_space=None, screens=True):
     """Array of cap_mim_m3_1 units in groups, with a ring of dummy units.
 
     Each group is (count, top net, bottom net). The units of every group
@@ -355,9 +355,10 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     `halves` maps nets to the half of the circuit they belong to, and a
     bus or joiner on `dummy` is drawn between any two neighbouring buses or
     joiners of different halves. `bus_space` and `row_space` widen the
-    spaces between channel buses and between row buses. Without `shields`
-    the gaps between plates are left open, which suits an array of one
-    group, whose row buses carry only its own bottom net and the dummy net.
+    spaces between channel buses and between row buses. Without `screens`
+    an array of one group leaves the gaps between plates open and runs its
+    top bus at the foot of each channel, under a single dummy bus, because
+    every plate that these screens kept from its buses is then its own.
 
     The cell properties "pattern" (rows bottom first, a letter a group, X a
     dummy) and "offsets" (each group's centroid offset from the core
@@ -380,8 +381,10 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     if buses not in BUSES:
         raise ValueError(f"buses: {buses!r} is not one of {', '.join(BUSES)}")
     full = buses == "every"
-    if not isinstance(shields, bool):
-        raise ValueError(f"shields: {shields!r} is not True or False")
+    if not isinstance(screens, bool):
+        raise ValueError(f"screens: {screens!r} is not True or False")
+    if not screens and (len(groups) != 1 or full):
+        raise ValueError("screens: an array without screens holds one group and its own buses")
     every = [bottom for _, _, bottom in groups]
     row_nets = []
     for row in range(rows + 2 * ring):
@@ -416,6 +419,8 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
                 if groups[index][1] not in held_tops:
                     held_tops.append(groups[index][1])
             nets = [dummy] + separated(by_half(held_tops, halves), halves, dummy) + [dummy]
+            if not screens:
+                nets = nets[1:]
         else:
             nets = [dummy, dummy]
         channel_nets.append(nets)
@@ -492,7 +497,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
 
     # shields over the row buses between plates, on the dummy net
     dummy_index = 0
-    for row in range(total_rows if shields else 0):
+    for row in range(total_rows if screens else 0):
         low = snap(row * pitch_y - SHIELD_OVER)
         high = snap(row * pitch_y + plate_h + SHIELD_OVER)
         for column in range(total_columns - 1):
