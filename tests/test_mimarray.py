@@ -307,6 +307,22 @@ def test_channel_without_screens_starts_with_the_top_bus():
     assert lowest == ["D", "T"]
 
 
+def test_own_buses_span_their_own_units():
+    # group A holds the middle unit and B the two outer ones, so A's top bus
+    # ends a pitch before B's and A's row bus starts a pitch after B's
+    groups = [(1, "TA", "BA"), (2, "TB", "BB")]
+    layout, cell = draw_array(columns=3, groups=groups, ring=0, buses="own", l=lowest_l(4))
+    l2n = mimplace.extract(layout, cell)[0]
+    spans = {}
+    for metal, height in (("met4", mimarray.BUS), ("met1", mimarray.ROW_BUS)):
+        region = l2n.layer_by_name(metal)
+        for box in buses(cell, metal, height):
+            spans[l2n.probe_net(region, box.center()).name] = (box.left, box.right)
+    pitch = spans["TB"][1] - spans["TA"][1]
+    assert pitch > 0
+    assert spans["BA"][0] - spans["BB"][0] == pitch
+
+
 def test_halves_keep_their_order_and_take_separators():
     assert mimarray.by_half(["TA", "TB", "TC"], {"TA": "p", "TB": "n", "TC": "p"}) == ["TA", "TC", "TB"]
     assert mimarray.separated(["TA", "TC", "TB"], {"TA": "p", "TB": "n", "TC": "p"}, "D") == ["TA", "TC", "D", "TB"]

@@ -525,8 +525,18 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
         else:
             bottom_x[net] = x
 
+    def reached(row, net, top):
+        """Columns of the row whose unit has `net` as its top (or bottom) net."""
+        found = []
+        for column in range(total_columns):
+            index = unit_group(row, column)
+            if index is not None and groups[index][1 if top else 2] == net:
+                found.append(column)
+        return found
+
     # channel buses, real tops to the left, dummies to the right; the real
-    # ones stop at the last strap, away from the bottom buses' exits
+    # ones stop at the last strap, away from the bottom buses' exits, and
+    # with own buses at the last strap of their own net
     reach = R("via4.1") / 2 + R("via4.4")
     last_strap = snap((total_columns - 1) * pitch_x + strap_offset)
     landings = {}
@@ -544,7 +554,8 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
                 cut(cell, "via3", x, y)
             else:
                 x = joiner_x[net]
-                draw.rect(cell, "met4", x - reach, y - BUS / 2, last_strap + reach, y + BUS / 2)
+                end = last_strap if full else snap(max(reached(row, net, True)) * pitch_x + strap_offset)
+                draw.rect(cell, "met4", x - reach, y - BUS / 2, end + reach, y + BUS / 2)
                 cut(cell, "via4", x, y)
                 landings.setdefault(net, []).append(y)
 
@@ -559,7 +570,10 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
                 for separator in bottom_separators:
                     down_to_bus(cell, separator, y)
                 x = max(bottom_separators)
-            draw.rect(cell, "met1", ISLAND_LEFT, y - ROW_BUS / 2, x + ISLAND / 2, y + ROW_BUS / 2)
+            start = ISLAND_LEFT
+            if not full and net != dummy:
+                start = snap(min(reached(row, net, False)) * pitch_x + ISLAND_LEFT)
+            draw.rect(cell, "met1", start, y - ROW_BUS / 2, x + ISLAND / 2, y + ROW_BUS / 2)
         low = snap(row * pitch_y - SHIELD_OVER)
         high = snap(row * pitch_y + plate_h + SHIELD_OVER)
         draw.rect(cell, "met2", array_right - SHIELD_UNDER, low, bottom_x[dummy] + ISLAND / 2, high)
