@@ -289,12 +289,15 @@ def test_gaps_left_open_without_screens():
 
 
 def test_channel_without_screens_starts_with_the_top_bus():
-    # three core rows with the top bus at the foot of the channel under one
-    # dummy bus, and the two ring rows with their two dummy buses
+    # three core rows with the top bus at the foot of the channel and the
+    # bottom bus at the foot of the row, each under one dummy bus, and the
+    # two ring rows with their two dummy buses of each kind
     screened_layout, screened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], buses="own")
     open_layout, opened = draw_array(rows=3, columns=3, groups=[(9, "T", "B")], buses="own", screens=False)
     assert len(buses(screened, "met4", mimarray.BUS)) == 3 * 3 + 2 * 2
     assert len(buses(opened, "met4", mimarray.BUS)) == 3 * 2 + 2 * 2
+    assert len(buses(screened, "met1", mimarray.ROW_BUS)) == 3 * 3 + 2 * 2
+    assert len(buses(opened, "met1", mimarray.ROW_BUS)) == 3 * 2 + 2 * 2
     lowest = []
     for cell in (screened, opened):
         layout = cell.layout()

@@ -357,8 +357,9 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     joiners of different halves. `bus_space` and `row_space` widen the
     spaces between channel buses and between row buses. Without `screens`
     an array of one group leaves the gaps between plates open and runs its
-    top bus at the foot of each channel, under a single dummy bus, because
-    every plate that these screens kept from its buses is then its own.
+    top bus at the foot of each channel and its bottom bus at the foot of
+    each row, each under a single dummy bus, because every plate that these
+    screens kept from its buses is then its own.
 
     The cell properties "pattern" (rows bottom first, a letter a group, X a
     dummy) and "offsets" (each group's centroid offset from the core
@@ -395,7 +396,10 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             nets = by_half([groups[index][2] for index in held[core_row]], halves)
         else:
             nets = []
-        row_nets.append([dummy] + separated(nets, halves, dummy) + [dummy])
+        if nets and not screens:
+            row_nets.append(nets + [dummy])
+        else:
+            row_nets.append([dummy] + separated(nets, halves, dummy) + [dummy])
     row_space = ROW_BUS_SPACE if row_space is None else params.length("row_space", row_space, ROW_BUS_SPACE,
                                                                         UNIT_MAX)
     check_room(l, max(len(nets) for nets in row_nets), not full, row_space)
