@@ -169,8 +169,7 @@ def check(w, l, rows, columns, groups, ring, dummy, halves=None):
 
 
 def check_room(l, buses, fullest, row_space=ROW_BUS_SPACE):
-    """The row buses of the bottom plates, and the islands that reach them,
-    run under a row's plates, clear of the top contact."""
+    """Refuse a length whose plate cannot hold `buses` row buses and their islands clear of the top contact."""
     if Unit(l, row_space).room(buses):
         return
     lowest = l
@@ -374,8 +373,6 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             tops.append(top)
     tops = by_half(tops, halves)
 
-    # Magic couples the outermost row buses to the top-plate metal beside
-    # the row, so both are on the dummy net.
     held = [sorted({index for index in line if index is not None}) for line in grid]
     if buses is None:
         buses = "every" if sum(count for count, _, _ in groups) == rows * columns and not halves else "own"
@@ -386,6 +383,9 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
         raise ValueError(f"screens: {screens!r} is not True or False")
     if not screens and (len(groups) != 1 or full):
         raise ValueError("screens: an array without screens holds one group and its own buses")
+
+    # Magic couples the outermost row buses to the top-plate metal beside
+    # the row, so both are on the dummy net.
     every = [bottom for _, _, bottom in groups]
     row_nets = []
     for row in range(rows + 2 * ring):
@@ -510,8 +510,8 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             draw.rect(cell, "met2", left, low, right, high)
             cut(cell, "via", snap((left + right) / 2), row_bus_y(row, dummy_index))
 
-    # joiner places: tops on met5 to the left, bottoms on met3 to the right;
-    # the separators between halves are dummy joiners of their own
+    # joiner places, tops on met5 to the left and bottoms on met3 to the
+    # right, with a dummy joiner between any two of different halves
     joiner_pitch = JOINER + R("met5.2")
     joiner_x, top_separators = {}, []
     for index, top in enumerate(reversed(channel_buses[1:-1])):
