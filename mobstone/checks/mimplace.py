@@ -132,7 +132,6 @@ def measure(path, cell_name, groups, dummy, ring=None):
     in unit pitches of x and y. The core is the grid less `ring` units at
     each edge, or without a ring given the units that are not dummies.
     """
-
     by_bottom = {bottom: index for index, (_, _, bottom) in enumerate(groups)}
     units = []
     for x, y, top, bottom in plates(path, cell_name):
