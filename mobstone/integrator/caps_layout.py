@@ -46,9 +46,9 @@ RING = 1
 # dummy neighbours low. The DAC1 rows keep the generator's row-bus space,
 # because nine bottom buses run under each of them, and its met2 shields,
 # because their buses belong to fourteen nets. The arrays of one group
-# are drawn without screens. In signoff's extraction that took each
-# virtual-ground node (vgn, tsp and t4r) from 178.2 to 143.6 fF and each
-# output from 165.2 to 119.6 fF against the screened arrays of 7fee9c9.
+# are drawn without screens. In signoff's extraction of 5a3ae46 that took
+# each virtual-ground node (vgn, tsp and t4r) from 178.2 to 143.6 fF and
+# each output from 165.2 to 119.6 fF against the screened arrays of 7fee9c9.
 BUS_SPACE = 2.0
 ROW_SPACE = 1.5
 ARRAY_GAP = 2.0
