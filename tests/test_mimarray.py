@@ -232,8 +232,9 @@ def buses(cell, name, height):
 
 
 def test_own_buses_run_under_their_rows_only():
-    # one group a row, so each core row carries its bus between the two
-    # dummies and each ring row the dummies alone
+    # One group a row, so each core row carries its bus between the two
+    # dummies and each ring row the dummies alone. Each layout is held in a
+    # name of its own, because a cell is destroyed with its layout.
     own_layout, own = draw_array(rows=5, columns=1, groups=SINGLES, l=L_ONE, buses="own")
     assert len(buses(own, "met1", mimarray.ROW_BUS)) == 5 * 3 + 2 * 2
     every_layout, every = draw_array(rows=5, columns=1, groups=SINGLES, l=L_FIVE, buses="every")
