@@ -37,10 +37,12 @@ $(STAMP): pyproject.toml
 layouts: $(STAMP)
 	$(PYTHON) -m mobstone.build --out build
 	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
+	$(PYTHON) -m mobstone.integrator.switches_layout --out build/gds
 
 extract: layouts schematics
 	signoff extract signoff/primitives.toml
 	signoff extract signoff/integrator.toml ota
+	signoff extract signoff/integrator.toml integrator_switches
 
 # ----------------------------------------------------------------------------
 # Schematics of the front end, netlisted by xschem in batch mode

@@ -1,0 +1,531 @@
+# ----------------------------------------------------------------------------
+# switches_layout.py   layout of the integrator's switch region
+# ----------------------------------------------------------------------------
+
+import argparse
+import ast
+import dataclasses
+import pathlib
+import sys
+
+import klayout.db as kdb
+
+from mobstone import draw, tech
+from mobstone.integrator import sheets
+from mobstone.primitives import guardring, switch
+
+R = tech.rule
+snap = draw.snap
+
+REGION = "switches"
+NAME = sheets.REGIONS[REGION].cell
+PORTS = sheets.REGIONS[REGION].ports
+
+# ----------------------------------------------------------------------------
+# Geometry, um
+# ----------------------------------------------------------------------------
+
+FINGER_WIDTH_MAX = 6.0
+GAP = 1.6
+GATE_RISER = 0.26
+ENABLE_RISER = 1.0
+DISABLE_RISER = 0.45
+STUB_REACH = 0.2
+RISER = 0.4
+RISER_FIRST = 0.35
+RISER_PITCH = 0.8
+BUS = 0.3
+BUS_PITCH = 0.6
+BUS_CLEAR = 0.8
+LINK = 0.4
+LINK_PITCH = 1.2
+LINK_CLEAR = 0.8
+LINK_SPACE = 0.6
+RAIL = 0.5
+RAIL_CLEAR = 0.4
+STRAP = 1.0
+CHANNEL = 2.2
+CENTRE = 2.5
+DOWNLINK = 0.4
+DOWNLINK_SPLIT = 1.5
+SHIELD_MARGIN = 0.4
+PIN = 1.0
+RING = 0.5
+RING_MARGIN = 1.0
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Half p from its outer edge to the centre. The switches of the bottom
+# plates stand outside, the DAC1 switches next, and every switch on vgn or
+# on a top plate that joins vgn in p2 stands beside S1 and S4, so that the
+# virtual ground's links stay short. A name in parentheses is a channel
+# that takes its net down to the OTA.
+UNITS = len(sheets.CODE)
+LEFT = (["SSP", "SHP", "ROP", "(outp)", "SB4RL", "SB4RH"]
+        + [name for index in range(UNITS, 0, -1) for name in (f"SD{index}PH", f"SD{index}PL")]
+        + ["STP", "ST4R", "SIP", "RGP", "S1", "S4"])
+
+# Half n is the mirror image, each place taken by the switch of the same
+# sizes, so the vrefp switch of a unit faces the vrefp switch of its twin.
+MIRROR = {"SSP": "SSN", "SHP": "SHN", "STP": "STN", "ROP": "RON", "(outp)": "(outn)", "SB4RL": "SB4FH",
+          "SB4RH": "SB4FL", "ST4R": "ST4F", "RGP": "RGN", "SIP": "SIN", "S1": "S2", "S4": "S3"}
+MIRROR |= {f"SD{index}PH": f"SD{index}NL" for index in range(1, UNITS + 1)}
+MIRROR |= {f"SD{index}PL": f"SD{index}NH" for index in range(1, UNITS + 1)}
+
+CENTRE_NETS = ("vgn", "vgp")
+DOWNWARD = ("vgn", "vgp", "outp", "outn")
+
+# Each switch's Z side takes its more sensitive net, because Z has the
+# topmost track of the cell and its riser crosses no gate track.
+RANK = {"vgn": 0, "vgp": 0, "outp": 1, "outn": 1, "tsp": 2, "tsn": 2, "t4r": 2, "t4f": 2}
+QUIET = ("vcmi", "vcmo", "vrefp", "vrefn", "inp", "inn")
+
+
+@dataclasses.dataclass
+class Switch:
+    name: str
+    a: str
+    z: str
+    enable: str
+    disable: str
+    nmos: str
+    pmos: str
+    wn: float
+    wp: float
+    ln: float
+    lp: float
+    fingers: int = 1
+
+    @property
+    def nets(self):
+        return (self.a, self.z, self.enable, self.disable)
+
+
+# ----------------------------------------------------------------------------
+# Switches from the parts list
+# ----------------------------------------------------------------------------
+
+def region_parts():
+    return [part for _, parts in sheets.flat_integrator().sections for part in parts if part.region == REGION]
+
+
+def rank(net):
+    if net in RANK:
+        return RANK[net]
+    return 4 if net in QUIET else 3
+
+
+def finger_count(wn, wp, widest=FINGER_WIDTH_MAX):
+    """Fewest common fingers that bring both widths to at most `widest`, on the grid."""
+    for fingers in range(1, tech.FINGERS_MAX + 1):
+        n_width, p_width = wn / fingers, wp / fingers
+        if n_width <= widest + 1e-9 and p_width <= widest + 1e-9 and tech.on_grid(n_width) \
+                and tech.on_grid(p_width):
+            return fingers
+    raise ValueError(f"sizes: no finger count splits wn {wn} and wp {wp} um into widths on the grid")
+
+
+def read_switches(parts=None):
+    """{name: Switch} from the region's parts, one nfet and one pfet a switch."""
+    parts = region_parts() if parts is None else parts
+    devices = {}
+    for part in parts:
+        if not part.name.startswith("X") or part.name[-1] not in "NP":
+            raise ValueError(f"sizes: {part.name} is no switch device")
+        devices.setdefault(part.name[1:-1], {})[part.name[-1]] = part
+    found = {}
+    for name, pair in devices.items():
+        if set(pair) != {"N", "P"}:
+            raise ValueError(f"sizes: switch {name} lacks its {'nfet' if 'N' not in pair else 'pfet'}")
+        nfet, pfet = pair["N"], pair["P"]
+        ends = (nfet.pins["D"], nfet.pins["S"])
+        if {pfet.pins["D"], pfet.pins["S"]} != set(ends):
+            raise ValueError(f"sizes: switch {name} has its nfet on {sorted(ends)} and its pfet on "
+                             f"{sorted((pfet.pins['D'], pfet.pins['S']))}")
+        a, z = sorted(ends, key=rank, reverse=True)
+        wn, wp = float(nfet.properties["W"]), float(pfet.properties["W"])
+        item = Switch(name, a, z, nfet.pins["G"], pfet.pins["G"], nfet.properties["model"],
+                      pfet.properties["model"], wn, wp, float(nfet.properties["L"]), float(pfet.properties["L"]))
+        item.fingers = finger_count(wn, wp)
+        found[name] = item
+    return found
+
+
+def drawn_list(cell):
+    return ast.literal_eval(cell.property("switches"))
+
+
+def compare(drawn, parts):
+    """Differences between the drawn switches and the parts list, empty when they agree."""
+    wanted = {}
+    for part in parts:
+        wanted[part.name] = (part.properties["model"], float(part.properties["W"]), float(part.properties["L"]),
+                             part.pins["G"], tuple(sorted((part.pins["D"], part.pins["S"]))))
+    found = {}
+    for name, item in drawn.items():
+        ends = tuple(sorted((item["a"], item["z"])))
+        found[f"X{name}N"] = (item["nmos"], round(item["wn"] * item["fingers"], 4), item["ln"], item["enable"], ends)
+        found[f"X{name}P"] = (item["pmos"], round(item["wp"] * item["fingers"], 4), item["lp"], item["disable"], ends)
+    differences = []
+    for name in sorted(set(wanted) | set(found)):
+        if name not in found:
+            differences.append(f"{name}: not drawn")
+        elif name not in wanted:
+            differences.append(f"{name}: drawn, not in the parts list")
+        elif found[name] != wanted[name]:
+            differences.append(f"{name}: drawn {found[name]}, parts list {wanted[name]}")
+    return differences
+
+
+# ----------------------------------------------------------------------------
+# Switch cells
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Cell:
+    """A switch cell with its tracks and supply strips, in its own um."""
+
+    cell: object
+    width: float
+    height: float
+    tracks: dict
+    left: float
+    right: float
+    vss: kdb.DBox
+    vdd: kdb.DBox
+
+
+def switch_cell(layout, item, cache):
+    key = (item.wn, item.wp, item.ln, item.lp, item.fingers, item.nmos, item.pmos)
+    if key in cache:
+        return cache[key]
+    cell = switch.switch(layout, wn=snap(item.wn / item.fingers), wp=snap(item.wp / item.fingers), l=item.ln,
+                         fingers=item.fingers, lp=item.lp, nmos=item.nmos, pmos=item.pmos)
+    metal = sorted((shape.dbox for shape in cell.shapes(draw.layer(layout, "met2")).each() if shape.is_box()),
+                   key=lambda box: box.bottom)
+    if len(metal) != 6:
+        raise ValueError(f"layout: {cell.name} has {len(metal)} met2 tracks, and six were expected")
+    labels = texts(cell, "met2.pin") | texts(cell, "met1.pin")
+    for label, index in (("EN", 0), ("A", 1), ("Z", 2), ("ENB", 3)):
+        if not metal[index].contains(labels[label][0]):
+            raise ValueError(f"layout: {cell.name} has its {label} label off track {index}")
+    tracks = {"EN": metal[0], "ENB": metal[3], "A": metal[4], "Z": metal[5]}
+    frame = cell.dbbox()
+    found = Cell(cell, frame.width(), frame.height(), tracks, metal[0].left, metal[0].right,
+                 labels["VSS"][1], labels["VDD"][1])
+    cache[key] = found
+    return found
+
+
+def texts(cell, layer_name):
+    """{text: (point, box)} of the pin labels on one layer of a primitive."""
+    index = draw.layer(cell.layout(), layer_name)
+    boxes = [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+    found = {}
+    for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+        point = kdb.DPoint(shape.text.x * tech.DBU, shape.text.y * tech.DBU)
+        found[shape.text.string] = (point, next(box for box in boxes if box.contains(point)))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+def via1(cell, x, y):
+    half = R("via.1a") / 2
+    draw.rect(cell, "via", x - half, y - half, x + half, y + half)
+
+
+def via2(cell, x, y):
+    half = R("via2.1a") / 2
+    draw.rect(cell, "via2", x - half, y - half, x + half, y + half)
+
+
+def via3(cell, x, y):
+    half = R("via3.1") / 2
+    draw.rect(cell, "via3", x - half, y - half, x + half, y + half)
+
+
+def tracks_for(spans, clear):
+    """Track index of each (key, x1, x2), sharing a track where spans lie `clear` apart."""
+    ends, found = [], {}
+    for key, x1, x2 in sorted(spans, key=lambda span: (span[1], span[2])):
+        for index, end in enumerate(ends):
+            if x1 >= end + clear - 1e-9:
+                ends[index] = x2
+                found[key] = index
+                break
+        else:
+            found[key] = len(ends)
+            ends.append(x2)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Place:
+    name: str
+    x: float
+    mirrored: bool
+    cell: Cell = None
+
+    def to_top(self, x):
+        """Top x of a cell x."""
+        return snap(self.x + self.cell.width - x) if self.mirrored else snap(self.x + x)
+
+
+def floorplan(switches, cells):
+    """Places of the cells and channels, half p from x = 0 and half n mirrored about the centre."""
+    planned = {name for name in LEFT if not name.startswith("(")}
+    planned |= {MIRROR[name] for name in planned}
+    missing = sorted(set(switches) - planned)
+    if missing:
+        raise ValueError(f"layout: no place for {', '.join(missing)}")
+    extra = sorted(planned - set(switches))
+    if extra:
+        raise ValueError(f"layout: {', '.join(extra)} not in the parts list")
+    places, channels = [], {}
+    x = 0.0
+    for name in LEFT:
+        if name.startswith("("):
+            channels[name[1:-1]] = snap(x + CHANNEL / 2)
+            x = snap(x + CHANNEL)
+            continue
+        x = snap(x + GAP)
+        cell = cells[name]
+        places.append(Place(name, x, False, cell))
+        x = snap(x + cell.width)
+    centre = snap(x + CENTRE)
+    for place in list(places):
+        twin = MIRROR[place.name]
+        cell = cells[twin]
+        if abs(cell.width - place.cell.width) > 1e-9:
+            raise ValueError(f"layout: {place.name} and {twin} differ in width and cannot face each other")
+        places.append(Place(twin, snap(2 * centre - place.x - cell.width), True, cell))
+    for net, where in list(channels.items()):
+        channels[MIRROR[f"({net})"][1:-1]] = snap(2 * centre - where)
+    channels["vgn"] = snap(centre - DOWNLINK_SPLIT)
+    channels["vgp"] = snap(centre + DOWNLINK_SPLIT)
+    return places, channels, centre
+
+
+# ----------------------------------------------------------------------------
+# Region
+# ----------------------------------------------------------------------------
+
+def region(layout, parts=None):
+    """The switch region: one row of switch cells between the gate buses below and the analog links above."""
+    switches = read_switches(parts)
+    top = layout.create_cell(NAME)
+    cache = {}
+    cells = {name: switch_cell(layout, item, cache) for name, item in switches.items()}
+    places, channels, centre = floorplan(switches, cells)
+
+    for place in places:
+        frame = place.cell.cell.bbox()
+        if place.mirrored:
+            move = kdb.Trans(kdb.Trans.M90, draw.nm(snap(place.x + place.cell.width)), 0)
+        else:
+            move = kdb.Trans(draw.nm(place.x), 0)
+        top.insert(kdb.CellInstArray(place.cell.cell.cell_index(), move * kdb.Trans(-frame.left, -frame.bottom)))
+
+    row_left = min(place.x for place in places)
+    row_right = max(place.x + place.cell.width for place in places)
+    row_top = max(place.cell.height for place in places)
+
+    # vss rail over every cell's p-tap strip
+    strip = places[0].cell.vss
+    if any(abs(place.cell.vss.bottom - strip.bottom) > 1e-9 or abs(place.cell.vss.top - strip.top) > 1e-9
+           for place in places):
+        raise ValueError("layout: the switch cells' p-tap strips are not at one height")
+    vss_low, vss_high = snap(strip.bottom), snap(strip.top)
+    for place in places:
+        box = place.cell.vss
+        x1, x2 = sorted((place.to_top(box.left), place.to_top(box.right)))
+        draw.cut_array(top, "via", x1 + R("via.5a"), vss_low, x2 - R("via.5a"), vss_high, rows=1)
+
+    # vdd rail above the cells, each n-tap strip carried up to it
+    rail_low = snap(row_top + RAIL_CLEAR)
+    rail_high = snap(rail_low + RAIL)
+    # A strap narrower than 3 um keeps the strip clear of the wide-metal
+    # spacing of met1.3b, which a strip joined to the rail over its full
+    # width would bring onto the cell's own strips 0.25 um below.
+    for place in places:
+        box = place.cell.vdd
+        x = snap(place.to_top((box.left + box.right) / 2))
+        draw.rect(top, "met1", x - STRAP / 2, snap(box.top) - 0.1, x + STRAP / 2, rail_low + 0.1)
+    vdd_rail = draw.rect(top, "met1", row_left, rail_low, row_right, rail_high)
+
+    # gate risers in each cell's gap, met2 stubs from its gate tracks
+    gate_risers = []
+    for place in places:
+        item = switches[place.name]
+        for port, net, offset in (("EN", item.enable, ENABLE_RISER), ("ENB", item.disable, DISABLE_RISER)):
+            track = place.cell.tracks[port]
+            middle = snap((track.bottom + track.top) / 2)
+            if place.mirrored:
+                x = snap(place.x + place.cell.width + offset)
+                edge = place.to_top(track.left)
+                draw.rect(top, "met2", edge, track.bottom, x + STUB_REACH, track.top)
+            else:
+                x = snap(place.x - offset)
+                edge = place.to_top(track.left)
+                draw.rect(top, "met2", x - STUB_REACH, track.bottom, edge, track.top)
+            via1(top, x, middle)
+            gate_risers.append((net, x, middle))
+
+    # gate buses below the row, one track a net where their spans overlap
+    spans = {}
+    for net, x, _ in gate_risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    bus_index = tracks_for([(net, low - PIN, high) for net, (low, high) in spans.items()], BUS_PITCH)
+    bus_y = {net: snap(-BUS_CLEAR - BUS / 2 - index * BUS_PITCH) for net, index in bus_index.items()}
+    reach = R("via.1a") / 2 + R("via.5a")
+    for net, x, middle in gate_risers:
+        y = bus_y[net]
+        draw.rect(top, "met1", x - GATE_RISER / 2, y - reach, x + GATE_RISER / 2, middle + reach)
+        via1(top, x, y)
+    for net, (low, high) in spans.items():
+        y = bus_y[net]
+        box = draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
+        draw.label(top, "met2", net, draw.box(low - PIN, y - BUS / 2, low - PIN + 0.6, y + BUS / 2))
+    bus_bottom = min(bus_y.values()) - BUS / 2
+
+    # analog risers from the top tracks of each cell
+    risers = []
+    for place in places:
+        item = switches[place.name]
+        for index, (port, net) in enumerate((("A", item.a), ("Z", item.z))):
+            track = place.cell.tracks[port]
+            x = place.to_top(snap(place.cell.left + RISER_FIRST + index * RISER_PITCH))
+            y = snap((track.bottom + track.top) / 2)
+            via2(top, x, y)
+            risers.append((net, x, y))
+
+    # analog links above the vdd rail; the nets that go down to the OTA
+    # take the lowest track, so their downlinks cross no other link, and
+    # the track above it stays empty to keep the other links off them
+    link_spans = {}
+    for net, x, _ in risers:
+        low, high = link_spans.get(net, (x, x))
+        link_spans[net] = (min(low, x), max(high, x))
+    for net in DOWNWARD:
+        low, high = link_spans[net]
+        link_spans[net] = (min(low, channels[net]), max(high, channels[net]))
+    lowest = [(net, *link_spans[net]) for net in DOWNWARD]
+    if len(set(tracks_for(lowest, LINK_SPACE + LINK).values())) != 1:
+        raise ValueError("layout: the links of vgn, vgp, outp and outn overlap on their track")
+    others = [(net, low, high) for net, (low, high) in link_spans.items() if net not in DOWNWARD and high > low]
+    link_index = {net: 0 for net in DOWNWARD}
+    link_index |= {net: index + 2 for net, index in tracks_for(others, LINK_SPACE + LINK).items()}
+    link_y = {net: snap(rail_high + LINK_CLEAR + LINK / 2 + index * LINK_PITCH) for net, index in link_index.items()}
+    band_top = snap(max(link_y.values(), default=rail_high) + LINK / 2)
+    for net, index in link_index.items():
+        low, high = link_spans[net]
+        y = link_y[net]
+        draw.rect(top, "met4", low - LINK / 2, y - LINK / 2, high + LINK / 2, y + LINK / 2)
+
+    # guard ring round the row, the buses and the links
+    inner = [snap(row_left - GAP - RING_MARGIN), snap(bus_bottom - RING_MARGIN),
+             snap(row_right + GAP + RING_MARGIN), snap(band_top + RING_MARGIN)]
+    ring_cell = guardring.guard_ring(layout, "p", snap(inner[2] - inner[0]), snap(inner[3] - inner[1]), RING)
+    offset = RING + R("nsd.5a")
+    top.insert(kdb.CellInstArray(ring_cell.cell_index(),
+                                 kdb.Trans(draw.nm(snap(inner[0] - offset)), draw.nm(snap(inner[1] - offset)))))
+    edge_low, edge_high = snap(inner[1] - RING), snap(inner[3] + RING)
+    vss_rail = draw.rect(top, "met2", snap(inner[0] - RING), vss_low, snap(inner[2] + RING), vss_high)
+    for x1 in (snap(inner[0] - RING), inner[2]):
+        draw.cut_array(top, "via", x1 + R("via.5a"), vss_low, x1 + RING - R("via.5a"), vss_high, rows=1)
+
+    # risers up to their links, and one a net up to the top edge for its pin
+    pinned = {}
+    for net, x, _ in risers:
+        low, high = link_spans[net]
+        middle = (low + high) / 2
+        if net not in pinned or abs(x - middle) < abs(pinned[net] - middle):
+            pinned[net] = x
+    for net, x, y in risers:
+        if pinned[net] == x:
+            high = edge_high
+        else:
+            high = snap(link_y[net] + LINK / 2)
+        draw.rect(top, "met3", x - RISER / 2, y - 0.2, x + RISER / 2, high)
+        if net in link_y and link_spans[net][1] > link_spans[net][0]:
+            via3(top, x, link_y[net])
+        if pinned[net] == x:
+            draw.label(top, "met3", net, draw.box(x - RISER / 2, high - PIN, x + RISER / 2, high))
+
+    # downlinks to the OTA on met4 over a vss shield on met3
+    shield_high = rail_high
+    for net in DOWNWARD:
+        x = channels[net]
+        draw.rect(top, "met4", x - DOWNLINK / 2, edge_low, x + DOWNLINK / 2, link_y[net] + LINK / 2)
+        if net in CENTRE_NETS:
+            continue
+        half = DOWNLINK / 2 + SHIELD_MARGIN
+        draw.rect(top, "met3", x - half, edge_low, x + half, shield_high)
+        via2(top, x, snap((vss_low + vss_high) / 2))
+    half = DOWNLINK_SPLIT + DOWNLINK / 2 + SHIELD_MARGIN
+    draw.rect(top, "met3", centre - half, edge_low, centre + half, shield_high)
+    draw.rect(top, "met4", centre - DOWNLINK / 2, edge_low, centre + DOWNLINK / 2, link_y["vgn"] + LINK / 2)
+    for x in (centre - DOWNLINK_SPLIT, centre, centre + DOWNLINK_SPLIT):
+        via2(top, x, snap((vss_low + vss_high) / 2))
+    for y in (snap(edge_low + 0.5), snap((vss_low + vss_high) / 2), snap(shield_high - 0.3)):
+        via3(top, centre, y)
+
+    draw.label(top, "met2", "vss", draw.box(snap(inner[0] - RING), vss_low, snap(inner[0] - RING) + PIN, vss_high))
+    draw.label(top, "met1", "vdd", vdd_rail)
+
+    # widths as drawn, a finger each
+    report = {name: dataclasses.asdict(item) | {"wn": snap(item.wn / item.fingers), "wp": snap(item.wp / item.fingers)}
+              for name, item in switches.items()}
+    top.set_property("ports", " ".join(PORTS))
+    top.set_property("switches", repr(report))
+    shift = top.bbox().left * tech.DBU
+    top.set_property("places", repr({place.name: (snap(place.x - shift), snap(place.x + place.cell.width - shift),
+                                                  place.mirrored, place.cell.cell.name) for place in places}))
+    top.set_property("centre", repr(snap(centre - shift)))
+    return draw.to_origin(top)
+
+
+def plot(gds, path, width=1600, height=700):
+    """Picture of the written GDS, every level of hierarchy shown."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(str(gds), True)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), width, height)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the switch region's GDS.")
+    parser.add_argument("--out", default="build/gds", help="folder of the GDS")
+    parser.add_argument("--plot", help="also write a PNG of the GDS to this path")
+    options = parser.parse_args(argv)
+    layout = draw.new_layout()
+    cell = region(layout)
+    out = pathlib.Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{NAME}.gds"
+    layout.write(str(path))
+    frame = cell.dbbox()
+    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
+    for name, item in sorted(drawn_list(cell).items()):
+        print(f"  {name:8s} {item['fingers']:3d} fingers  wn {item['wn']:g}  wp {item['wp']:g}  ln {item['ln']:g}  lp {item['lp']:g}  {item['nmos']} {item['pmos']}")
+    if options.plot:
+        plot(path, options.plot)
+        print(f"wrote {options.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
