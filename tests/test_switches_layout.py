@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from mobstone import draw, tech
-from mobstone.checks import latchup
+from mobstone.checks import latchup, ringcheck
 from mobstone.integrator import sheets, switches_layout
 
 REACH = tech.LATCHUP_REACH
@@ -92,6 +92,14 @@ def test_missing_and_extra_switches_are_caught(drawn, parts):
     assert switches_layout.compare(listed, parts) == ["XS2N: not drawn", "XS2P: not drawn"]
 
 
+def test_garbled_part_fails(drawn, parts):
+    _, cell = drawn
+    changed = copy.deepcopy(parts)
+    del changed[0].properties["W"]
+    with pytest.raises(ValueError, match="XSSPN has no usable 'W'"):
+        switches_layout.compare(switches_layout.drawn_list(cell), changed)
+
+
 @pytest.mark.parametrize("device", sorted(tech.DEVICES))
 def test_drawn_gates_match_the_parts(drawn, parts, device):
     _, cell = drawn
@@ -166,13 +174,13 @@ def test_analog_pins_at_the_top_edge(drawn):
 
 def test_phases_and_codes_on_buses_below_the_row(drawn):
     _, cell = drawn
-    places = ast.literal_eval(cell.property("places"))
-    gates_in = set(sheets.REGIONS["switches"].inputs) - {"inp", "inn", "vcmi", "vcmo", "vrefp", "vrefn"}
-    for text, metal, point in pin_texts(cell):
-        if text in gates_in:
-            assert metal == "met2", text
-            assert point.y < 0 + cell.bbox().height() / 2, text
-    assert places
+    lowest = region(cell, "diff").bbox().bottom
+    controls = set(sheets.REGIONS["switches"].inputs) - {"inp", "inn", "vcmi", "vcmo", "vrefp", "vrefn"}
+    found = {text: (metal, point) for text, metal, point in pin_texts(cell) if text in controls}
+    assert set(found) == controls
+    for text, (metal, point) in found.items():
+        assert metal == "met2", text
+        assert point.y < lowest, text
 
 
 # ----------------------------------------------------------------------------
@@ -192,6 +200,16 @@ def test_halves_mirrored_about_the_centre(drawn):
         assert name == twin_name, left
         assert x1 + twin_x2 == pytest.approx(2 * centre, abs=1e-6), left
         assert x2 + twin_x1 == pytest.approx(2 * centre, abs=1e-6), left
+
+
+@pytest.mark.parametrize("layer", ["diff", "poly", "tap", "nwell", "lvtn", "nsdm", "psdm"])
+def test_device_layers_mirrored_about_the_centre(drawn, layer):
+    _, cell = drawn
+    centre = draw.nm(ast.literal_eval(cell.property("centre")))
+    shapes = region(cell, layer)
+    mirrored = shapes.transformed(kdb.Trans(kdb.Trans.M90, 2 * centre, 0))
+    assert not shapes.is_empty()
+    assert (shapes ^ mirrored).is_empty()
 
 
 def test_halves_hold_their_own_nets(drawn):
@@ -228,3 +246,46 @@ def test_every_diffusion_within_reach_of_a_tap(drawn):
     found = latchup.measure(layout, cell)
     assert set(found) == {"LU.2", "LU.3"}
     assert max(found.values()) <= REACH
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+def test_ring_is_closed_and_contacted(drawn, tmp_path):
+    layout, cell = drawn
+    path = tmp_path / "switches.gds"
+    layout.write(str(path))
+    rings = [item.name for item in layout.each_cell() if item.name.startswith("pring_")]
+    assert len(rings) == 1
+    ringcheck.check(path, rings[0])
+
+
+def test_ring_encloses_every_device(drawn):
+    layout, cell = drawn
+    ring = next(instance.bbox() for instance in cell.each_inst() if instance.cell.name.startswith("pring_"))
+    inner = ring.enlarged(-draw.nm(switches_layout.RING + 0.2), -draw.nm(switches_layout.RING + 0.2))
+    assert region(cell, "diff").bbox().inside(inner)
+    assert region(cell, "nwell").bbox().inside(inner)
+
+
+# ----------------------------------------------------------------------------
+# Track sharing
+# ----------------------------------------------------------------------------
+
+def test_tracks_shared_at_the_clearance():
+    spans = [("a", 0.0, 1.0), ("b", 1.6, 2.0), ("c", 0.5, 3.0)]
+    assert switches_layout.tracks_for(spans, 0.6) == {"a": 0, "c": 1, "b": 0}
+
+
+def test_tracks_apart_just_inside_the_clearance():
+    spans = [("a", 0.0, 1.0), ("b", 1.595, 2.0)]
+    assert switches_layout.tracks_for(spans, 0.6) == {"a": 0, "b": 1}
+
+
+@pytest.mark.parametrize("spans", [
+    [("a", 0.0, 1.0), ("b", 5.0, 6.0)],
+    [("b", 5.0, 6.0), ("a", 0.0, 1.0)],
+])
+def test_tracks_independent_of_order(spans):
+    assert switches_layout.tracks_for(spans, 0.6) == {"a": 0, "b": 0}

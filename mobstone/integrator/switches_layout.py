@@ -35,7 +35,7 @@ RISER = 0.4
 RISER_FIRST = 0.35
 RISER_PITCH = 0.8
 BUS = 0.3
-BUS_PITCH = 0.6
+BUS_PITCH = 0.5
 BUS_CLEAR = 0.8
 LINK = 0.4
 LINK_PITCH = 1.2
@@ -48,7 +48,7 @@ CHANNEL = 2.2
 CENTRE = 2.5
 DOWNLINK = 0.4
 DOWNLINK_SPLIT = 1.5
-SHIELD_MARGIN = 0.4
+SHIELD_MARGIN = 0.2
 PIN = 1.0
 RING = 0.5
 RING_MARGIN = 1.0
@@ -62,17 +62,17 @@ RING_MARGIN = 1.0
 # on a top plate that joins vgn in p2 stands beside S1 and S4, so that the
 # virtual ground's links stay short. A name in parentheses is a channel
 # that takes its net down to the OTA.
-UNITS = len(sheets.CODE)
+LINES = len(sheets.CODE)
 LEFT = (["SSP", "SHP", "ROP", "(outp)", "SB4RL", "SB4RH"]
-        + [name for index in range(UNITS, 0, -1) for name in (f"SD{index}PH", f"SD{index}PL")]
+        + [name for index in range(LINES, 0, -1) for name in (f"SD{index}PH", f"SD{index}PL")]
         + ["STP", "ST4R", "SIP", "RGP", "S1", "S4"])
 
 # Half n is the mirror image, each place taken by the switch of the same
 # sizes, so the vrefp switch of a unit faces the vrefp switch of its twin.
 MIRROR = {"SSP": "SSN", "SHP": "SHN", "STP": "STN", "ROP": "RON", "(outp)": "(outn)", "SB4RL": "SB4FH",
           "SB4RH": "SB4FL", "ST4R": "ST4F", "RGP": "RGN", "SIP": "SIN", "S1": "S2", "S4": "S3"}
-MIRROR |= {f"SD{index}PH": f"SD{index}NL" for index in range(1, UNITS + 1)}
-MIRROR |= {f"SD{index}PL": f"SD{index}NH" for index in range(1, UNITS + 1)}
+MIRROR |= {f"SD{index}PH": f"SD{index}NL" for index in range(1, LINES + 1)}
+MIRROR |= {f"SD{index}PL": f"SD{index}NH" for index in range(1, LINES + 1)}
 
 CENTRE_NETS = ("vgn", "vgp")
 DOWNWARD = ("vgn", "vgp", "outp", "outn")
@@ -161,8 +161,12 @@ def compare(drawn, parts):
     """Differences between the drawn switches and the parts list, empty when they agree."""
     wanted = {}
     for part in parts:
-        wanted[part.name] = (part.properties["model"], float(part.properties["W"]), float(part.properties["L"]),
-                             part.pins["G"], tuple(sorted((part.pins["D"], part.pins["S"]))))
+        try:
+            wanted[part.name] = (part.properties["model"], float(part.properties["W"]),
+                                 float(part.properties["L"]), part.pins["G"],
+                                 tuple(sorted((part.pins["D"], part.pins["S"]))))
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"parts: {part.name} has no usable {error}") from error
     found = {}
     for name, item in drawn.items():
         ends = tuple(sorted((item["a"], item["z"])))
@@ -394,7 +398,7 @@ def region(layout, parts=None):
         via1(top, x, y)
     for net, (low, high) in spans.items():
         y = bus_y[net]
-        box = draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
+        draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
         draw.label(top, "met2", net, draw.box(low - PIN, y - BUS / 2, low - PIN + 0.6, y + BUS / 2))
     bus_bottom = min(bus_y.values()) - BUS / 2
 
