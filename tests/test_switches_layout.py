@@ -233,7 +233,7 @@ def test_mirror_of_unequal_widths_fails(parts):
     for part in changed:
         if part.name == "XSB4RHP":
             part.properties["W"] = "60"
-    with pytest.raises(ValueError, match="SB4RH and SB4FL differ in width"):
+    with pytest.raises(ValueError, match="SB4RH and SB4FL differ in size"):
         switches_layout.region(draw.new_layout(), changed)
 
 

@@ -26,32 +26,32 @@ PORTS = sheets.REGIONS[REGION].ports
 # ----------------------------------------------------------------------------
 
 FINGER_WIDTH_MAX = 6.0
-GAP = 1.6
-GATE_RISER = 0.26
-ENABLE_RISER = 1.0
-DISABLE_RISER = 0.45
-STUB_REACH = 0.2
-RISER = 0.4
-RISER_FIRST = 0.35
-RISER_PITCH = 0.8
-BUS = 0.3
-BUS_PITCH = 0.5
-BUS_CLEAR = 0.8
-LINK = 0.4
-LINK_PITCH = 1.2
-LINK_CLEAR = 0.8
-LINK_SPACE = 0.6
-RAIL = 0.5
-RAIL_CLEAR = 0.4
-STRAP = 1.0
-CHANNEL = 2.2
-CENTRE = 2.5
-DOWNLINK = 0.4
-DOWNLINK_SPLIT = 1.5
-SHIELD_MARGIN = 0.2
-PIN = 1.0
-RING = 0.5
-RING_MARGIN = 1.0
+GAP              = 1.6
+GATE_RISER       = 0.26
+ENABLE_RISER     = 1.0
+DISABLE_RISER    = 0.45
+STUB_REACH       = 0.2
+RISER            = 0.4
+RISER_FIRST      = 0.35
+RISER_PITCH      = 0.8
+BUS              = 0.3
+BUS_PITCH        = 0.5
+BUS_CLEAR        = 0.8
+LINK             = 0.4
+LINK_PITCH       = 1.2
+LINK_CLEAR       = 0.8
+LINK_SPACE       = 0.6
+RAIL             = 0.5
+RAIL_CLEAR       = 0.4
+STRAP            = 1.0
+CHANNEL          = 2.2
+CENTRE           = 2.5
+DOWNLINK         = 0.4
+DOWNLINK_SPLIT   = 1.5
+SHIELD_MARGIN    = 0.2
+PIN              = 1.0
+RING             = 0.5
+RING_MARGIN      = 1.0
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -97,10 +97,6 @@ class Switch:
     ln: float
     lp: float
     fingers: int = 1
-
-    @property
-    def nets(self):
-        return (self.a, self.z, self.enable, self.disable)
 
 
 # ----------------------------------------------------------------------------
@@ -196,7 +192,6 @@ class Cell:
     height: float
     tracks: dict
     left: float
-    right: float
     vss: kdb.DBox
     vdd: kdb.DBox
 
@@ -217,8 +212,7 @@ def switch_cell(layout, item, cache):
             raise ValueError(f"layout: {cell.name} has its {label} label off track {index}")
     tracks = {"EN": metal[0], "ENB": metal[3], "A": metal[4], "Z": metal[5]}
     frame = cell.dbbox()
-    found = Cell(cell, frame.width(), frame.height(), tracks, metal[0].left, metal[0].right,
-                 labels["VSS"][1], labels["VDD"][1])
+    found = Cell(cell, frame.width(), frame.height(), tracks, metal[0].left, labels["VSS"][1], labels["VDD"][1])
     cache[key] = found
     return found
 
@@ -309,14 +303,170 @@ def floorplan(switches, cells):
     for place in list(places):
         twin = MIRROR[place.name]
         cell = cells[twin]
-        if abs(cell.width - place.cell.width) > 1e-9:
-            raise ValueError(f"layout: {place.name} and {twin} differ in width and cannot face each other")
+        if cell.cell.name != place.cell.cell.name:
+            raise ValueError(f"layout: {place.name} and {twin} differ in size and cannot face each other")
         places.append(Place(twin, snap(2 * centre - place.x - cell.width), True, cell))
     for net, where in list(channels.items()):
         channels[MIRROR[f"({net})"][1:-1]] = snap(2 * centre - where)
     channels["vgn"] = snap(centre - DOWNLINK_SPLIT)
     channels["vgp"] = snap(centre + DOWNLINK_SPLIT)
     return places, channels, centre
+
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+def supplies(top, places):
+    """vss rail over the p-tap strips, vdd rail above the cells; returns their (low, high) and the vdd box."""
+    strip = places[0].cell.vss
+    if any(abs(place.cell.vss.bottom - strip.bottom) > 1e-9 or abs(place.cell.vss.top - strip.top) > 1e-9
+           for place in places):
+        raise ValueError("layout: the switch cells' p-tap strips are not at one height")
+    vss = (snap(strip.bottom), snap(strip.top))
+    for place in places:
+        x1, x2 = sorted((place.to_top(place.cell.vss.left), place.to_top(place.cell.vss.right)))
+        draw.cut_array(top, "via", x1 + R("via.5a"), vss[0], x2 - R("via.5a"), vss[1], rows=1)
+
+    # A strap narrower than 3 um keeps the strip clear of the wide-metal
+    # spacing of met1.3b, which a strip joined to the rail over its full
+    # width would bring onto the cell's own strips 0.25 um below.
+    low = snap(max(place.cell.height for place in places) + RAIL_CLEAR)
+    vdd = (low, snap(low + RAIL))
+    for place in places:
+        box = place.cell.vdd
+        x = snap(place.to_top((box.left + box.right) / 2))
+        draw.rect(top, "met1", x - STRAP / 2, snap(box.top) - 0.1, x + STRAP / 2, vdd[0] + 0.1)
+    left = min(place.x for place in places)
+    right = max(place.x + place.cell.width for place in places)
+    return vss, vdd, draw.rect(top, "met1", left, vdd[0], right, vdd[1])
+
+
+# ----------------------------------------------------------------------------
+# Phases and codes
+# ----------------------------------------------------------------------------
+
+def gate_wiring(top, places, switches):
+    """Gate risers in each cell's gap, joined on met2 buses below the row; returns the lowest bus edge."""
+    risers = []
+    for place in places:
+        item = switches[place.name]
+        for port, net, offset in (("EN", item.enable, ENABLE_RISER), ("ENB", item.disable, DISABLE_RISER)):
+            track = place.cell.tracks[port]
+            middle = snap((track.bottom + track.top) / 2)
+            edge = place.to_top(track.left)
+            if place.mirrored:
+                x = snap(place.x + place.cell.width + offset)
+                draw.rect(top, "met2", edge, track.bottom, x + STUB_REACH, track.top)
+            else:
+                x = snap(place.x - offset)
+                draw.rect(top, "met2", x - STUB_REACH, track.bottom, edge, track.top)
+            via1(top, x, middle)
+            risers.append((net, x, middle))
+
+    # buses whose spans lie apart share a track
+    spans = {}
+    for net, x, _ in risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    index = tracks_for([(net, low - PIN, high) for net, (low, high) in spans.items()], BUS_PITCH)
+    bus_y = {net: snap(-BUS_CLEAR - BUS / 2 - track * BUS_PITCH) for net, track in index.items()}
+    reach = R("via.1a") / 2 + R("via.5a")
+    for net, x, middle in risers:
+        draw.rect(top, "met1", x - GATE_RISER / 2, bus_y[net] - reach, x + GATE_RISER / 2, middle + reach)
+        via1(top, x, bus_y[net])
+    for net, (low, high) in spans.items():
+        y = bus_y[net]
+        draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
+        draw.label(top, "met2", net, draw.box(low - PIN, y - BUS / 2, low - PIN + 0.6, y + BUS / 2))
+    return snap(min(bus_y.values()) - BUS / 2)
+
+
+# ----------------------------------------------------------------------------
+# Analog nets
+# ----------------------------------------------------------------------------
+
+def analog_risers(top, places, switches):
+    """(net, x, y) of a via2 on the top A and Z tracks of every cell."""
+    risers = []
+    for place in places:
+        item = switches[place.name]
+        for index, (port, net) in enumerate((("A", item.a), ("Z", item.z))):
+            track = place.cell.tracks[port]
+            x = place.to_top(snap(place.cell.left + RISER_FIRST + index * RISER_PITCH))
+            y = snap((track.bottom + track.top) / 2)
+            via2(top, x, y)
+            risers.append((net, x, y))
+    return risers
+
+
+def links(top, risers, channels, floor):
+    """met4 links joining each net's risers above `floor`; returns the spans and heights of the links.
+
+    The nets that go down to the OTA take the lowest track, so that their
+    downlinks cross no other link, and the track above stays empty to keep
+    the other links off them.
+    """
+    spans = {}
+    for net, x, _ in risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net in DOWNWARD:
+        low, high = spans[net]
+        spans[net] = (min(low, channels[net]), max(high, channels[net]))
+    if len(set(tracks_for([(net, *spans[net]) for net in DOWNWARD], LINK_SPACE + LINK).values())) != 1:
+        raise ValueError("layout: the links of vgn, vgp, outp and outn overlap on their track")
+    others = [(net, low, high) for net, (low, high) in spans.items() if net not in DOWNWARD and high > low]
+    index = {net: 0 for net in DOWNWARD}
+    index |= {net: track + 2 for net, track in tracks_for(others, LINK_SPACE + LINK).items()}
+    heights = {net: snap(floor + LINK_CLEAR + LINK / 2 + track * LINK_PITCH) for net, track in index.items()}
+    for net, y in heights.items():
+        low, high = spans[net]
+        draw.rect(top, "met4", low - LINK / 2, y - LINK / 2, high + LINK / 2, y + LINK / 2)
+    return spans, heights
+
+
+def riser_tops(top, risers, spans, heights, edge):
+    """Each riser up to its link, and the one nearest the middle of its net's link up to `edge` with the pin."""
+    pinned = {}
+    for net, x, _ in risers:
+        middle = (spans[net][0] + spans[net][1]) / 2
+        if net not in pinned or abs(x - middle) < abs(pinned[net] - middle):
+            pinned[net] = x
+    for net, x, y in risers:
+        high = edge if pinned[net] == x else snap(heights[net] + LINK / 2)
+        draw.rect(top, "met3", x - RISER / 2, y - 0.2, x + RISER / 2, high)
+        if net in heights:
+            via3(top, x, heights[net])
+        if pinned[net] == x:
+            draw.label(top, "met3", net, draw.box(x - RISER / 2, high - PIN, x + RISER / 2, high))
+
+
+def downlinks(top, channels, heights, centre, vss, low, high):
+    """vgn, vgp, outp and outn down to the bottom edge on met4, over vss shields on met3.
+
+    The shields cover every gate bus that a downlink crosses and end at
+    `high`. A vss line on met4 runs between vgn and vgp at the centre.
+    """
+    rail = snap((vss[0] + vss[1]) / 2)
+    for net in DOWNWARD:
+        x = channels[net]
+        draw.rect(top, "met4", x - DOWNLINK / 2, low, x + DOWNLINK / 2, heights[net] + LINK / 2)
+        if net in CENTRE_NETS:
+            continue
+        half = DOWNLINK / 2 + SHIELD_MARGIN
+        draw.rect(top, "met3", x - half, low, x + half, high)
+        via2(top, x, rail)
+
+    # one shield under both virtual grounds, the vss line over it
+    half = DOWNLINK_SPLIT + DOWNLINK / 2 + SHIELD_MARGIN
+    draw.rect(top, "met3", centre - half, low, centre + half, high)
+    draw.rect(top, "met4", centre - DOWNLINK / 2, low, centre + DOWNLINK / 2,
+              max(heights[net] for net in CENTRE_NETS) + LINK / 2)
+    for x in (centre - DOWNLINK_SPLIT, centre, centre + DOWNLINK_SPLIT):
+        via2(top, x, rail)
+    for y in (snap(low + 0.5), rail, snap(high - 0.3)):
+        via3(top, centre, y)
 
 
 # ----------------------------------------------------------------------------
@@ -339,152 +489,28 @@ def region(layout, parts=None):
             move = kdb.Trans(draw.nm(place.x), 0)
         top.insert(kdb.CellInstArray(place.cell.cell.cell_index(), move * kdb.Trans(-frame.left, -frame.bottom)))
 
+    vss, vdd, vdd_rail = supplies(top, places)
+    bus_bottom = gate_wiring(top, places, switches)
+    risers = analog_risers(top, places, switches)
+    spans, heights = links(top, risers, channels, vdd[1])
+
+    # guard ring round the row, the buses and the links, tied to the vss rail
     row_left = min(place.x for place in places)
     row_right = max(place.x + place.cell.width for place in places)
-    row_top = max(place.cell.height for place in places)
-
-    # vss rail over every cell's p-tap strip
-    strip = places[0].cell.vss
-    if any(abs(place.cell.vss.bottom - strip.bottom) > 1e-9 or abs(place.cell.vss.top - strip.top) > 1e-9
-           for place in places):
-        raise ValueError("layout: the switch cells' p-tap strips are not at one height")
-    vss_low, vss_high = snap(strip.bottom), snap(strip.top)
-    for place in places:
-        box = place.cell.vss
-        x1, x2 = sorted((place.to_top(box.left), place.to_top(box.right)))
-        draw.cut_array(top, "via", x1 + R("via.5a"), vss_low, x2 - R("via.5a"), vss_high, rows=1)
-
-    # vdd rail above the cells, each n-tap strip carried up to it
-    rail_low = snap(row_top + RAIL_CLEAR)
-    rail_high = snap(rail_low + RAIL)
-    # A strap narrower than 3 um keeps the strip clear of the wide-metal
-    # spacing of met1.3b, which a strip joined to the rail over its full
-    # width would bring onto the cell's own strips 0.25 um below.
-    for place in places:
-        box = place.cell.vdd
-        x = snap(place.to_top((box.left + box.right) / 2))
-        draw.rect(top, "met1", x - STRAP / 2, snap(box.top) - 0.1, x + STRAP / 2, rail_low + 0.1)
-    vdd_rail = draw.rect(top, "met1", row_left, rail_low, row_right, rail_high)
-
-    # gate risers in each cell's gap, met2 stubs from its gate tracks
-    gate_risers = []
-    for place in places:
-        item = switches[place.name]
-        for port, net, offset in (("EN", item.enable, ENABLE_RISER), ("ENB", item.disable, DISABLE_RISER)):
-            track = place.cell.tracks[port]
-            middle = snap((track.bottom + track.top) / 2)
-            if place.mirrored:
-                x = snap(place.x + place.cell.width + offset)
-                edge = place.to_top(track.left)
-                draw.rect(top, "met2", edge, track.bottom, x + STUB_REACH, track.top)
-            else:
-                x = snap(place.x - offset)
-                edge = place.to_top(track.left)
-                draw.rect(top, "met2", x - STUB_REACH, track.bottom, edge, track.top)
-            via1(top, x, middle)
-            gate_risers.append((net, x, middle))
-
-    # gate buses below the row, one track a net where their spans overlap
-    spans = {}
-    for net, x, _ in gate_risers:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    bus_index = tracks_for([(net, low - PIN, high) for net, (low, high) in spans.items()], BUS_PITCH)
-    bus_y = {net: snap(-BUS_CLEAR - BUS / 2 - index * BUS_PITCH) for net, index in bus_index.items()}
-    reach = R("via.1a") / 2 + R("via.5a")
-    for net, x, middle in gate_risers:
-        y = bus_y[net]
-        draw.rect(top, "met1", x - GATE_RISER / 2, y - reach, x + GATE_RISER / 2, middle + reach)
-        via1(top, x, y)
-    for net, (low, high) in spans.items():
-        y = bus_y[net]
-        draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
-        draw.label(top, "met2", net, draw.box(low - PIN, y - BUS / 2, low - PIN + 0.6, y + BUS / 2))
-    bus_bottom = min(bus_y.values()) - BUS / 2
-
-    # analog risers from the top tracks of each cell
-    risers = []
-    for place in places:
-        item = switches[place.name]
-        for index, (port, net) in enumerate((("A", item.a), ("Z", item.z))):
-            track = place.cell.tracks[port]
-            x = place.to_top(snap(place.cell.left + RISER_FIRST + index * RISER_PITCH))
-            y = snap((track.bottom + track.top) / 2)
-            via2(top, x, y)
-            risers.append((net, x, y))
-
-    # analog links above the vdd rail; the nets that go down to the OTA
-    # take the lowest track, so their downlinks cross no other link, and
-    # the track above it stays empty to keep the other links off them
-    link_spans = {}
-    for net, x, _ in risers:
-        low, high = link_spans.get(net, (x, x))
-        link_spans[net] = (min(low, x), max(high, x))
-    for net in DOWNWARD:
-        low, high = link_spans[net]
-        link_spans[net] = (min(low, channels[net]), max(high, channels[net]))
-    lowest = [(net, *link_spans[net]) for net in DOWNWARD]
-    if len(set(tracks_for(lowest, LINK_SPACE + LINK).values())) != 1:
-        raise ValueError("layout: the links of vgn, vgp, outp and outn overlap on their track")
-    others = [(net, low, high) for net, (low, high) in link_spans.items() if net not in DOWNWARD and high > low]
-    link_index = {net: 0 for net in DOWNWARD}
-    link_index |= {net: index + 2 for net, index in tracks_for(others, LINK_SPACE + LINK).items()}
-    link_y = {net: snap(rail_high + LINK_CLEAR + LINK / 2 + index * LINK_PITCH) for net, index in link_index.items()}
-    band_top = snap(max(link_y.values(), default=rail_high) + LINK / 2)
-    for net, index in link_index.items():
-        low, high = link_spans[net]
-        y = link_y[net]
-        draw.rect(top, "met4", low - LINK / 2, y - LINK / 2, high + LINK / 2, y + LINK / 2)
-
-    # guard ring round the row, the buses and the links
     inner = [snap(row_left - GAP - RING_MARGIN), snap(bus_bottom - RING_MARGIN),
-             snap(row_right + GAP + RING_MARGIN), snap(band_top + RING_MARGIN)]
+             snap(row_right + GAP + RING_MARGIN), snap(max(heights.values()) + LINK / 2 + RING_MARGIN)]
     ring_cell = guardring.guard_ring(layout, "p", snap(inner[2] - inner[0]), snap(inner[3] - inner[1]), RING)
     offset = RING + R("nsd.5a")
     top.insert(kdb.CellInstArray(ring_cell.cell_index(),
                                  kdb.Trans(draw.nm(snap(inner[0] - offset)), draw.nm(snap(inner[1] - offset)))))
-    edge_low, edge_high = snap(inner[1] - RING), snap(inner[3] + RING)
-    vss_rail = draw.rect(top, "met2", snap(inner[0] - RING), vss_low, snap(inner[2] + RING), vss_high)
-    for x1 in (snap(inner[0] - RING), inner[2]):
-        draw.cut_array(top, "via", x1 + R("via.5a"), vss_low, x1 + RING - R("via.5a"), vss_high, rows=1)
+    outer = [snap(inner[0] - RING), snap(inner[1] - RING), snap(inner[2] + RING), snap(inner[3] + RING)]
+    draw.rect(top, "met2", outer[0], vss[0], outer[2], vss[1])
+    for x in (outer[0], inner[2]):
+        draw.cut_array(top, "via", x + R("via.5a"), vss[0], x + RING - R("via.5a"), vss[1], rows=1)
 
-    # risers up to their links, and one a net up to the top edge for its pin
-    pinned = {}
-    for net, x, _ in risers:
-        low, high = link_spans[net]
-        middle = (low + high) / 2
-        if net not in pinned or abs(x - middle) < abs(pinned[net] - middle):
-            pinned[net] = x
-    for net, x, y in risers:
-        if pinned[net] == x:
-            high = edge_high
-        else:
-            high = snap(link_y[net] + LINK / 2)
-        draw.rect(top, "met3", x - RISER / 2, y - 0.2, x + RISER / 2, high)
-        if net in link_y and link_spans[net][1] > link_spans[net][0]:
-            via3(top, x, link_y[net])
-        if pinned[net] == x:
-            draw.label(top, "met3", net, draw.box(x - RISER / 2, high - PIN, x + RISER / 2, high))
-
-    # downlinks to the OTA on met4 over a vss shield on met3
-    shield_high = rail_high
-    for net in DOWNWARD:
-        x = channels[net]
-        draw.rect(top, "met4", x - DOWNLINK / 2, edge_low, x + DOWNLINK / 2, link_y[net] + LINK / 2)
-        if net in CENTRE_NETS:
-            continue
-        half = DOWNLINK / 2 + SHIELD_MARGIN
-        draw.rect(top, "met3", x - half, edge_low, x + half, shield_high)
-        via2(top, x, snap((vss_low + vss_high) / 2))
-    half = DOWNLINK_SPLIT + DOWNLINK / 2 + SHIELD_MARGIN
-    draw.rect(top, "met3", centre - half, edge_low, centre + half, shield_high)
-    draw.rect(top, "met4", centre - DOWNLINK / 2, edge_low, centre + DOWNLINK / 2, link_y["vgn"] + LINK / 2)
-    for x in (centre - DOWNLINK_SPLIT, centre, centre + DOWNLINK_SPLIT):
-        via2(top, x, snap((vss_low + vss_high) / 2))
-    for y in (snap(edge_low + 0.5), snap((vss_low + vss_high) / 2), snap(shield_high - 0.3)):
-        via3(top, centre, y)
-
-    draw.label(top, "met2", "vss", draw.box(snap(inner[0] - RING), vss_low, snap(inner[0] - RING) + PIN, vss_high))
+    riser_tops(top, risers, spans, heights, outer[3])
+    downlinks(top, channels, heights, centre, vss, outer[1], vdd[1])
+    draw.label(top, "met2", "vss", draw.box(outer[0], vss[0], outer[0] + PIN, vss[1]))
     draw.label(top, "met1", "vdd", vdd_rail)
 
     # widths as drawn, a finger each
@@ -524,7 +550,8 @@ def main(argv=None):
     frame = cell.dbbox()
     print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
     for name, item in sorted(drawn_list(cell).items()):
-        print(f"  {name:8s} {item['fingers']:3d} fingers  wn {item['wn']:g}  wp {item['wp']:g}  ln {item['ln']:g}  lp {item['lp']:g}  {item['nmos']} {item['pmos']}")
+        print(f"  {name:8s} {item['fingers']:3d} fingers  wn {item['wn']:g}  wp {item['wp']:g}  "
+              f"ln {item['ln']:g}  lp {item['lp']:g}  {item['nmos']} {item['pmos']}")
     if options.plot:
         plot(path, options.plot)
         print(f"wrote {options.plot}")
