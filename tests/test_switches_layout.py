@@ -169,7 +169,7 @@ def test_analog_pins_at_the_top_edge(drawn):
     for text, metal, point in pin_texts(cell):
         if text in analog:
             assert metal == "met3", text
-            assert frame.top - point.y < draw.nm(1.0) + 200, text
+            assert frame.top - point.y <= draw.nm(switches_layout.PIN) / 2, text
 
 
 def test_phases_and_codes_on_buses_below_the_row(drawn):
@@ -235,6 +235,31 @@ def test_mirror_of_unequal_widths_fails(parts):
             part.properties["W"] = "60"
     with pytest.raises(ValueError, match="SB4RH and SB4FL differ in size"):
         switches_layout.region(draw.new_layout(), changed)
+
+
+def downlink(cell, net):
+    """The met4 column of one downlink, as a region."""
+    x = draw.nm(ast.literal_eval(cell.property("downlinks"))[net])
+    column = kdb.Region(kdb.Box(x - 1, cell.bbox().bottom, x + 1, cell.bbox().top))
+    return region(cell, "met4").interacting(column) & kdb.Region(
+        kdb.Box(x - draw.nm(1.0), cell.bbox().bottom, x + draw.nm(1.0), cell.bbox().top))
+
+
+@pytest.mark.parametrize("net", switches_layout.DOWNWARD)
+def test_downlink_reaches_the_bottom_edge(drawn, net):
+    _, cell = drawn
+    found = downlink(cell, net)
+    assert found.bbox().bottom == cell.bbox().bottom, net
+    assert found.bbox().height() > cell.bbox().height() / 2, net
+
+
+@pytest.mark.parametrize("net", switches_layout.DOWNWARD)
+def test_downlink_shielded_from_gate_lines(drawn, net):
+    _, cell = drawn
+    found = downlink(cell, net)
+    below = (region(cell, "met1") | region(cell, "met2")) & found
+    assert not below.is_empty(), net
+    assert (below - region(cell, "met3")).is_empty(), net
 
 
 # ----------------------------------------------------------------------------

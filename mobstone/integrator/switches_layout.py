@@ -508,8 +508,9 @@ def region(layout, parts=None):
     for x in (outer[0], inner[2]):
         draw.cut_array(top, "via", x + R("via.5a"), vss[0], x + RING - R("via.5a"), vss[1], rows=1)
 
-    riser_tops(top, risers, spans, heights, outer[3])
-    downlinks(top, channels, heights, centre, vss, outer[1], vdd[1])
+    # risers and downlinks end on the cell's edge, past the ring's implant
+    riser_tops(top, risers, spans, heights, snap(outer[3] + R("nsd.5a")))
+    downlinks(top, channels, heights, centre, vss, snap(outer[1] - R("nsd.5a")), vdd[1])
     draw.label(top, "met2", "vss", draw.box(outer[0], vss[0], outer[0] + PIN, vss[1]))
     draw.label(top, "met1", "vdd", vdd_rail)
 
@@ -522,6 +523,7 @@ def region(layout, parts=None):
     top.set_property("places", repr({place.name: (snap(place.x - shift), snap(place.x + place.cell.width - shift),
                                                   place.mirrored, place.cell.cell.name) for place in places}))
     top.set_property("centre", repr(snap(centre - shift)))
+    top.set_property("downlinks", repr({net: snap(channels[net] - shift) for net in DOWNWARD}))
     return draw.to_origin(top)
 
 
