@@ -181,6 +181,22 @@ def test_phases_and_codes_on_buses_below_the_row(drawn):
     for text, (metal, point) in found.items():
         assert metal == "met2", text
         assert point.y < lowest, text
+        assert point.y - cell.bbox().bottom <= draw.nm(switches_layout.PIN) / 2, text
+
+
+def test_feed_places_clear_of_lower_risers():
+    risers = [("a", 1.0, 5.0), ("b", 1.2, 5.0), ("b", 3.0, 5.0)]
+    spans = {"a": (1.0, 1.0), "b": (1.2, 3.0)}
+    found = switches_layout.feed_places(risers, spans, {"a": -1.0, "b": -2.0})
+    assert found == {"a": pytest.approx(0.45), "b": pytest.approx(0.9)}
+    found = switches_layout.feed_places(risers, spans, {"a": -2.0, "b": -1.0})
+    assert found["b"] == pytest.approx(1.45)
+
+
+def test_feed_without_room_fails():
+    risers = [("a", 0.5, 5.0), ("b", 0.9, 5.0)]
+    with pytest.raises(ValueError, match="no room for the feed of b"):
+        switches_layout.feed_places(risers, {"a": (0.5, 0.5), "b": (0.9, 0.9)}, {"a": -2.0, "b": -1.0})
 
 
 # ----------------------------------------------------------------------------

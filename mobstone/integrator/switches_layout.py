@@ -31,6 +31,7 @@ GATE_RISER       = 0.26
 ENABLE_RISER     = 1.0
 DISABLE_RISER    = 0.45
 STUB_REACH       = 0.2
+FEED_CLEAR       = 0.45
 RISER            = 0.4
 RISER_FIRST      = 0.35
 RISER_PITCH      = 0.8
@@ -347,7 +348,10 @@ def supplies(top, places):
 # ----------------------------------------------------------------------------
 
 def gate_wiring(top, places, switches):
-    """Gate risers in each cell's gap, joined on met2 buses below the row; returns the lowest bus edge."""
+    """Gate risers in each cell's gap, joined on met2 buses below the row and fed from the bottom edge.
+
+    Returns the bottom of the lowest bus.
+    """
     risers = []
     for place in places:
         item = switches[place.name]
@@ -378,8 +382,37 @@ def gate_wiring(top, places, switches):
     for net, (low, high) in spans.items():
         y = bus_y[net]
         draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
-        draw.label(top, "met2", net, draw.box(low - PIN, y - BUS / 2, low - PIN + 0.6, y + BUS / 2))
-    return snap(min(bus_y.values()) - BUS / 2)
+    lowest = snap(min(bus_y.values()) - BUS / 2)
+    feeds(top, risers, spans, bus_y, lowest)
+    return lowest
+
+
+def feed_places(risers, spans, bus_y):
+    """x of each net's feed from the bottom edge, clear of the other feeds and of the risers of lower buses."""
+    found = {}
+    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+        low, high = spans[net]
+        blocked = [x for other, x, _ in risers if bus_y[other] < bus_y[net]] + list(found.values())
+        x = snap(low - PIN + FEED_CLEAR)
+        while any(abs(x - other) < FEED_CLEAR - 1e-9 for other in blocked):
+            x = snap(x + tech.GRID)
+            if x > high:
+                raise ValueError(f"layout: no room for the feed of {net} under its bus")
+        found[net] = x
+    return found
+
+
+def feeds(top, risers, spans, bus_y, lowest):
+    """Each gate bus fed from the bottom edge on met1, crossing the guard ring on met2 where its pin is."""
+    reach = R("via.1a") / 2 + R("via.5a")
+    turn = snap(lowest - RING_MARGIN / 2)
+    edge = snap(lowest - RING_MARGIN - RING - R("nsd.5a"))
+    for net, x in feed_places(risers, spans, bus_y).items():
+        draw.rect(top, "met1", x - GATE_RISER / 2, turn - reach, x + GATE_RISER / 2, bus_y[net] + reach)
+        via1(top, x, bus_y[net])
+        via1(top, x, turn)
+        draw.rect(top, "met2", x - BUS / 2, edge, x + BUS / 2, turn + reach)
+        draw.label(top, "met2", net, draw.box(x - BUS / 2, edge, x + BUS / 2, edge + PIN))
 
 
 # ----------------------------------------------------------------------------
