@@ -198,6 +198,7 @@ class Cell:
 
 
 def switch_cell(layout, item, cache):
+    """Switch cell of one size, drawn once, with its tracks read back and checked."""
     key = (item.wn, item.wp, item.ln, item.lp, item.fingers, item.nmos, item.pmos)
     if key in cache:
         return cache[key]
