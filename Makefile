@@ -14,7 +14,7 @@ SOURCES     := $(shell find mobstone cells benches/sizing -type f -not -name '*.
 WORKERS     ?= 2
 
 .PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
-        noise characterise ota-extracted test signoff release clean
+        noise characterise ota-extracted caps-extracted test signoff release clean
 
 all: $(BUILT)
 
@@ -120,6 +120,14 @@ ota-extracted: $(BUILT)
 	    --cell ota --out build/substituted/integrator.spice
 	@signoff sim benches/integrator/ota_extracted.toml loopgain swing settling --corner tt,ss_hot,ff_cold \
 	    --schematic --samples 0 --out build/ota_extracted; status=$$?; test $$status -le 1
+
+# The same with the capacitor array's extracted netlist in place of its
+# region subcircuit
+caps-extracted: $(BUILT)
+	$(PYTHON) -m mobstone.integrator.substitute build/xschem/integrator.spice build/extracted/integrator_caps.spice \
+	    --cell integrator_caps --out build/substituted_caps/integrator.spice
+	@signoff sim benches/integrator/caps_extracted.toml settling dacunit --corner tt,ss_hot,ff_cold \
+	    --schematic --samples 0 --out build/caps_extracted; status=$$?; test $$status -le 1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
