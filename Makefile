@@ -31,16 +31,18 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Layouts, LEF and extracted netlists (the OTA's after its schematic)
+# Layouts, LEF and extracted netlists (the regions' after their schematics)
 # ----------------------------------------------------------------------------
 
 layouts: $(STAMP)
 	$(PYTHON) -m mobstone.build --out build
 	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
+	$(PYTHON) -m mobstone.integrator.logic_layout --out build/gds
 
 extract: layouts schematics
 	signoff extract signoff/primitives.toml
 	signoff extract signoff/integrator.toml ota
+	signoff extract signoff/integrator.toml integrator_logic
 
 # ----------------------------------------------------------------------------
 # Schematics of the front end, netlisted by xschem in batch mode

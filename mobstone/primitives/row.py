@@ -82,13 +82,18 @@ def head_levels(l, fingers=2):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
+def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0, tracks=None, levels=None):
     """Draw one row of fingers at (x0, y0), the lower left corner of its diffusion.
 
     `gates` names the gate net of each finger and `strips` the net of each
     source or drain strip, one more than the fingers. Gate nets get met2
     tracks below the row and strip nets met2 tracks above it. The tracks
     themselves are drawn by `finish`, once every row of the cell is known.
+
+    Pieces of diffusion that stand side by side and share their tracks are
+    drawn one call each with the same `tracks` (gate nets, strip nets, in
+    track order) and the same `levels` of gate heads, which set the tracks
+    at one height whatever the piece's own nets and finger count.
     """
     fingers = len(gates)
     if len(strips) != fingers + 1:
@@ -121,7 +126,8 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
         strip_low.append(snap(min(y0, span.bottom * tech.DBU - R("met1.5"))))
 
     # gate heads
-    levels = head_levels(l, fingers)
+    forced = levels
+    levels = levels or head_levels(l, fingers)
     head_top = [snap(y0 - HEAD_GAP - (index % levels) * (HEAD_HEIGHT + R("poly.2")))
                 for index in range(fingers)]
     gate_x = []
@@ -149,8 +155,12 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0):
               gate_x[-1] + half + R("licon.15"), npc_high)
 
     # track rows
-    gate_nets = order(gates)
-    strip_nets = order(strips)
+    gate_nets, strip_nets = (order(gates), order(strips)) if tracks is None else tracks
+    missing = (set(gates) - set(gate_nets)) | (set(strips) - set(strip_nets))
+    if missing:
+        raise ValueError(f"tracks: no track for {', '.join(sorted(missing))}")
+    if forced:
+        lowest_head = y0 - HEAD_GAP - levels * HEAD_HEIGHT - (levels - 1) * R("poly.2")
     gate_tracks = []
     top = snap(lowest_head - GATE_TRACK_GAP)
     for net in gate_nets:
