@@ -130,10 +130,6 @@ def placements(parts):
         if "model" not in part.properties:
             raise ValueError(f"{part.name}: {part.symbol} cannot be drawn in the logic region")
         stem = part.name[1:]
-        for suffixes in SUFFIXES.values():
-            for suffix in sorted(suffixes, key=len, reverse=True):
-                if stem.endswith(suffix):
-                    break
         name = stem[:-2] if stem[-2:] in SUFFIXES["nor"] else stem[:-1]
         transistors.setdefault(name, []).append(part)
     found = list(registers)
