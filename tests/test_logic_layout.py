@@ -158,6 +158,27 @@ def test_spans_at_the_spacing_share_a_track():
     assert count == 2 and found == {"a": 0, "b": 1}
 
 
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_crossing_columns_order_the_tracks(first, second):
+    spans = [(first, 0.0, 1.0), (second, 2.0, 3.0)]
+    found, count = logic_layout.pack(spans, [(first, second)])
+    assert count == 2 and found[first] > found[second]
+    found, count = logic_layout.pack(spans, [(second, first)])
+    assert count == 2 and found[second] > found[first]
+
+
+def test_crossing_columns_in_a_cycle_fail():
+    with pytest.raises(ValueError, match="cycle"):
+        logic_layout.pack([("a", 0.0, 1.0), ("b", 2.0, 3.0)], [("a", "b"), ("b", "a")])
+
+
+def test_rows_hold_every_cell_once_and_only_upper_cells_drive_outputs():
+    lower, upper = logic_layout.arranged(logic_layout.placements(logic_layout.region_parts()))
+    assert len(lower) + len(upper) == 46
+    for item in lower:
+        assert not set(item.nets.values()) & set(logic_layout.REGION.outputs), item.name
+
+
 def test_gate_of_another_size_fails():
     parts = sheets.inverter("IQ9", "x", "y", "logic")
     parts[0].properties["W"] = "1.5"

@@ -42,6 +42,7 @@ CELL_GAP = 0.4
 CHANNEL_CLEAR = 0.5
 EDGE = 0.5
 PIN_LENGTH = 0.5
+STRAP_CLEAR = 0.8
 TRACK_PITCH = row.TRACK + row.TRACK_SPACE
 VIA_REACH = R("via.1a") / 2 + R("via.5a")
 
@@ -141,16 +142,24 @@ def placements(parts):
 
 
 def arranged(found):
-    """Placements left to right: phases, code lines, carry lines, carry presence."""
-    wanted = ["IP1", "IP1E", "IP2", "IRST"]
+    """Placements of the lower and upper rows, left to right.
+
+    The lower row holds the registers of the code and the carry, and the
+    upper row every cell that drives an output, with the register of the
+    carry's presence and the gates of the carry. The rows are about
+    equally long, and only inputs cross the lower row.
+    """
+    lower, upper = [], ["IP1", "IP1E", "IP2", "IRST"]
     for index, line in enumerate(sheets.CODE, start=1):
-        wanted += [f"xr{line}", f"IQ{index}", f"BQ{index}", f"CQ{index}"]
-    wanted += ["xrcup", "IUB", "NUP", "IUP", "xrcdn", "IDB", "NDN", "IDN",
-               "NCP", "ICP", "xrs", "IQS", "BQS", "CQS"]
+        lower += [f"xr{line}", f"IQ{index}"]
+        upper += [f"BQ{index}", f"CQ{index}"]
+    lower += ["xrcup", "xrcdn"]
+    upper += ["IUB", "NUP", "IUP", "IDB", "NDN", "IDN", "NCP", "ICP", "xrs", "IQS", "BQS", "CQS"]
     names = {item.name: item for item in found}
-    if set(names) != set(wanted) or len(names) != len(found):
-        raise ValueError(f"logic: the sheet's gates {sorted(names)} differ from the floorplan's {sorted(wanted)}")
-    return [names[name] for name in wanted]
+    if set(names) != set(lower + upper) or len(names) != len(found):
+        raise ValueError(f"logic: the sheet's gates {sorted(names)} differ from the floorplan's "
+                         f"{sorted(lower + upper)}")
+    return [names[name] for name in lower], [names[name] for name in upper]
 
 
 def cell_devices(cell_name):
@@ -398,120 +407,222 @@ def side_of(net):
     return "above"
 
 
-def pack(spans):
-    """Track index of each (net, x1, x2), nets whose spans keep met2 spacing sharing a track."""
-    ends, found = [], {}
-    for net, x1, x2 in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
-        for index, end in enumerate(ends):
-            if end + R("met2.2") <= x1 + 1e-9:
-                ends[index] = x2
-                found[net] = index
-                break
-        else:
-            found[net] = len(ends)
-            ends.append(x2)
-    return found, len(ends)
+def pack(spans, below=()):
+    """Track index of each (net, x1, x2), counted from the lowest track, and the number of tracks.
+
+    Nets whose spans keep the met2 spacing share a track. Each (net, other)
+    of `below` puts other on a lower track than net, because a column that
+    comes down to net's track crosses one that rises to other's. A cycle
+    of such pairs raises ValueError.
+    """
+    under = {net: set() for net, _, _ in spans}
+    for net, other in below:
+        if net in under and other in under and net != other:
+            under[net].add(other)
+    found, left, tracks = {}, sorted(spans, key=lambda span: (span[1], span[2], span[0])), 0
+    while left:
+        ready = [span for span in left if under[span[0]] <= set(found)]
+        if not ready:
+            raise ValueError(f"logic: the channel's columns cross in a cycle among {sorted(span[0] for span in left)}")
+        end = None
+        for net, x1, x2 in ready:
+            if end is None or end + R("met2.2") <= x1 + 1e-9:
+                found[net], end = tracks, x2
+        left = [span for span in left if span[0] not in found]
+        tracks += 1
+    return found, tracks
 
 
 def column(cell, x, y1, y2):
     return draw.rect(cell, "met1", x - COLUMN / 2, min(y1, y2), x + COLUMN / 2, max(y1, y2))
 
 
+@dataclasses.dataclass
+class Place:
+    """One column place: a cell port, or a feed through the lower row."""
+
+    net: str
+    row: int
+    x: float
+    y: float = 0.0
+    feed: bool = False
+
+
+def direction(net, row_index):
+    """Channel that a port of `net` in row 0 (lower) or 1 (upper) is carried to."""
+    if row_index == 0:
+        return "below" if net in REGION.inputs else "middle"
+    return "above" if net in REGION.outputs else "middle"
+
+
 def logic(layout, flat=None):
-    """The logic region: one row of cells between shared rails, routed in a channel above and one below."""
-    order = arranged(placements(region_parts(flat)))
-    kinds = row.order([item.cell for item in order])
+    """The logic region: two rows of cells, each between its rails, routed in channels below, between and above."""
+    rows = arranged(placements(region_parts(flat)))
+    kinds = row.order([item.cell for items in rows for item in items])
     frame = frame_for(kinds)
     cells = {name: logic_cell(layout, name, frame) for name in kinds}
     info = {name: cell_info(cell) for name, cell in cells.items()}
     top = layout.create_cell(NAME)
 
-    # cells left to right, each port's place noted under its net
-    reach, x, named = {}, 0.0, []
-    for item in order:
-        top.insert(kdb.CellInstArray(cells[item.cell].cell_index(), kdb.Trans(draw.nm(x), 0)))
-        for port, (px, py) in info[item.cell]["places"].items():
-            reach.setdefault(item.nets[port], []).append((snap(x + px), py))
-        if item.cell == REGISTER:
-            named.append((f"{item.name}_m", x, info[item.cell]["tracks"]["m"]))
-        x = snap(x + info[item.cell]["width"] + CELL_GAP)
-    right = snap(x - CELL_GAP)
-    missing = sorted(set(PORTS) - set(reach) - {"vdd", "vss"})
+    # inputs that the upper row takes, fed through a gap at the lower row's left end
+    feeds = [net for net in REGION.inputs if any(net in item.nets.values() for item in rows[1])]
+    driven = sorted({net for item in rows[0] for net in item.nets.values() if net in REGION.outputs})
+    if driven:
+        raise ValueError(f"logic: the lower row drives the outputs {', '.join(driven)}")
+    places = [Place(net, 0, snap(LANE_EDGE + COLUMN / 2 + index * COLUMN_PITCH), feed=True)
+              for index, net in enumerate(feeds)]
+
+    # cells left to right
+    where, ends = {}, []
+    for index, items in enumerate(rows):
+        x = snap(len(feeds) * COLUMN_PITCH + LANE_EDGE + CELL_GAP) if index == 0 and feeds else 0.0
+        for item in items:
+            where[item.name] = x
+            for port, (px, py) in info[item.cell]["places"].items():
+                places.append(Place(item.nets[port], index, snap(x + px), py))
+            x = snap(x + info[item.cell]["width"] + CELL_GAP)
+        ends.append(snap(x - CELL_GAP))
+    right = max(ends)
+    reached = {place.net for place in places}
+    missing = sorted(set(PORTS) - reached - {"vdd", "vss"})
     if missing:
         raise ValueError(f"logic: no cell reaches the ports {', '.join(missing)}")
 
-    # rails and the well across the lanes
-    rails = {"vss": (0.0, row.TAP_HEIGHT), "vdd": (frame.n_tap, frame.top)}
-    for net, (y1, y2) in rails.items():
-        metal = draw.rect(top, "met2", 0.0, y1, right, y2)
-        draw.label(top, "met2", net, metal)
-    grow = max(R("difftap.8"), R("difftap.10"))
-    draw.rect(top, "nwell", -grow, frame.p_y0 - grow, right + grow, frame.top + grow)
+    # channel of every place, and the tracks of nets with two or more places in one channel
+    def channel(place):
+        if place.feed:
+            return ("below", "middle")
+        if place.net in ("vdd", "vss"):
+            return ("rail",)
+        return (direction(place.net, place.row),)
 
-    # channel tracks of the nets that join two or more cells
-    spans = {"above": [], "below": []}
-    for net, places in reach.items():
-        side = side_of(net)
-        if side != "rail" and len(places) > 1:
-            xs = [px for px, _ in places]
-            spans[side].append((net, snap(min(xs) - VIA_REACH), snap(max(xs) + VIA_REACH)))
-    heights = {}
+    spans = {"below": {}, "middle": {}, "above": {}}
+    for place in places:
+        for side in channel(place):
+            if side != "rail":
+                spans[side].setdefault(place.net, []).append(place.x)
+    falling = [(place.net, place.x) for place in places if place.row == 1 and channel(place) == ("middle",)]
+    rising = [(place.net, place.x) for place in places if place.row == 0 and "middle" in channel(place)]
+    crossing = [(net, other) for net, x in falling for other, x_other in rising
+                if abs(x - x_other) < COLUMN + R("met1.2") - 1e-9]
+    index, counts = {}, {}
     for side, found in spans.items():
-        index, count = pack(found)
-        for net, x1, x2 in found:
-            if side == "above":
-                y1 = snap(frame.top + CHANNEL_CLEAR + index[net] * TRACK_PITCH)
-            else:
-                y1 = snap(-CHANNEL_CLEAR - index[net] * TRACK_PITCH - row.TRACK)
-            metal = draw.rect(top, "met2", x1, y1, x2, y1 + row.TRACK)
-            heights[net] = snap(y1 + row.TRACK / 2)
-            if net not in PORTS:
-                where = kdb.Point(draw.nm(snap((x1 + x2) / 2)), draw.nm(heights[net]))
-                top.shapes(draw.layer(layout, "met2.label")).insert(kdb.Text(net, kdb.Trans(where)))
-        spans[side] = count
-    upper = snap(frame.top + CHANNEL_CLEAR + spans["above"] * TRACK_PITCH + EDGE)
-    lower = snap(-CHANNEL_CLEAR - spans["below"] * TRACK_PITCH - EDGE)
+        wanted = [(net, snap(min(xs) - VIA_REACH), snap(max(xs) + VIA_REACH)) for net, xs in found.items()
+                  if len(xs) > 1]
+        index[side], counts[side] = pack(wanted, crossing if side == "middle" else ())
+        spans[side] = wanted
 
-    # columns from each place to its track, its rail or the edge
-    for net, places in reach.items():
-        side = side_of(net)
-        for number, (px, py) in enumerate(places):
-            if side == "rail":
-                y1, y2 = rails[net]
-                middle = snap((y1 + y2) / 2)
-                row.via(top, px, middle)
-                end = middle - VIA_REACH if middle < py else middle + VIA_REACH
-                column(top, px, py, end)
-                continue
-            sign = 1 if side == "above" else -1
-            ends = []
-            if net in heights:
-                row.via(top, px, heights[net])
-                ends.append(heights[net] + sign * VIA_REACH)
-            pin = net in PORTS and number == 0
+    # heights: lower row at 0, the middle channel over it, then the upper row
+    middle_base = snap(frame.top + CHANNEL_CLEAR)
+    lifted = snap(middle_base + max(counts["middle"] * TRACK_PITCH - row.TRACK_SPACE, 0.0) + CHANNEL_CLEAR)
+    bases = (0.0, lifted)
+    above_base = snap(lifted + frame.top + CHANNEL_CLEAR)
+    upper = snap(above_base + counts["above"] * TRACK_PITCH + EDGE)
+    lower = snap(-CHANNEL_CLEAR - counts["below"] * TRACK_PITCH - EDGE)
+    heights = {}
+    for side, wanted in spans.items():
+        for net, x1, x2 in wanted:
+            slot = index[side][net]
+            if side == "below":
+                y1 = snap(-CHANNEL_CLEAR - slot * TRACK_PITCH - row.TRACK)
+            else:
+                y1 = snap((middle_base if side == "middle" else above_base) + slot * TRACK_PITCH)
+            draw.rect(top, "met2", x1, y1, x2, y1 + row.TRACK)
+            heights[side, net] = snap(y1 + row.TRACK / 2)
+            if net not in PORTS:
+                point = kdb.Point(draw.nm(snap((x1 + x2) / 2)), draw.nm(heights[side, net]))
+                top.shapes(draw.layer(layout, "met2.label")).insert(kdb.Text(net, kdb.Trans(point)))
+
+    for index_row, items in enumerate(rows):
+        for item in items:
+            move = kdb.Trans(draw.nm(where[item.name]), draw.nm(bases[index_row]))
+            top.insert(kdb.CellInstArray(cells[item.cell].cell_index(), move))
+
+    # rails of both rows, tied at both ends by met1 straps
+    rails = {}
+    strap = {"vdd": STRAP_CLEAR + COLUMN / 2, "vss": STRAP_CLEAR + COLUMN_PITCH + COLUMN / 2}
+    outer = snap(strap["vss"] + VIA_REACH)
+    for index_row, base in enumerate(bases):
+        rails["vss", index_row] = (base, snap(base + row.TAP_HEIGHT))
+        rails["vdd", index_row] = (snap(base + frame.n_tap), snap(base + frame.top))
+        for net in ("vss", "vdd"):
+            y1, y2 = rails[net, index_row]
+            metal = draw.rect(top, "met2", -outer, y1, snap(right + outer), y2)
+            if index_row == 0:
+                draw.label(top, "met2", net, metal)
+        grow = max(R("difftap.8"), R("difftap.10"))
+        draw.rect(top, "nwell", -outer - grow, base + frame.p_y0 - grow, right + outer + grow,
+                  base + frame.top + grow)
+    for net, offset in strap.items():
+        middles = [snap(sum(rails[net, index_row]) / 2) for index_row in (0, 1)]
+        for x in (-offset, snap(right + offset)):
+            for middle in middles:
+                row.via(top, x, middle)
+            column(top, x, middles[0] - VIA_REACH, middles[1] + VIA_REACH)
+
+    # columns from each place to its tracks, its rail or its pin at the edge
+    pinned = set()
+    for place in places:
+        y = bases[place.row] + place.y
+        if place.feed:
+            ends = [heights["middle", place.net] + VIA_REACH]
+            row.via(top, place.x, heights["middle", place.net])
+            if ("below", place.net) in heights:
+                row.via(top, place.x, heights["below", place.net])
+                ends.append(heights["below", place.net] - VIA_REACH)
+            pin = place.net not in pinned and not any(
+                other.net == place.net and other.row == 0 and not other.feed for other in places)
             if pin:
-                ends.append(upper if side == "above" else lower)
-            if not ends:
-                raise ValueError(f"logic: {net} joins no other cell and is no port")
-            end = max(ends) if side == "above" else min(ends)
-            column(top, px, py - sign * VIA_REACH, end)
-            if pin:
-                box = draw.box(px - COLUMN / 2, end - sign * PIN_LENGTH, px + COLUMN / 2, end)
-                draw.label(top, "met1", net, box)
+                ends.append(lower)
+                pinned.add(place.net)
+                draw.label(top, "met1", place.net, draw.box(place.x - COLUMN / 2, lower, place.x + COLUMN / 2,
+                                                            lower + PIN_LENGTH))
+            column(top, place.x, min(ends), max(ends))
+            continue
+        if place.net in ("vdd", "vss"):
+            y1, y2 = rails[place.net, place.row]
+            middle = snap((y1 + y2) / 2)
+            row.via(top, place.x, middle)
+            column(top, place.x, y, middle - VIA_REACH if middle < y else middle + VIA_REACH)
+            continue
+        side = direction(place.net, place.row)
+        sign = -1 if side == "below" or (side == "middle" and place.row == 1) else 1
+        ends = []
+        if (side, place.net) in heights:
+            row.via(top, place.x, heights[side, place.net])
+            ends.append(heights[side, place.net] + sign * VIA_REACH)
+        pin = place.net in PORTS and side in ("below", "above") and place.net not in pinned
+        if pin:
+            edge = lower if side == "below" else upper
+            ends.append(edge)
+            pinned.add(place.net)
+            draw.label(top, "met1", place.net, draw.box(place.x - COLUMN / 2, edge - sign * PIN_LENGTH,
+                                                        place.x + COLUMN / 2, edge))
+        if not ends:
+            raise ValueError(f"logic: {place.net} joins no other cell and is no port")
+        end = max(ends) if sign > 0 else min(ends)
+        column(top, place.x, y - sign * VIA_REACH, end)
 
     # inner nets that benches read, named on a copy of their track
-    for text, x, (x1, y1, x2, y2) in named:
-        metal = draw.rect(top, "met2", x + x1, y1, x + x1 + 1.0, y2)
-        where = kdb.Point(draw.nm(snap(x + x1 + 0.5)), draw.nm(snap((y1 + y2) / 2)))
-        top.shapes(draw.layer(layout, "met2.label")).insert(kdb.Text(text, kdb.Trans(where)))
+    for index_row, items in enumerate(rows):
+        for item in items:
+            if item.cell != REGISTER:
+                continue
+            x1, y1, x2, y2 = info[item.cell]["tracks"]["m"]
+            x, base = where[item.name] + x1, bases[index_row]
+            draw.rect(top, "met2", x, base + y1, x + 1.0, base + y2)
+            point = kdb.Point(draw.nm(snap(x + 0.5)), draw.nm(snap(base + (y1 + y2) / 2)))
+            top.shapes(draw.layer(layout, "met2.label")).insert(kdb.Text(f"{item.name}_m", kdb.Trans(point)))
 
     fingers = {}
-    for item in order:
-        for device, value in info[item.cell]["fingers"].items():
-            fingers[f"{item.name}.{device}" if item.cell == REGISTER else f"X{item.name}{device[2:]}"] = value
+    for items in rows:
+        for item in items:
+            for device, value in info[item.cell]["fingers"].items():
+                key = f"{item.name}.{device}" if item.cell == REGISTER else f"X{item.name}{device[2:]}"
+                fingers[key] = value
     top.set_property("ports", " ".join(PORTS))
     top.set_property("fingers", repr(fingers))
-    top.set_property("order", repr([item.name for item in order]))
+    top.set_property("rows", repr([[item.name for item in items] for items in rows]))
     return draw.to_origin(top)
 
 
