@@ -252,3 +252,25 @@ def test_garbled_expected_pattern_fails(bench, tmp_path, capsys):
     arguments = [str(SCHEMATIC), "--expected", str(CASES / "garbled_expected.txt"), "--out", str(tmp_path)]
     assert bench.main(arguments) == 2
     assert "row 11 is garbled" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offset, wanted", [(0.0, 1), (-0.005, None)])
+def test_high_level_at_its_limit(bench, offset, wanted):
+    assert bench.level(bench.HIGH + offset) == wanted
+
+
+@pytest.mark.parametrize("offset, wanted", [(0.0, 0), (0.005, None)])
+def test_low_level_at_its_limit(bench, offset, wanted):
+    assert bench.level(bench.LOW + offset) == wanted
+
+
+def test_waveform_without_an_output_fails(bench):
+    with pytest.raises(bench.BenchError, match=r"no column v\(qsb\)"):
+        bench.read_wave(CASES / "wave_without_qsb.txt", bench.REGION.outputs)
+
+
+def test_waveform_that_ends_early_fails(bench):
+    header, rows = bench.read_wave(CASES / "wave_without_qsb.txt", ["qsd"])
+    assert bench.value_at(rows, header.index("v(qsd)"), 0.5e-9) == pytest.approx(0.9)
+    with pytest.raises(bench.BenchError, match="waveform ends"):
+        bench.value_at(rows, header.index("v(qsd)"), 2e-9)

@@ -252,9 +252,9 @@ def pwl(values):
     return " ".join(f"{time:.4g} {level * VDD:g}" for time, level in points)
 
 
-def deck(netlist, ports, steps, wave, header):
+def deck(netlist, ports, steps, wave, header, corner=CORNER, temperature=TEMP):
     inputs = REGION.inputs
-    lines = [f"* {SUBCKT} truth table, {CORNER} {TEMP:g} C", header.rstrip("\n"),
+    lines = [f"* {SUBCKT} truth table, {corner} {temperature:g} C", header.rstrip("\n"),
              f".include {pathlib.Path(netlist).resolve()}",
              f"Vdd vdd 0 {VDD:g}", "Vss vss 0 0",
              f"Xlogic {' '.join(ports)} {SUBCKT}"]
@@ -340,20 +340,20 @@ def check(rows, wanted, header):
     return misses, checked
 
 
-def run(netlist, folder, table=None):
+def run(netlist, folder, table=None, corner=CORNER, temperature=TEMP):
     """Simulate the region and compare every sample; returns (mismatches, samples checked)."""
     ports = subckt_ports(netlist)
     steps = pattern()
     wanted = expected(steps) if table is None else read_table(table, len(steps))
     try:
-        header = kit.header(CORNER, TEMP, VDD)
+        header = kit.header(corner, temperature, VDD)
     except kit.KitError as error:
         raise BenchError(str(error)) from None
     folder = pathlib.Path(folder)
     wave = folder / "logic_wave.txt"
     if wave.exists():
         wave.unlink()
-    simulate(folder, deck(netlist, ports, steps, wave.name, header))
+    simulate(folder, deck(netlist, ports, steps, wave.name, header, corner, temperature))
     header_names, rows = read_wave(wave, REGION.outputs)
     return check(rows, wanted, header_names)
 
@@ -364,19 +364,22 @@ def main(argv=None):
     parser.add_argument("--out", default="build/logic_bench", help="run folder")
     parser.add_argument("--expected", help="table of expected levels in place of the model's")
     parser.add_argument("--write-expected", help="write the model's table to this path and stop")
+    parser.add_argument("--corner", default=CORNER, help="section of the kit's combined library")
+    parser.add_argument("--temp", type=float, default=TEMP, help="temperature, C")
     options = parser.parse_args(argv)
     if options.write_expected:
         write_table(options.write_expected, expected(pattern()), REGION.outputs)
         return 0
     try:
-        misses, checked = run(options.netlist, options.out, options.expected)
+        misses, checked = run(options.netlist, options.out, options.expected, options.corner, options.temp)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 2
     for step, output, value, volts in misses:
         print(f"  step {step}: {output} is {volts:.3f} V, wanted {value}")
     verdict = "FAIL" if misses else "PASS"
-    print(f"{verdict}  {checked} samples of {len(REGION.outputs)} outputs, {len(misses)} wrong, {options.netlist}")
+    print(f"{verdict}  {checked} samples of {len(REGION.outputs)} outputs, {len(misses)} wrong, "
+          f"{options.corner} {options.temp:g} C, {options.netlist}")
     return 1 if misses else 0
 
 
