@@ -9,6 +9,7 @@ from conftest import ROOT, load_bench
 from mobstone import draw, tech
 from mobstone.checks import latchup
 from mobstone.integrator import logic_layout, sheets
+from mobstone.primitives import row
 
 CASES = ROOT / "tests" / "cases" / "logic"
 EXTRACTED = ROOT / "build" / "extracted" / "integrator_logic.spice"
@@ -111,6 +112,7 @@ def test_master_nets_named_without_pins(drawn):
     for line in sheets.CODE + ("cup", "cdn"):
         assert f"xr{line}_m" in texts
     assert "xrs_m" in texts
+    assert {"qup", "qdn"} <= set(texts)
     assert not set(texts) & set(logic_layout.PORTS)
 
 
@@ -135,6 +137,28 @@ def test_pieces_draw_every_finger_once():
 def test_wide_device_becomes_parallel_fingers():
     device = logic_layout.Device("XA", "nfet_01v8", "y", "a", "vss", 4.0, 0.15)
     assert logic_layout.pieces([device], 1.0) == [(["a"] * 4, ["y", "vss", "y", "vss", "y"])]
+
+
+def test_piece_without_its_track_fails():
+    layout = draw.new_layout()
+    cell = layout.create_cell("piece")
+    with pytest.raises(ValueError, match="no track for b"):
+        row.draw_row(cell, "nfet_01v8", 1.0, 0.15, ["a", "b"], ["y", "vss", "y"], tracks=(["a"], ["y", "vss"]),
+                     levels=2)
+
+
+@pytest.mark.parametrize("levels, fails", [(1, True), (2, False)])
+def test_pieces_keep_the_head_levels_they_need(levels, fails):
+    layout = draw.new_layout()
+    cell = layout.create_cell("piece")
+    arguments = (cell, "nfet_01v8", 1.0, 0.15, ["a", "a"], ["y", "vss", "y"])
+    if fails:
+        with pytest.raises(ValueError, match="need 2 levels"):
+            row.draw_row(*arguments, levels=levels)
+    else:
+        drawn = row.draw_row(*arguments, levels=levels)
+        single = row.draw_row(cell, "nfet_01v8", 1.0, 0.15, ["a"], ["y", "vss"], x0=5.0, levels=levels)
+        assert drawn.gate_tracks[0].y1 == single.gate_tracks[0].y1
 
 
 @pytest.mark.parametrize("width", [0.995, 1.005, 2.005])

@@ -127,6 +127,8 @@ def draw_row(cell, device, w, l, gates, strips, x0=0.0, y0=0.0, tracks=None, lev
 
     # gate heads
     forced = levels
+    if forced and forced < head_levels(l, fingers):
+        raise ValueError(f"levels: {fingers} heads of l {l} need {head_levels(l, fingers)} levels, {forced} given")
     levels = levels or head_levels(l, fingers)
     head_top = [snap(y0 - HEAD_GAP - (index % levels) * (HEAD_HEIGHT + R("poly.2")))
                 for index in range(fingers)]
