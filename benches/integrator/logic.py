@@ -360,7 +360,7 @@ def run(netlist, folder, table=None, corner=CORNER, temperature=TEMP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the logic region's outputs against its truth table.")
-    parser.add_argument("netlist", help="netlist that holds .subckt integrator_logic")
+    parser.add_argument("netlist", nargs="?", help="netlist that holds .subckt integrator_logic")
     parser.add_argument("--out", default="build/logic_bench", help="run folder")
     parser.add_argument("--expected", help="table of expected levels in place of the model's")
     parser.add_argument("--write-expected", help="write the model's table to this path and stop")
@@ -370,6 +370,8 @@ def main(argv=None):
     if options.write_expected:
         write_table(options.write_expected, expected(pattern()), REGION.outputs)
         return 0
+    if not options.netlist:
+        parser.error("a netlist is needed")
     try:
         misses, checked = run(options.netlist, options.out, options.expected, options.corner, options.temp)
     except BenchError as error:
