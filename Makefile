@@ -39,12 +39,14 @@ layouts: $(STAMP)
 	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
 	$(PYTHON) -m mobstone.integrator.caps_layout --out build/gds
 	$(PYTHON) -m mobstone.integrator.switches_layout --out build/gds
+	$(PYTHON) -m mobstone.integrator.logic_layout --out build/gds
 
 extract: layouts schematics
 	signoff extract signoff/primitives.toml
 	signoff extract signoff/integrator.toml ota
 	signoff extract signoff/integrator.toml integrator_caps
 	signoff extract signoff/integrator.toml integrator_switches
+	signoff extract signoff/integrator.toml integrator_logic
 
 # ----------------------------------------------------------------------------
 # Schematics of the front end, netlisted by xschem in batch mode
