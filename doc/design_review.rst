@@ -477,8 +477,19 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
      - The settling bench with the array's extracted values at ss_hot, the
        wiring table of the datasheet, and the settling row on the extracted
        block.
-     - Step 6, layout. Not covered yet; the budget form of finding 23
-       carries the whole-node budget of the fix.
+     - The array is drawn with each half's CF, Cs and C4 on its own side
+       and a met5 spine for each virtual ground, but its DAC1 units stand
+       in two mirrored rows of seven rather than interleaved, because a row
+       that holds both halves needs ten buses under a plate with room for
+       nine (integrator section 8.2). The generator carries per row only
+       its own buses, leaves free places as dummies and can keep opposite
+       halves apart. On commit 0bc79f9 the array alone extracts to 127.1 fF
+       on each virtual-ground node and 110.9 fF on each output, over the
+       60 and 100 fF budgets, with no coupling between the halves.
+       ``make caps-extracted`` on commit d43ea60 put the extracted array in
+       the schematic netlist, and the wrap settled in 18.56 ns at ss_hot
+       against 17.75 ns on the schematic. The settling row on the extracted
+       block waits for the assembly.
    * - 25
      - The DAC unit bench read each capacitor by its schematic name, which
        Magic's netlist does not have, so the three DAC rows would get no
@@ -524,8 +535,36 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        holds XCCA and XCCB (two units each) and XCSA and XCSB, is a cell of
        ``signoff/integrator.toml`` since it is DRC and LVS clean with pins
        and sizes, and its drc, lvs and pex items passed in CI on a clean
-       clone of commit 7759aed. The region sheets and the array, switch and
-       logic regions wait for the next layout steps.
+       clone of commit 7759aed. The region sheets are written from one
+       parts list (``tests/test_regions.py``), and ``integrator_caps``,
+       ``integrator_switches`` and ``integrator_logic`` are cells of
+       ``signoff/integrator.toml``, each added in the change in which its
+       drc, lvs with pins and sizes, and pex passed. All three passed
+       together in ``signoff run signoff/integrator.toml --only
+       drc,lvs,pex`` on commit 0bc79f9.
+   * - 27
+     - A unit's strap lands on its bus just below the next row's plate and
+       couples about 40 aF to it. Seven units a half, point-symmetric in a
+       6 by 6 core, differed by up to 90 aF within a half, and the worst
+       sat 37 aF (0.056 %) from the mean (plan estimate).
+     - medium
+     - Every DAC1 unit has the same kind of neighbour below it, or a
+       grounded shield lies between the straps and the next row; a project
+       check holds each unit's effective capacitance equal within 33 aF.
+     - 8.1, 8.2
+     - The array wiring check with its tests, and dac_unit_systematic on
+       the extracted block.
+     - Every DAC1 unit of ``integrator_caps`` has a grounded dummy above and
+       below it. ``python -m mobstone.checks.arraywiring``, run on the
+       built array by ``tests/test_arraywiring.py`` in CI, found the
+       fourteen units within 4.8 aF of each other on commit 0bc79f9, with
+       331 to 336 aF of wiring to their own virtual ground and none to the
+       other. Its tests hold it to hand values, to an ngspice run of a
+       written case, to cases just inside and past 33 aF and to a unit
+       drawn 5.74 um long. With the extracted array the DAC unit bench
+       read 0.0044 to 0.0061 % at tt, ss_hot and ff_cold (``make
+       caps-extracted`` on d43ea60). dac_unit_systematic on the extracted
+       block waits for the assembly.
    * - 28
      - One schematic corner cost about 150 s on one thread, and an
        extracted netlist with every finger and unit as a device and 1,552

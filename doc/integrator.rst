@@ -812,17 +812,17 @@ against the 0.2 ns step at ``reltol`` 1e-4, the lean form until then.
 Most time points lay at the largest step, five a nanosecond through the
 whole run, so a larger step pays where the tolerance lets it.
 
-=======  ======  ===================  ===========================================
-Step,    reltol  Seconds, tt / ss_hot Largest move, ns, tt / ss_hot
+=======  ======  =====================  ===================================
+Step,    reltol  Seconds, tt / ss_hot   Largest move, ns, tt / ss_hot
 ns
-=======  ======  ===================  ===========================================
-0.2      1e-4    243 / 241            0 / 0 (the reference)
-0.2      3e-4    213 / 202            0.049 / 0.41 (wrap down at -2.80)
-0.2      1e-3    186 / 181            0.19 / 0.46 (wrap up at 2.80)
-0.3      1e-4    177 / 185            0.022 / 0.062
-0.3      2e-4    157 / 159            0.028 / 0.036 (the lean form)
-0.4      1e-4    169 / 172            0.053 / 0.051
-=======  ======  ===================  ===========================================
+=======  ======  =====================  ===================================
+0.2      1e-4    243 / 241              0 / 0 (the reference)
+0.2      3e-4    213 / 202              0.049 / 0.41 (wrap down at -2.80)
+0.2      1e-3    186 / 181              0.19 / 0.46 (wrap up at 2.80)
+0.3      1e-4    177 / 185              0.022 / 0.062
+0.3      2e-4    157 / 159              0.028 / 0.036 (the lean form)
+0.4      1e-4    169 / 172              0.053 / 0.051
+=======  ======  =====================  ===================================
 
 The wraps whose error crosses the band at a shallow angle move first when
 the tolerance is loosened, by 0.4 ns and more. A shorter supply window
@@ -1008,26 +1008,169 @@ the sense capacitors.
 7.3 Layout
 ----------
 
+The layout's regions, their sheets and their figures are given in
+section 8.
+
+8. Layout of the block
+======================
+
+8.1 Regions
+-----------
+
 The block is laid out as four regions, each a cell that is signed off on
 its own before the block is assembled. Each region has its own sheet,
 written by ``python -m mobstone.integrator.sheets`` from the parts list of
 the flat sheet, and ``integrator.sch`` holds the three region symbols and
-the OTA. The regions are listed in the table.
+the OTA. The table gives each region with its drawn size on commit
+0bc79f9. All four pass drc, lvs with pins and sizes, and pex in ``signoff
+run signoff/integrator.toml``.
 
-=====================  ====================  =====  =====================================================
-Region                 Cell                  Ports  Contents
-=====================  ====================  =====  =====================================================
-capacitor array        integrator_caps       27     Cs, CF, the DAC1 units and C4 of both halves, 20 devices
-switches               integrator_switches   62     every CMOS switch of the front end, 50 switches
-OTA                    ota                   10     the OTA of section 2 with its CMFB capacitors
-logic                  integrator_logic      39     ten dffr registers and 78 gate transistors
-=====================  ====================  =====  =====================================================
+=====================  ====================  =====  ================  ==========  =====================================================
+Region                 Cell                  Ports  Size, um          Area, um2   Contents
+=====================  ====================  =====  ================  ==========  =====================================================
+capacitor array        integrator_caps       27     433.30 x 104.82   45,419      Cs, CF, the DAC1 units and C4 of both halves, 20 devices
+switches               integrator_switches   62     255.77 x 44.68    11,427      every CMOS switch of the front end, 50 switches
+OTA                    ota                   10     152.89 x 214.97   32,866      the OTA of section 2 with its CMFB capacitors
+logic                  integrator_logic      39     201.59 x 61.84    12,466      ten dffr registers and 78 gate transistors
+=====================  ====================  =====  ================  ==========  =====================================================
 
 The benches and the operating-point check flatten the region subcircuits
 without adding their instance names, so the flattened block keeps every
 device and net name of the flat sheet. ``tests/test_regions.py`` holds the
 flattened block equal, line for line, to the flat sheet of commit bbc0950
 (460 devices), and the flattener refuses two regions whose inner nets
-share a name rather than short them. The sampling switches, the Cs bottom
-switches to vcmo and the switches to vrefp take the lvt devices of the
-primitives (primitives section 10).
+share a name rather than short them.
+
+8.2 Capacitor array
+-------------------
+
+``integrator_caps`` (``mobstone/integrator/caps_layout.py``) holds the 120
+units of 5.625 um in arrays of the MIM generator, each with a ring of
+dummies on vss. The fourteen DAC1 units stand in two rows of seven at the
+centre, half p's row to the left of a vss separator and half n's row
+mirrored to its right, so that each unit is point-symmetric with its
+line's unit of the other half. Every DAC1 unit has a grounded dummy above
+and below it. Each half's CF, Cs and C4 stand in arrays of their own on
+its side, and the virtual ground runs on a met5 spine between CF and the
+DAC1 row. The table lists the arrays from left to right.
+
+=================  ======  ===============  ================================
+Array              Units   Core             Place
+=================  ======  ===============  ================================
+XC4R               8       4 x 2            left edge
+XCSP               15      5 x 3
+XCFP               30      6 x 5            beside the vgn spine
+DAC1 row p         7       1 x 7            b6p b4p b2p b7p b1p b3p b5p
+DAC1 row n         7       1 x 7            b5n b3n b1n b7n b2n b4n b6n
+XCFN               30      6 x 5            beside the vgp spine
+XCSN               15      5 x 3
+XC4F               8       4 x 2            right edge
+=================  ======  ===============  ================================
+
+The plan interleaves the DAC1 units of both halves in one core. That was
+not drawn, because a row that holds units of both halves needs the seven
+bottom buses of its units, a grounded separator and two dummy buses, ten
+in all, where a 5.625 um plate has room for nine, and rows of the two
+halves stacked would run the upper row's bottom joiners past the other
+half's virtual ground. The MIM generator was extended for this array: a
+row carries only the buses of the groups it holds, core places that no
+group needs are drawn as dummies, nets of opposite halves can be kept
+apart by grounded buses and joiners, and the bus spaces can be widened. A
+full core with no halves named draws as before, and the signed-off arrays
+of the primitives keep their shapes. ``python -m mobstone.checks.mimplace
+--region`` traces all 284 units of the region (164 of them dummies) and
+holds every group on its centroid, with half p mirroring half n.
+
+``python -m mobstone.checks.arraywiring`` reads the extracted array and
+holds the effective capacitance of every DAC1 unit to its own virtual
+ground (the device's area value plus its wiring, less its wiring to the
+other virtual ground) equal within 33 aF. It prints each node's wiring
+against the budget of the plan's section 8.2, with the couplings to the
+other half counted twice and the larger of the two C4 tops, because either
+joins either virtual ground. ``tests/test_arraywiring.py`` runs it on the
+built array in CI and holds it to hand values and to an ngspice run of a
+written case. On commit 0bc79f9 the units spread 4.8 aF and the nodes read
+as in the table.
+
+=====================  ==========  ==========  ===========================
+Node, per half         Wiring, fF  Budget, fF  Nets, fF
+=====================  ==========  ==========  ===========================
+virtual ground (vgn)   127.1       60          vgn 70.3, tsp 34.2, t4r 22.6
+output (outp)          110.9       100         outp 110.9
+=====================  ==========  ==========  ===========================
+
+Both nodes are over their budgets in the array alone. Most of the wiring
+is metal to vss and to the substrate (27.4 and 28.0 fF of vgn's 70.3 fF),
+because every array has its own ring of dummies on vss. The extraction has no coupling between vgn and
+vgp or between outp and outn. Each DAC1 unit reads 67.0326 to
+67.0374 fF, with 331 to 336 aF of wiring to its own virtual ground and
+none to the other.
+
+``make caps-extracted`` runs the settling and DAC unit benches on the
+integrator's schematic netlist with the extracted array in place of its
+region subcircuit. The table gives the run of commit d43ea60 beside the
+schematic's figures of ``.ci/run`` on commit d183a12. The wrap settles
+0.8 ns later at ss_hot and stays inside its 20 ns.
+
+=========  ======================  ======================  ==============================
+Corner     Settling, schematic     Settling, with array    DAC1 unit error, with array, %
+=========  ======================  ======================  ==============================
+tt         13.31 ns                14.27 ns                0.0059
+ss_hot     17.75 ns                18.56 ns                0.0044
+ff_cold    9.53 ns                 10.60 ns                0.0061
+=========  ======================  ======================  ==============================
+
+8.3 Switches
+------------
+
+``integrator_switches`` (``mobstone/integrator/switches_layout.py``) holds
+the 50 switches in one row from the switch primitive, lvt where the sheet
+says so, with half p on the left and its mirror image on the right and S1
+to S4 at the centre. The switches on the virtual grounds and the top plates
+that join them in p2 stand next to S1 to S4, the DAC1 switches further out
+and the bottom-plate switches outermost, which keeps the virtual grounds
+short at the cost of DAC1 switches that are not under their units. Each
+switch has its own p-tap and n-tap, and a p-tap ring on vss surrounds the
+region. Phases and codes run on met2 below the row and enter at the
+bottom edge. Every analog net has a met3 pin at the top edge, and vgn,
+vgp, outp and outn also run down to the bottom edge on met4 over grounded
+met3 shields, with a grounded line between vgn and vgp. The table gives
+the wiring of the nodes that settling depends on, from the extraction of
+commit 0bc79f9.
+
+=========  ==========  ============================================
+Net        Wiring, fF  Largest parts, fF
+=========  ==========  ============================================
+vgn        37.9        vss 9.8, t4r 8.1, t4f 7.3, tsp 3.4
+outp       12.1        vss 5.7, vcmo 4.7
+tsp        14.1        vcmi 4.5, vgn 3.4, vss 2.3
+t4r        31.9        vgn 8.1, vgp 7.3, vss 5.4, vcmi 4.4
+=========  ==========  ============================================
+
+Half n reads the same within 0.6 fF. About 15 fF of vgn's wiring is the
+coupling between the two sides of S1 and S4, four fingers each, inside
+the primitive, and the primitive runs each switch's own gate tracks beside
+its terminals.
+
+8.4 Logic
+---------
+
+``integrator_logic`` (``mobstone/integrator/logic_layout.py``) holds one
+``dffr`` cell placed ten times and five small gate cells, drawn from the
+finger rows on shared rails with p-tap and n-tap strips, in two rows of
+cells joined at both ends. Only met1 and met2 are used above li1. Inputs
+enter on the bottom edge and outputs leave on the top edge, and the
+registers' master nodes, qup and qdn are named in the cell for the
+benches.
+
+``benches/integrator/logic.py`` runs a transient of the region with 10 fF
+on every output and a pattern of 51 steps of 2 ns, which takes every
+register through a capture of each level, a change of d while p2 is high
+and while it is low, and a clear by p1 while d is high for the carry
+registers. It samples all 24 outputs 1.8 ns after every edge against the
+registers' truth table and the gates' logic, and fails on any level
+outside 20 % and 80 % of vdd, on a wrong expected table, a missing port or
+a netlist that does not run. On commit 0bc79f9 the extracted region passed
+at tt and 27 C, ss and 125 C and ff and -40 C, and the schematic at tt, each
+with 1168 samples and none wrong. ``tests/test_logic_layout.py`` runs it on
+the extracted region at tt in CI and feeds it a table with one bit flipped.
