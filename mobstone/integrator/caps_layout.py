@@ -4,7 +4,6 @@
 
 import argparse
 import ast
-import pathlib
 import sys
 
 import klayout.db as kdb
@@ -12,6 +11,7 @@ import klayout.db as kdb
 from mobstone import draw, tech
 from mobstone.integrator import sizing
 from mobstone.primitives import mimarray
+from mobstone.integrator.region import write_gds
 
 snap = draw.snap
 
@@ -262,12 +262,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     layout = draw.new_layout()
     cell = caps(layout)
-    out = pathlib.Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    layout.write(str(path))
-    frame = cell.dbbox()
-    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
+    write_gds(layout, cell, options.out, NAME)
     for child in cell.each_child_cell():
         child_cell = layout.cell(child)
         print(f"  {child_cell.name:40s} {child_cell.property('pattern')}")

@@ -5,7 +5,6 @@
 import argparse
 import ast
 import dataclasses
-import pathlib
 import sys
 
 import klayout.db as kdb
@@ -13,6 +12,7 @@ import klayout.db as kdb
 from mobstone import draw, tech
 from mobstone.integrator import sheets, sizing
 from mobstone.primitives import row
+from mobstone.integrator.region import plot_gds, write_gds
 
 R = tech.rule
 snap = draw.snap
@@ -630,17 +630,6 @@ def report(cell):
     return ast.literal_eval(cell.property("fingers"))
 
 
-def plot(gds, path, width=1600, height=500):
-    """Picture of the written GDS, every level of hierarchy shown."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), width, height)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the logic region's GDS.")
     parser.add_argument("--out", default="build/gds", help="folder of the GDS")
@@ -652,16 +641,11 @@ def main(argv=None):
     except ValueError as error:
         print(f"logic_layout: {error}", file=sys.stderr)
         return 1
-    out = pathlib.Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    layout.write(str(path))
-    frame = cell.dbbox()
+    path = write_gds(layout, cell, options.out, NAME)
     fingers = report(cell)
-    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um, {len(fingers)} transistors")
+    print(f"  {len(fingers)} transistors")
     if options.plot:
-        plot(path, options.plot)
-        print(f"wrote {options.plot}")
+        plot_gds(path, options.plot, 1600, 500)
     return 0
 
 

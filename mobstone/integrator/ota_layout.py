@@ -5,7 +5,6 @@
 import argparse
 import ast
 import dataclasses
-import pathlib
 import sys
 
 import klayout.db as kdb
@@ -13,6 +12,7 @@ import klayout.db as kdb
 from mobstone import draw, tech
 from mobstone.integrator import schematic, sizing
 from mobstone.primitives import diffpair, guardring, mimarray, pattern, row
+from mobstone.integrator.region import plot_gds, write_gds
 
 R = tech.rule
 snap = draw.snap
@@ -858,17 +858,6 @@ def report(cell):
     return ast.literal_eval(cell.property("fingers")), ast.literal_eval(cell.property("units"))
 
 
-def plot(gds, path, width=900, height=1300):
-    """Picture of the written GDS, every level of hierarchy shown."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), width, height)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the OTA region's GDS.")
     parser.add_argument("--out", default="build/gds", help="folder of the GDS")
@@ -876,20 +865,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
     layout = draw.new_layout()
     cell = ota(layout)
-    out = pathlib.Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    layout.write(str(path))
-    frame = cell.dbbox()
+    path = write_gds(layout, cell, options.out, NAME)
     fingers, units = report(cell)
-    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
     for name, value in sorted(fingers.items()):
         print(f"  {name:24s} {value['fingers']:4d} fingers  w {value['w']:g}  l {value['l']:g}")
     for name, value in sorted(units.items()):
         print(f"  {name:24s} {value['units']:4d} units    w {value['w']:g}  l {value['l']:g}")
     if options.plot:
-        plot(path, options.plot)
-        print(f"wrote {options.plot}")
+        plot_gds(path, options.plot, 900, 1300)
     return 0
 
 

@@ -5,7 +5,6 @@
 import argparse
 import ast
 import dataclasses
-import pathlib
 import sys
 
 import klayout.db as kdb
@@ -13,6 +12,7 @@ import klayout.db as kdb
 from mobstone import draw, tech
 from mobstone.integrator import sheets
 from mobstone.primitives import guardring, switch
+from mobstone.integrator.region import plot_gds, write_gds
 
 R = tech.rule
 snap = draw.snap
@@ -561,17 +561,6 @@ def region(layout, parts=None):
     return draw.to_origin(top)
 
 
-def plot(gds, path, width=1600, height=700):
-    """Picture of the written GDS, every level of hierarchy shown."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.load_layout(str(gds), True)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), width, height)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the switch region's GDS.")
     parser.add_argument("--out", default="build/gds", help="folder of the GDS")
@@ -579,18 +568,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
     layout = draw.new_layout()
     cell = region(layout)
-    out = pathlib.Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{NAME}.gds"
-    layout.write(str(path))
-    frame = cell.dbbox()
-    print(f"wrote {path}, {frame.width():.2f} x {frame.height():.2f} um")
+    path = write_gds(layout, cell, options.out, NAME)
     for name, item in sorted(drawn_list(cell).items()):
         print(f"  {name:8s} {item['fingers']:3d} fingers  wn {item['wn']:g}  wp {item['wp']:g}  "
               f"ln {item['ln']:g}  lp {item['lp']:g}  {item['nmos']} {item['pmos']}")
     if options.plot:
-        plot(path, options.plot)
-        print(f"wrote {options.plot}")
+        plot_gds(path, options.plot, 1600, 700)
     return 0
 
 
