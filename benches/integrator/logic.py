@@ -5,13 +5,13 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import harness  # noqa: E402
 from mobstone import kit  # noqa: E402
 from mobstone.integrator import sheets  # noqa: E402
 
@@ -32,16 +32,6 @@ LOAD     = 10e-15
 HIGH     = 0.8 * VDD
 LOW      = 0.2 * VDD
 
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
-FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|"
-                     r"no such file|could not find|unknown subckt|unable to find definition",
-                     re.IGNORECASE | re.MULTILINE)
-
 # Value captured by each register in each cycle. Every line rises and falls
 # between captures, and cup and cdn take all four combinations.
 CAPTURED = {
@@ -59,8 +49,7 @@ CAPTURED = {
 RESETS = (0, 3)
 
 
-class BenchError(Exception):
-    pass
+BenchError = harness.BenchError
 
 
 # ----------------------------------------------------------------------------
@@ -271,20 +260,7 @@ def deck(netlist, ports, steps, wave, header, corner=CORNER, temperature=TEMP):
 def simulate(folder, text):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / "logic.sp"
-    log = folder / "logic.log"
-    path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    output = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout + result.stderr
-    failure = FAILURE.search(output)
-    if result.returncode != 0 or failure:
-        reason = failure.group().strip() if failure else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed ({reason}), see {log}")
+    harness.simulate(folder, "logic", text)
 
 
 def read_wave(path, names):
