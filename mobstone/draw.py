@@ -54,6 +54,12 @@ def rect(cell, name, x1, y1, x2, y2):
 # Cut arrays
 # ----------------------------------------------------------------------------
 
+def cut(cell, name, x, y):
+    """One cut of its minimum size centred on (x, y)."""
+    half = tech.rule(tech.CUTS[name]["size"]) / 2
+    return rect(cell, name, x - half, y - half, x + half, y + half)
+
+
 def cut_count(span, size, space):
     """Cuts of one size that fit a span, all in um."""
     if span + 1e-9 < size:

@@ -568,16 +568,6 @@ def net_order(blocks, arrays=()):
     return [net for net in PORTS if net in found] + [net for net in row.order(found) if net not in PORTS]
 
 
-def via2(cell, x, y):
-    half = R("via2.1a") / 2
-    draw.rect(cell, "via2", x - half, y - half, x + half, y + half)
-
-
-def via3(cell, x, y):
-    half = R("via3.1") / 2
-    draw.rect(cell, "via3", x - half, y - half, x + half, y + half)
-
-
 def switched_pair(top, block, dx, dy, frame, cells):
     """Switched capacitors beside `block`, mirrored about a vss shield, wired on risers at its right.
 
@@ -616,18 +606,18 @@ def switched_pair(top, block, dx, dy, frame, cells):
             continue
         x = riser_x[item.net]
         draw.rect(top, "met2", item.x2 + dx - row.TRACK, item.y1 + dy, x + RISER / 2, item.y2 + dy)
-        via2(top, x, item.middle + dy)
+        draw.cut(top, "via2", x, item.middle + dy)
         reach[item.net].append(item.middle + dy)
 
     # shield tracks between the bottom-plate tracks of each row, and the
     # guard ring's bottom side carried over to the shield riser
     for low, high in shield_places(block):
         draw.rect(top, "met2", right + R("met2.2"), low + dy, middle + RISER / 2, high + dy)
-        via2(top, middle, snap((low + high) / 2 + dy))
+        draw.cut(top, "via2", middle, snap((low + high) / 2 + dy))
         reach[dummy].append(snap((low + high) / 2 + dy))
     ring = block.tracks[-1]
     draw.rect(top, "met2", ring.x2 + dx - row.TRACK, ring.y1 + dy, middle + RISER / 2, ring.y2 + dy)
-    via2(top, middle, ring.middle + dy)
+    draw.cut(top, "via2", middle, ring.middle + dy)
     reach[dummy].append(ring.middle + dy)
 
     # capacitors, the b one mirrored, in the widest gap between the tracks
@@ -652,7 +642,7 @@ def switched_pair(top, block, dx, dy, frame, cells):
         draw.rect(top, "via4", x - R("via4.1") / 2, feed_y - R("via4.1") / 2, x + R("via4.1") / 2,
                   feed_y + R("via4.1") / 2)
         draw.rect(top, "met4", x - pad, feed_y - pad, x + pad, feed_y + pad)
-        via3(top, x, feed_y)
+        draw.cut(top, "via3", x, feed_y)
         reach[net].append(feed_y)
     for net in (bottom_a, bottom_b):
         reach[net].append(snap(base + a_bottom[bottom_a].bottom * tech.DBU + 0.1))
@@ -662,10 +652,10 @@ def switched_pair(top, block, dx, dy, frame, cells):
     link_y = snap(joiner_top + R("met4.2") + pad)
     for x in (snap(a_left + centre(a_bottom[dummy])), snap(2 * middle - a_left - centre(a_bottom[dummy]))):
         draw.rect(top, "met3", x - RISER / 2, joiner_top - 0.1, x + RISER / 2, link_y + RISER / 2)
-        via3(top, x, link_y)
+        draw.cut(top, "via3", x, link_y)
         draw.rect(top, "met4", min(x, middle) - RISER / 2, link_y - RISER / 2, max(x, middle) + RISER / 2,
                   link_y + RISER / 2)
-    via3(top, middle, link_y)
+    draw.cut(top, "via3", middle, link_y)
     reach[dummy].append(link_y)
 
     # the shield riser reaches past both bottom-plate risers
@@ -749,7 +739,7 @@ def ota(layout, sizes=None):
         draw.rect(top, "met4", column_x["left", net] - COLUMN / 2, y - COLUMN / 2,
                   column_x["right", net] + COLUMN / 2, y + COLUMN / 2)
         for side in ("left", "right"):
-            via3(top, column_x[side, net], y)
+            draw.cut(top, "via3", column_x[side, net], y)
             reach[side, net].append(y)
 
     # device blocks, bottom up, each track carried to its column; the left
@@ -779,7 +769,7 @@ def ota(layout, sizes=None):
                     draw.rect(top, "met2", dx - item.x1 - row.TRACK, item.y1 + dy, x + EXTENSION_START, item.y2 + dy)
                 else:
                     draw.rect(top, "met2", x - EXTENSION_START, item.y1 + dy, item.x1 + dx + row.TRACK, item.y2 + dy)
-                via2(top, x, item.middle + dy)
+                draw.cut(top, "via2", x, item.middle + dy)
                 reach[side, item.net].append(item.middle + dy)
             y = snap(y + frame.height() * tech.DBU + BLOCK_GAP)
         heights.append(y)
@@ -808,10 +798,10 @@ def ota(layout, sizes=None):
             else:
                 draw.rect(top, "met3", box.left * tech.DBU + dx, feed_y - FEED / 2, box.right * tech.DBU + dx,
                           box.bottom * tech.DBU + dy + 0.1)
-                via3(top, centre, feed_y)
+                draw.cut(top, "via3", centre, feed_y)
             x = column_x["right", net]
             draw.rect(top, "met4", centre - FEED / 2, feed_y - FEED / 2, x + COLUMN / 2 + 0.1, feed_y + FEED / 2)
-            via3(top, x, feed_y)
+            draw.cut(top, "via3", x, feed_y)
             reach["right", net].append(feed_y)
         y = snap(dy + frame.top * tech.DBU + ARRAY_STACK_GAP)
 

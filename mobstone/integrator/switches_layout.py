@@ -234,21 +234,6 @@ def texts(cell, layer_name):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-def via1(cell, x, y):
-    half = R("via.1a") / 2
-    draw.rect(cell, "via", x - half, y - half, x + half, y + half)
-
-
-def via2(cell, x, y):
-    half = R("via2.1a") / 2
-    draw.rect(cell, "via2", x - half, y - half, x + half, y + half)
-
-
-def via3(cell, x, y):
-    half = R("via3.1") / 2
-    draw.rect(cell, "via3", x - half, y - half, x + half, y + half)
-
-
 def tracks_for(spans, clear):
     """Track index of each (key, x1, x2), sharing a track where spans lie `clear` apart."""
     ends, found = [], {}
@@ -366,7 +351,7 @@ def gate_wiring(top, places, switches):
             else:
                 x = snap(place.x - offset)
                 draw.rect(top, "met2", x - STUB_REACH, track.bottom, edge, track.top)
-            via1(top, x, middle)
+            draw.cut(top, "via", x, middle)
             risers.append((net, x, middle))
 
     # buses whose spans lie apart share a track
@@ -379,7 +364,7 @@ def gate_wiring(top, places, switches):
     reach = R("via.1a") / 2 + R("via.5a")
     for net, x, middle in risers:
         draw.rect(top, "met1", x - GATE_RISER / 2, bus_y[net] - reach, x + GATE_RISER / 2, middle + reach)
-        via1(top, x, bus_y[net])
+        draw.cut(top, "via", x, bus_y[net])
     for net, (low, high) in spans.items():
         y = bus_y[net]
         draw.rect(top, "met2", low - PIN, y - BUS / 2, high + STUB_REACH, y + BUS / 2)
@@ -410,8 +395,8 @@ def feeds(top, risers, spans, bus_y, lowest):
     edge = snap(lowest - RING_MARGIN - RING - R("nsd.5a"))
     for net, x in feed_places(risers, spans, bus_y).items():
         draw.rect(top, "met1", x - GATE_RISER / 2, turn - reach, x + GATE_RISER / 2, bus_y[net] + reach)
-        via1(top, x, bus_y[net])
-        via1(top, x, turn)
+        draw.cut(top, "via", x, bus_y[net])
+        draw.cut(top, "via", x, turn)
         draw.rect(top, "met2", x - BUS / 2, edge, x + BUS / 2, turn + reach)
         draw.label(top, "met2", net, draw.box(x - BUS / 2, edge, x + BUS / 2, edge + PIN))
 
@@ -429,7 +414,7 @@ def analog_risers(top, places, switches):
             track = place.cell.tracks[port]
             x = place.to_top(snap(place.cell.left + RISER_FIRST + index * RISER_PITCH))
             y = snap((track.bottom + track.top) / 2)
-            via2(top, x, y)
+            draw.cut(top, "via2", x, y)
             risers.append((net, x, y))
     return risers
 
@@ -471,7 +456,7 @@ def riser_tops(top, risers, spans, heights, edge):
         high = edge if pinned[net] == x else snap(heights[net] + LINK / 2)
         draw.rect(top, "met3", x - RISER / 2, y - 0.2, x + RISER / 2, high)
         if net in heights:
-            via3(top, x, heights[net])
+            draw.cut(top, "via3", x, heights[net])
         if pinned[net] == x:
             draw.label(top, "met3", net, draw.box(x - RISER / 2, high - PIN, x + RISER / 2, high))
 
@@ -490,7 +475,7 @@ def downlinks(top, channels, heights, centre, vss, low, high):
             continue
         half = DOWNLINK / 2 + SHIELD_MARGIN
         draw.rect(top, "met3", x - half, low, x + half, high)
-        via2(top, x, rail)
+        draw.cut(top, "via2", x, rail)
 
     # one shield under both virtual grounds, the vss line over it
     half = DOWNLINK_SPLIT + DOWNLINK / 2 + SHIELD_MARGIN
@@ -498,9 +483,9 @@ def downlinks(top, channels, heights, centre, vss, low, high):
     draw.rect(top, "met4", centre - DOWNLINK / 2, low, centre + DOWNLINK / 2,
               max(heights[net] for net in CENTRE_NETS) + LINK / 2)
     for x in (centre - DOWNLINK_SPLIT, centre, centre + DOWNLINK_SPLIT):
-        via2(top, x, rail)
+        draw.cut(top, "via2", x, rail)
     for y in (snap(low + 0.5), rail, snap(high - 0.3)):
-        via3(top, centre, y)
+        draw.cut(top, "via3", centre, y)
 
 
 # ----------------------------------------------------------------------------

@@ -298,16 +298,11 @@ def ports(groups, dummy):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def cut(cell, name, x, y):
-    half = R(tech.CUTS[name]["size"]) / 2
-    draw.rect(cell, name, x - half, y - half, x + half, y + half)
-
-
 def down_to_bus(cell, x, y):
     """via2, a met2 island and via1 from met3 at (x, y) to the met1 bus below."""
-    cut(cell, "via2", x, y)
+    draw.cut(cell, "via2", x, y)
     draw.rect(cell, "met2", x - ISLAND / 2, y - ISLAND / 2, x + ISLAND / 2, y + ISLAND / 2)
-    cut(cell, "via", x, y)
+    draw.cut(cell, "via", x, y)
 
 
 def by_half(nets, halves):
@@ -489,9 +484,9 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             strap_via = snap(y0 + unit.strap_via)
             draw.rect(cell, "met4", centre_x - NECK / 2, y0 + unit.pad_top, centre_x + NECK / 2, strap_via)
             draw.rect(cell, "met4", centre_x - PAD / 2, strap_via - PAD / 2, centre_x + PAD / 2, strap_via + PAD / 2)
-            cut(cell, "via4", centre_x, strap_via)
+            draw.cut(cell, "via4", centre_x, strap_via)
             landing = channel_nets[row].index(top_net)
-            cut(cell, "via4", centre_x, bus_y(row, landing))
+            draw.cut(cell, "via4", centre_x, bus_y(row, landing))
             reach = R("via4.1") / 2 + R("met5.3")
             highest = bus_y(row, len(channel_buses) - 2 if full else landing)
             draw.rect(cell, "met5", centre_x - STRAP / 2, strap_via - reach, centre_x + STRAP / 2, highest + reach)
@@ -508,7 +503,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
             left = snap(column * pitch_x + plate_w - SHIELD_UNDER)
             right = snap((column + 1) * pitch_x + SHIELD_UNDER)
             draw.rect(cell, "met2", left, low, right, high)
-            cut(cell, "via", snap((left + right) / 2), row_bus_y(row, dummy_index))
+            draw.cut(cell, "via", snap((left + right) / 2), row_bus_y(row, dummy_index))
 
     # joiner places, tops on met5 to the left and bottoms on met3 to the
     # right, with a dummy joiner between any two of different halves
@@ -553,14 +548,14 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
                 if top_separators and index == len(channel_nets[row]) - 1:
                     start = min(top_separators) - reach
                     for separator in top_separators:
-                        cut(cell, "via4", separator, y)
+                        draw.cut(cell, "via4", separator, y)
                 draw.rect(cell, "met4", start, y - BUS / 2, x + BOTTOM_JOINER / 2, y + BUS / 2)
-                cut(cell, "via3", x, y)
+                draw.cut(cell, "via3", x, y)
             else:
                 x = joiner_x[net]
                 end = last_strap if full else snap(max(reached(row, net, True)) * pitch_x + strap_offset)
                 draw.rect(cell, "met4", x - reach, y - BUS / 2, end + reach, y + BUS / 2)
-                cut(cell, "via4", x, y)
+                draw.cut(cell, "via4", x, y)
                 landings.setdefault(net, []).append(y)
 
     # row buses, from under the first plate to the right, shielded where they
