@@ -12,6 +12,7 @@ BUILT       := build/.built
 SOURCES     := $(shell find mobstone cells benches/sizing -type f -not -name '*.pyc') \
                signoff/primitives.toml signoff/integrator.toml pyproject.toml Makefile
 WORKERS     ?= 2
+CAPS        ?= rows
 
 .PHONY: all layouts extract schematics gmid ota-resize ringcheck placement devices model model-impulse model-ordering \
         noise characterise ota-extracted caps-extracted test signoff release clean
@@ -37,7 +38,7 @@ $(STAMP): pyproject.toml
 layouts: $(STAMP)
 	$(PYTHON) -m mobstone.build --out build
 	$(PYTHON) -m mobstone.integrator.ota_layout --out build/gds
-	$(PYTHON) -m mobstone.integrator.caps_layout --out build/gds
+	$(PYTHON) -m mobstone.integrator.caps_layout --out build/gds --arrangement $(CAPS)
 	$(PYTHON) -m mobstone.integrator.switches_layout --out build/gds
 	$(PYTHON) -m mobstone.integrator.logic_layout --out build/gds
 
@@ -81,7 +82,7 @@ ringcheck: layouts
 placement: layouts
 	$(PYTHON) -m mobstone.checks.placement --built build/gds
 	$(PYTHON) -m mobstone.checks.mimplace --built build/gds
-	$(PYTHON) -m mobstone.checks.mimplace --region build/gds/integrator_caps.gds
+	$(PYTHON) -m mobstone.checks.mimplace --region build/gds/integrator_caps.gds --arrangement $(CAPS)
 	$(PYTHON) -m mobstone.checks.placement --ota build/gds/ota.gds
 
 devices: extract
@@ -128,7 +129,7 @@ ota-extracted: $(BUILT)
 caps-extracted: $(BUILT)
 	$(PYTHON) -m mobstone.integrator.substitute build/xschem/integrator.spice build/extracted/integrator_caps.spice \
 	    --cell integrator_caps --out build/substituted_caps/integrator.spice
-	@signoff sim benches/integrator/caps_extracted.toml settling dacunit --corner tt,ss_hot,ff_cold \
+	@signoff sim benches/integrator/caps_extracted.toml settling dacunit --corner tt,ss_hot,ff_cold -j $(WORKERS) \
 	    --schematic --samples 0 --out build/caps_extracted; status=$$?; test $$status -le 1
 
 # ----------------------------------------------------------------------------

@@ -367,6 +367,41 @@ def test_halves_are_separated_in_the_channel_and_under_the_row():
 
 
 # ----------------------------------------------------------------------------
+# Given places
+# ----------------------------------------------------------------------------
+
+PAIR = [(1, "TA", "BA"), (1, "TB", "BB")]
+CROSS = [[0, None], [None, 1]]
+
+
+def test_given_places_replace_the_assignment():
+    layout, cell = draw_array(rows=2, columns=2, groups=PAIR, places=CROSS, l=lowest_l(4))
+    assert cell.property("pattern") == "XXXX/XAXX/XXBX/XXXX"
+    assert cell.property("offsets") == "A:-0.500000,-0.500000 B:+0.500000,+0.500000"
+    assert cell.name.endswith("_placed")
+
+
+def test_given_places_in_either_group_order():
+    layout, cell = draw_array(rows=2, columns=2, groups=PAIR, places=[[1, None], [None, 0]], l=lowest_l(4))
+    assert cell.property("pattern") == "XXXX/XBXX/XXAX/XXXX"
+    assert cell.property("offsets") == "A:+0.500000,+0.500000 B:-0.500000,-0.500000"
+
+
+@pytest.mark.parametrize("places, fragment", [
+    ([[0, None]],                    "is not 2 rows of 2 places"),
+    ([[0, None], [None]],            "places[1]: "),
+    ([[0, None], [None, 2]],         "places[1]: 2 is no group index"),
+    ([[0, None], [None, -1]],        "places[1]: -1 is no group index"),
+    ([[0, None], [None, True]],      "places[1]: True is no group index"),
+    ([[0, 0], [None, 1]],            "group 0 has 2 places, its count is 1"),
+    ([[None, None], [None, 1]],      "group 0 has 0 places, its count is 1"),
+    ("AX/XB",                        "is not 2 rows of 2 places"),
+])
+def test_bad_places_are_refused(places, fragment):
+    refused({"rows": 2, "columns": 2, "groups": PAIR, "places": places, "l": lowest_l(4)}, "places", fragment)
+
+
+# ----------------------------------------------------------------------------
 # Units read from the extracted netlists
 # ----------------------------------------------------------------------------
 

@@ -225,13 +225,13 @@ def region_groups():
     return nets, list(zip(halves["p"], halves["n"])), caps_layout.DUMMY
 
 
-def region_report():
+def region_report(arrangement="rows"):
     """Centroids and unit counts of a freshly drawn region."""
     from mobstone import draw
     from mobstone.integrator import caps_layout
 
     layout = draw.new_layout()
-    return caps_layout.report(caps_layout.caps(layout))
+    return caps_layout.report(caps_layout.caps(layout, arrangement))
 
 
 def region(path, cell_name, centroids, counts):
@@ -304,13 +304,19 @@ def main(argv=None):
     parser.add_argument("--built", metavar="FOLDER",
                         help="check every MIM array of the catalogue in FOLDER/CELL.gds")
     parser.add_argument("--region", metavar="GDS", help="check the integrator's capacitor array region")
+    parser.add_argument("--arrangement", default="rows",
+                        help="DAC1 arrangement that the region was drawn with (rows or interleaved)")
     options = parser.parse_args(argv)
     if bool(options.built) == bool(options.region):
         parser.error("give exactly one of --built and --region")
 
     if options.region:
         from mobstone.integrator import caps_layout
-        centroids, counts = region_report()
+        try:
+            centroids, counts = region_report(options.arrangement)
+        except ValueError as error:
+            print(f"mimplace: {error}", file=sys.stderr)
+            return 1
 
         def judge(path, name):
             return region(path, name, centroids, counts)

@@ -37,6 +37,23 @@ HALVES = {
                      ("XC4F", "C4", "t4f", "b4f", 4, 2)]},
 }
 RING = 1
+ARRANGEMENTS = ("rows", "interleaved")
+
+# The interleaved core, rows bottom first, holds the line number of each
+# half-p DAC1 unit (0 for a dummy). Half n takes the same line at the place
+# mirrored about the core's vertical axis, so the halves' units are also
+# point-symmetric as sets. Every DAC1 row lies between rows of dummies.
+CORE = (
+    (0, 6, 0, 0),
+    (0, 0, 0, 0),
+    (4, 0, 2, 0),
+    (0, 0, 0, 0),
+    (0, 7, 0, 0),
+    (0, 0, 0, 0),
+    (1, 0, 3, 0),
+    (0, 0, 0, 0),
+    (0, 5, 0, 0),
+)
 
 # ----------------------------------------------------------------------------
 # Geometry, um
@@ -57,6 +74,13 @@ TIE = 1.0
 TIE_CLEAR = 1.0
 SEPARATOR = mimarray.BOTTOM_JOINER
 SEPARATOR_SPACE = mimarray.BOTTOM_JOINER_SPACE
+
+# The interleaved core's channels hold five buses (vgn and vgp between
+# three on vss). Of the spaces 0.3, 1.0 and 2.0 um tried in signoff's
+# extraction, 1.0 um gave each virtual ground the least wiring.
+CORE_BUS_SPACE = 1.0
+BRIDGE_CLEAR = 2.0
+BRIDGE = mimarray.JOINER
 
 
 # ----------------------------------------------------------------------------
@@ -83,6 +107,38 @@ def array(layout, groups, rows, columns, wide):
     spaces = {"row_space": ROW_SPACE, "screens": False} if wide else {}
     return mimarray.mimarray(layout, side, side, rows, columns, [group[1:] for group in groups], RING, DUMMY,
                              buses="own", bus_space=BUS_SPACE, **spaces)
+
+
+def core_places():
+    """Groups of the interleaved core, half p then half n, and the group index of every core place."""
+    groups = dac_groups("p") + dac_groups("n")
+    grid = []
+    for line in CORE:
+        row = [None] * len(line)
+        for column, number in enumerate(line):
+            if number:
+                mirror = len(line) - 1 - column
+                if line[mirror] or row[column] is not None:
+                    raise ValueError(f"layout: core place {column} and its mirror {mirror} both hold half p")
+                row[column] = number - 1
+                row[mirror] = LINES + number - 1
+        grid.append(row)
+    return groups, grid
+
+
+def core_array(layout):
+    groups, grid = core_places()
+    halves = {net: half for half in HALVES for _, _, top, bottom in dac_groups(half) for net in (top, bottom)}
+    side = unit_side()
+    cell = mimarray.mimarray(layout, side, side, len(CORE), len(CORE[0]), [group[1:] for group in groups], RING,
+                             DUMMY, halves=halves, buses="own", bus_space=CORE_BUS_SPACE, places=grid)
+    return cell, groups
+
+
+def unit_span(cell):
+    """Left edge of the leftmost capm and right edge of the rightmost, dbu."""
+    capm = [shape.box for shape in cell.shapes(draw.layer(cell.layout(), "capm")).each()]
+    return min(box.left for box in capm), max(box.right for box in capm)
 
 
 def pin_boxes(cell, metal):
@@ -162,9 +218,8 @@ def stub(top, metal, box, bottom, net):
     draw.label(top, metal, net, draw.rect(top, metal, left, bottom, right, snap(low + 0.1)))
 
 
-def caps(layout):
-    """The capacitor array region: the DAC1 core between the two halves' arrays."""
-    top = layout.create_cell(NAME)
+def rows_placed(layout):
+    """Each half's arrays, the DAC1 row first, for the arrangement of two DAC1 rows."""
     placed = {half: [] for half in HALVES}
 
     # the DAC1 rows either side of a vss separator at x = 0, half n's row
@@ -197,21 +252,81 @@ def caps(layout):
             item = Placed(cell, dx, mirrored)
             placed[half].append((item, [group]))
             outer = item
+    return placed
+
+
+def interleaved_placed(layout):
+    """The core first, then each half's arrays, for the interleaved arrangement."""
+    cell, groups = core_array(layout)
+    left, right = unit_span(cell)
+    core = Placed(cell, snap(-(left + right) / 2 * tech.DBU), False)
+    twice_axis = round(2 * core.dx + (left + right) * tech.DBU, 4)
+    placed = {"core": [(core, groups)], "p": [], "n": []}
+
+    # Half p's arrays are reflected, so their top joiners face the core.
+    # Half n's feedback array is reflected too, to keep its vgp joiner away
+    # from the core's bottom joiners, because a vgp joiner beside them
+    # coupled most to the outermost DAC1 bottom and spread the units far
+    # past 33 aF. Each half-n array is placed so that its units mirror half
+    # p's about the core's unit axis, at the distance that clears the wider
+    # side of the core.
+    inner = {"p": core.left(), "n": core.right()}
+    for index, ((group_p, rows, columns), (group_n, _, _)) in enumerate(zip(side_groups("p"), side_groups("n"))):
+        cell_p = array(layout, [group_p], rows, columns, True)
+        cell_n = array(layout, [group_n], rows, columns, True)
+        reflected = index == 0
+        width = cell_n.bbox().width() * tech.DBU
+        low, high = unit_span(cell_n)
+        shift = round((low + high) * tech.DBU, 4) if reflected else 0.0
+        dx_p = min(inner["p"] - ARRAY_GAP,
+                   twice_axis + shift - (width if reflected else 0.0) - inner["n"] - ARRAY_GAP)
+        item_p = Placed(cell_p, dx_p, True)
+        item_n = Placed(cell_n, round(twice_axis - dx_p + shift, 4), reflected)
+        placed["p"].append((item_p, [group_p]))
+        placed["n"].append((item_n, [group_n]))
+        inner = {"p": item_p.left(), "n": item_n.right()}
+    return placed
+
+
+def bridges(top, placed):
+    """met5 over the arrays from each virtual ground's core joiner to its feedback array's joiner."""
+    core = placed["core"][0][0]
+    height = snap(max(item.height for items in placed.values() for item, _ in items) + BRIDGE_CLEAR)
+    for half in HALVES:
+        virtual = HALVES[half]["virtual"]
+        ends = [core.pins("met5")[virtual], placed[half][0][0].pins("met5")[virtual]]
+        for left, bottom, right, _ in ends:
+            draw.rect(top, "met5", left, bottom, right, height + BRIDGE)
+        draw.rect(top, "met5", min(end[0] for end in ends), height, max(end[2] for end in ends), height + BRIDGE)
+
+
+def caps(layout, arrangement="rows"):
+    """The capacitor array region: the DAC1 units between the two halves' arrays."""
+    if arrangement not in ARRANGEMENTS:
+        raise ValueError(f"arrangement: {arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
+    top = layout.create_cell(NAME)
+    interleaved = arrangement == "interleaved"
+    placed = interleaved_placed(layout) if interleaved else rows_placed(layout)
 
     for items in placed.values():
         for item, _ in items:
             item.insert(top)
     bottom = -STUB
 
-    # top and bottom joiners down to the edge, each port named at its foot
+    # virtual-ground spines and the other joiners down to the edge, each
+    # port named at its foot
     named = set()
-    for half, items in placed.items():
+    for half in HALVES:
         virtual = HALVES[half]["virtual"]
-        feet = [item.pins("met5")[virtual] for item, _ in items[:2]]
+        items = placed[half] if interleaved else placed[half][:2]
+        feet = [item.pins("met5")[virtual] for item, _ in items if virtual in item.pins("met5")]
         spine = feet[0]
         draw.rect(top, "met5", spine[0], 0.0, spine[2], snap(max(foot[1] for foot in feet) + 0.1))
         draw.label(top, "met5", virtual, draw.rect(top, "met5", spine[0], bottom, spine[2], 0.0))
         named.add(virtual)
+    if interleaved:
+        bridges(top, placed)
+    for items in placed.values():
         for item, _ in items:
             for metal in ("met5", "met3"):
                 for net, box in item.pins(metal).items():
@@ -221,7 +336,13 @@ def caps(layout):
 
     # separator and dummy joiners tied on met3 above the region
     tie_y = snap(max(item.height for items in placed.values() for item, _ in items) + TIE_CLEAR)
-    dummies = [(-SEPARATOR / 2, SEPARATOR / 2)]
+    if interleaved:
+        left, _, right, _ = placed["core"][0][0].pins("met3")[DUMMY]
+        dummies = []
+    else:
+        left, right = -SEPARATOR / 2, SEPARATOR / 2
+        dummies = [(left, right)]
+    foot = (left, right)
     for items in placed.values():
         for item, _ in items:
             left, _, right, _ = item.pins("met3")[DUMMY]
@@ -230,7 +351,7 @@ def caps(layout):
         draw.rect(top, "met3", left, 0.0, right, tie_y + TIE / 2)
     draw.rect(top, "met3", min(left for left, _ in dummies), tie_y - TIE / 2,
               max(right for _, right in dummies), tie_y + TIE / 2)
-    draw.label(top, "met3", DUMMY, draw.rect(top, "met3", -SEPARATOR / 2, bottom, SEPARATOR / 2, 0.0))
+    draw.label(top, "met3", DUMMY, draw.rect(top, "met3", foot[0], bottom, foot[1], 0.0))
 
     # group centroids for the placement check, from the region's left edge
     frame = top.bbox()
@@ -259,9 +380,11 @@ def report(cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the capacitor array region's GDS.")
     parser.add_argument("--out", default="build/gds", help="folder of the GDS")
+    parser.add_argument("--arrangement", choices=ARRANGEMENTS, default="rows",
+                        help="DAC1 units in two rows beside each other, or interleaved in one core")
     options = parser.parse_args(argv)
     layout = draw.new_layout()
-    cell = caps(layout)
+    cell = caps(layout, options.arrangement)
     out = pathlib.Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{NAME}.gds"

@@ -156,6 +156,38 @@ def check_halves(halves, groups):
     return checked
 
 
+def check_places(places, rows, columns, counts):
+    """Group index or None of every core place, rows bottom first, each group's count met exactly."""
+    shape = f"{rows} rows of {columns} places"
+    if not isinstance(places, (list, tuple)) or len(places) != rows:
+        raise ValueError(f"places: {places!r} is not {shape}")
+    grid = []
+    for row, line in enumerate(places):
+        if not isinstance(line, (list, tuple)) or len(line) != columns:
+            raise ValueError(f"places[{row}]: {line!r} is not a row of {columns} places")
+        for index in line:
+            if index is not None and (isinstance(index, bool) or not isinstance(index, int)
+                                      or not 0 <= index < len(counts)):
+                raise ValueError(f"places[{row}]: {index!r} is no group index")
+        grid.append(list(line))
+    for index, count in enumerate(counts):
+        drawn = sum(line.count(index) for line in grid)
+        if drawn != count:
+            raise ValueError(f"places: group {index} has {drawn} places, its count is {count}")
+    return grid
+
+
+def centroid_offsets(grid, counts):
+    """Each group's centroid offset from the core centre, (columns, rows) in unit pitches."""
+    rows, columns = len(grid), len(grid[0])
+    offsets = []
+    for index, count in enumerate(counts):
+        cells = [(row, column) for row in range(rows) for column in range(columns) if grid[row][column] == index]
+        offsets.append((round(sum(column for _, column in cells) / count - (columns - 1) / 2, 9),
+                        round(sum(row for row, _ in cells) / count - (rows - 1) / 2, 9)))
+    return offsets
+
+
 def check(w, l, rows, columns, groups, ring, dummy, halves=None):
     w = params.length("w", w, R("capm.1"), UNIT_MAX)
     l = params.length("l", l, R("capm.1"), UNIT_MAX)
@@ -246,12 +278,7 @@ def assign(rows, columns, counts):
         grid[place[0]][place[1]] = index
         grid[other[0]][other[1]] = index
 
-    offsets = []
-    for index, count in enumerate(counts):
-        cells = [(row, column) for row in range(rows) for column in range(columns) if grid[row][column] == index]
-        offsets.append((round(sum(column for _, column in cells) / count - centre[1], 9),
-                        round(sum(row for row, _ in cells) / count - centre[0], 9)))
-    return grid, offsets
+    return grid, centroid_offsets(grid, counts)
 
 
 def pattern_text(grid, ring):
@@ -330,7 +357,7 @@ def separated(nets, halves, dummy):
 
 
 def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), ring=1, dummy="D",
-             halves=None, buses=None, bus_space=None, row_space=None, screens=True):
+             halves=None, buses=None, bus_space=None, row_space=None, screens=True, places=None):
     """Array of cap_mim_m3_1 units in groups, with a ring of dummy units.
 
     Each group is (count, top net, bottom net). The units of every group
@@ -358,14 +385,21 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     an array of one group leaves the gaps between plates open and runs its
     top bus at the foot of each channel and its bottom bus at the foot of
     each row, each under a single dummy bus, because every plate that these
-    screens kept from its buses is then its own.
+    screens kept from its buses is then its own. `places` replaces the
+    assignment with a given one, rows bottom first, a group index or None
+    for every core place.
 
     The cell properties "pattern" (rows bottom first, a letter a group, X a
     dummy) and "offsets" (each group's centroid offset from the core
     centre, columns and rows, in unit pitches) report the assignment.
     """
     w, l, rows, columns, groups, ring, dummy, halves = check(w, l, rows, columns, groups, ring, dummy, halves)
-    grid, offsets = assign(rows, columns, [count for count, _, _ in groups])
+    counts = [count for count, _, _ in groups]
+    if places is None:
+        grid, offsets = assign(rows, columns, counts)
+    else:
+        grid = check_places(places, rows, columns, counts)
+        offsets = centroid_offsets(grid, counts)
 
     tops = []
     for _, top, _ in groups:
@@ -442,7 +476,7 @@ def mimarray(layout, w=5.0, l=5.0, rows=3, columns=3, groups=((9, "T", "B"),), r
     total_rows = rows + 2 * ring
     total_columns = columns + 2 * ring
     array_right = snap((total_columns - 1) * pitch_x + plate_w)
-    cell = layout.create_cell(name(w, l, rows, columns, groups, ring))
+    cell = layout.create_cell(name(w, l, rows, columns, groups, ring) + ("" if places is None else "_placed"))
 
     def unit_group(row, column):
         core_row, core_column = row - ring, column - ring
