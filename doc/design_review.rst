@@ -481,7 +481,11 @@ commit cc8e5be, the run of section 4 of the integrator's datasheet.
        and a met5 spine for each virtual ground, but its DAC1 units stand
        in two mirrored rows of seven rather than interleaved, because a row
        that holds both halves needs ten buses under a plate with room for
-       nine (integrator section 8.2). The generator carries per row only
+       nine (integrator section 8.2). An interleaved core that fits (four
+       units wide, dummy rows between the DAC1 rows) was drawn as a second
+       arrangement on commit dbc29d2: clean, but 1.55 times the area, its
+       virtual grounds 172.2 and 200.5 fF, and its wrap 18.35 and
+       18.87 ns at tt and ff_cold. The generator carries per row only
        its own buses, leaves free places as dummies and can keep opposite
        halves apart. On commit 0bc79f9 the array alone extracts to 127.1 fF
        on each virtual-ground node and 110.9 fF on each output, over the

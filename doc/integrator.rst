@@ -1072,7 +1072,38 @@ not drawn, because a row that holds units of both halves needs the seven
 bottom buses of its units, a grounded separator and two dummy buses, ten
 in all, where a 5.625 um plate has room for nine, and rows of the two
 halves stacked would run the upper row's bottom joiners past the other
-half's virtual ground. The MIM generator was extended for this array: a
+half's virtual ground. An interleaved core that fits was drawn as a second
+arrangement, ``make CAPS=interleaved``: four units wide and nine rows
+high, five DAC1 rows of two or four units from both halves with a row of
+grounded dummies under each, each unit mirrored with its own line's unit at
+its height and the halves point-symmetric as sets, and grounded buses
+between vgn and vgp. On commit dbc29d2 it passed drc, lvs and pex and the
+placement check, and the table compares it with the rows of the default
+arrangement (``python -m mobstone.checks.arraywiring`` and ``make
+caps-extracted`` on each build).
+
+========================  ================  ================
+Figure                    Rows (default)    Interleaved
+========================  ================  ================
+Size, um                  433.30 x 104.82   353.12 x 199.44
+DAC1 spread, aF           4.8               19.3
+Virtual-ground nodes, fF  127.1 and 127.1   172.2 and 200.5
+Output nodes, fF          110.9 and 110.9   110.6 and 110.5
+vgn to vgp, fF            0                 4.5
+Settling at tt, ns        14.27             18.35
+Settling at ss_hot, ns    18.56             17.71
+Settling at ff_cold, ns   10.60             18.87
+DAC1 unit error, %        0.0044 to 0.0061  0.0069 to 0.0091
+========================  ================  ================
+
+The interleaved core settles later at tt and ff_cold, and its two
+virtual grounds differ by 28 fF. The generator brings every top connection
+out on the core's left side, so vgp crosses the core to its CF on the
+right. A copy of that extracted netlist with vgp's couplings to vss and to
+the substrate set to vgn's settled in 14.28, 18.13 and 10.90 ns, so the
+difference between the halves costs the time rather than the total. Bus spaces
+of 0.3 and 2.0 um in the core gave nodes of 178.7 and 208.5 fF and of 174.0
+and 204.0 fF. The rows stay the default. The MIM generator was extended for this array: a
 row carries only the buses of the groups it holds, core places that no
 group needs are drawn as dummies, nets of opposite halves can be kept
 apart by grounded buses and joiners, and the bus spaces can be widened. A

@@ -11,7 +11,7 @@ Two commands set up and check the project on a fresh machine. Each installs the 
 | `make signoff` | builds every cell (GDS, LEF and extracted netlists in `build/`) and signs each configuration in `signoff/` off with `signoff run` |
 | `make test` | builds every cell and runs the pytest suites on two workers (`WORKERS=N` sets another count) |
 
-`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`), and marks the build with `build/.built`, so that `make test` and `make signoff` build again only when a source has changed. `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, its three region sheets `integrator_caps.sch`, `integrator_switches.sch` and `integrator_logic.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. `make characterise` runs the integrator's benches in their full form beside the lean form that the sign-off runs, at tt and ss_hot, and fails when a lean figure moves past its tolerance (section 3); CI does not run it. `make ota-extracted` runs the integrator's loop-gain, swing and settling benches at tt, ss_hot and ff_cold with the OTA's extracted netlist in place of its schematic, outside the sign-off. `make caps-extracted` runs the settling and DAC unit benches at the same corners with the capacitor array's extracted netlist in place of its region subcircuit, also outside the sign-off.
+`make` alone builds the layouts, their extracted netlists, the xschem netlists of the front end's schematics (`build/xschem/`) and the gm/ID tables (`build/gmid/`), and marks the build with `build/.built`, so that `make test` and `make signoff` build again only when a source has changed. `make release` runs `signoff run --release`, which refuses while `signoff/pending` holds a row. `make ota-resize` sizes the OTA from the tables, writes the sizes into `cells/integrator/ota.sch` and netlists it again. The integrator's sheets (`integrator.sch`, its three region sheets `integrator_caps.sch`, `integrator_switches.sch` and `integrator_logic.sch`, `dffr.sch` and their symbols) are written from the sizing code by `python -m mobstone.integrator.sheets`, and `make schematics` fails when they have drifted from it. `make model` prints the dynamic-range tables of the behavioural model (the second-order loop at five OSRs and its fourth-order variant), its floors against hand estimates and the shaping DAC's mid-level error, and writes the SNDR plot of the model's datasheet to `doc/figures/model_sndr.png` (about 3 minutes on one core). `make noise` runs the kT/C study of both front ends (analysis and transient noise, about 20 minutes on two cores) and prints its table; it is not part of CI's sign-off. `make characterise` runs the integrator's benches in their full form beside the lean form that the sign-off runs, at tt and ss_hot, and fails when a lean figure moves past its tolerance (section 3); CI does not run it. `make ota-extracted` runs the integrator's loop-gain, swing and settling benches at tt, ss_hot and ff_cold with the OTA's extracted netlist in place of its schematic, outside the sign-off. `make caps-extracted` runs the settling and DAC unit benches at the same corners with the capacitor array's extracted netlist in place of its region subcircuit, also outside the sign-off. `make CAPS=interleaved` draws the array with its DAC1 units interleaved in one core instead of the default two rows (integrator datasheet, section 8.2).
 
 The library's own checks sit in `mobstone/checks/` and run on the built cells. `make ringcheck` holds every guard ring to the continuity check. `make placement` traces every finger of the mirrors and pairs, and of the OTA's pair, sinks and top sources, to its device through the drawn wiring and holds the matched devices' centroids within one grid step, and traces both plates of every unit of the MIM arrays to its group and holds each group's centroid to the generator's report. `make devices` reports the width, length and finger count of every extracted transistor against the catalogue and fails on any transistor that the catalogue does not claim. The tests run all three. `python -m mobstone.checks.arraywiring build/extracted/integrator_caps.spice` holds the array's fourteen DAC1 units equal within 33 aF and prints each node's wiring against its budget, and `benches/integrator/logic.py` runs the logic region's truth-table transient; the tests run both. `python -m mobstone.checks.latchup FILE.gds` measures the largest distance from a diffusion to its tap contacts in any layout, and the tests use it over the legal widths of every primitive.
 
