@@ -23,32 +23,32 @@ The library's own checks sit in `mobstone/checks/` and run on the built cells. `
 
 CI runs `.ci/run` with an empty home folder. It installs the Debian and Python packages that it uses, builds every cell once with `make`, runs the tests with `make test`, runs `signoff run` on each configuration, prints `signoff/pending` and fails when any step fails. It prints the time of each step.
 
-The table gives the time of each step on clean clones under `taskset -c 0,1`, with an empty home folder. Other work ran on the remaining six cores of the machine during both runs (layout drawing, DRC, LVS and extraction in the first, three ngspice runs of the extracted OTA's settling bench and DRC in the second), and one fixed ngspice deck has run up to 1.7 times slower on this machine from one time to another, so these times read high and vary. Commit 7759aed adds the OTA's layout, whose DRC, LVS and extraction took 36 s of its integrator sign-off, and about 270 tests.
+The table gives the time of each step on clean clones with an empty home folder, under `taskset -c 0,1` for two cores and without it for all eight cores of the machine. During the run of 42ee1c9 other work ran on the remaining six cores (layout drawing, DRC, LVS and extraction), and one fixed ngspice deck has run up to 1.7 times slower on this machine from one time to another, so times of different days compare loosely. During the run of 49bb633 a layout run used two of the other cores and `make characterise` four, and the run of 27e9e52 had the machine to itself. Commit 49bb633 also judges the four region cells of the integrator, whose DRC, LVS and extraction took about 70 s of its integrator sign-off on two cores.
 
-| Step | 42ee1c9, s | 7759aed, s |
-|---|---|---|
-| install | 86 | 108 |
-| build | 20 | 35 |
-| tests | 301 | 393 |
-| integrator sign-off | 1,282 | 1,705 |
-| primitives sign-off | 44 | 45 |
-| total | 1,733 (28.9 min) | 2,286 (38.1 min) |
-
-CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). Both runs end within it. Earlier 2-core runs of the same benches before the changes below took 2,626 s (61a32ea) and 2,842 s (83323a9). The tests' share was 474 and 573 s in those runs. Commit 42ee1c9 brought it to 301 s because the tests' own decks no longer load the models with `.lib`, which made ngspice read the files of every section of the kit's library (about 9 s a run), and because the settling bench runs faster.
-
-The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt, read from the run folders of the 2-core CI run of commit 42ee1c9 above (two runs side by side on two cores, so each run's time is its core time), beside the same figures from `signoff run signoff/integrator.toml -j 6` on commit 5f1f292 with the settling bench's earlier 0.2 ns step.
-
-| Bench | Runs | Seconds a run at tt, 5f1f292 / 42ee1c9 | Core-seconds, all runs, 5f1f292 / 42ee1c9 |
+| Step | 42ee1c9, 2 cores, s | 49bb633, 2 cores, s | 27e9e52, 8 cores, s |
 |---|---|---|---|
-| settling, with the supply periods | 7 | 183 / 126 | 1,271 / 1,038 |
-| current (reads the settling run's figures) | 7 | 2 / 2 | 10 / 14 |
-| settling_budget (stretch row, no supply periods) | 7 | 109 / 80 | 732 / 658 |
-| dacunit, transient at the corners and small-signal over the samples | 27 | 39 and 3 to 7 / 60 and 3 to 9 | 377 / 417 |
-| swing | 7 | 8 / 13 | 115 / 137 |
-| loopgain | 7 | 5 / 4 | 40 / 48 |
-| oppoint | 7 | 2 / 3 | 20 / 23 |
+| install | 86 | 54 | 63 |
+| build | 20 | 33 | 26 |
+| tests | 301 | 248 | 170 |
+| integrator sign-off | 1,282 | 742 | 267 |
+| primitives sign-off | 44 | 45 | 26 |
+| total | 1,733 (28.9 min) | 1,122 (18.7 min) | 552 (9.2 min) |
 
-Without the budget form the rows cost 1,678 core-seconds (28 core-minutes) in the run of 42ee1c9, against 31 core-minutes on 5f1f292, the 18 that the architecture's budget sets, and about 100 measured at review before the benches were made lean. The 18 core-minutes are not reached. Three changes were tried and measured: the lean forms of commit 5f1f292 (shorter holds, the supply periods appended, the small-signal DAC measure, the swing search), the settling run's step and tolerance (the integrator's datasheet, section 5.1: a 0.3 ns step at reltol 2e-4 ran 1.5 times faster, and looser settings moved the shallow wraps by 0.4 ns and more), and a shorter supply window, which read the current 0.4 % low and was not kept. A chain of DAC toggles was dropped earlier for its 0.01 % error. What remains is mostly the settling run at seven corners, which keeps every wrap in its order, and the DAC unit transient at seven corners. When the current bench starts while the settling run of its corner is still going, it waits for that run and holds its core meanwhile, which the table leaves out.
+CI may take 60 minutes, and the budget on 2 cores is 45 (mobstone-cells architecture, section 12). Every run ends within it. Earlier 2-core runs of the same benches before the changes below took 2,626 s (61a32ea) and 2,842 s (83323a9), with 474 and 573 s of tests. Commit 42ee1c9 brought the tests to 301 s because the tests' own decks no longer load the models with `.lib`, which made ngspice read the files of every section of the kit's library (about 9 s a run), and because the settling bench runs faster. The tests run on two workers (`WORKERS`), so the 8-core run spends about as long on them.
+
+The integrator's sign-off is almost all simulation. The benches run in a lean form, and `make characterise` holds each lean figure to the full form of the same bench (0.1 ns for settling, 0.5 % for the supply current, 0.01 % absolute for the DAC unit error, 0.1 dB for gain, 10 mV for the swing). The table gives each bench's runs in one sign-off of the schematic and the seconds of one run at tt, read from the run folders of the 2-core CI runs of commits 42ee1c9 and 49bb633 above (two runs side by side on two cores, so each run's time is its core time), beside the same figures from `signoff run signoff/integrator.toml -j 6` on commit 5f1f292 with the settling bench's earlier 0.2 ns step.
+
+| Bench | Runs | Seconds a run at tt, 5f1f292 / 42ee1c9 / 49bb633 | Core-seconds, all runs, 5f1f292 / 42ee1c9 / 49bb633 |
+|---|---|---|---|
+| settling, with the supply periods | 7 | 183 / 126 / 85 | 1,271 / 1,038 / 576 |
+| current (reads the settling run's figures) | 7 | 2 / 2 / 1 | 10 / 14 / 9 |
+| settling_budget (stretch row, no supply periods) | 7 | 109 / 80 / 46 | 732 / 658 / 368 |
+| dacunit, transient at the corners and small-signal over the samples | 27 | 39 and 3 to 7 / 60 and 3 to 9 / 22 and 3 to 9 | 377 / 417 / 226 |
+| swing | 7 | 8 / 13 / 7 | 115 / 137 / 83 |
+| loopgain | 7 | 5 / 4 / 12 | 40 / 48 / 60 |
+| oppoint | 7 | 2 / 3 / 2 | 20 / 23 / 19 |
+
+Without the budget form the rows cost 972 core-seconds (16.2 core-minutes) in the run of 49bb633, within the 18 that the architecture's budget sets, against 1,678 (28 core-minutes) in the run of 42ee1c9 and 31 core-minutes on 5f1f292, and about 100 measured at review before the benches were made lean. The benches of 42ee1c9 and 49bb633 are the same, and the settling run at tt took 126 s in the first and 85 s in the second, so most of that difference is the machine's speed on the two days, and on a slow day the rows pass 18 core-minutes again. Three changes were tried and measured to lower the cost: the lean forms of commit 5f1f292 (shorter holds, the supply periods appended, the small-signal DAC measure, the swing search), the settling run's step and tolerance (the integrator's datasheet, section 5.1: a 0.3 ns step at reltol 2e-4 ran 1.5 times faster, and looser settings moved the shallow wraps by 0.4 ns and more), and a shorter supply window, which read the current 0.4 % low and was not kept. A chain of DAC toggles was dropped earlier for its 0.01 % error. What remains is mostly the settling run at seven corners, which keeps every wrap in its order, and the DAC unit transient at seven corners. When the current bench starts while the settling run of its corner is still going, it waits for that run and holds its core meanwhile, which the table leaves out.
 
 ## 4. Tools
 
