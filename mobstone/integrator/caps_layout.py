@@ -9,17 +9,16 @@ import sys
 import klayout.db as kdb
 
 from mobstone import draw, tech
-from mobstone.integrator import sizing
-from mobstone.primitives import mimarray
+from mobstone.integrator import sheets, sizing
 from mobstone.integrator.region import write_gds
+from mobstone.primitives import mimarray
 
 snap = draw.snap
 
-NAME = "integrator_caps"
+NAME = sheets.REGIONS["caps"].cell
+PORTS = sheets.REGIONS["caps"].ports
 DUMMY = "vss"
-LINES = 7
-PORTS = ("vss", "vgn", "vgp", "outp", "outn", "tsp", "tsn", "bsp", "bsn", "t4r", "t4f", "b4r", "b4f",
-         *(f"b{line}p" for line in range(1, LINES + 1)), *(f"b{line}n" for line in range(1, LINES + 1)))
+LINES = len(sheets.CODE)
 
 # ----------------------------------------------------------------------------
 # Halves
