@@ -33,7 +33,7 @@ def edited(tmp_path, *changes):
 
 
 def found(path):
-    return arraywiring.units(arraywiring.read(path), HAND)
+    return arraywiring.units_of(arraywiring.read(path), HAND)
 
 
 # ----------------------------------------------------------------------------
@@ -133,13 +133,13 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_unit_net_fails(tmp_path):
     path = edited(tmp_path, (r" b3n b4n", " b4n"))
-    with pytest.raises(arraywiring.ArrayWiringError, match="no port b3n"):
+    with pytest.raises(arraywiring.ArrayWiringError, match="no net b3n, the bottom of DAC1 unit 3n"):
         found(path)
 
 
 def test_unit_on_the_wrong_ground_fails(tmp_path):
     path = edited(tmp_path, (r"^X1 vgn b2p", "X1 vgp b2p"))
-    with pytest.raises(arraywiring.ArrayWiringError, match="X1 on b2p has its top off vgn"):
+    with pytest.raises(arraywiring.ArrayWiringError, match="x1 has its bottom on b2p and its top on vgp, not on vgn"):
         found(path)
 
 
@@ -185,7 +185,7 @@ def test_unit_against_ngspice(tmp_path):
     match = re.search(r"^effective = (\S+)", result.stdout, re.MULTILINE)
     assert match, result.stdout[-2000:] + result.stderr[-2000:]
     simulated = float(match.group(1))
-    checked = arraywiring.units(arraywiring.read(CASE), HAND)["b1p"]
+    checked = arraywiring.units_of(arraywiring.read(CASE), HAND)["b1p"]
     assert simulated == pytest.approx(checked, abs=0.1e-18)
 
 

@@ -2,23 +2,19 @@
 # dacunit.py   transferred charge of each DAC1 unit
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import os
 import re
 import sys
 
 import harness
 
-from mobstone.integrator import probe, sizing
+from mobstone.integrator import probe, sizing, units
 
-UNITS     = 7
-HALVES    = ("p", "n")
-MIM       = "sky130_fd_pr__cap_mim_m3_1"
+UNITS     = units.LINES
+HALVES    = units.HALVES
+MIM       = units.MIM
 SWING     = harness.VREFP - harness.VREFN
-
-# A unit on b{k}p feeds vgn, one on b{k}n feeds vgp
-OWN       = {"p": "vgn", "n": "vgp"}
-OTHER     = {"p": "vgp", "n": "vgn"}
+OWN       = units.OWN
 
 OPTIONS   = "reltol=1e-4 vntol=1e-7"
 TRAN_STEP = 1e-9
@@ -42,22 +38,8 @@ TRANSFER  = "dacunit_transfer.txt"
 # Units by net
 # ----------------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Half:
-    """MIM devices with their bottom on one b net, and its coupling capacitors
-    to the virtual grounds, each as (name, sign)."""
-    line: int
-    side: str
-    units: tuple
-    couplings: tuple
-
-    @property
-    def net(self):
-        return f"b{self.line}{self.side}"
-
-
 def halves_of(path):
-    """{(line, side): Half} of every DAC1 unit in the netlist under test."""
+    """{(line, side): units.Half} of every DAC1 unit in the netlist under test."""
     try:
         found = probe.statements(path.read_text().splitlines())
         start, end = probe.find_subckt(found, harness.SUBCKT)
@@ -81,30 +63,10 @@ def halves_of(path):
             if fields[0].startswith("c"):
                 capacitors.append(fields[:3])
 
-    halves = {}
-    for line in range(1, UNITS + 1):
-        for side in HALVES:
-            net = f"b{line}{side}"
-            if net not in nets:
-                raise harness.BenchError(f"{path.name}: no net {net}, the bottom of DAC1 unit {line}{side}")
-            units = []
-            for name, top, bottom in mims:
-                if bottom != net:
-                    continue
-                if top != OWN[side]:
-                    raise harness.BenchError(f"{path.name}: {name} has its bottom on {net} and its top on {top}, "
-                                             f"not on {OWN[side]}")
-                units.append(name)
-            if not units:
-                raise harness.BenchError(f"{path.name}: no {MIM} has its bottom on {net}")
-            couplings = []
-            for name, first, second in capacitors:
-                if {first, second} == {net, OWN[side]}:
-                    couplings.append((name, 1))
-                elif {first, second} == {net, OTHER[side]}:
-                    couplings.append((name, -1))
-            halves[(line, side)] = Half(line, side, tuple(units), tuple(couplings))
-    return halves
+    try:
+        return units.halves(nets, mims, capacitors)
+    except units.UnitError as error:
+        raise harness.BenchError(f"{path.name}: {error}") from None
 
 
 def value_control(halves):

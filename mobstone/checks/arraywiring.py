@@ -7,14 +7,11 @@ import dataclasses
 import pathlib
 import sys
 
-from mobstone.integrator import match, probe, sizing
+from mobstone.integrator import match, probe, sheets, sizing, units
 
-CELL     = "integrator_caps"
-MIM      = "sky130_fd_pr__cap_mim_m3_1"
-UNITS    = sizing.UNITS["C2"]
+CELL     = sheets.REGIONS["caps"].cell
+MIM      = units.MIM
 SPREAD   = 33e-18
-OWN      = {"p": "vgn", "n": "vgp"}
-OTHER    = {"p": "vgp", "n": "vgn"}
 # The extraction ties its substrate node to ground through resistors
 SUBSTRATE_TIE = {"untied_substrate", "0"}
 
@@ -48,13 +45,10 @@ class Extracted:
     mims: list
     couplings: list
 
-    def coupling(self, first, second):
-        return sum(value for a, b, value in self.couplings if {a, b} == {first, second})
-
     def wiring(self, net):
         """{other net: farads} of every coupling capacitor on net."""
         found = {}
-        for a, b, value in self.couplings:
+        for _, a, b, value in self.couplings:
             if a == b:
                 continue
             if net in (a, b):
@@ -100,7 +94,7 @@ def read(path, cell=CELL):
                 m = match.number(values.get("m", "1"), f"{where}: m")
             except match.MatchError as error:
                 raise ArrayWiringError(str(error)) from None
-            mims.append(Mim(name, fields[1].text.lower(), fields[2].text.lower(), w, l, m))
+            mims.append(Mim(name.lower(), fields[1].text.lower(), fields[2].text.lower(), w, l, m))
         elif letter == "c":
             if len(fields) != 4:
                 raise ArrayWiringError(f"{where}: expected two nodes and a value")
@@ -108,7 +102,7 @@ def read(path, cell=CELL):
                 value = match.number(fields[3].text, f"{where}: {fields[3].text}")
             except match.MatchError as error:
                 raise ArrayWiringError(str(error)) from None
-            couplings.append((fields[1].text.lower(), fields[2].text.lower(), value))
+            couplings.append((name.lower(), fields[1].text.lower(), fields[2].text.lower(), value))
         elif letter == "r" and {token.text.lower() for token in fields[1:3]} == SUBSTRATE_TIE:
             continue
         elif letter in "rl":
@@ -127,23 +121,17 @@ def device(mim, coefficients):
     return area * (mim.w + offset) * (mim.l + offset) * mim.m
 
 
-def units(extracted, coefficients):
+def units_of(extracted, coefficients):
     """{bottom net: effective capacitance to its own virtual ground, F}."""
-    found = {}
-    for line in range(1, UNITS + 1):
-        for side in ("p", "n"):
-            net = f"b{line}{side}"
-            if net not in extracted.ports:
-                raise ArrayWiringError(f"no port {net}, the bottom of DAC1 unit {line}{side}")
-            own = [mim for mim in extracted.mims if mim.bottom == net]
-            if not own:
-                raise ArrayWiringError(f"no {MIM} has its bottom on {net}")
-            wrong = [mim.name for mim in own if mim.top != OWN[side]]
-            if wrong:
-                raise ArrayWiringError(f"{', '.join(wrong)} on {net} has its top off {OWN[side]}")
-            total = sum(device(mim, coefficients) for mim in own)
-            found[net] = total + extracted.coupling(net, OWN[side]) - extracted.coupling(net, OTHER[side])
-    return found
+    try:
+        found = units.halves(set(extracted.ports), [(mim.name, mim.top, mim.bottom) for mim in extracted.mims],
+                             [(name, a, b) for name, a, b, _ in extracted.couplings])
+    except units.UnitError as error:
+        raise ArrayWiringError(str(error)) from None
+    devices = {mim.name: device(mim, coefficients) for mim in extracted.mims}
+    values = {name: value for name, _, _, value in extracted.couplings}
+    return {half.net: sum(devices[name] for name in half.units)
+            + sum(sign * values[name] for name, sign in half.couplings) for half in found.values()}
 
 
 def spread(found):
@@ -184,7 +172,7 @@ def node_wiring(extracted, name):
 
 def report(extracted, coefficients):
     lines, failures = [], []
-    found = units(extracted, coefficients)
+    found = units_of(extracted, coefficients)
     mean = sum(found.values()) / len(found)
     lines.append("DAC1 unit  Effective, fF  From mean, aF")
     for net in sorted(found, key=lambda net: (net[-1] != "p", int(net[1:-1]))):
