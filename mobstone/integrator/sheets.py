@@ -328,9 +328,9 @@ def region_sheet(region, flat=None):
     return sheet
 
 
-def integrator():
+def integrator(flat=None):
     """The integrator's top sheet: the OTA and the three regions of the layout."""
-    flat = flat_integrator()
+    flat = flat or flat_integrator()
     sheet = Sheet(flat.name, flat.about, inputs=flat.inputs, outputs=flat.outputs, order=flat.order)
     parts = sheet.section("Regions")
     for region in ("caps", "switches"):
@@ -342,19 +342,10 @@ def integrator():
     return sheet
 
 
-def caps_sheet():
-    return region_sheet("caps")
-
-
-def switches_sheet():
-    return region_sheet("switches")
-
-
-def logic_sheet():
-    return region_sheet("logic")
-
-
-SHEETS = (flip_flop, caps_sheet, switches_sheet, logic_sheet, integrator)
+def every_sheet():
+    """The flip-flop, the three regions and the top sheet, from one parts list."""
+    flat = flat_integrator()
+    return [flip_flop(), *(region_sheet(region, flat) for region in REGIONS), integrator(flat)]
 
 
 # ----------------------------------------------------------------------------
@@ -474,7 +465,7 @@ def symbol_text(sheet):
 
 def texts(folder=FOLDER):
     """{file name: text} of every generated sheet and symbol."""
-    sheets = [build() for build in SHEETS]
+    sheets = every_sheet()
     found = {f"{sheet.name}.sym": symbol_text(sheet) for sheet in sheets}
     symbols = dict(found)
     for sheet in sheets:
