@@ -154,6 +154,18 @@ def label(cell, metal, text, pin_box):
     cell.shapes(pin_layer).insert(kdb.Text(text, kdb.Trans(kdb.Point(down(centre.x), down(centre.y)))))
 
 
+def pin_boxes(cell, metal):
+    """{text: pin box in dbu} of the ports that `label` drew on a metal."""
+    pin_layer = layer(cell.layout(), metal + ".pin")
+    boxes = [shape.box for shape in cell.shapes(pin_layer).each() if shape.is_box()]
+    found = {}
+    for shape in cell.shapes(pin_layer).each():
+        if shape.is_text():
+            where = kdb.Point(shape.text.x, shape.text.y)
+            found[shape.text.string] = next(box for box in boxes if box.contains(where))
+    return found
+
+
 def to_origin(cell):
     """Move the drawing so that its lower left corner is at the origin."""
     frame = cell.bbox()

@@ -141,17 +141,9 @@ def unit_span(cell):
 
 
 def pin_boxes(cell, metal):
-    """{net: box} of the labels that the generator drew on `metal`, in um."""
-    layer = draw.layer(cell.layout(), metal + ".pin")
-    boxes = [shape.box for shape in cell.shapes(layer).each() if shape.is_box()]
-    found = {}
-    for shape in cell.shapes(layer).each():
-        if shape.is_text():
-            where = kdb.Point(shape.text.x, shape.text.y)
-            box = next(item for item in boxes if item.contains(where))
-            found[shape.text.string] = (box.left * tech.DBU, box.bottom * tech.DBU,
-                                        box.right * tech.DBU, box.top * tech.DBU)
-    return found
+    """{net: (left, bottom, right, top)} of the labels that the generator drew on `metal`, in um."""
+    return {net: (box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU)
+            for net, box in draw.pin_boxes(cell, metal).items()}
 
 
 class Placed:

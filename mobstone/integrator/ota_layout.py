@@ -500,18 +500,6 @@ def surround(layout, cell, frame):
 # Input pair
 # ----------------------------------------------------------------------------
 
-def pin_boxes(cell, metal):
-    """{text: box} of the pin labels that a primitive drew on `metal`."""
-    layer = draw.layer(cell.layout(), metal + ".pin")
-    boxes = [shape.box for shape in cell.shapes(layer).each() if shape.is_box()]
-    found = {}
-    for shape in cell.shapes(layer).each():
-        if shape.is_text():
-            where = kdb.Point(shape.text.x, shape.text.y)
-            found[shape.text.string] = next(box for box in boxes if box.contains(where))
-    return found
-
-
 def pair_block(layout, sizes):
     a_name, b_name = PAIR["A"][0], PAIR["B"][0]
     w, l = common_size(sizes, [a_name, b_name])
@@ -524,7 +512,7 @@ def pair_block(layout, sizes):
     cell = layout.create_cell("ota_pair")
     cell.insert(kdb.CellInstArray(pair.cell_index(), kdb.Trans()))
     tracks = []
-    for port, box in pin_boxes(pair, "met2").items():
+    for port, box in draw.pin_boxes(pair, "met2").items():
         tracks.append(Track(PAIR_PORTS[port], box.bottom * tech.DBU, box.top * tech.DBU, box.left * tech.DBU,
                             box.right * tech.DBU))
     tracks.append(surround(layout, cell, pair.bbox()))
@@ -579,8 +567,8 @@ def switched_pair(top, block, dx, dy, frame, cells):
     width = a_cell.bbox().width() * tech.DBU
     if abs(width - b_cell.bbox().width() * tech.DBU) > 1e-9:
         raise ValueError("layout: the two switched capacitors differ in width")
-    a_top, a_bottom = pin_boxes(a_cell, "met5"), pin_boxes(a_cell, "met3")
-    b_top, b_bottom = pin_boxes(b_cell, "met5"), pin_boxes(b_cell, "met3")
+    a_top, a_bottom = draw.pin_boxes(a_cell, "met5"), draw.pin_boxes(a_cell, "met3")
+    b_top, b_bottom = draw.pin_boxes(b_cell, "met5"), draw.pin_boxes(b_cell, "met3")
     top_a, bottom_a = SWITCHED["groups"][0][1:]
     top_b, bottom_b = SWITCHED["groups"][1][1:]
     dummy = SWITCHED["dummy"]
@@ -719,7 +707,7 @@ def ota(layout, sizes=None):
     switched = [array_cell(layout, {"groups": [group], "dummy": SWITCHED["dummy"]}, sizes, 1, 1)
                 for group in SWITCHED["groups"]]
     switched_report = switched[0][1] | switched[1][1]
-    arrays = [(sense, pin_boxes(sense, "met5"), pin_boxes(sense, "met3"))]
+    arrays = [(sense, draw.pin_boxes(sense, "met5"), draw.pin_boxes(sense, "met3"))]
 
     # one channel for each stack, nets of both joined below the stacks
     nets = {"left": net_order(left_stack),

@@ -208,25 +208,15 @@ def switch_cell(layout, item, cache):
                    key=lambda box: box.bottom)
     if len(metal) != 6:
         raise ValueError(f"layout: {cell.name} has {len(metal)} met2 tracks, and six were expected")
-    labels = texts(cell, "met2.pin") | texts(cell, "met1.pin")
+    labels = {net: box.to_dtype(tech.DBU) for net, box in (draw.pin_boxes(cell, "met2")
+                                                            | draw.pin_boxes(cell, "met1")).items()}
     for label, index in (("EN", 0), ("A", 1), ("Z", 2), ("ENB", 3)):
-        if not metal[index].contains(labels[label][0]):
+        if not metal[index].contains(labels[label].center()):
             raise ValueError(f"layout: {cell.name} has its {label} label off track {index}")
     tracks = {"EN": metal[0], "ENB": metal[3], "A": metal[4], "Z": metal[5]}
     frame = cell.dbbox()
-    found = Cell(cell, frame.width(), frame.height(), tracks, metal[0].left, labels["VSS"][1], labels["VDD"][1])
+    found = Cell(cell, frame.width(), frame.height(), tracks, metal[0].left, labels["VSS"], labels["VDD"])
     cache[key] = found
-    return found
-
-
-def texts(cell, layer_name):
-    """{text: (point, box)} of the pin labels on one layer of a primitive."""
-    index = draw.layer(cell.layout(), layer_name)
-    boxes = [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
-    found = {}
-    for shape in cell.shapes(index).each(kdb.Shapes.STexts):
-        point = kdb.DPoint(shape.text.x * tech.DBU, shape.text.y * tech.DBU)
-        found[shape.text.string] = (point, next(box for box in boxes if box.contains(point)))
     return found
 
 
