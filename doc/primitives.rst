@@ -623,15 +623,15 @@ width that midpoint lies on 2.5 nm, and the rounding went up in some
 columns and down in others. ``mim6x2_w1p105_l2p935_g3_4_5_r1`` was drawn
 with the straps of its last column 1.595 um from their neighbours, which
 KLayout reported as 8 m5.2 errors, one a row. On a core of one row and six
-columns with a dummy ring, l 3.0 um, the generator's met5 broke met5.2 at
-17 of the widths from 1.000 to 1.995 um: 1.005, 1.015, 1.025, 1.035,
+columns with a dummy ring, l 3.0 um, the generator of commit 488df98 broke
+met5.2 at 17 of the widths from 1.000 to 2.000 um: 1.005, 1.015, 1.025, 1.035,
 1.065, 1.075, 1.085 and every odd step from 1.105 to 1.195 um. Above
 1.195 um the plate sets the pitch, and the straps moved by 5 nm between
 columns at 44 more odd widths without a spacing error. With the offset
-snapped once, the same sweep has no met5.2 error and no strap that moves.
-The sweep was a probe run outside the repository, a KLayout space check of
-the generator's merged met5 at 1.6 um on both generators; the project keeps
-no spacing check of its own.
+snapped once (commit 6123cc3), the same sweep has no met5.2 error and no
+strap that moves. The sweep was a probe run outside the repository, a
+KLayout space check of the generator's merged met5 at 1.6 um on both
+generators; the project keeps no spacing check of its own.
 
 The three arrays of the next table belong to the edge set (section 9).
 Their widths are odd numbers of grid steps at which the strap rule sets
