@@ -18,9 +18,14 @@ capacitors a half whose top plates sit on the virtual ground at all times,
 so a change of the registered code moves Cu (vrefp - vrefn) a unit and
 the integrator amplifies the change of the code. C4 (8 Cu a half) adds the
 signed carry in p2 through S1 to S4. Reset ties each virtual ground to
-vcmi and each output to vcmo. The OTA and its CMFB are those of section 2.
-Every capacitor is a cap_mim_m3_1 of the unit size, every switch a CMOS
-pair and every gate a kit transistor, so the block holds no ideal element.
+vcmi and each output to vcmo. It does not set the CMFB node (``cmfb``),
+which has no DC path. After power-up the outputs therefore stay near a
+supply rail for many periods, until the switched capacitors of the CMFB
+have brought the output common mode to vcmo, and the figures of this
+datasheet hold only once it has settled. The OTA and its CMFB are those
+of section 2. Every capacitor is a cap_mim_m3_1 of the unit size, every
+switch a CMOS pair and every gate a kit transistor, so the block holds no
+ideal element.
 
 .. figure:: figures/integrator_block.png
 
@@ -53,7 +58,8 @@ ibias          input      bias current, sunk by a diode-connected nfet          
 p1, p1e, p2    input      sampling, early sampling and integrating phases          1.8 V logic
 d1..d7         input      DAC1 thermometer code, set up before p2 rises            1.8 V logic
 cup, cdn       input      carry +1 and -1, neither for 0, set up before p2 rises   1.8 V logic
-rst            input      reset of virtual grounds to vcmi, outputs to vcmo        1.8 V logic
+rst            input      reset of virtual grounds to vcmi and outputs to vcmo,    1.8 V logic
+                          not of the CMFB node
 =============  =========  =======================================================  ===============
 
 1.1 Phases and registers
